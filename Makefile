@@ -1,0 +1,33 @@
+# tulbpsd build: netlists from xschem, tests, signoff runs
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlist test modulator signoff clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/sch/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/sch $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/sch --netlist_filename $*.spice $< >build/sch/$*.log 2>&1 || (cat build/sch/$*.log; exit 1)
+	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
+	@# keep the cell's own subcircuit; its children come from their own netlists
+	@awk '/^\.subckt $* /{on=1} on{print} on&&/^\.ends/{exit}' $@ > $@.own && mv $@.own $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+modulator: netlist
+	signoff sim signoff/tulbpsd.toml modulator --corner tt
+
+signoff: netlist
+	signoff run signoff/tulbpsd.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+tulbpsd modulator: -6 dBFS carrier at 5 MHz, 256 settled decisions
+.include $ROOT/spice/tulbpsd.spice
+.include $ROOT/benches/include/supplies.spice
+.include $ROOT/benches/include/refs.spice
+.include $ROOT/benches/include/clock.spice
+.include $ROOT/benches/include/coil.spice
+.param vin_pk=0.4
+
+xsup vdda vddd 0 supplies
+xref vrefp vrefn vcm vcmi ibias vdda 0 refs
+xclk clk 0 clock
+
+* coil centre tap from its own VCM source
+xcoil inp inn ct coil
+vct ctv 0 0.9
+rct ctv ctr 20
+lct ctr ct 2n
+
+* reset held for four cycles
+vrst rstv 0 pwl(0 {vddd} 400n {vddd} 400.5n 0)
+rrst rstv rst 50
+
+xdut vdda vddd 0 clk inp inn vrefp vrefn vcm vcmi ibias rst dout tulbpsd
+cdout dout 0 20f
+
+.tran 0.2n 17.5u 0 0.2n
+
+.control
+save v(dout) v(xdut.strobe) v(inp) v(inn) v(xdut.u1p) v(xdut.u1n) v(xdut.w2p) v(xdut.w2n)
++ v(vdda) v(vddd) v(vrefp) v(vrefn) v(vcm) v(vcmi) v(ibias)
++ i(v.xsup.vdda) i(v.xsup.vddd) i(v.xref.vp) i(v.xref.vn) i(v.xref.vc) i(v.xref.vi)
+run
+rusage everything
+
+* power into every supply and reference pin, settled part of the run
+let pin = -v(vdda)*i(v.xsup.vdda) - v(vddd)*i(v.xsup.vddd) - v(vrefp)*i(v.xref.vp) - v(vrefn)*i(v.xref.vn) - v(vcm)*i(v.xref.vc) - v(vcmi)*i(v.xref.vi) + v(ibias)*20e-6
+meas tran pavg avg pin from=4u to=17u
+if pavg > 0
+  let power_mw = pavg*1e3
+  echo "power_mw = $&power_mw"
+end
+let ivdda = -i(v.xsup.vdda)
+let ivddd = -i(v.xsup.vddd)
+meas tran idda avg ivdda from=4u to=17u
+meas tran iddd avg ivddd from=4u to=17u
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata modulator_wave.txt v(xdut.strobe) v(dout) v(inp) v(inn) v(xdut.u1p) v(xdut.u1n) v(xdut.w2p) v(xdut.w2n)
+.endc
+.end

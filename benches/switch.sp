@@ -1,0 +1,137 @@
+* switch on-resistance: bootsw over the signal range, nswitch and pswitch at their levels
+
+.include $ROOT/benches/include/supplies.spice
+
+.subckt benchinv in out vdd vss wp=2 wn=1
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w={wn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends benchinv
+
+xsup vdda vddd 0 supplies
+
+* enable 45 ns high every 100 ns, as from the clock generator
+ven ensrc 0 pulse(0 {vddd} 20n 0.3n 0.3n 44.7n 100n)
+rven ensrc en0 50
+xd1 en0 en1 vddd 0 benchinv wp=2 wn=1
+xd2 en1 en vddd 0 benchinv wp=8 wn=4
+
+* bootsw at six levels of A, B pulled 0.1 V above through 1 kohm
+va0 na0 0 0.4
+ra0 na0 a0 50
+vb0 nb0 0 0.5
+rb0 nb0 b0 1k
+xs0 a0 b0 en vdda 0 bootsw
+va1 na1 0 0.6
+ra1 na1 a1 50
+vb1 nb1 0 0.7
+rb1 nb1 b1 1k
+xs1 a1 b1 en vdda 0 bootsw
+va2 na2 0 0.8
+ra2 na2 a2 50
+vb2 nb2 0 0.9
+rb2 nb2 b2 1k
+xs2 a2 b2 en vdda 0 bootsw
+va3 na3 0 1.0
+ra3 na3 a3 50
+vb3 nb3 0 1.1
+rb3 nb3 b3 1k
+xs3 a3 b3 en vdda 0 bootsw
+va4 na4 0 1.2
+ra4 na4 a4 50
+vb4 nb4 0 1.3
+rb4 nb4 b4 1k
+xs4 a4 b4 en vdda 0 bootsw
+va5 na5 0 1.4
+ra5 na5 a5 50
+vb5 nb5 0 1.5
+rb5 nb5 b5 1k
+xs5 a5 b5 en vdda 0 bootsw
+
+* nswitch at VCMI and VREFN, pswitch at VREFP
+van nan 0 0.35
+ran nan an 50
+vbn nbn 0 0.45
+rbn nbn bn 1k
+xn an bn en vdda 0 nswitch
+vam nam 0 0.5
+ram nam am 50
+vbm nbm 0 0.6
+rbm nbm bm 1k
+xm am bm en vdda 0 nswitch
+vap nap 0 1.3
+rap nap ap 50
+vbp nbp 0 1.2
+rbp nbp bp 1k
+xp ap bp en vdda 0 pswitch
+
+.tran 0.05n 300n
+.save v(en) v(vdda) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5)
++ v(an) v(bn) v(am) v(bm) v(ap) v(bp) v(xs0.gate) v(xs5.gate)
+
+.control
+run
+let ok = 1
+let ron = vector(6)
+let level = vector(6)
+let i = 0
+while i < 6
+  let level[i] = 0.4 + 0.2 * i
+  meas tran va avg v(a$&i) from=240n to=260n
+  meas tran vb avg v(b$&i) from=240n to=260n
+  if ( vb - va ) <= 0
+    let ok = 0
+  end
+  let current = (level[i] + 0.1 - vb) / 1000
+  let ron[i] = (vb - va) / current
+  let r = ron[i]
+  echo "ron_a$&i = $&r"
+  let i = i + 1
+end
+
+meas tran vsupply avg v(vdda) from=240n to=260n
+meas tran gate_lo avg v(xs0.gate) from=240n to=260n
+meas tran gate_hi avg v(xs5.gate) from=240n to=260n
+let boost_lo = gate_lo - 0.4
+let boost_hi = gate_hi - 1.4
+let boost_ratio = min(boost_lo, boost_hi) / vsupply
+
+* gate edges at A = 1.4 V, from EN at half supply to 90 % of the boost and back to 10 %
+let half = vsupply / 2
+let up = 1.4 + 0.9 * boost_hi
+let down = 0.1 * gate_hi
+meas tran ten_on when v(en)=$&half rise=3
+meas tran tgate_on when v(xs5.gate)=$&up rise=3
+meas tran ten_off when v(en)=$&half fall=3
+meas tran tgate_off when v(xs5.gate)=$&down fall=3
+let ton_ns = (tgate_on - ten_on) * 1e9
+let toff_ns = (tgate_off - ten_off) * 1e9
+
+meas tran vna avg v(an) from=240n to=260n
+meas tran vnb avg v(bn) from=240n to=260n
+let nswitch_ron_ohm = (vnb - vna) / ((0.45 - vnb) / 1000)
+meas tran vma avg v(am) from=240n to=260n
+meas tran vmb avg v(bm) from=240n to=260n
+let nswitch_vrefn_ron_ohm = (vmb - vma) / ((0.6 - vmb) / 1000)
+meas tran vpa avg v(ap) from=240n to=260n
+meas tran vpb avg v(bp) from=240n to=260n
+let pswitch_ron_ohm = (vpa - vpb) / ((vpb - 1.2) / 1000)
+
+if ok = 1
+  let ron_max_ohm = vecmax(ron)
+  let ron_min_ohm = vecmin(ron)
+  let ron_spread = ron_max_ohm / ron_min_ohm
+  echo "ron_max_ohm = $&ron_max_ohm"
+  echo "ron_min_ohm = $&ron_min_ohm"
+  echo "ron_spread = $&ron_spread"
+  echo "boost_ratio = $&boost_ratio"
+  echo "ton_ns = $&ton_ns"
+  echo "toff_ns = $&toff_ns"
+  echo "nswitch_ron_ohm = $&nswitch_ron_ohm"
+  echo "nswitch_vrefn_ron_ohm = $&nswitch_vrefn_ron_ohm"
+  echo "pswitch_ron_ohm = $&pswitch_ron_ohm"
+else
+  echo "no current through a bootsw instance"
+end
+.endc
+
+.end

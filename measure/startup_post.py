@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Start-up figures from the startup bench's waveforms."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.modulator_post import WaveformError, column, read_waves, rising_edges  # noqa: E402
+
+VCM = 0.9
+VCMI = 0.35
+WINDOW_V = 0.05
+RELEASE_S = 1.5e-6
+TOGGLE_WINDOW_S = 0.5e-6
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    waves = read_waves(folder / "startup_wave.txt")
+    time = column(waves, "time")
+    strobe = column(waves, "v(xdut.strobe)")
+    edges = rising_edges(time, strobe, 0.5 * float(np.max(strobe)))
+    if len(edges) < 20:
+        raise WaveformError(f"{len(edges)} strobes in the run")
+
+    def at(name):
+        return np.interp(edges, time, column(waves, name))
+
+    # output common modes at the end of each phase
+    u1_cm = (at("v(xdut.u1p)") + at("v(xdut.u1n)")) / 2
+    w2_cm = (at("v(xdut.w2p)") + at("v(xdut.w2n)")) / 2
+    outside = (np.abs(u1_cm - VCM) > WINDOW_V) | (np.abs(w2_cm - VCM) > WINDOW_V)
+    cm_settled = edges[np.nonzero(outside)[0][-1] + 1] if np.any(outside) else edges[0]
+    if np.all(outside[-5:]):
+        raise WaveformError("output common mode never settles")
+
+    # decisions toggle in every window after release
+    decisions = np.interp(edges + 15e-9, time, column(waves, "v(dout)")) > 0.5 * float(np.max(strobe))
+    toggles = edges[1:][decisions[1:] != decisions[:-1]]
+    toggles = toggles[toggles > RELEASE_S]
+    if len(toggles) == 0:
+        raise WaveformError("the bitstream never toggles after release")
+    first_toggle = toggles[0]
+    windows = np.arange(first_toggle, time[-1] - TOGGLE_WINDOW_S, TOGGLE_WINDOW_S)
+    idle = [w for w in windows if not np.any((toggles >= w) & (toggles < w + TOGGLE_WINDOW_S))]
+    if idle:
+        raise WaveformError(f"no toggle in the window from {idle[0] * 1e6:.2f} us")
+
+    # input common mode of both OTAs from the first cycle after release
+    after = edges > RELEASE_S + 100e-9
+    input_error = 0.0
+    for stage in ("xres1", "xres2"):
+        cm = (at(f"v(xdut.{stage}.vgp)") + at(f"v(xdut.{stage}.vgn)")) / 2
+        input_error = max(input_error, float(np.max(np.abs(cm[after] - VCMI))))
+
+    print(f"cm_settle_us = {cm_settled * 1e6:.3f}")
+    print(f"first_toggle_us = {first_toggle * 1e6:.3f}")
+    print(f"settle_us = {max(cm_settled, first_toggle) * 1e6:.3f}")
+    print(f"in_cm_err_mv = {input_error * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Settling of res1's output in each phase, from the resonator_step bench's waveforms."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.modulator_post import WaveformError, column, read_waves, rising_edges  # noqa: E402
+
+ACCURACY = 1e-3
+STEP_WINDOW_S = (300e-9, 600e-9)
+JUMP_WINDOW_S = (800e-9, 1.5e-6)
+
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def phases(waves):
+    """(start, end) of every phase: a main phase rising to its advanced phase falling."""
+    time = column(waves, "time")
+    supply = float(np.max(column(waves, "v(p1)")))
+    spans = []
+    for main, advanced in (("v(p1)", "v(p1a)"), ("v(p2)", "v(p2a)")):
+        starts = rising_edges(time, column(waves, main), supply / 2)
+        ends = falling_edges(time, column(waves, advanced), supply / 2)
+        for start in starts:
+            later = ends[ends > start]
+            if len(later):
+                spans.append((start, later[0]))
+    if not spans:
+        raise WaveformError("no phases found")
+    return sorted(spans)
+
+
+def settling(waves, accuracy=ACCURACY):
+    """(start, step, settle time) of each phase; the step is from the previous phase's end."""
+    time = column(waves, "time")
+    output = column(waves, "v(u1p)") - column(waves, "v(u1n)")
+    results = []
+    spans = phases(waves)
+    for (_, previous_end), (start, end) in zip(spans, spans[1:]):
+        final = np.interp(end, time, output)
+        step = final - np.interp(previous_end, time, output)
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise WaveformError(f"phase at {start:.3e} s has too few points")
+        outside = np.abs(output[inside] - final) > accuracy * max(abs(step), 1e-3)
+        last = time[inside][outside][-1] if np.any(outside) else start
+        results.append((start, step, last - start))
+    return results
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    results = settling(read_waves(folder / "step_wave.txt"))
+
+    steps = [r for r in results if STEP_WINDOW_S[0] <= r[0] <= STEP_WINDOW_S[1] and abs(r[1]) > 0.3]
+    if len(steps) < 2:
+        raise WaveformError(f"{len(steps)} steps of 0.4 V found, at least 2 expected")
+    print(f"steps = {len(steps)}")
+    print(f"step_v = {max(abs(r[1]) for r in steps):.4f}")
+    print(f"settle_ns = {max(r[2] for r in steps) * 1e9:.3f}")
+
+    jumps = [r for r in results if JUMP_WINDOW_S[0] <= r[0] <= JUMP_WINDOW_S[1]]
+    if not jumps:
+        raise WaveformError("no phase in the jump window")
+    largest = max(jumps, key=lambda r: abs(r[1]))
+    print(f"jump_v = {abs(largest[1]):.4f}")
+    print(f"settle_jump_ns = {largest[2] * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

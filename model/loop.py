@@ -1,0 +1,252 @@
+"""Behavioural loop of the double-sampled bandpass modulator.
+
+The switch schedule below is the source of the loop: each resonator path
+samples in one phase, delivers in the next into its own integrating pair,
+and is reconnected with its sides exchanged at every use. The difference
+equations are derived from that schedule, simulated path by path, and the
+capacitor ratios are chosen from an amplitude sweep."""
+
+import argparse
+import itertools
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parents[1]))
+
+from measure.spectrum import FS, F_CARRIER, NFFT, sndr_db  # noqa: E402
+
+FULL_SCALE_V = 0.8          # VREFP - VREFN, differential peak
+STATE_LIMIT_V = 0.7         # design target for |u1|, |w2|
+THERMAL_DBFS = -87.0        # in-band thermal noise estimate at 85 C
+UNIT_FF = 120.0             # one cap_mim_m3_1 unit
+CI1_UNITS = 20
+CI2_UNITS = 5
+
+
+@dataclass(frozen=True)
+class Resonator:
+    name: str
+    sample_from: str        # "x" or the previous resonator's output
+    sample_ratio: float     # Cs / Ci
+    dac_ratio: float        # Cd / Ci (the shared Cs1 carries the DAC in res1)
+    dac_delay: int          # phases from decision to delivery, set by the pipeline
+    dac_sign: int           # +1 adds v, -1 subtracts it
+
+
+# Phases a path waits between two uses of the OTA, and the sign of its
+# integrating pair when it is reconnected with its sides exchanged.
+PATH_PERIOD = 2
+EXCHANGE_SIGN = -1
+SAMPLE_DELAY = 1            # sampled in one phase, delivered in the next
+
+
+def schedule(k1, c1, a2):
+    """The two resonators as the switch schedule builds them."""
+    return (
+        Resonator("u1", "x", k1, k1, 3, -1),
+        Resonator("w2", "u1", c1, a2, 2, +1),
+    )
+
+
+def equations(resonators):
+    """The difference equations that the schedule gives, as text."""
+    lines = []
+    for res in resonators:
+        dac = "-" if res.dac_sign < 0 else "+"
+        if res.sample_from == "x" and res.dac_ratio == res.sample_ratio:
+            body = f"{res.sample_ratio:g} (x[n-{SAMPLE_DELAY}] {dac} v[n-{res.dac_delay}])"
+        else:
+            body = (f"{res.sample_ratio:g} {res.sample_from}[n-{SAMPLE_DELAY}] "
+                    f"{dac} {res.dac_ratio:g} v[n-{res.dac_delay}]")
+        self_sign = "-" if EXCHANGE_SIGN < 0 else "+"
+        lines.append(f"{res.name}[n] = {self_sign}{res.name}[n-{PATH_PERIOD}] + {body}")
+    lines.append("v[n] = sign(w2[n])")
+    return lines
+
+
+def loop_filter_poles(resonators, gain=1.0):
+    """Poles of the noise transfer function for a linear quantizer gain."""
+    size = 16
+    # state vector: u1, w2 and v histories, built by one step of the equations
+    def step_matrix():
+        names = ["u1", "w2", "v"]
+        index = {(name, lag): i for i, (name, lag) in
+                 enumerate((n, l) for n in names for l in range(1, 6))}
+        dim = len(index)
+        matrix = np.zeros((dim, dim))
+        new = {}
+        for res in resonators:
+            row = np.zeros(dim)
+            row[index[(res.name, PATH_PERIOD)]] += EXCHANGE_SIGN
+            if res.sample_from != "x":
+                row[index[(res.sample_from, SAMPLE_DELAY)]] += res.sample_ratio
+            row[index[("v", res.dac_delay)]] += res.dac_sign * res.dac_ratio
+            new[res.name] = row
+        new["v"] = gain * new["w2"]
+        for name in names:
+            matrix[index[(name, 1)]] = new[name]
+            for lag in range(2, 6):
+                matrix[index[(name, lag)], index[(name, lag - 1)]] = 1.0
+        return matrix
+    del size
+    return np.linalg.eigvals(step_matrix())
+
+
+def simulate(resonators, x, thermal_dbfs=None, seed=1, clip_v=None):
+    """Path-level simulation of the schedule. Returns v, u1, w2 (u1, w2 in volts)."""
+    count = len(x)
+    rng = np.random.default_rng(seed)
+    if thermal_dbfs is not None:
+        # white noise whose in-band share (100 kHz of fs/2) sits at thermal_dbfs
+        sigma = 10 ** (thermal_dbfs / 20) / math.sqrt(2) * math.sqrt((FS / 2) / 100e3)
+        x = x + rng.normal(0.0, sigma, count)
+    first, second = resonators
+    # each path keeps its integrating pair's charge in its own frame
+    held = {res.name: [0.0, 0.0] for res in resonators}
+    uses = {res.name: [0, 0] for res in resonators}
+    out = {res.name: np.zeros(count) for res in resonators}
+    v = np.zeros(count)
+    sources = {"x": x}
+    for n in range(count):
+        path = n % 2
+        for res in (first, second):
+            source = sources[res.sample_from] if res.sample_from != "x" else x
+            sampled = source[n - SAMPLE_DELAY] if n >= SAMPLE_DELAY else 0.0
+            decision = v[n - res.dac_delay] if n >= res.dac_delay else 0.0
+            charge = res.sample_ratio * sampled + res.dac_sign * res.dac_ratio * decision
+            # straight on even uses, crossed on odd ones
+            frame = 1 if uses[res.name][path] % 2 == 0 else EXCHANGE_SIGN
+            held[res.name][path] += frame * charge
+            if clip_v is not None:
+                limit = clip_v / FULL_SCALE_V
+                held[res.name][path] = max(-limit, min(limit, held[res.name][path]))
+            uses[res.name][path] += 1
+            out[res.name][n] = frame * held[res.name][path]
+            sources[res.name] = out[res.name]
+        v[n] = 1.0 if out[second.name][n] >= 0 else -1.0
+    return v, out[first.name] * FULL_SCALE_V, out[second.name] * FULL_SCALE_V
+
+
+def simulate_equations(resonators, x):
+    """The derived difference equations, for cross-checking the path simulation."""
+    count = len(x)
+    state = {res.name: np.zeros(count) for res in resonators}
+    v = np.zeros(count)
+    for n in range(count):
+        for res in resonators:
+            source = x if res.sample_from == "x" else state[res.sample_from]
+            previous = state[res.name][n - PATH_PERIOD] if n >= PATH_PERIOD else 0.0
+            sampled = source[n - SAMPLE_DELAY] if n >= SAMPLE_DELAY else 0.0
+            decision = v[n - res.dac_delay] if n >= res.dac_delay else 0.0
+            state[res.name][n] = (EXCHANGE_SIGN * previous + res.sample_ratio * sampled
+                                  + res.dac_sign * res.dac_ratio * decision)
+        v[n] = 1.0 if state[resonators[-1].name][n] >= 0 else -1.0
+    return v, state[resonators[0].name] * FULL_SCALE_V, state[resonators[1].name] * FULL_SCALE_V
+
+
+def carrier(amplitude_dbfs, count, settle=512):
+    """A coherent carrier near 5 MHz, an odd number of cycles in the record."""
+    cycles = NFFT // 4 + 11
+    frequency = cycles * FS / NFFT
+    n = np.arange(count + settle)
+    return frequency, 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * frequency * n / FS + 0.3)
+
+
+def run_point(resonators, amplitude_dbfs, thermal_dbfs=None, settle=512):
+    frequency, x = carrier(amplitude_dbfs, NFFT, settle)
+    v, u1, w2 = simulate(resonators, x, thermal_dbfs)
+    bits = v[settle:]
+    return (sndr_db(bits, frequency=frequency),
+            float(np.max(np.abs(u1))), float(np.max(np.abs(w2))))
+
+
+SWEEP_DBFS = tuple(range(-60, -9, 5)) + tuple(range(-9, 0))
+
+
+def sweep(resonators, amplitudes=SWEEP_DBFS, thermal_dbfs=None):
+    return [(a,) + run_point(resonators, a, thermal_dbfs) for a in amplitudes]
+
+
+def holes(points, tolerance_db=3.0):
+    """Amplitudes up to -3 dBFS where SNDR falls below a lower amplitude's by more than the tolerance."""
+    found = []
+    best = -math.inf
+    for amplitude, value, *_ in points:
+        if amplitude <= -3 and value < best - tolerance_db:
+            found.append(amplitude)
+        best = max(best, value)
+    return found
+
+
+def stable(resonators, gains=(0.5, 1.0, 2.0)):
+    return all(np.max(np.abs(loop_filter_poles(resonators, g))) < 1 for g in gains)
+
+
+def choose(k1_units=(4, 5, 6), c1_units=(2, 3, 4), a2_units=(1, 2, 3), amplitudes=SWEEP_DBFS):
+    """Search ratios of whole capacitor units; keep stable sets with no hole and
+    states within target, and take the best SQNR at -6 dBFS then -3 dBFS."""
+    candidates = []
+    for cs1, cs2, cd2 in itertools.product(k1_units, c1_units, a2_units):
+        k1, c1, a2 = cs1 / CI1_UNITS, cs2 / CI2_UNITS, cd2 / CI2_UNITS
+        resonators = schedule(k1, c1, a2)
+        if not stable(resonators):
+            continue
+        points = sweep(resonators, amplitudes)
+        at = {p[0]: p for p in points}
+        if holes(points) or at[-3][2] > STATE_LIMIT_V or at[-3][3] > STATE_LIMIT_V:
+            continue
+        candidates.append((min(at[-6][1], at[-3][1]), (k1, c1, a2), points))
+    if not candidates:
+        raise RuntimeError("no coefficient set passed")
+    candidates.sort(key=lambda item: item[0], reverse=True)
+    return candidates
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--search", action="store_true", help="search the unit-ratio grid")
+    parser.add_argument("--k1", type=float, default=0.25)
+    parser.add_argument("--c1", type=float, default=0.6)
+    parser.add_argument("--a2", type=float, default=0.4)
+    args = parser.parse_args(argv)
+
+    if args.search:
+        ranked = choose()
+        for score, (k1, c1, a2), _ in ranked[:5]:
+            print(f"k1 {k1:.3f}  c1 {c1:.3f}  a2 {a2:.3f}  worst of -6/-3 dBFS SQNR {score:.1f} dB")
+        k1, c1, a2 = ranked[0][1]
+    else:
+        k1, c1, a2 = args.k1, args.c1, args.a2
+
+    resonators = schedule(k1, c1, a2)
+    print("equations from the switch schedule:")
+    for line in equations(resonators):
+        print("  " + line)
+    poles = loop_filter_poles(resonators)
+    print(f"largest pole radius = {np.max(np.abs(poles)):.4f}")
+    print(f"poles_inside = {int(stable(resonators))}")
+
+    points = sweep(resonators)
+    print("amplitude_dbfs  sqnr_db  peak_u1_v  peak_w2_v")
+    for amplitude, value, u1, w2 in points:
+        print(f"{amplitude:14d}  {value:7.1f}  {u1:9.3f}  {w2:9.3f}")
+    at = {p[0]: p for p in points}
+    print(f"holes = {len(holes(points))}")
+    print(f"sqnr_3dbfs_db = {at[-3][1]:.2f}")
+    print(f"peak_u1_v = {at[-3][2]:.3f}")
+    print(f"peak_w2_v = {at[-3][3]:.3f}")
+    sndr, _, _ = run_point(resonators, -3, THERMAL_DBFS)
+    print(f"sndr_3dbfs_thermal_db = {sndr:.2f}")
+    units = {"Cs1": k1 * CI1_UNITS, "Ci1": CI1_UNITS, "Cs2": c1 * CI2_UNITS,
+             "Cd2": a2 * CI2_UNITS, "Ci2": CI2_UNITS}
+    print("capacitors (units of %.0f fF): " % UNIT_FF
+          + "  ".join(f"{name} {count:g}" for name, count in units.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

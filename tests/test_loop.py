@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from model.loop import (THERMAL_DBFS, equations, holes, loop_filter_poles, run_point,
+                        schedule, simulate, simulate_equations, stable)
+
+PLAN = schedule(0.25, 0.6, 0.4)
+
+
+def test_schedule_gives_the_loop_equations():
+    assert equations(PLAN) == [
+        "u1[n] = -u1[n-2] + 0.25 (x[n-1] - v[n-3])",
+        "w2[n] = -w2[n-2] + 0.6 u1[n-1] + 0.4 v[n-2]",
+        "v[n] = sign(w2[n])",
+    ]
+
+
+def test_path_simulation_matches_the_equations():
+    n = np.arange(600)
+    x = 0.5 * np.sin(2 * np.pi * 0.2513 * n)
+    by_path = simulate(PLAN, x)
+    by_equation = simulate_equations(PLAN, x)
+    for left, right in zip(by_path, by_equation):
+        assert np.allclose(left, right)
+
+
+def test_every_pole_inside_the_unit_circle():
+    assert np.max(np.abs(loop_filter_poles(PLAN))) < 1
+    assert stable(PLAN)
+
+
+def test_single_delay_dacs_are_caught_unstable():
+    # every DAC one phase after its decision makes the denominator palindromic
+    bad = schedule(0.25, 0.6, 0.4)
+    bad = tuple(type(r)(r.name, r.sample_from, r.sample_ratio, r.dac_ratio, 1, r.dac_sign)
+                for r in bad)
+    assert not stable(bad)
+
+
+def test_resonator_alternates_sign_every_two_samples():
+    # an impulse into res1 alone rings at fs/4: +, 0, -, 0, +
+    x = np.zeros(12)
+    x[0] = 1.0
+    first = schedule(0.25, 0.6, 0.4)
+    # open the loop by a DAC that never fires
+    open_loop = tuple(type(r)(r.name, r.sample_from, r.sample_ratio, 0.0, r.dac_delay,
+                              r.dac_sign) for r in first)
+    _, u1, _ = simulate(open_loop, x)
+    assert np.allclose(u1[1:8] / (0.25 * 0.8), [1, 0, -1, 0, 1, 0, -1])
+
+
+def test_behavioural_sqnr_and_state_peaks_at_minus_3_dbfs():
+    sqnr, u1, w2 = run_point(PLAN, -3)
+    assert sqnr >= 75
+    assert u1 <= 0.7 and w2 <= 0.7
+
+
+def test_thermal_noise_lowers_sndr():
+    clean, _, _ = run_point(PLAN, -3)
+    noisy, _, _ = run_point(PLAN, -3, THERMAL_DBFS)
+    assert noisy < clean
+
+
+def test_holes_finds_a_collapse():
+    points = [(-20, 55.0), (-10, 66.0), (-6, 40.0), (-3, 75.0)]
+    assert holes(points) == [-6]
+    assert holes([(-20, 55.0), (-6, 70.0), (-3, 74.0)]) == []

@@ -1,0 +1,120 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.spectrum import (BANDWIDTH, FS, NFFT, BitstreamError, read_bitstream,
+                              sndr_db, tone_error_db, tone_fit, worst)
+
+CARRIER = (NFFT // 4 + 11) * FS / NFFT
+
+
+def tone(amplitude, count, frequency=CARRIER, phase=0.4):
+    n = np.arange(count)
+    return amplitude * np.cos(2 * np.pi * frequency * n / FS + phase)
+
+
+def noise_for_sndr(amplitude, sndr, count, seed):
+    # in-band noise as equal tones on every bin within 40 kHz of the carrier
+    # (random phases), so its band power is known exactly
+    in_band = (amplitude ** 2 / 2) / 10 ** (sndr / 10)
+    rng = np.random.default_rng(seed)
+    n = np.arange(count)
+    centre = round(CARRIER * count / FS)
+    span = int(40e3 * count / FS)
+    bins = [b for b in range(centre - span, centre + span + 1) if b != centre]
+    each = math.sqrt(2 * in_band / len(bins))
+    noise = np.zeros(count)
+    for b in bins:
+        noise += each * np.cos(2 * np.pi * b * n / count + rng.uniform(0, 2 * np.pi))
+    return noise
+
+
+def test_fit_recovers_amplitude_and_phase():
+    amplitude, phase, residual = tone_fit(tone(0.37, 256, 5e6, 0.4) + 0.01, 5e6, FS)
+    assert amplitude == pytest.approx(0.37, abs=1e-9)
+    assert phase == pytest.approx(0.4, abs=1e-9)
+    assert np.max(np.abs(residual)) < 1e-9
+
+
+def test_tone_error_reads_zero_for_the_input():
+    assert tone_error_db(tone(0.5, 256, 5e6), 0.5) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_tone_error_catches_a_factor_of_two():
+    assert tone_error_db(tone(0.5, 256, 5e6), 0.25) == pytest.approx(6.02, abs=0.01)
+    assert tone_error_db(tone(0.25, 256, 5e6), 0.5) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_tone_error_of_a_bitstream_from_the_loop():
+    # a coarse +-1 stream still carries the input's carrier
+    from model.loop import schedule, simulate
+    n = np.arange(256 + 512)
+    x = 0.5 * np.sin(2 * np.pi * n / 4 + 0.2)
+    v, _, _ = simulate(schedule(0.25, 0.6, 0.4), x)
+    assert abs(tone_error_db(v[512:], 0.5)) < 1.0
+    assert abs(tone_error_db(v[512:], 1.0)) > 5.0
+
+
+def test_known_sndr():
+    signal = tone(0.5, NFFT) + noise_for_sndr(0.5, 75.0, NFFT, seed=3)
+    assert sndr_db(signal, frequency=CARRIER) == pytest.approx(75.0, abs=0.5)
+
+
+def test_doubled_noise_reads_3_db_lower():
+    base = noise_for_sndr(0.5, 75.0, NFFT, seed=3)
+    signal = tone(0.5, NFFT) + math.sqrt(2) * base
+    assert sndr_db(signal, frequency=CARRIER) == pytest.approx(72.0, abs=0.5)
+
+
+def test_tone_leakage_does_not_reach_the_band():
+    # a clean tone far above the window's leakage floor still reads its own noise
+    signal = tone(0.7, NFFT) + noise_for_sndr(0.7, 90.0, NFFT, seed=5)
+    assert sndr_db(signal, frequency=CARRIER) == pytest.approx(90.0, abs=0.7)
+
+
+def test_sndr_needs_the_whole_record():
+    with pytest.raises(ValueError):
+        sndr_db(tone(0.5, NFFT - 1), frequency=CARRIER)
+
+
+def test_bitstream_reads_both_codings(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("1\n0\n+1\n-1\n")
+    assert list(read_bitstream(path, 4)) == [1, -1, 1, -1]
+
+
+def test_truncated_bitstream_fails(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("1\n0\n" * 100)
+    with pytest.raises(BitstreamError):
+        read_bitstream(path, 256)
+
+
+def test_garbled_bitstream_fails(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("1\n0\n0.5\n1\n")
+    with pytest.raises(BitstreamError):
+        read_bitstream(path, 4)
+
+
+def test_missing_bitstream_fails(tmp_path):
+    with pytest.raises(OSError):
+        read_bitstream(tmp_path / "none.txt", 4)
+
+
+@pytest.mark.parametrize("values", [(55.2, 61.0), (61.0, 55.2)])
+def test_worst_margin_is_the_smaller_in_either_order(values):
+    assert worst(values, "min") == 55.2
+
+
+@pytest.mark.parametrize("values", [(3.1, 4.4), (4.4, 3.1)])
+def test_worst_delay_is_the_larger_in_either_order(values):
+    assert worst(values, "max") == 4.4
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(ValueError):
+        worst([], "min")
+    with pytest.raises(ValueError):
+        worst([1.0, float("nan")], "min")

@@ -1,0 +1,88 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -300 0 0 {name=p1 lab=A}
+C {iopin.sym} -600 -260 0 0 {name=p2 lab=B}
+C {ipin.sym} -600 -220 0 0 {name=p3 lab=EN}
+C {iopin.sym} -600 -180 0 0 {name=p4 lab=VDDA}
+C {iopin.sym} -600 -140 0 0 {name=p5 lab=VSS}
+T {switch} 0 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=MS L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=A}
+C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=B}
+C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=GATE}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VSS}
+T {LVT for overdrive at 1.4 V. Gate to body reaches A + VDDA (3.2 V at ff_hot), beyond the 1.98 V rating} 50 -310 0 0 0.2 0.2 {}
+T {bootstrap capacitor} 0 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=CB model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -130 0 0 {name=l5 lab=TOP}
+C {lab_pin.sym} 0 -70 0 0 {name=l6 lab=BOT}
+T {300 fF. Charge sharing with GATE and TOP parasitics must leave at least 0.85 VDDA at ff_hot} 50 -110 0 0 0.2 0.2 {}
+T {charge while EN low} 0 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MC L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 50 0 0 {name=l7 lab=VDDA}
+C {lab_pin.sym} 20 110 0 0 {name=l8 lab=TOP}
+C {lab_pin.sym} -20 80 0 0 {name=l9 lab=GATE}
+C {lab_pin.sym} 20 80 0 0 {name=l10 lab=TOP}
+T {well on TOP, which rises above VDDA} 50 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MD L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l11 lab=BOT}
+C {lab_pin.sym} 20 230 0 0 {name=l12 lab=VSS}
+C {lab_pin.sym} -20 200 0 0 {name=l13 lab=ENB}
+C {lab_pin.sym} 20 200 0 0 {name=l14 lab=VSS}
+T {connect across A and GATE while EN high} 500 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 0 {name=l15 lab=TOP}
+C {lab_pin.sym} 520 -270 0 0 {name=l16 lab=GATE}
+C {lab_pin.sym} 480 -300 0 0 {name=l17 lab=SEL}
+C {lab_pin.sym} 520 -300 0 0 {name=l18 lab=TOP}
+T {sets the turn-on time} 550 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -180 0 0 {name=MA L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -210 0 0 {name=l19 lab=A}
+C {lab_pin.sym} 520 -150 0 0 {name=l20 lab=BOT}
+C {lab_pin.sym} 480 -180 0 0 {name=l21 lab=GATE}
+C {lab_pin.sym} 520 -180 0 0 {name=l22 lab=VSS}
+T {gate to body exceeds 1.98 V as for MS} 550 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MX L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -90 0 0 {name=l23 lab=SEL}
+C {lab_pin.sym} 520 -30 0 0 {name=l24 lab=BOT}
+C {lab_pin.sym} 480 -60 0 0 {name=l25 lab=GATE}
+C {lab_pin.sym} 520 -60 0 0 {name=l26 lab=VSS}
+T {holds SEL on BOT so MP sees exactly -VDDA} 550 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=MT L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 30 0 0 {name=l27 lab=SEL}
+C {lab_pin.sym} 520 90 0 0 {name=l28 lab=BOT}
+C {lab_pin.sym} 480 60 0 0 {name=l29 lab=EN}
+C {lab_pin.sym} 520 60 0 0 {name=l30 lab=VSS}
+T {starts the turn-on while BOT is still at VSS} 550 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 180 0 0 {name=MU L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 150 0 0 {name=l31 lab=VDDA}
+C {lab_pin.sym} 520 210 0 0 {name=l32 lab=SEL}
+C {lab_pin.sym} 480 180 0 0 {name=l33 lab=EN}
+C {lab_pin.sym} 520 180 0 0 {name=l34 lab=VDDA}
+T {turn off} 1000 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MK L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=l35 lab=GATE}
+C {lab_pin.sym} 1020 -270 0 0 {name=l36 lab=KILL}
+C {lab_pin.sym} 980 -300 0 0 {name=l37 lab=VDDA}
+C {lab_pin.sym} 1020 -300 0 0 {name=l38 lab=VSS}
+T {cascode keeps ML below VDDA while GATE is boosted. MK itself sees up to 2.35 V drain to source at ff_hot while off} 1050 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -180 0 0 {name=ML L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -210 0 0 {name=l39 lab=KILL}
+C {lab_pin.sym} 1020 -150 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 980 -180 0 0 {name=l41 lab=ENB}
+C {lab_pin.sym} 1020 -180 0 0 {name=l42 lab=VSS}
+T {enable inverter} 1000 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 20 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -10 0 0 {name=l43 lab=VDDA}
+C {lab_pin.sym} 1020 50 0 0 {name=l44 lab=ENB}
+C {lab_pin.sym} 980 20 0 0 {name=l45 lab=EN}
+C {lab_pin.sym} 1020 20 0 0 {name=l46 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 140 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 110 0 0 {name=l47 lab=ENB}
+C {lab_pin.sym} 1020 170 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 980 140 0 0 {name=l49 lab=EN}
+C {lab_pin.sym} 1020 140 0 0 {name=l50 lab=VSS}
