@@ -14,18 +14,19 @@ xgen clk rst p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax
 xdac d db strobe p1 p2 p1a p2a r1a_p r1a_n r1b_p r1b_n r2a_p r2a_n r2b_p r2b_n vddd 0 dacdrv
 
 * input +0.8 V differential for the steps, zero for the jump case
-vinp inpv 0 pwl(0 1.3 600n 1.3 601n 0.9)
-vinn innv 0 pwl(0 0.5 600n 0.5 601n 0.9)
+vinp inpv 0 pwl(0 1.3 1150n 1.3 1151n 0.9)
+vinn innv 0 pwl(0 0.5 1150n 0.5 1151n 0.9)
 rinp inpv inp 50
 rinn innv inn 50
 
-* reset twice: before the steps and before the jump case
-vrst rstv 0 pwl(0 {vddd} 300n {vddd} 300.5n 0 600n 0 600.5n {vddd} 800n {vddd} 800.5n 0)
+* reset twice: long enough at first for the common-mode loops to settle from the
+* operating point, then shortly before the jump case
+vrst rstv 0 pwl(0 {vddd} 900n {vddd} 900.5n 0 1150n 0 1150.5n {vddd} 1300n {vddd} 1300.5n 0)
 rrst rstv rst 50
 
 * decisions as the comparator's SR latch gives them: v = -1, then one +1 +1 -1 -1 burst to build the jump
-vd dv 0 pwl(0 0 835n 0 835.2n {vddd} 935n {vddd} 935.2n 0)
-vdb dbv 0 pwl(0 {vddd} 835n {vddd} 835.2n 0 935n 0 935.2n {vddd})
+vd dv 0 pwl(0 0 1335n 0 1335.2n {vddd} 1435n {vddd} 1435.2n 0)
+vdb dbv 0 pwl(0 {vddd} 1335n {vddd} 1335.2n 0 1435n 0 1435.2n {vddd})
 rd dv d 1k
 rdb dbv db 1k
 cd d 0 20f
@@ -42,7 +43,7 @@ ccmp1 w2p 0 20f
 ccmp2 w2n 0 20f
 
 .options reltol=1e-4
-.tran 0.1n 1.5u 0 0.1n
+.tran 0.1n 1.8u 0 0.1n
 
 .control
 save v(p1) v(p2) v(p1a) v(p2a) v(u1p) v(u1n)

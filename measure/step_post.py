@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.modulator_post import WaveformError, column, read_waves, rising_edges  # noqa: E402
 
 ACCURACY = 1e-3
-STEP_WINDOW_S = (300e-9, 600e-9)
-JUMP_WINDOW_S = (800e-9, 1.5e-6)
+STEP_WINDOW_S = (900e-9, 1150e-9)
+JUMP_WINDOW_S = (1300e-9, 1.8e-6)
 
 
 def falling_edges(time, signal, threshold):
