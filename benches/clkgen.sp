@@ -6,31 +6,40 @@ clkgen and dacdrv: sampling spacing, non-overlap, advance, strobe and decision o
 xsc vdda_c VDDC 0 supplies
 xsd vdda_d VDDR 0 supplies
 
-xclk CLK 0 clock
+* clock held at its mean through the operating point, so the coupling cap starts settled
+xclk CLK cref clock
+vcref cref 0 pwl(0 {vddd/2} 20n {vddd/2} 21n 0)
 .options reltol=1e-4
 vrst rstv 0 pwl(0 {vddd} 400n {vddd} 401n 0)
 rrst rstv RST 1k
 
 xcg CLK RST P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX STROBE RSTA RSTB VDDC 0 clkgen
 
-* estimated loads: next stage plus 50 fF of wire
-cp1 P1 0 350f
-cp2 P2 0 350f
-cp1a P1A 0 250f
-cp2a P2A 0 250f
-cp1s P1S 0 200f
-cp1x P1X 0 200f
-cp2s P2S 0 200f
-cp2x P2X 0 200f
-cp1as P1AS 0 150f
-cp1ax P1AX 0 150f
-cp2as P2AS 0 150f
-cp2ax P2AX 0 150f
-cp1b P1B 0 150f
-cp2b P2B 0 150f
-cst STROBE 0 100f
-crsta RSTA 0 200f
-crstb RSTB 0 200f
+* loads: gates driven in the macro (charge of a rail step, ff_hot) plus wire, 50 fF or the macro's estimate
+* switch nfet W4 3.8 fF, OTA nfet W1 0.95 fF, OTA pfet W2 1.4 fF, pswitch input 8.1 fF, bootsw EN 6.9 fF, comparator strobe 10 fF
+* P1, P2: 16 OTA nfets, 4 nswitch, 4 pswitch, 4 bootsw, 80 fF wire
+cp1 P1 0 170f
+cp2 P2 0 170f
+* P1A, P2A: 8 nswitch, 60 fF wire
+cp1a P1A 0 90f
+cp2a P2A 0 90f
+* select phases: 4 bootsw each
+cp1s P1S 0 80f
+cp1x P1X 0 80f
+cp2s P2S 0 80f
+cp2x P2X 0 80f
+* advanced select phases: 4 nswitch each
+cp1as P1AS 0 65f
+cp1ax P1AX 0 65f
+cp2as P2AS 0 65f
+cp2ax P2AX 0 65f
+* P1B, P2B: 16 OTA pfets
+cp1b P1B 0 75f
+cp2b P2B 0 75f
+cst STROBE 0 60f
+* RSTA, RSTB: 8 nswitch and 4 pswitch each
+crsta RSTA 0 115f
+crstb RSTB 0 115f
 
 * comparator latch stand-in: known decisions, 0.2 ns edges through 1k, 3 ns after each strobe
 vd dv 0 pwl(
@@ -52,15 +61,15 @@ rdb dbv DB 1k
 
 xdd D DB STROBE P1 P2 P1A P2A R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N VDDR 0 dacdrv
 
-* reference switch gates, estimated
-cr1ap R1A_P 0 100f
-cr1an R1A_N 0 100f
-cr1bp R1B_P 0 100f
-cr1bn R1B_N 0 100f
-cr2ap R2A_P 0 100f
-cr2an R2A_N 0 100f
-cr2bp R2B_P 0 100f
-cr2bn R2B_N 0 100f
+* reference switch gates: one nswitch and one pswitch each
+cr1ap R1A_P 0 62f
+cr1an R1A_N 0 62f
+cr1bp R1B_P 0 62f
+cr1bn R1B_N 0 62f
+cr2ap R2A_P 0 62f
+cr2an R2A_N 0 62f
+cr2bp R2B_P 0 62f
+cr2bn R2B_N 0 62f
 
 .control
 save v(VDDC) v(P1) v(P2) v(P1A) v(P2A) v(STROBE) v(RSTA) v(RSTB) v(P1S) v(P1X) v(P2S) v(P2X) v(P1AS) v(P1AX) v(P2AS) v(P2AX)
@@ -88,14 +97,26 @@ let checked = 0
 let rsterr = 0
 let selerr = 0
 
+* the coupling cap starts settled, so four cycles from 0.5 us are enough
+set tstop = 0.95u
+let tm0 = 0.5u
+let tm4 = tm0 + 400n
+let tedg = tm0 + 100n
+let nmax = 18
+
 foreach te 0.5n 1n 2n
   alterparam tedge=$te
   reset
-  tran 0.1n 1.45u
+  tran 0.1n $tstop
   let const.run = const.run + 1
 
+  let tm0 = const.tm0
+  let tm4 = const.tm4
+  let tedg = const.tedg
+  let nmax = const.nmax
+
   * supply level from the run itself
-  meas tran vdm avg v(VDDC) from=1.0u to=1.4u
+  meas tran vdm avg v(VDDC) from=$&tm0 to=$&tm4
   let half = vdm/2
   let lo = vdm/10
   let hi = vdm*0.9
@@ -115,7 +136,7 @@ foreach te 0.5n 1n 2n
   let slow = 1
   let k = 0
   while k lt 4
-    let t0 = 1.0u + k*100n
+    let t0 = tm0 + k*100n
     let td = t0 + 50n
     let fa1 = -1
     let fa2 = -1
@@ -193,8 +214,8 @@ foreach te 0.5n 1n 2n
   foreach node P1 P2 P1A P2A P1S P2X P1AS P2AX STROBE
     let tr = -1
     let tf = -1
-    meas tran tr trig v($node) val=$&lo rise=1 td=1.1u targ v($node) val=$&hi rise=1 td=1.1u
-    meas tran tf trig v($node) val=$&hi fall=1 td=1.1u targ v($node) val=$&lo fall=1 td=1.1u
+    meas tran tr trig v($node) val=$&lo rise=1 td=$&tedg targ v($node) val=$&hi rise=1 td=$&tedg
+    meas tran tf trig v($node) val=$&hi fall=1 td=$&tedg targ v($node) val=$&lo fall=1 td=$&tedg
     if tr lt 0 or tf lt 0
       let edge = 1
     end
@@ -205,7 +226,7 @@ foreach te 0.5n 1n 2n
   let selerr = 0
   let k = 0
   while k lt 3
-    let tm1 = 1.0u + k*100n + 50n
+    let tm1 = tm0 + k*100n + 50n
     let tm2 = tm1 + 50n
     let tm1n = tm1 + 100n
     let tm2n = tm2 + 100n
@@ -228,11 +249,11 @@ foreach te 0.5n 1n 2n
     let k = k + 1
   end
 
-  * decision order, mid-phase, phases 3 to 27
+  * decision order, mid-phase, from phase 3
   let daterr = 0
   let checked = 0
   let n = 3
-  while n lt 28
+  while n lt nmax
     let tm = 25n + n*50n + 25n
     meas tran r2ap find v(R2A_P) at=$&tm
     meas tran r2an find v(R2A_N) at=$&tm
@@ -266,15 +287,15 @@ foreach te 0.5n 1n 2n
   meas tran ra_off find v(RSTA) at=150n
   meas tran rb_on find v(RSTB) at=150n
   meas tran rb_off find v(RSTB) at=100n
-  meas tran ra_late max v(RSTA) from=0.5u to=1.45u
-  meas tran rb_late max v(RSTB) from=0.5u to=1.45u
+  meas tran ra_late max v(RSTA) from=0.5u to=$&tm4
+  meas tran rb_late max v(RSTB) from=0.5u to=$&tm4
   if ra_on lt hi or rb_on lt hi or ra_off gt lo or rb_off gt lo or ra_late gt lo or rb_late gt lo
     let rsterr = 1
   end
 
   * supply current over four cycles
-  meas tran ic avg i(v.xsc.vddd) from=1.0u to=1.4u
-  meas tran id avg i(v.xsd.vddd) from=1.0u to=1.4u
+  meas tran ic avg i(v.xsc.vddd) from=$&tm0 to=$&tm4
+  meas tran id avg i(v.xsd.vddd) from=$&tm0 to=$&tm4
 
   let errps = err*1e12
   echo "run tedge = $te: spacing_err_ps = $&errps"

@@ -16,6 +16,7 @@ FULL_SCALE_V = 0.8
 SETTLED_FROM_S = 3.6e-6      # reset (0.4 us) plus 32 cycles
 SAMPLES = 256
 DECISION_DELAY_S = 15e-9     # strobe edge to a settled SR-latch output
+BEFORE_EDGE_S = 2e-9         # states are read before the advanced edge disturbs them
 
 
 class WaveformError(ValueError):
@@ -94,8 +95,8 @@ def main():
     print(f"tone_err_db = {error:.4f}")
 
     # states at the end of each phase, over the settled record
-    u1 = differential(waves, "v(xdut.u1p)", "v(xdut.u1n)", instants)
-    w2 = differential(waves, "v(xdut.w2p)", "v(xdut.w2n)", instants)
+    u1 = differential(waves, "v(xdut.u1p)", "v(xdut.u1n)", instants - BEFORE_EDGE_S)
+    w2 = differential(waves, "v(xdut.w2p)", "v(xdut.w2n)", instants - BEFORE_EDGE_S)
     print(f"peak_u1_v = {np.max(np.abs(u1)):.4f}")
     print(f"peak_w2_v = {np.max(np.abs(w2)):.4f}")
 

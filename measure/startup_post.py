@@ -16,6 +16,9 @@ VCMI = 0.35
 WINDOW_V = 0.05
 RELEASE_S = 1.5e-6
 TOGGLE_WINDOW_S = 0.5e-6
+# States are read just before the advanced edge: the virtual grounds float and
+# take the switches' charge at that edge.
+BEFORE_EDGE_S = 2e-9
 
 
 def main():
@@ -28,7 +31,7 @@ def main():
         raise WaveformError(f"{len(edges)} strobes in the run")
 
     def at(name):
-        return np.interp(edges, time, column(waves, name))
+        return np.interp(edges - BEFORE_EDGE_S, time, column(waves, name))
 
     # output common modes at the end of each phase
     u1_cm = (at("v(xdut.u1p)") + at("v(xdut.u1n)")) / 2

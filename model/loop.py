@@ -21,7 +21,9 @@ from measure.spectrum import FS, F_CARRIER, NFFT, sndr_db  # noqa: E402
 
 FULL_SCALE_V = 0.8          # VREFP - VREFN, differential peak
 STATE_LIMIT_V = 0.7         # design target for |u1|, |w2|
-THERMAL_DBFS = -87.0        # in-band thermal noise estimate at 85 C
+THERMAL_DBFS = -87.0        # in-band thermal noise estimate at 85 C, Cs1 = 0.6 pF
+PLAN_K1 = 0.25
+CHOSEN = (0.25, 0.6, 0.4)   # k1, c1, a2 as built; the search must rank them first
 UNIT_FF = 120.0             # one cap_mim_m3_1 unit
 CI1_UNITS = 20
 CI2_UNITS = 5
@@ -186,39 +188,47 @@ def stable(resonators, gains=(0.5, 1.0, 2.0)):
     return all(np.max(np.abs(loop_filter_poles(resonators, g))) < 1 for g in gains)
 
 
+def thermal_for(k1):
+    """kT/C noise scales with 1/Cs1, and Cs1 = k1 Ci1 with Ci1 fixed."""
+    return THERMAL_DBFS + 10 * math.log10(PLAN_K1 / k1)
+
+
 def choose(k1_units=(4, 5, 6), c1_units=(2, 3, 4), a2_units=(1, 2, 3), amplitudes=SWEEP_DBFS):
-    """Search ratios of whole capacitor units; keep stable sets with no hole and
-    states within target, and take the best SQNR at -6 dBFS then -3 dBFS."""
+    """Search ratios of whole capacitor units. Stable sets with states within
+    target are ranked by their holes (with thermal noise as dither), then by the
+    worse SNDR of -6 and -3 dBFS."""
     candidates = []
     for cs1, cs2, cd2 in itertools.product(k1_units, c1_units, a2_units):
         k1, c1, a2 = cs1 / CI1_UNITS, cs2 / CI2_UNITS, cd2 / CI2_UNITS
         resonators = schedule(k1, c1, a2)
         if not stable(resonators):
             continue
-        points = sweep(resonators, amplitudes)
+        points = sweep(resonators, amplitudes, thermal_for(k1))
         at = {p[0]: p for p in points}
-        if holes(points) or at[-3][2] > STATE_LIMIT_V or at[-3][3] > STATE_LIMIT_V:
+        if at[-3][2] > STATE_LIMIT_V or at[-3][3] > STATE_LIMIT_V:
             continue
-        candidates.append((min(at[-6][1], at[-3][1]), (k1, c1, a2), points))
+        score = min(at[-6][1], at[-3][1])
+        candidates.append((len(holes(points)), -score, (k1, c1, a2), points))
     if not candidates:
-        raise RuntimeError("no coefficient set passed")
-    candidates.sort(key=lambda item: item[0], reverse=True)
-    return candidates
+        raise RuntimeError("no coefficient set keeps its states within target")
+    candidates.sort(key=lambda item: item[:2])
+    return [(count, -score, ratios, points) for count, score, ratios, points in candidates]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--search", action="store_true", help="search the unit-ratio grid")
-    parser.add_argument("--k1", type=float, default=0.25)
-    parser.add_argument("--c1", type=float, default=0.6)
-    parser.add_argument("--a2", type=float, default=0.4)
+    parser.add_argument("--k1", type=float, default=CHOSEN[0])
+    parser.add_argument("--c1", type=float, default=CHOSEN[1])
+    parser.add_argument("--a2", type=float, default=CHOSEN[2])
     args = parser.parse_args(argv)
 
     if args.search:
         ranked = choose()
-        for score, (k1, c1, a2), _ in ranked[:5]:
-            print(f"k1 {k1:.3f}  c1 {c1:.3f}  a2 {a2:.3f}  worst of -6/-3 dBFS SQNR {score:.1f} dB")
-        k1, c1, a2 = ranked[0][1]
+        for count, score, (k1, c1, a2), _ in ranked[:5]:
+            print(f"k1 {k1:.3f}  c1 {c1:.3f}  a2 {a2:.3f}  holes {count}  "
+                  f"worse of -6/-3 dBFS SNDR {score:.1f} dB")
+        k1, c1, a2 = ranked[0][2]
     else:
         k1, c1, a2 = args.k1, args.c1, args.a2
 
@@ -231,11 +241,14 @@ def main(argv=None):
     print(f"poles_inside = {int(stable(resonators))}")
 
     points = sweep(resonators)
-    print("amplitude_dbfs  sqnr_db  peak_u1_v  peak_w2_v")
-    for amplitude, value, u1, w2 in points:
-        print(f"{amplitude:14d}  {value:7.1f}  {u1:9.3f}  {w2:9.3f}")
+    noisy = sweep(resonators, thermal_dbfs=THERMAL_DBFS)
+    print("amplitude_dbfs  sqnr_db  sndr_db  peak_u1_v  peak_w2_v")
+    for (amplitude, value, u1, w2), (_, with_noise, _, _) in zip(points, noisy):
+        print(f"{amplitude:14d}  {value:7.1f}  {with_noise:7.1f}  {u1:9.3f}  {w2:9.3f}")
     at = {p[0]: p for p in points}
-    print(f"holes = {len(holes(points))}")
+    found = holes(noisy)
+    print("holes_dbfs = " + (" ".join(str(a) for a in found) if found else "none"))
+    print(f"holes = {len(found)}")
     print(f"sqnr_3dbfs_db = {at[-3][1]:.2f}")
     print(f"peak_u1_v = {at[-3][2]:.3f}")
     print(f"peak_w2_v = {at[-3][3]:.3f}")

@@ -4,9 +4,18 @@
 The two path cells hold many identical switches, so their schematics are
 generated from these tables; edit the tables and rerun, never the .sch."""
 
+import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.loop import CHOSEN, CI1_UNITS, CI2_UNITS  # noqa: E402
+
 UNIT = "W=7.6 L=7.6"        # one 120 fF cap_mim_m3_1 unit
+K1, C1, A2 = CHOSEN
+CS1_UNITS = round(K1 * CI1_UNITS)
+CS2_UNITS = round(C1 * CI2_UNITS)
+CD2_UNITS = round(A2 * CI2_UNITS)
 
 PORTS_COMMON = [
     ("ipin", "INP"), ("ipin", "INN"), ("iopin", "VGP"), ("iopin", "VGN"),
@@ -51,10 +60,10 @@ RES1 = {
     ],
     # name, top, bottom, units, reason
     "caps": [
-        ("CSP", "TOPP", "BOTP", 5, "Cs1 0.6 pF, k1 = 5/20"),
-        ("CSN", "TOPN", "BOTN", 5, ""),
-        ("CIP", "CIPL", "CIPR", 20, "Ci1 2.4 pF"),
-        ("CIN", "CINL", "CINR", 20, ""),
+        ("CSP", "TOPP", "BOTP", CS1_UNITS, f"Cs1, k1 = {CS1_UNITS}/{CI1_UNITS} from the loop model"),
+        ("CSN", "TOPN", "BOTN", CS1_UNITS, ""),
+        ("CIP", "CIPL", "CIPR", CI1_UNITS, f"Ci1, {CI1_UNITS} units"),
+        ("CIN", "CINL", "CINR", CI1_UNITS, ""),
     ],
 }
 
@@ -76,12 +85,12 @@ RES2 = {
         ("nswitch", "VREFN", "DBOTN", "DN", ""),
     ],
     "caps": [
-        ("CSP", "TOPP", "BOTP", 3, "Cs2 0.36 pF, c1 = 3/5"),
-        ("CSN", "TOPN", "BOTN", 3, ""),
-        ("CDP", "TOPP", "DBOTP", 2, "Cd2 0.24 pF, a2 = 2/5, shares the top plate"),
-        ("CDN", "TOPN", "DBOTN", 2, ""),
-        ("CIP", "CIPL", "CIPR", 5, "Ci2 0.6 pF, a quarter of res1"),
-        ("CIN", "CINL", "CINR", 5, ""),
+        ("CSP", "TOPP", "BOTP", CS2_UNITS, f"Cs2, c1 = {CS2_UNITS}/{CI2_UNITS} from the loop model"),
+        ("CSN", "TOPN", "BOTN", CS2_UNITS, ""),
+        ("CDP", "TOPP", "DBOTP", CD2_UNITS, f"Cd2, a2 = {CD2_UNITS}/{CI2_UNITS}, shares the top plate"),
+        ("CDN", "TOPN", "DBOTN", CD2_UNITS, ""),
+        ("CIP", "CIPL", "CIPR", CI2_UNITS, "Ci2, a quarter of res1"),
+        ("CIN", "CINL", "CINR", CI2_UNITS, ""),
     ],
 }
 

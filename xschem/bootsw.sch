@@ -28,9 +28,10 @@ C {lab_pin.sym} 20 110 0 0 {name=l8 lab=TOP}
 C {lab_pin.sym} -20 80 0 0 {name=l9 lab=GATE}
 C {lab_pin.sym} 20 80 0 0 {name=l10 lab=TOP}
 T {well on TOP, which rises above VDDA} 50 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MD L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MD L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l11 lab=BOT}
 C {lab_pin.sym} 20 230 0 0 {name=l12 lab=VSS}
+T {W=3 to overpower MA at turn-off, since with A near VDDA MK has almost no gate drive until BOT falls. W=2 takes 1 ns at ss_cold, and a wider MD raises the gate-source overshoot on MA} 50 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 200 0 0 {name=l13 lab=ENB}
 C {lab_pin.sym} 20 200 0 0 {name=l14 lab=VSS}
 T {connect across A and GATE while EN high} 500 -420 0 0 0.2 0.2 {}
@@ -46,35 +47,24 @@ C {lab_pin.sym} 520 -150 0 0 {name=l20 lab=BOT}
 C {lab_pin.sym} 480 -180 0 0 {name=l21 lab=GATE}
 C {lab_pin.sym} 520 -180 0 0 {name=l22 lab=VSS}
 T {gate to body exceeds 1.98 V as for MS} 550 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MX L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -90 0 0 {name=l23 lab=SEL}
-C {lab_pin.sym} 520 -30 0 0 {name=l24 lab=BOT}
-C {lab_pin.sym} 480 -60 0 0 {name=l25 lab=GATE}
-C {lab_pin.sym} 520 -60 0 0 {name=l26 lab=VSS}
-T {holds SEL on BOT so MP sees exactly -VDDA} 550 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=MT L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l27 lab=SEL}
 C {lab_pin.sym} 520 90 0 0 {name=l28 lab=BOT}
 C {lab_pin.sym} 480 60 0 0 {name=l29 lab=EN}
 C {lab_pin.sym} 520 60 0 0 {name=l30 lab=VSS}
-T {starts the turn-on while BOT is still at VSS} 550 50 0 0 0.2 0.2 {}
+T {ties SEL to BOT to hold the gate stress on MP at the cap voltage. Above VDDA - VT, SEL floats a little below BOT} 550 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 180 0 0 {name=MU L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 150 0 0 {name=l31 lab=VDDA}
 C {lab_pin.sym} 520 210 0 0 {name=l32 lab=SEL}
 C {lab_pin.sym} 480 180 0 0 {name=l33 lab=EN}
 C {lab_pin.sym} 520 180 0 0 {name=l34 lab=VDDA}
 T {turn off} 1000 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MK L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MK L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l35 lab=GATE}
-C {lab_pin.sym} 1020 -270 0 0 {name=l36 lab=KILL}
-C {lab_pin.sym} 980 -300 0 0 {name=l37 lab=VDDA}
+C {lab_pin.sym} 1020 -270 0 0 {name=l36 lab=BOT}
+C {lab_pin.sym} 980 -300 0 0 {name=l37 lab=SEL}
 C {lab_pin.sym} 1020 -300 0 0 {name=l38 lab=VSS}
-T {cascode keeps ML below VDDA while GATE is boosted. MK itself sees up to 2.35 V drain to source at ff_hot while off} 1050 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -180 0 0 {name=ML L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -210 0 0 {name=l39 lab=KILL}
-C {lab_pin.sym} 1020 -150 0 0 {name=l40 lab=VSS}
-C {lab_pin.sym} 980 -180 0 0 {name=l41 lab=ENB}
-C {lab_pin.sym} 1020 -180 0 0 {name=l42 lab=VSS}
+T {discharges GATE into BOT. While on it holds only the cap voltage and needs no cascode, because SEL sits at or below BOT} 1050 -310 0 0 0.2 0.2 {}
 T {enable inverter} 1000 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 20 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -10 0 0 {name=l43 lab=VDDA}

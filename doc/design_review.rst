@@ -1,0 +1,135 @@
+Design review table
+===================
+
+The plan was reviewed before design work by reading it against the specification and working
+concrete cases through it. Each row below is one finding, the fix as built, and the test or run
+that covers it. Status words: *covered* (the named run exists and passes), *open* (the run exists
+and the figure is missed, listed in ``signoff/pending``), *not built* (the part or run does not
+exist yet, listed in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 22 10
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run
+     - status
+   * - R1
+     - serious
+     - With every DAC one phase after its decision, the noise transfer function's denominator is
+       palindromic and the loop can't be stable for any coefficients.
+     - The decision pipeline in ``dacdrv`` feeds Cd2 with v[n-2] and the shared Cs1 with v[n-3].
+       The loop model derives the equations from the switch schedule and checks the poles.
+     - ``tests/test_loop.py`` (equations, poles inside the unit circle, single-delay DACs caught
+       unstable, behavioural SQNR at -3 dBFS of at least 75 dB); ``clkgen`` bench
+       ``dac_order_errors`` (each enable against the decision two and three phases earlier);
+       ``modulator`` at tt
+     - covered
+   * - R2
+     - serious
+     - Cs1/Ci1 = 0.5 puts u1 at 1.22 V differential at -3 dBFS and clipping drops SQNR to 48 dB.
+     - k1 = 0.25 (Cs1 5 units, Ci1 20 units a side a path).
+     - ``model/loop.py`` prints peak |u1| and |w2| at -3 dBFS; the ``modulator`` bench prints
+       ``peak_u1_v`` and ``peak_w2_v`` at -6 dBFS
+     - covered
+   * - R3
+     - moderate
+     - Kaiser leakage caps a band-minus-tone SNDR near 55 dB.
+     - The tone is removed by a least-squares fit before windowing (``measure/spectrum.py``).
+     - ``tests/test_spectrum.py``: 75 dB reads 75 +- 0.5 dB, doubled noise 72 +- 0.5 dB
+     - covered
+   * - R4
+     - serious
+     - A standard PMOS pair leaves the tail in triode at ss_cold.
+     - pfet_01v8_lvt pair with its n-well on the tail node, VCMI 0.35 V.
+     - ``ota_loop`` prints ``tail_headroom_v`` at every corner; ``supply_ripple``
+     - covered
+   * - R5
+     - serious
+     - No transmission gate has overdrive near 0.9 V at ss_cold.
+     - Bootstrapped NMOS switches on every swinging node (input sampling, integrating-pair output
+       plates). Switches at the fixed VCM level (reset, Cs2 and Cd2 bottom plates) are
+       transmission gates, because they only need to settle a fixed level.
+     - ``switch`` bench: ``ron_spread`` from 0.4 to 1.4 V (project row, at most 2);
+       ``resonator_step`` at ss_cold
+     - covered
+   * - R6
+     - serious
+     - A unity-gain reset cuts off the PMOS pair and leaves the loop open for microseconds.
+     - RST clears each path's integrating pair only while that path is idle (RSTA in P2, RSTB in
+       P1), so each OTA stays in a closed loop through the other path's pair at VCMI and VCM.
+       RST is held through the supply ramp.
+     - ``startup`` bench: ``settle_us`` and ``in_cm_err_mv`` after release
+     - see ``signoff/pending``
+   * - R7
+     - serious
+     - A receiver threshold fixed inside the macro turns CLK edge time into sampling skew.
+     - AC-coupled receiver biased from a matched replica inverter with input and output shorted;
+       equal gate counts to P1A and P2A.
+     - ``clkgen`` bench: ``spacing_err_ps`` with 0.5, 1 and 2 ns edges (project row, 20 ps)
+     - covered
+   * - R8
+     - moderate
+     - A 16 us record ends before 256 valid samples.
+     - 17.5 us run; the measurement refuses a record with fewer than 256 settled decisions.
+     - ``tests/test_modulator_post.py`` (truncated record fails); ``modulator`` prints ``samples``
+     - covered
+   * - R9
+     - serious
+     - The phase margin was set at a feedback factor of 0.4, and a unity-gain reset gave 42 deg.
+     - Designed at the delivery-phase feedback factor with transistor switches in the loop; the
+       reset keeps the normal feedback network.
+     - ``ota_loop``: ``pm_dm_deg``, ``pm_cm_deg`` and ``pm_rst_deg`` at every corner
+     - covered
+   * - R10
+     - moderate
+     - The half-period budget overflowed and the path-exchange jump was larger than planned.
+     - DAC level known a phase ahead; class-AB output stage.
+     - ``resonator_step``: ``settle_ns`` and the preset jump case ``settle_jump_ns``
+     - see ``signoff/pending``
+   * - R11
+     - moderate
+     - Thermal noise was counted at 5 kT/C per sample instead of about 7.
+     - Cs1 0.6 pF a side a path; thermal budget -87 dBFS in the loop model.
+     - res1 ``.noise`` into the model
+     - not built
+   * - R12
+     - moderate
+     - The modulator and start-up runs leave CI no headroom.
+     - Fixed 0.2 ns step; 1 us CPU probe (``cpu_probe`` bench); CPU seconds printed per bench.
+     - ``cpu_probe`` and the CPU line of every long bench, printed by CI
+     - see ``signoff/pending``
+   * - R13
+     - minor
+     - Reconnecting the integrating pair the same way each time gives notches at DC and fs/2.
+     - The divide-by-2 in ``clkgen`` selects the straight and crossed connections (P1S/P1X,
+       P2S/P2X).
+     - ``tests/test_loop.py`` (impulse alternates sign every two samples); ``resonator_step``
+       (the preset jump grows only with an fs/4 decision pattern)
+     - covered
+   * - R14
+     - moderate
+     - Many coefficient sets that look good at -3 dBFS collapse near -6 dBFS.
+     - Coefficients chosen from a sweep from -60 to -1 dBFS with thermal noise.
+     - ``model/loop.py --search``; every unit-ratio set shows an idle-tone dip near -35 to
+       -40 dBFS, which stays listed
+     - open
+   * - C1
+     - serious
+     - A receiver biased from its own output slices at VDD/2, not at its trip point, so the skew
+       it should remove remains.
+     - The bias comes from a matched replica inverter with input and output shorted.
+     - ``clkgen`` bench ``spacing_err_ps`` at every corner
+     - covered
+   * - C2
+     - moderate
+     - The time order of the two bits in ``dout[1:0]`` is not defined, and a swap mirrors the
+       spectrum about fs/4 while every row still passes.
+     - Rule for the controller: ``dout[1]`` holds the earlier decision (captured on the falling
+       CLK edge) and ``dout[0]`` the later one (captured on the rising edge); the logic bench must
+       check it with an asymmetric known sequence.
+     - logic bench
+     - not built
