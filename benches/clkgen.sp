@@ -6,7 +6,7 @@ clkgen and dacdrv: sampling spacing, non-overlap, advance, strobe and decision o
 xsc vdda_c VDDC 0 supplies
 xsd vdda_d VDDR 0 supplies
 
-* clock held at its mean through the operating point, so the coupling cap starts settled
+* clock held at its mean through the operating point, so the coupling cap starts near its final charge
 xclk CLK cref clock
 vcref cref 0 pwl(0 {vddd/2} 20n {vddd/2} 21n 0)
 .options reltol=1e-4
@@ -59,7 +59,7 @@ vdb dbv 0 pwl(
 rd dv D 1k
 rdb dbv DB 1k
 
-xdd D DB STROBE P1 P2 P1A P2A R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N VDDR 0 dacdrv
+xdd D DB P1A P2A R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N VDDR 0 dacdrv
 
 * reference switch gates: one nswitch and one pswitch each
 cr1ap R1A_P 0 62f
@@ -83,26 +83,26 @@ let e2 = 0
 let iclk = 0
 let idac = 0
 let errall = 0
-let gap = 1
-let advmin = 1
-let advmax = 0
-let lagmin = 1
-let erise = 1
-let efall = 1
-let shigh = 1
-let slow = 1
-let edge = 0
-let daterr = 0
-let checked = 0
-let rsterr = 0
-let selerr = 0
+let gap_all = 1
+let advmin_all = 1
+let advmax_all = 0
+let lagmin_all = 1
+let erise_all = 1
+let efall_all = 1
+let shigh_all = 1
+let slow_all = 1
+let edge_all = 0
+let daterr_all = 0
+let checked_all = 0
+let rsterr_all = 0
+let selerr_all = 0
 
-* the coupling cap starts settled, so four cycles from 0.5 us are enough
-set tstop = 0.95u
-let tm0 = 0.5u
+* the coupling cap starts near its final charge; by 0.7 us the spacing is within 1 ps of its settled value
+set tstop = 1.15u
+let tm0 = 0.7u
 let tm4 = tm0 + 400n
 let tedg = tm0 + 100n
-let nmax = 18
+let nmax = 22
 
 foreach te 0.5n 1n 2n
   alterparam tedge=$te
@@ -309,19 +309,19 @@ foreach te 0.5n 1n 2n
     let const.e2 = errps
   end
   let const.errall = max(const.errall, errps)
-  let const.gap = min(const.gap, gap)
-  let const.advmin = min(const.advmin, advmin)
-  let const.advmax = max(const.advmax, advmax)
-  let const.lagmin = min(const.lagmin, lagmin)
-  let const.erise = min(const.erise, erise)
-  let const.efall = min(const.efall, efall)
-  let const.shigh = min(const.shigh, shigh)
-  let const.slow = min(const.slow, slow)
-  let const.edge = max(const.edge, edge)
-  let const.daterr = const.daterr + daterr
-  let const.checked = const.checked + checked
-  let const.rsterr = const.rsterr + rsterr
-  let const.selerr = const.selerr + selerr
+  let const.gap_all = min(const.gap_all, gap)
+  let const.advmin_all = min(const.advmin_all, advmin)
+  let const.advmax_all = max(const.advmax_all, advmax)
+  let const.lagmin_all = min(const.lagmin_all, lagmin)
+  let const.erise_all = min(const.erise_all, erise)
+  let const.efall_all = min(const.efall_all, efall)
+  let const.shigh_all = min(const.shigh_all, shigh)
+  let const.slow_all = min(const.slow_all, slow)
+  let const.edge_all = max(const.edge_all, edge)
+  let const.daterr_all = const.daterr_all + daterr
+  let const.checked_all = const.checked_all + checked
+  let const.rsterr_all = const.rsterr_all + rsterr
+  let const.selerr_all = const.selerr_all + selerr
   if const.run eq 1
     let const.iclk = -ic*1e6
     let const.idac = -id*1e6
@@ -329,15 +329,15 @@ foreach te 0.5n 1n 2n
 end
 
 setplot const
-let gap_ns = gap*1e9
-let advance_ns = advmin*1e9
-let advance_max_ns = advmax*1e9
-let adv_rise_lag_ns = lagmin*1e9
-let dac_rise_lag_ns = erise*1e9
-let dac_fall_lead_ns = efall*1e9
-let strobe_high_ns = shigh*1e9
-let strobe_low_ns = slow*1e9
-let edge_max_ns = edge*1e9
+let gap_ns = gap_all*1e9
+let advance_ns = advmin_all*1e9
+let advance_max_ns = advmax_all*1e9
+let adv_rise_lag_ns = lagmin_all*1e9
+let dac_rise_lag_ns = erise_all*1e9
+let dac_fall_lead_ns = efall_all*1e9
+let strobe_high_ns = shigh_all*1e9
+let strobe_low_ns = slow_all*1e9
+let edge_max_ns = edge_all*1e9
 echo "spacing_err_ps = $&errall"
 echo "spacing_err_05_ps = $&e05"
 echo "spacing_err_1_ps = $&e1"
@@ -351,11 +351,12 @@ echo "dac_fall_lead_ns = $&dac_fall_lead_ns"
 echo "strobe_high_ns = $&strobe_high_ns"
 echo "strobe_low_ns = $&strobe_low_ns"
 echo "edge_max_ns = $&edge_max_ns"
-echo "select_errors = $&selerr"
-echo "rst_errors = $&rsterr"
-echo "dac_order_errors = $&daterr"
-echo "dac_phases_checked = $&checked"
+echo "select_errors = $&selerr_all"
+echo "rst_errors = $&rsterr_all"
+echo "dac_order_errors = $&daterr_all"
+echo "dac_phases_checked = $&checked_all"
 echo "clkgen_idd_ua = $&iclk"
 echo "dacdrv_idd_ua = $&idac"
+rusage time
 .endc
 .end

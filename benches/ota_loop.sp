@@ -236,5 +236,6 @@ let ugf2 = 1e-6*fu2
 echo "ugf_ota1_mhz = $&ugf1"
 echo "ugf_ota2_mhz = $&ugf2"
 echo "dc_gain_db = $&gain"
+rusage time
 .endc
 .end

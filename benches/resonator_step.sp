@@ -11,7 +11,7 @@ xclk clk 0 clock
 xbias ibias ib1 ib2 vdda 0 bias
 xgen clk rst p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax
 + strobe rsta rstb vddd 0 clkgen
-xdac d db strobe p1 p2 p1a p2a r1a_p r1a_n r1b_p r1b_n r2a_p r2a_n r2b_p r2b_n vddd 0 dacdrv
+xdac d db p1a p2a r1a_p r1a_n r1b_p r1b_n r2a_p r2a_n r2b_p r2b_n vddd 0 dacdrv
 
 * input +0.8 V differential for the steps, zero for the jump case
 vinp inpv 0 pwl(0 1.3 1150n 1.3 1151n 0.9)

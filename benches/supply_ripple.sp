@@ -48,5 +48,6 @@ let vo = abs(v(OUTP)-v(OUTN))
 meas ac vo5 find vo at=5meg
 let rej = -20*log10(vo5)
 echo "rejection_db = $&rej"
+rusage time
 .endc
 .end

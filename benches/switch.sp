@@ -132,6 +132,7 @@ if ok = 1
 else
   echo "no current through a bootsw instance"
 end
+rusage time
 .endc
 
 .end

@@ -16,7 +16,7 @@ xres2 U1P U1N W2P W2N VREFP VREFN VCM VCMI IB2
 + R2A_P R2A_N R2B_P R2B_N RSTA RSTB VDDA VSS res2
 
 xcmp W2P W2N STROBE DOUT DB VDDD VSS comparator
-xdac DOUT DB STROBE P1 P2 P1A P2A R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N
+xdac DOUT DB P1A P2A R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N
 + VDDD VSS dacdrv
 
 xdecap VDDA VDDD VREFP VREFN VCM VCMI VSS decap

@@ -43,10 +43,8 @@ SWITCHES_COMMON = [
     ("bootsw", "OUTP", "CINR", "PDX", ""),
     ("nswitch", "CIPL", "VCMI", "RST", "clear while idle in reset"),
     ("nswitch", "CINL", "VCMI", "RST", ""),
-    ("nswitch", "VCM", "CIPR", "RST", "transmission gates at the fixed VCM level"),
-    ("pswitch", "VCM", "CIPR", "RST", ""),
-    ("nswitch", "VCM", "CINR", "RST", ""),
-    ("pswitch", "VCM", "CINR", "RST", ""),
+    ("bootsw", "VCM", "CIPR", "RST", "VCM has no overdrive for a gate at ss_cold"),
+    ("bootsw", "VCM", "CINR", "RST", ""),
 ]
 
 RES1 = {
@@ -71,14 +69,10 @@ RES2 = {
     "name": "res2_path",
     "ports": PORTS_COMMON + [("ipin", "PD")],
     "switches": SWITCHES_COMMON + [
-        ("nswitch", "VCM", "BOTP", "PD", "Cs2 bottom to VCM in delivery"),
-        ("pswitch", "VCM", "BOTP", "PD", ""),
-        ("nswitch", "VCM", "BOTN", "PD", ""),
-        ("pswitch", "VCM", "BOTN", "PD", ""),
-        ("nswitch", "VCM", "DBOTP", "PS", "Cd2 bottom at VCM while sampling"),
-        ("pswitch", "VCM", "DBOTP", "PS", ""),
-        ("nswitch", "VCM", "DBOTN", "PS", ""),
-        ("pswitch", "VCM", "DBOTN", "PS", ""),
+        ("bootsw", "VCM", "BOTP", "PD", "Cs2 bottom to VCM in delivery"),
+        ("bootsw", "VCM", "BOTN", "PD", ""),
+        ("bootsw", "VCM", "DBOTP", "PS", "Cd2 bottom at VCM while sampling"),
+        ("bootsw", "VCM", "DBOTN", "PS", ""),
         ("nswitch", "VREFN", "DBOTP", "DP", "Cd2 DAC level, v = +1 lifts w2"),
         ("pswitch", "VREFP", "DBOTN", "DP", ""),
         ("pswitch", "VREFP", "DBOTP", "DN", "v = -1"),

@@ -17,15 +17,6 @@ T {D} -75 -76 0 0 0.2 0.2 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=DB dir=in}
 L 4 -100 -50 -80 -50 {}
 T {DB} -75 -56 0 0 0.2 0.2 {}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=STROBE dir=in}
-L 4 -100 -30 -80 -30 {}
-T {STROBE} -75 -36 0 0 0.2 0.2 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=P1 dir=in}
-L 4 -100 -10 -80 -10 {}
-T {P1} -75 -16 0 0 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=P2 dir=in}
-L 4 -100 10 -80 10 {}
-T {P2} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=P1A dir=in}
 L 4 -100 30 -80 30 {}
 T {P1A} -75 24 0 0 0.2 0.2 {}

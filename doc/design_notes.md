@@ -80,3 +80,10 @@ input common mode 95 mV below VCMI. The post-processing sampled the virtual grou
 edge, which is the advanced edge itself, when the virtual grounds float and take the switches'
 charge. Read 2 ns earlier, the input common mode is within 6 mV of VCMI. Every state is now read
 2 ns before the advanced edge.
+
+**Reset left 60% of the state at ss_cold.** The first cut put transmission gates on every
+switch that goes to the fixed VCM level (the integrating pair's reset, the Cs2 and Cd2 bottom
+plates), to save the bootstrap devices. At ss_cold the NMOS of such a gate is off at 0.9 V and
+the PMOS is barely on, so the reset did not finish inside its 45 ns idle phase. `resonator_step`
+at ss_cold read 0.24 V where the reset state should give 0.4 V, which is the fixed point of a
+resonator that keeps 60% of its old state. Those switches are now bootstrapped NMOS like the rest.
