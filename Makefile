@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist test modulator signoff clean
+.PHONY: all netlist test modulator cpu-probe model signoff clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -25,6 +25,13 @@ test:
 
 modulator: netlist
 	signoff sim signoff/tulbpsd.toml modulator --corner tt
+
+# one microsecond of the whole macro at the slowest corner, to size the long benches
+cpu-probe: netlist
+	signoff sim signoff/tulbpsd.toml cpu_probe --corner ss_cold
+
+model:
+	$(PYTHON) model/loop.py
 
 signoff: netlist
 	signoff run signoff/tulbpsd.toml

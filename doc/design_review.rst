@@ -50,9 +50,9 @@ exist yet, listed in ``signoff/pending``).
    * - R5
      - serious
      - No transmission gate has overdrive near 0.9 V at ss_cold.
-     - Bootstrapped NMOS switches on every swinging node (input sampling, integrating-pair output
-       plates). Switches at the fixed VCM level (reset, Cs2 and Cd2 bottom plates) are
-       transmission gates, because they only need to settle a fixed level.
+     - Bootstrapped NMOS switches on every node at or near VCM: input sampling, the integrating
+       pairs' output plates, their reset to VCM, and the Cs2 and Cd2 bottom plates. Plain NMOS at
+       VCMI and VREFN, PMOS at VREFP.
      - ``switch`` bench: ``ron_spread`` from 0.4 to 1.4 V (project row, at most 2);
        ``resonator_step`` at ss_cold
      - covered

@@ -32,8 +32,8 @@ carried into the model.
 
 **A transmission gate at 0.9 V leaves a 90 ns tail at ss_cold.** An early step test of the OTA
 network with the sampling-capacitor bottom plates swung around VCM through transmission gates
-settled in 90 ns. Every switch on a swinging node is therefore a bootstrapped NMOS, and
-transmission gates are kept only where a plate goes to the fixed VCM level.
+settled in 90 ns. Every switch on a swinging node is therefore a bootstrapped NMOS (see also the
+reset entry below for the fixed VCM level).
 
 **Bootstrap gate boost at ff_hot.** A 200 fF bootstrap capacitor left only 0.85 VDDA across the
 gate at ff_hot (`switch`). It is now about 300 fF.
