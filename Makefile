@@ -14,7 +14,8 @@ netlist: $(NETLISTS)
 
 build/sch/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/sch $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+	@echo "netlist $*"
+	@xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/sch --netlist_filename $*.spice $< >build/sch/$*.log 2>&1 || (cat build/sch/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
 	@# keep the cell's own subcircuit; its children come from their own netlists

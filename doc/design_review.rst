@@ -62,8 +62,8 @@ exist yet, listed in ``signoff/pending``).
      - RST clears each path's integrating pair only while that path is idle (RSTA in P2, RSTB in
        P1), so each OTA stays in a closed loop through the other path's pair at VCMI and VCM.
        RST is held through the supply ramp.
-     - ``startup`` bench: ``settle_us`` and ``in_cm_err_mv`` after release
-     - see ``signoff/pending``
+     - ``startup`` bench: ``settle_us`` and ``in_cm_err_mv`` after release (project row, 50 mV)
+     - covered
    * - R7
      - serious
      - A receiver threshold fixed inside the macro turns CLK edge time into sampling skew.
@@ -89,7 +89,7 @@ exist yet, listed in ``signoff/pending``).
      - The half-period budget overflowed and the path-exchange jump was larger than planned.
      - DAC level known a phase ahead; class-AB output stage.
      - ``resonator_step``: ``settle_ns`` and the preset jump case ``settle_jump_ns``
-     - see ``signoff/pending``
+     - covered
    * - R11
      - moderate
      - Thermal noise was counted at 5 kT/C per sample instead of about 7.
@@ -100,8 +100,8 @@ exist yet, listed in ``signoff/pending``).
      - moderate
      - The modulator and start-up runs leave CI no headroom.
      - Fixed 0.2 ns step; 1 us CPU probe (``cpu_probe`` bench); CPU seconds printed per bench.
-     - ``cpu_probe`` and the CPU line of every long bench, printed by CI
-     - see ``signoff/pending``
+     - ``cpu_probe`` (``make cpu-probe``) and the CPU line of every bench, printed by CI
+     - open: 27 minutes in all, but 24 CPU minutes a modulator corner against 12
    * - R13
      - minor
      - Reconnecting the integrating pair the same way each time gives notches at DC and fs/2.

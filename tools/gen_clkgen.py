@@ -140,7 +140,7 @@ def clkgen():
         s.row("delay chain; D%d2 (L %s) sets the advance of P%dA over P%d" % (i, p("ld2", 0.5), i, i) if i == 1 else None)
         s.inv("D%d1" % i, "R%d" % i, p("wd1n", 0.5), p("wd1p", 1))
         s.inv("D%d2" % i, "D%d1" % i, p("wd2n", 0.5), p("wd2p", 1), p("ld2", 0.5))
-        s.row("P%dB drives the OTA pmos switches and the P%d driver; P%d drives 16 OTA switches, 4 bootstrap switches and 8 plate switches, about 170 fF" % (i, i, i) if i == 1 else None)
+        s.row("P%dB drives the OTA pmos switches and the P%d driver; P%d drives 16 OTA switches and 8 bootstrap switches, under 170 fF" % (i, i, i) if i == 1 else None)
         s.inv("P%dB" % i, "D%d2" % i, p("wbn", 2), p("wbp", 4), 0.15, p("nfb", 1), p("nfb", 2))
         s.inv("P%d" % i, "P%dB" % i, p("wpn", 4), p("wpp", 8), 0.15, p("nfp", 2), p("nfp", 2) * 2)
         s.row("feedback to the other NOR, L %s for the non-overlap gap" % p("lf", 1) if i == 1 else None)
@@ -181,7 +181,7 @@ def clkgen():
     s.mos("p", "SB", "NA2", "SP", p("wsbp", 2) * 2)
     s.inv("STROBE", "SB", p("wstn", 2), p("wstp", 4))
 
-    s.row("resonator clear: RSTA in P2 and RSTB in P1 while RST is high; 8 switches and 4 pmos switch inverters, about 115 fF")
+    s.row("resonator clear: RSTA in P2 and RSTB in P1 while RST is high; 8 switch enables (4 bootstrapped), under 115 fF")
     s.inv("RSTN", "RST", 0.5, 1)
     s.nor2("RSTA", "RSTN", "P2B", 1, 4)
     s.nor2("RSTB", "RSTN", "P1B", 1, 4)
@@ -193,7 +193,7 @@ def dacdrv():
     ports = [("ipin", n) for n in "D DB P1A P2A".split()] + [("opin", n) for n in
              "R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N".split()] + [("iopin", "VDDD"), ("iopin", "VSS")]
     s = Sch(ports)
-    s.row("advanced phase complements for the latches and the enable gates; STROBE, P1 and P2 stay on the symbol and are not used here")
+    s.row("advanced phase complements for the latches and the enable gates")
     s.inv("P1AN", "P1A", p("wpan", 1.5), p("wpap", 3))
     s.inv("P2AN", "P2A", p("wpan", 1.5), p("wpap", 3))
     s.row("v[n-2] for path A: D in P2A, closed before the strobe can move D")

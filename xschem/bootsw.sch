@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=B}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=GATE}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VSS}
-T {LVT for overdrive at 1.4 V. Gate to body reaches A + VDDA (3.2 V at ff_hot), beyond the 1.98 V rating} 50 -310 0 0 0.2 0.2 {}
+T {LVT for overdrive at 1.4 V. Gate to body reaches A + VDDA (3.2 V at ff_hot) while on, but the inverted channel keeps the oxide at about VDDA} 50 -310 0 0 0.2 0.2 {}
 T {bootstrap capacitor} 0 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=CB model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -130 0 0 {name=l5 lab=TOP}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 520 -210 0 0 {name=l19 lab=A}
 C {lab_pin.sym} 520 -150 0 0 {name=l20 lab=BOT}
 C {lab_pin.sym} 480 -180 0 0 {name=l21 lab=GATE}
 C {lab_pin.sym} 520 -180 0 0 {name=l22 lab=VSS}
-T {gate to body exceeds 1.98 V as for MS} 550 -190 0 0 0.2 0.2 {}
+T {gate to body beyond VDDA while on, as for MS} 550 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=MT L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l27 lab=SEL}
 C {lab_pin.sym} 520 90 0 0 {name=l28 lab=BOT}

@@ -17,7 +17,27 @@ drives the one-bit DAC's reference switches.
 
 ## Results at typical
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/tulbpsd.toml` inside `.ci/run` on a clean
+clone (schematic netlists, tt corner unless the row names another). The bench named in the last
+column printed each one.
+
+| figure | limit | result | bench |
+|---|---|---|---|
+| 5 MHz tone of 256 settled decisions against the input, -6 dBFS | within 1 dB | -0.16 dB (ss_cold +0.05, ff_hot -0.17) | modulator |
+| power, every supply and reference pin | at most 6 mW | 1.82 mW | modulator |
+| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.44 V, 0.42 V | modulator |
+| 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 19.1 ns | resonator_step |
+| 5 MHz VDDA ripple to the differential OTA output, worst of 20 mismatch samples | at least 40 dB | 45.9 dB | supply_ripple |
+| 1 mV resolved to a full SR-latch output, ss_cold | at most 4 ns | 1.10 ns | comparator |
+| differential phase margin, worse OTA (worst corner ff_hot) | at least 55 deg | 70.1 deg (66.9) | ota_loop |
+| common-mode phase margin, worse OTA (worst corner ss_cold) | at least 55 deg | 77.7 deg (61.1) | ota_loop |
+| start-up from empty capacitors, RST released at 1.5 us | at most 5 us | 1.78 us | startup |
+| P1A to P2A spacing error, 0.5 to 2 ns CLK edges (worst corner ss_cold) | at most 20 ps | 5.6 ps (9.0) | clkgen |
+| bootstrapped switch on-resistance spread, 0.4 to 1.4 V (ss_cold) | at most 2 | 1.08 (1.11) | switch |
+
+The behavioural loop model (`make model`) gives 76.6 dB SQNR and 74.3 dB SNDR with -87 dBFS of
+thermal noise at -3 dBFS, with peaks of 0.64 V (u1) and 0.59 V (w2). The real-number model that
+the specification's SNDR and image rows judge is not built yet.
 
 Every figure comes from the schematic netlists (junction areas given, estimated wire loads at the
 SPICE level); nothing is drawn or extracted yet. What is not met or not built is listed in
@@ -76,6 +96,6 @@ mirrors the spectrum about fs/4 while every amplitude figure still passes.
 | benches | ngspice decks, one per bench, and the bench parts they include |
 | model | the behavioural loop model, the source of the capacitor ratios |
 | measure | tone fit, SNDR and the benches' post-processing |
-| tools | generators of the schematics that were sized by sweeps, and CI helpers |
+| tools | generators of the schematics that were sized by sweeps, and CI scripts |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | design notes and the design review table |

@@ -87,3 +87,14 @@ plates), to save the bootstrap devices. At ss_cold the NMOS of such a gate is of
 the PMOS is barely on, so the reset did not finish inside its 45 ns idle phase. `resonator_step`
 at ss_cold read 0.24 V where the reset state should give 0.4 V, which is the fixed point of a
 resonator that keeps 60% of its old state. Those switches are now bootstrapped NMOS like the rest.
+
+## Simulation cost
+
+The 1 us probe of the whole macro at ss_cold (`make cpu-probe`, the first cut's netlists) took
+49.6 CPU seconds. The first full 17.5 us modulator run at tt took 1405 CPU seconds for 854
+transistors, twice the planned 12 minutes. The clock generator went from 204 to 129 transistors,
+the decision pipeline from 98 to 52 and the bootstrapped switch from 12 to 10, and the switches
+at the VCM level went back to bootstrapped ones (see the reset entry above). In the first clean CI
+run the modulator took 1445 to 1461 CPU seconds a corner, start-up 479 to 513, resonator_step 693
+and the rest under a minute each. With the corners side by side on 8 cores the whole CI run took
+27 minutes.
