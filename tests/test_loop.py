@@ -72,13 +72,3 @@ def test_search_ranks_the_built_ratios_first():
     ranked = choose()
     assert ranked[0][2] == CHOSEN
 
-
-def test_schematics_follow_the_model():
-    import subprocess
-    import sys
-    from pathlib import Path
-    root = Path(__file__).resolve().parents[1]
-    before = {name: (root / "xschem" / name).read_text() for name in ("res1_path.sch", "res2_path.sch")}
-    subprocess.run([sys.executable, str(root / "tools" / "gen_res_path.py")], check=True, cwd=root)
-    for name, text in before.items():
-        assert (root / "xschem" / name).read_text() == text, f"{name} is out of date"

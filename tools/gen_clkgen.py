@@ -3,7 +3,11 @@
 
 Both cells were sized by sweeping these parameters, so their schematics are
 generated; edit the sizes here and rerun, never the .sch."""
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from schematic_text import junctions, number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1] / "xschem"
 SIZES = {
@@ -19,15 +23,8 @@ SIZES = {
 P = SIZES
 def p(k, d): return P.get(k, d)
 
-def f(v): return ("%.4f" % v).rstrip("0").rstrip(".")
+f = number
 
-def mosparams(W, nf):
-    wf = W / nf
-    ad = int((nf + 1) / 2) * wf * 0.29
-    as_ = int((nf + 2) / 2) * wf * 0.29
-    pd = 2 * int((nf + 1) / 2) * (wf + 0.29)
-    ps = 2 * int((nf + 2) / 2) * (wf + 0.29)
-    return f(ad), f(as_), f(pd), f(ps)
 
 class Sch:
     def __init__(self, ports):
@@ -69,7 +66,7 @@ class Sch:
         self.nm += 1
         model = "nfet_01v8" if kind == "n" else "pfet_01v8"
         b = b or ("VSS" if kind == "n" else "VDDD")
-        ad, as_, pd, ps = mosparams(W, nf)
+        ad, as_, pd, ps = junctions(W, nf)
         self.lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=M%d L=%s W=%s nf=%d mult=1 ad=%s pd=%s as=%s ps=%s nrd=0 nrs=0 sa=0 sb=0 sd=0 model=%s spiceprefix=X}"
                           % (model, x, y, self.nm, f(L), f(W), nf, ad, pd, as_, ps, model))
         if kind == "n":

@@ -3,7 +3,11 @@
 
 The OTA was sized by sweeping these parameters, so its schematic is generated;
 edit the sizes here and rerun, never the .sch."""
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from schematic_text import junctions, number  # noqa: E402
 
 SIZES = {
     "nmod": "nfet_01v8_lvt",
@@ -36,17 +40,8 @@ P = SIZES
 def p(k, d): return P.get(k, d)
 ROOT = str(Path(__file__).resolve().parents[1] / "xschem") + "/"
 
-def mosparams(W, nf):
-    wf = W / nf
-    ad = int((nf + 1) / 2) * wf * 0.29
-    as_ = int((nf + 2) / 2) * wf * 0.29
-    pd = 2 * int((nf + 1) / 2) * (wf + 0.29)
-    ps = 2 * int((nf + 2) / 2) * (wf + 0.29)
-    f = lambda v: ("%.4f" % v).rstrip("0").rstrip(".")
-    return f(ad), f(as_), f(pd), f(ps)
 
-def fmt(v):
-    return ("%.4f" % v).rstrip("0").rstrip(".")
+fmt = number
 
 class Sch:
     def __init__(self):
@@ -63,7 +58,7 @@ class Sch:
     def text(self, x, y, s):
         self.lines.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (s, x, y))
     def mos(self, x, y, model, name, d, g, s, b, W, L, nf=1, note=None):
-        ad, as_, pd, ps = mosparams(W, nf)
+        ad, as_, pd, ps = junctions(W, nf)
         self.lines.append("C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s W=%s nf=%d mult=1 ad=%s pd=%s as=%s ps=%s nrd=0 nrs=0 sa=0 sb=0 sd=0 model=%s spiceprefix=X}"
                           % (model, x, y, name, fmt(L), fmt(W), nf, ad, pd, as_, ps, model))
         if model.startswith("nfet"):
