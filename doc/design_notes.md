@@ -69,9 +69,16 @@ to cycle. The `clkgen` and `resonator_step` benches set reltol to 1e-4.
 
 **Common mode from the operating point.** The SC CMFB sense capacitors float in the operating
 point, so the OTA output common mode starts far from VCM and is pumped to it over about 0.8 us
-at ss_cold (`resonator_step`, first run). The first 0.4 V steps of that run were measured
-before the common mode had settled and read 0.09 V. The bench now holds RST for 0.9 us before
-the steps. The start from empty capacitors is the `startup` bench's job.
+at ss_cold (`resonator_step`, first run). The bench now holds RST for 0.9 us before its steps.
+The start from empty capacitors is the `startup` bench's job. The steps of that first run read
+0.09 V instead of 0.4 V, which had a second cause, described next.
+
+**Reset left 60% of the state at ss_cold.** The first cut put transmission gates on every
+switch that goes to the fixed VCM level (the integrating pair's reset, the Cs2 and Cd2 bottom
+plates), to save the bootstrap devices. At ss_cold the NMOS of such a gate is off at 0.9 V and
+the PMOS is barely on, so the reset did not finish inside its 45 ns idle phase. `resonator_step`
+at ss_cold read 0.24 V where the reset state should give 0.4 V, which is the fixed point of a
+resonator that keeps 60% of its old state. Those switches are now bootstrapped NMOS like the rest.
 
 ## Measurement
 
@@ -81,12 +88,17 @@ edge, which is the advanced edge itself, when the virtual grounds float and take
 charge. Read 2 ns earlier, the input common mode is within 6 mV of VCMI. Every state is now read
 2 ns before the advanced edge.
 
-**Reset left 60% of the state at ss_cold.** The first cut put transmission gates on every
-switch that goes to the fixed VCM level (the integrating pair's reset, the Cs2 and Cd2 bottom
-plates), to save the bootstrap devices. At ss_cold the NMOS of such a gate is off at 0.9 V and
-the PMOS is barely on, so the reset did not finish inside its 45 ns idle phase. `resonator_step`
-at ss_cold read 0.24 V where the reset state should give 0.4 V, which is the fixed point of a
-resonator that keeps 60% of its old state. Those switches are now bootstrapped NMOS like the rest.
+## Loop model
+
+**A dip in the amplitude sweep near -35 dBFS.** With -87 dBFS of thermal noise the chosen set
+(k1 0.25, c1 0.6, a2 0.4) reads 31.1 dB at -35 dBFS against 37.7 dB at -40 dBFS (`make model`),
+which the sweep's hole test (3 dB below any lower amplitude) counts as a hole. Three attempts
+are recorded. The search over whole capacitor units (27 sets) found a dip near -35 to -40 dBFS
+in every set. A finer grid with Ci2 of 10 units (144 sets) found the same. Moving the test tone
+by 5, 11, 17 and 23 bins from 5 MHz moved the low-level figures between 20 and 46 dB with no
+fixed position, so the dip is idle-tone pattern noise of the one-bit loop below about -35 dBFS
+rather than a property of the coefficients. Near full scale, where the review found collapses,
+the chosen set has none. The dip stays listed in `signoff/pending`.
 
 ## Simulation cost
 
