@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.modulator_post import WaveformError, column, read_waves, rising_edges  # noqa: E402
+from measure.spectrum import worst  # noqa: E402
 
 VCM = 0.9
 VCMI = 0.35
@@ -21,9 +22,7 @@ TOGGLE_WINDOW_S = 0.5e-6
 BEFORE_EDGE_S = 2e-9
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = read_waves(folder / "startup_wave.txt")
+def figures(waves):
     time = column(waves, "time")
     strobe = column(waves, "v(xdut.strobe)")
     edges = rising_edges(time, strobe, 0.5 * float(np.max(strobe)))
@@ -55,15 +54,24 @@ def main():
 
     # input common mode of both OTAs from the first cycle after release
     after = edges > RELEASE_S + 100e-9
-    input_error = 0.0
+    errors = []
     for stage in ("xres1", "xres2"):
         cm = (at(f"v(xdut.{stage}.vgp)") + at(f"v(xdut.{stage}.vgn)")) / 2
-        input_error = max(input_error, float(np.max(np.abs(cm[after] - VCMI))))
+        errors.append(float(np.max(np.abs(cm[after] - VCMI))))
+    input_error = worst(errors, "max")
 
-    print(f"cm_settle_us = {cm_settled * 1e6:.3f}")
-    print(f"first_toggle_us = {first_toggle * 1e6:.3f}")
-    print(f"settle_us = {max(cm_settled, first_toggle) * 1e6:.3f}")
-    print(f"in_cm_err_mv = {input_error * 1e3:.2f}")
+    return {
+        "cm_settle_us": cm_settled * 1e6,
+        "first_toggle_us": first_toggle * 1e6,
+        "settle_us": max(cm_settled, first_toggle) * 1e6,
+        "in_cm_err_mv": input_error * 1e3,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in figures(read_waves(folder / "startup_wave.txt")).items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.modulator_post import WaveformError, column, read_waves, rising_edges  # noqa: E402
+from measure.spectrum import worst  # noqa: E402
 
 ACCURACY = 1e-3
 STEP_WINDOW_S = (900e-9, 1150e-9)
@@ -55,23 +56,29 @@ def settling(waves, accuracy=ACCURACY):
     return results
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    results = settling(read_waves(folder / "step_wave.txt"))
+def figures(waves):
+    results = settling(waves)
 
     steps = [r for r in results if STEP_WINDOW_S[0] <= r[0] <= STEP_WINDOW_S[1] and abs(r[1]) > 0.3]
     if len(steps) < 2:
         raise WaveformError(f"{len(steps)} steps of 0.4 V found, at least 2 expected")
-    print(f"steps = {len(steps)}")
-    print(f"step_v = {max(abs(r[1]) for r in steps):.4f}")
-    print(f"settle_ns = {max(r[2] for r in steps) * 1e9:.3f}")
-
     jumps = [r for r in results if JUMP_WINDOW_S[0] <= r[0] <= JUMP_WINDOW_S[1]]
     if not jumps:
         raise WaveformError("no phase in the jump window")
     largest = max(jumps, key=lambda r: abs(r[1]))
-    print(f"jump_v = {abs(largest[1]):.4f}")
-    print(f"settle_jump_ns = {largest[2] * 1e9:.3f}")
+    return {
+        "steps": len(steps),
+        "step_v": worst([abs(r[1]) for r in steps], "max"),
+        "settle_ns": worst([r[2] for r in steps], "max") * 1e9,
+        "jump_v": abs(largest[1]),
+        "settle_jump_ns": largest[2] * 1e9,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name, value in figures(read_waves(folder / "step_wave.txt")).items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 
