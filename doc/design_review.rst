@@ -108,7 +108,8 @@ exist yet, listed in ``signoff/pending``).
      - The divide-by-2 in ``clkgen`` selects the straight and crossed connections (P1S/P1X,
        P2S/P2X).
      - ``tests/test_loop.py`` (impulse alternates sign every two samples); ``resonator_step``
-       (the preset jump grows only with an fs/4 decision pattern)
+       ``exchange_err_v`` (each end-of-phase value against -u1[n-2] + q with constant input,
+       project row, 10 mV)
      - covered
    * - R14
      - moderate

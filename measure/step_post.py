@@ -56,6 +56,25 @@ def settling(waves, accuracy=ACCURACY):
     return results
 
 
+def exchange_error(waves, window=STEP_WINDOW_S, before_edge=2e-9):
+    """How far each phase's end value is from -u1[n-2] + q over the step window.
+
+    The input and decisions are constant there, so every delivery adds the same
+    charge q, and the first phase after reset gives it. A path reconnected
+    without its sides exchanged would integrate instead and miss by 2q."""
+    time = column(waves, "time")
+    output = column(waves, "v(u1p)") - column(waves, "v(u1n)")
+    ends = [end for start, end in phases(waves) if window[0] <= start <= window[1]]
+    if len(ends) < 4:
+        raise WaveformError(f"{len(ends)} phases in the step window, at least 4 needed")
+    values = np.interp(np.array(ends) - before_edge, time, output)
+    first_start = min(start for start, _ in phases(waves) if start >= window[0])
+    reset_value = np.interp(first_start - 5e-9, time, output)
+    charge = reset_value
+    errors = [abs(values[k] + values[k - 2] - charge) for k in range(2, len(values))]
+    return worst(errors, "max")
+
+
 def figures(waves):
     results = settling(waves)
 
@@ -72,6 +91,7 @@ def figures(waves):
         "settle_ns": worst([r[2] for r in steps], "max") * 1e9,
         "jump_v": abs(largest[1]),
         "settle_jump_ns": largest[2] * 1e9,
+        "exchange_err_v": exchange_error(waves),
     }
 
 

@@ -112,3 +112,31 @@ def test_startup_without_a_virtual_ground_fails():
     del waves["v(xdut.xres2.vgn)"]
     with pytest.raises(WaveformError):
         startup_post.figures(waves)
+
+
+def resonator_waves(integrate=False, charge=0.4):
+    # reset holds every path at q; afterwards each path keeps its old value
+    # with the sign exchanged (or not) and adds q
+    time = np.arange(0, 1.3e-6, STEP)
+    count = 26
+    targets = np.zeros(count)
+    for k in range(count):
+        start = 26e-9 + 50e-9 * k
+        if start < 900e-9:
+            targets[k] = charge
+        else:
+            sign = 1 if integrate else -1
+            targets[k] = sign * targets[k - 2] + charge
+    waves = {"time": time, **phase_signals(time)}
+    output = settling_output(time, targets, np.full(count, 1e-9))
+    waves["v(u1p)"] = 0.9 + output / 2
+    waves["v(u1n)"] = 0.9 - output / 2
+    return waves
+
+
+def test_exchanged_paths_resonate():
+    assert step_post.exchange_error(resonator_waves()) < 1e-3
+
+
+def test_paths_without_exchange_are_caught():
+    assert step_post.exchange_error(resonator_waves(integrate=True)) > 0.5
