@@ -17,9 +17,9 @@ drives the one-bit DAC's reference switches.
 
 ## Results at typical
 
-The figures below come from one `signoff run signoff/tulbpsd.toml` inside `.ci/run` on a clean
-clone (schematic netlists, tt corner unless the row names another). The bench named in the last
-column printed each one.
+The figures below come from the `signoff run signoff/tulbpsd.toml` inside `.ci/run` on a clean
+clone on 2026-12-20 (schematic netlists, tt corner unless the row names another). The bench
+named in the last column printed each one.
 
 | figure | limit | result | bench |
 |---|---|---|---|
@@ -27,6 +27,7 @@ column printed each one.
 | power, every supply and reference pin | at most 6 mW | 1.82 mW | modulator |
 | largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.44 V, 0.42 V | modulator |
 | 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 19.1 ns | resonator_step |
+| path exchange, end-of-phase error against -u1[n-2] + q, ss_cold | at most 10 mV | 0.7 mV | resonator_step |
 | 5 MHz VDDA ripple to the differential OTA output, worst of 20 mismatch samples | at least 40 dB | 45.9 dB | supply_ripple |
 | 1 mV resolved to a full SR-latch output, ss_cold | at most 4 ns | 1.10 ns | comparator |
 | differential phase margin, worse OTA (worst corner ff_hot) | at least 55 deg | 70.1 deg (66.9) | ota_loop |
