@@ -193,22 +193,16 @@ def dacdrv():
     s.row("advanced phase complements for the latches and the enable gates")
     s.inv("P1AN", "P1A", p("wpan", 1.5), p("wpap", 3))
     s.inv("P2AN", "P2A", p("wpan", 1.5), p("wpap", 3))
-    s.row("v[n-2] for path A: D in P2A, closed before the strobe can move D")
-    s.tg("D", "XA2", "P2A", "P2AN", 0.42, 0.42)
-    s.inv("YA2", "XA2", p("wzn", 1), p("wzp", 2))
-    s.inv("ZA2", "YA2", p("wzn", 1), p("wzp", 2))
-    s.row("v[n-2] for path B: DB in P1A, so D and DB carry equal loads")
-    s.tg("DB", "XB2", "P1A", "P1AN", 0.42, 0.42)
-    s.inv("YB2", "XB2", p("wzn", 1), p("wzp", 2))
-    s.inv("ZB2", "YB2", p("wzn", 1), p("wzp", 2))
-    s.row("v[n-3] for path A, from path B's v[n-2] in P2A")
-    s.tg("YB2", "XA3", "P2A", "P2AN", 0.42, 0.42)
-    s.inv("YA3", "XA3", p("wzn", 1), p("wzp", 2))
-    s.inv("ZA3", "YA3", p("wzn", 1), p("wzp", 2))
-    s.row("v[n-3] for path B, from path A's v[n-2] in P1A")
-    s.tg("ZA2", "XB3", "P1A", "P1AN", 0.42, 0.42)
-    s.inv("YB3", "XB3", p("wzn", 1), p("wzp", 2))
-    s.inv("ZB3", "YB3", p("wzn", 1), p("wzp", 2))
+    # each latch: pass gate open in its advanced phase, then two inverters
+    for note, source, stem, phase in (
+            ("v[n-2] for path A: D in P2A, closed before the strobe can move D", "D", "A2", 2),
+            ("v[n-2] for path B: DB in P1A, so D and DB carry equal loads", "DB", "B2", 1),
+            ("v[n-3] for path A, from path B's v[n-2] in P2A", "YB2", "A3", 2),
+            ("v[n-3] for path B, from path A's v[n-2] in P1A", "ZA2", "B3", 1)):
+        s.row(note)
+        s.tg(source, "X" + stem, "P%dA" % phase, "P%dAN" % phase, 0.42, 0.42)
+        s.inv("Y" + stem, "X" + stem, p("wzn", 1), p("wzp", 2))
+        s.inv("Z" + stem, "Y" + stem, p("wzn", 1), p("wzp", 2))
     s.row("enables: pass the held level in the advanced phase, pulled low outside it; one nswitch and one pswitch inverter, about 62 fF each")
     for out, lvl, ph in (("R2A_P", "ZA2", 1), ("R2A_N", "YA2", 1), ("R1A_P", "ZA3", 1), ("R1A_N", "YA3", 1),
                          ("R2B_P", "YB2", 2), ("R2B_N", "ZB2", 2), ("R1B_P", "ZB3", 2), ("R1B_N", "YB3", 2)):

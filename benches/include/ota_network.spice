@@ -9,9 +9,6 @@ xm A G B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=
 .subckt fz_sb A B G VSS
 xm A G B VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 .ends fz_sb
-.subckt fz_sp A B G VDDA
-xm A G B VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-.ends fz_sp
 
 * one side of one path: integrating pair between VG and OUT, with the crossed switches off
 .subckt fz_ci VG VGX OUT OUTX VON VBOOT VCMI VCM VSS ci_l=17.3 ci_m=4
@@ -35,15 +32,14 @@ rhr R VCM 1g
 .ends fz_ci_idle
 
 * one side of the idle path in RST: pair cleared to VCMI and VCM
-.subckt fz_ci_rst VG VGX OUT OUTX VON VCMI VCM VDDA VSS ci_l=17.3 ci_m=4
+.subckt fz_ci_rst VG VGX OUT OUTX VON VBOOT VCMI VCM VSS ci_l=17.3 ci_m=4
 xsi VG L VSS VSS fz_sn
 xso R OUT VSS VSS fz_sb
 xsix VGX L VSS VSS fz_sn
 xsox R OUTX VSS VSS fz_sb
 xci L R sky130_fd_pr__cap_mim_m3_1 W={ci_l} L={ci_l} MF={ci_m} m={ci_m}
 xrl L VCMI VON VSS fz_sn
-xrn R VCM VON VSS fz_sn
-xrp R VCM VSS VDDA fz_sp
+xrr R VCM VBOOT VSS fz_sb
 .ends fz_ci_rst
 
 * res1 input side: Cs1 delivering from VREF, the other path's Cs1 sampling
@@ -99,8 +95,8 @@ cwon OUTN VSS 60f
 .subckt res1_frozen_rst VGP VGN OUTP OUTN VREF VCMI VCM VON VBOOT VDDA VSS
 xap VGN VGP OUTP OUTN VON VBOOT VCMI VCM VSS fz_ci
 xan VGP VGN OUTN OUTP VON VBOOT VCMI VCM VSS fz_ci
-xip VGN VGP OUTP OUTN VON VCMI VCM VDDA VSS fz_ci_rst
-xin VGP VGN OUTN OUTP VON VCMI VCM VDDA VSS fz_ci_rst
+xip VGN VGP OUTP OUTN VON VBOOT VCMI VCM VSS fz_ci_rst
+xin VGP VGN OUTN OUTP VON VBOOT VCMI VCM VSS fz_ci_rst
 xsp VGN VON VREF VCMI VSS fz_cs1
 xsn VGP VON VREF VCMI VSS fz_cs1
 xlp OUTP VON VBOOT VCMI VCM VSS fz_load1
