@@ -109,5 +109,6 @@ the decision pipeline from 98 to 52 and the bootstrapped switch from 12 to 10, a
 at the VCM level went back to bootstrapped ones (see the reset entry above). In the first clean CI
 run the modulator took 1445 to 1461 CPU seconds a corner, start-up 479 to 513, resonator_step 693
 and the rest under a minute each. With the corners side by side on 8 cores the whole CI run took
-27 minutes. Two more clean runs gave the same figures, with 1360 to 1431 and 1586 to 1778 CPU seconds
-a modulator corner, in 27 and 34 minutes.
+27 minutes. Three more clean runs gave the same figures, with 1360 to 1431, 1586 to 1778 and 1832 to
+1942 CPU seconds a modulator corner, in 27, 34 and 34 minutes. The spread follows the load on
+the machine, not the netlists.
