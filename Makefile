@@ -6,9 +6,11 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlist test modulator cpu-probe model signoff clean
-all: netlist
+.PHONY: all netlist layout test modulator cpu-probe model crossings signoff clean
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -20,6 +22,15 @@ build/sch/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
 	@# keep the cell's own subcircuit; its children come from their own netlists
 	@awk '/^\.subckt $* /{on=1} on{print} on&&/^\.ends/{exit}' $@ > $@.own && mv $@.own $@
+
+# each layout script runs in build/layout and writes CELL.mag and CELL.gds there
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "layout $*"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1 || (cat $*.log; exit 1)
+	@test -s $@ || (echo "no $@"; exit 1)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +44,10 @@ cpu-probe: netlist
 
 model:
 	$(PYTHON) model/loop.py
+
+# block benches at the corner crossings, once, outside CI; writes doc/crossings.md
+crossings: netlist layout
+	$(PYTHON) tools/crossings.py
 
 signoff: netlist
 	signoff run signoff/tulbpsd.toml

@@ -96,6 +96,8 @@ let daterr_all = 0
 let checked_all = 0
 let rsterr_all = 0
 let selerr_all = 0
+let spacing_1n = 0
+let spacing_duty = 0
 
 * the coupling cap starts near its final charge; by 0.7 us the spacing is within 1 ps of its settled value
 set tstop = 1.15u
@@ -104,8 +106,12 @@ let tm4 = tm0 + 400n
 let tedg = tm0 + 100n
 let nmax = 22
 
-foreach te 0.5n 1n 2n
+* the fourth run repeats 1 ns edges with the high time 100 ps long (50.1% duty)
+foreach te 0.5n 1n 2n 1n
   alterparam tedge=$te
+  if const.run eq 3
+    alterparam tduty=100p
+  end
   reset
   tran 0.1n $tstop
   let const.run = const.run + 1
@@ -134,6 +140,7 @@ foreach te 0.5n 1n 2n
   let eb2 = v(R2B_P) + v(R2B_N)
   let shigh = 1
   let slow = 1
+  let spacing_sum = 0
   let k = 0
   while k lt 4
     let t0 = tm0 + k*100n
@@ -149,6 +156,7 @@ foreach te 0.5n 1n 2n
     if fa1 lt 0 or fa2 lt 0 or f1 lt 0 or f2 lt 0
       let err = 1
     end
+    let spacing_sum = spacing_sum + fa2 - fa1 - 50n
     let e = abs(fa2 - fa1 - 50n)
     if e gt err
       let err = e
@@ -298,6 +306,14 @@ foreach te 0.5n 1n 2n
   meas tran id avg i(v.xsd.vddd) from=$&tm0 to=$&tm4
 
   let errps = err*1e12
+  if const.run eq 2
+    let const.spacing_1n = spacing_sum/4
+  end
+  if const.run eq 4
+    let const.spacing_duty = spacing_sum/4
+    echo "run tedge = $te, 50.1% duty: spacing_err_ps = $&errps"
+    continue
+  end
   echo "run tedge = $te: spacing_err_ps = $&errps"
   if const.run eq 1
     let const.e05 = errps
@@ -339,6 +355,8 @@ let strobe_high_ns = shigh_all*1e9
 let strobe_low_ns = slow_all*1e9
 let edge_max_ns = edge_all*1e9
 echo "spacing_err_ps = $&errall"
+let duty_ps = (spacing_duty - spacing_1n)*1e12
+echo "duty_sens_ps_per_0p1pct = $&duty_ps"
 echo "spacing_err_05_ps = $&e05"
 echo "spacing_err_1_ps = $&e1"
 echo "spacing_err_2_ps = $&e2"

@@ -42,7 +42,7 @@ xres2 u1p u1n w2p w2n vrefp vrefn vcm vcmi ib2
 ccmp1 w2p 0 20f
 ccmp2 w2n 0 20f
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .tran 0.1n 1.8u 0 0.1n
 
 .control

@@ -40,6 +40,7 @@ rrst rstv rst 50
 xdut vdda vddd 0 clk inp inn vrefp vrefn vcm vcmi ibias rst dout tulbpsd
 cdout dout 0 20f
 
+.options klu
 .tran 0.2n 6u 0 0.2n uic
 
 .control

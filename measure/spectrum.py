@@ -66,12 +66,14 @@ def tone_error_db(bits, input_amplitude_fs, frequency=F_CARRIER, rate=FS):
     return 20 * math.log10(amplitude / input_amplitude_fs)
 
 
-def sndr_db(bits, frequency=F_CARRIER, rate=FS, bandwidth=BANDWIDTH, beta=KAISER_BETA):
-    """SNDR in the band around a known tone.
+def sndr_db(bits, frequency=F_CARRIER, rate=FS, bandwidth=BANDWIDTH, beta=KAISER_BETA,
+            centre=F_CARRIER):
+    """SNDR of a known tone in the band centre +- bandwidth/2.
 
     The tone is removed by the least-squares fit before windowing, so the
     window's own leakage never reaches the band. The signal power comes from
-    the fit and the noise from the windowed residual."""
+    the fit and the noise from the windowed residual. The band stays on the
+    carrier's nominal 5 MHz when the test tone sits a few bins off it."""
     bits = np.asarray(bits, dtype=float)
     if len(bits) != NFFT:
         raise ValueError(f"need {NFFT} samples, got {len(bits)}")
@@ -82,7 +84,7 @@ def sndr_db(bits, frequency=F_CARRIER, rate=FS, bandwidth=BANDWIDTH, beta=KAISER
     power = 2 * np.abs(spectrum) ** 2 / (NFFT * np.sum(window ** 2))
     power[0] /= 2
     freqs = np.fft.rfftfreq(NFFT, 1 / rate)
-    in_band = np.abs(freqs - frequency) <= bandwidth / 2
+    in_band = np.abs(freqs - centre) <= bandwidth / 2
     noise = float(np.sum(power[in_band]))
     signal = amplitude ** 2 / 2
     if noise <= 0:

@@ -28,6 +28,14 @@ UNIT_FF = 120.0             # one cap_mim_m3_1 unit
 CI1_UNITS = 20
 CI2_UNITS = 5
 
+# OTA DC gain (worse OTA) and delivery-phase feedback factors at each corner,
+# from ota_loop on the schematic netlists (tt, ss_cold, ff_hot)
+CORNER_OTA = {
+    "tt": {"gain_db": 52.8, "beta": (0.75, 0.60)},
+    "ss_cold": {"gain_db": 55.1, "beta": (0.75, 0.60)},
+    "ff_hot": {"gain_db": 46.5, "beta": (0.75, 0.60)},
+}
+
 
 @dataclass(frozen=True)
 class Resonator:
@@ -98,8 +106,20 @@ def loop_filter_poles(resonators, gain=1.0):
     return np.linalg.eigvals(step_matrix())
 
 
-def simulate(resonators, x, thermal_dbfs=None, seed=1, clip_v=None):
-    """Path-level simulation of the schedule. Returns v, u1, w2 (u1, w2 in volts)."""
+def leak_factors(gain_db, betas):
+    """Charge kept per use of a path when the OTA has finite gain A.
+
+    The virtual ground sits at -vout/A, so the integrating pair keeps
+    1/(1 + 1/(A beta)) of what an ideal OTA would leave on it."""
+    gain = 10 ** (gain_db / 20)
+    return tuple(1.0 / (1.0 + 1.0 / (gain * beta)) for beta in betas)
+
+
+def simulate(resonators, x, thermal_dbfs=None, seed=1, clip_v=None, leak=None):
+    """Path-level simulation of the schedule. Returns v, u1, w2 (u1, w2 in volts).
+
+    leak holds one kept-charge factor a resonator (see leak_factors); None is
+    an ideal OTA."""
     count = len(x)
     rng = np.random.default_rng(seed)
     if thermal_dbfs is not None:
@@ -123,6 +143,8 @@ def simulate(resonators, x, thermal_dbfs=None, seed=1, clip_v=None):
             # straight on even uses, crossed on odd ones
             frame = 1 if uses[res.name][path] % 2 == 0 else EXCHANGE_SIGN
             held[res.name][path] += frame * charge
+            if leak is not None:
+                held[res.name][path] *= leak[resonators.index(res)]
             if clip_v is not None:
                 limit = clip_v / FULL_SCALE_V
                 held[res.name][path] = max(-limit, min(limit, held[res.name][path]))
@@ -158,19 +180,20 @@ def carrier(amplitude_dbfs, count, settle=512):
     return frequency, 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * frequency * n / FS + 0.3)
 
 
-def run_point(resonators, amplitude_dbfs, thermal_dbfs=None, settle=512):
+def run_point(resonators, amplitude_dbfs, thermal_dbfs=None, settle=512, leak=None):
     frequency, x = carrier(amplitude_dbfs, NFFT, settle)
-    v, u1, w2 = simulate(resonators, x, thermal_dbfs)
+    v, u1, w2 = simulate(resonators, x, thermal_dbfs, leak=leak)
     bits = v[settle:]
     return (sndr_db(bits, frequency=frequency),
             float(np.max(np.abs(u1))), float(np.max(np.abs(w2))))
 
 
 SWEEP_DBFS = tuple(range(-60, -9, 5)) + tuple(range(-9, 0))
+PEAK_DBFS = tuple(range(-9, 0))
 
 
-def sweep(resonators, amplitudes=SWEEP_DBFS, thermal_dbfs=None):
-    return [(a,) + run_point(resonators, a, thermal_dbfs) for a in amplitudes]
+def sweep(resonators, amplitudes=SWEEP_DBFS, thermal_dbfs=None, leak=None):
+    return [(a,) + run_point(resonators, a, thermal_dbfs, leak=leak) for a in amplitudes]
 
 
 def holes(points, tolerance_db=3.0):
@@ -254,6 +277,16 @@ def main(argv=None):
     print(f"peak_w2_v = {at[-3][3]:.3f}")
     sndr, _, _ = run_point(resonators, -3, THERMAL_DBFS)
     print(f"sndr_3dbfs_thermal_db = {sndr:.2f}")
+
+    print("corner   gain_db  leak_u1   leak_w2   sndr_peak_db  at_dbfs")
+    for corner, ota in CORNER_OTA.items():
+        leak = leak_factors(ota["gain_db"], ota["beta"])
+        leaky = sweep(resonators, PEAK_DBFS, THERMAL_DBFS, leak)
+        best = max(leaky, key=lambda point: point[1])
+        print(f"{corner:8s} {ota['gain_db']:7.1f}  {leak[0]:.5f}  {leak[1]:.5f}  "
+              f"{best[1]:12.2f}  {best[0]:7d}")
+        print(f"sndr_leak_{corner}_db = {best[1]:.2f}")
+
     units = {"Cs1": k1 * CI1_UNITS, "Ci1": CI1_UNITS, "Cs2": c1 * CI2_UNITS,
              "Cd2": a2 * CI2_UNITS, "Ci2": CI2_UNITS}
     print("capacitors (units of %.0f fF): " % UNIT_FF

@@ -72,3 +72,17 @@ def test_search_ranks_the_built_ratios_first():
     ranked = choose()
     assert ranked[0][2] == CHOSEN
 
+
+
+def test_leak_factor_of_a_finite_gain():
+    from model.loop import leak_factors
+    kept = leak_factors(60.0, (0.5, 0.25))
+    assert kept[0] == pytest.approx(1 / (1 + 1 / 500), rel=1e-9)
+    assert kept[1] == pytest.approx(1 / (1 + 1 / 250), rel=1e-9)
+
+
+def test_a_low_gain_raises_the_in_band_noise():
+    from model.loop import leak_factors
+    ideal, _, _ = run_point(PLAN, -6)
+    leaky, _, _ = run_point(PLAN, -6, leak=leak_factors(20.0, (0.75, 0.5)))
+    assert leaky < ideal - 10

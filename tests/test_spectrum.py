@@ -14,19 +14,42 @@ def tone(amplitude, count, frequency=CARRIER, phase=0.4):
     return amplitude * np.cos(2 * np.pi * frequency * n / FS + phase)
 
 
+def noise_bins(count, low, high, exclude):
+    return [b for b in range(math.ceil(low * count / FS), math.floor(high * count / FS) + 1)
+            if b != exclude]
+
+
 def noise_for_sndr(amplitude, sndr, count, seed):
-    # in-band noise as equal tones on every bin within 40 kHz of the carrier
-    # (random phases), so its band power is known exactly
+    # in-band noise as equal tones on every bin within 40 kHz of 5 MHz (random
+    # phases), so its band power is known exactly
     in_band = (amplitude ** 2 / 2) / 10 ** (sndr / 10)
     rng = np.random.default_rng(seed)
     n = np.arange(count)
-    centre = round(CARRIER * count / FS)
-    span = int(40e3 * count / FS)
-    bins = [b for b in range(centre - span, centre + span + 1) if b != centre]
+    bins = noise_bins(count, 5e6 - 40e3, 5e6 + 40e3, round(CARRIER * count / FS))
     each = math.sqrt(2 * in_band / len(bins))
     noise = np.zeros(count)
     for b in bins:
         noise += each * np.cos(2 * np.pi * b * n / count + rng.uniform(0, 2 * np.pi))
+    return noise
+
+
+def shaped_noise(amplitude, sndr, count, seed):
+    """Noise that rises as (f - 5 MHz)^2 up to 45 kHz off, with a 20 dB shelf
+    from 55 to 75 kHz above 5 MHz. Returns the noise; its power within
+    5 MHz +- 50 kHz gives the SNDR asked for."""
+    rng = np.random.default_rng(seed)
+    n = np.arange(count)
+    carrier_bin = round(CARRIER * count / FS)
+    centre = 5e6 * count / FS
+    inside = noise_bins(count, 5e6 - 45e3, 5e6 + 45e3, carrier_bin)
+    weights = np.array([1.0 + ((b - centre) * FS / count / 10e3) ** 2 for b in inside])
+    in_band = (amplitude ** 2 / 2) / 10 ** (sndr / 10)
+    powers = in_band * weights / weights.sum()
+    shelf = noise_bins(count, 5e6 + 55e3, 5e6 + 75e3, carrier_bin)
+    noise = np.zeros(count)
+    for b, power in zip(inside + shelf, list(powers) + [100 * powers.max()] * len(shelf)):
+        noise += math.sqrt(2 * power) * np.cos(2 * np.pi * b * n / count
+                                                + rng.uniform(0, 2 * np.pi))
     return noise
 
 
@@ -71,6 +94,20 @@ def test_tone_leakage_does_not_reach_the_band():
     # a clean tone far above the window's leakage floor still reads its own noise
     signal = tone(0.7, NFFT) + noise_for_sndr(0.7, 90.0, NFFT, seed=5)
     assert sndr_db(signal, frequency=CARRIER) == pytest.approx(90.0, abs=0.7)
+
+
+def test_band_stays_on_5_mhz_for_an_off_centre_tone():
+    # the tone sits 11 bins (27 kHz) above 5 MHz; a band centred on the tone
+    # would take in the shelf above 5.05 MHz and read far lower
+    signal = tone(0.5, NFFT) + shaped_noise(0.5, 78.0, NFFT, seed=7)
+    assert sndr_db(signal, frequency=CARRIER) == pytest.approx(78.0, abs=0.5)
+    on_tone = sndr_db(signal, frequency=CARRIER, centre=CARRIER)
+    assert on_tone < 70.0
+
+
+def test_shaped_noise_doubled_reads_3_db_lower():
+    signal = tone(0.5, NFFT) + math.sqrt(2) * shaped_noise(0.5, 78.0, NFFT, seed=7)
+    assert sndr_db(signal, frequency=CARRIER) == pytest.approx(75.0, abs=0.5)
 
 
 def test_sndr_needs_the_whole_record():
