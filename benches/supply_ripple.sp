@@ -1,53 +1,196 @@
-supply_ripple: 5 MHz VDDA ripple to the differential output of OTA1 in its integrating-phase network
+supply_ripple: 5 MHz VDDA ripple to the OTA outputs, res1 with res2 as its load, held in P1
+.include $ROOT/spice/res1.spice
+.include $ROOT/spice/res2.spice
 .include $ROOT/benches/include/supplies.spice
 .include $ROOT/benches/include/refs.spice
-.include $ROOT/benches/include/ota_network.spice
+.include $ROOT/benches/include/coil.spice
 
-xsup VBENCH VDDD 0 supplies
-vrip VBENCH VDDA dc 0 ac 1
-xref VREFP VREFN VCM VCMI IBIAS VDDA 0 refs
-xbias IBIAS IB1 IB2 VDDA 0 bias
+* Keepers hold each floating net at its charged level, under both forms of its name
+* (schematic and flat extracted). They are 10 Mohm, not 1 Gohm, because at ff_hot the
+* off devices of a bootstrapped switch leak a few nA, and through 1 Gohm its capacitor
+* sagged 0.85 V. 10 Mohm is still at least 50 times the impedance of any held net at 5 MHz.
+.param rhold=10meg
+.subckt hold N1 N2 L
+r1 L N1 {rhold}
+r2 L N2 {rhold}
+.ends hold
 
-* phases frozen in P1
-vp1 P1 0 {vddd}
-vp1b P1B 0 0
-vp2 P2 0 0
-vp2b P2B 0 {vddd}
-vboot VBOOT 0 {vcm+vdd}
+* Ci's differential charge only; the sampling capacitors refresh the common mode to VCMI
+.subckt hold_vg VG OUT OUTX VCMI
+b1 level 0 v = v(VCMI) + 0.5*(v(OUT) - v(OUTX))
+r1 level VG {rhold}
+.ends hold_vg
 
-x1 VGP VGN OUTP OUTN VCM IB1 P1 P1B P2 P2B VDDA 0 ota
-xn1 VGP VGN OUTP OUTN VREFN VCMI VCM VDDA VBOOT VDDA 0 res1_frozen
+* The CMFB capacitors hold VCM - VB between the output common mode and CMC. VB1 and VB2
+* are VB under its two names, joined so that the level reads whichever one exists.
+.subckt hold_cmc CMC OUTP OUTN VCM VB1 VB2
+b1 level 0 v = 0.5*(v(OUTP) + v(OUTN)) - v(VCM) + v(VB1)
+r1 level CMC {rhold}
+r2 VB1 VB2 1g
+.ends hold_cmc
 
-* OTA2 keeps its share of the bias and supply
-x2 VG2P VG2N OUT2P OUT2N VCM IB2 P1 P1B P2 P2B VDDA 0 ota
-xn2 VG2P VG2N OUT2P OUT2N VREFN VCMI VCM VDDA VBOOT VDDA 0 res2_frozen
+.subckt hold_boot A VDDA TOP1 BOT1 TOP2 BOT2
+b1 level 0 v = v(A) + v(VDDA)
+r1 level TOP1 {rhold}
+r2 level TOP2 {rhold}
+r3 A BOT1 {rhold}
+r4 A BOT2 {rhold}
+.ends hold_boot
 
-* charge held on Ci and on the CMFB capacitors, as DC levels through 1 Gohm
-bqp qp 0 v = v(OUTN) - v(VCM) + v(VCMI)
-bqn qn 0 v = v(OUTP) - v(VCM) + v(VCMI)
-rqp qp VGP 1g
-rqn qn VGN 1g
-bqc qc 0 v = 0.5*(v(OUTP)+v(OUTN)) - v(VCM) + v(x1.VB)
-rqc qc x1.CMC 1g
-bq2p q2p 0 v = v(OUT2N) - v(VCM) + v(VCMI)
-bq2n q2n 0 v = v(OUT2P) - v(VCM) + v(VCMI)
-rq2p q2p VG2P 1g
-rq2n q2n VG2N 1g
-bq2c q2c 0 v = 0.5*(v(OUT2P)+v(OUT2N)) - v(VCM) + v(x2.VB)
-rq2c q2c x2.CMC 1g
+* reads a bootstrapped gate under either name, the missing one at 0 V
+.subckt gate_sense G1 G2 OUT
+r1 G1 0 1t
+r2 G2 0 1t
+b1 OUT 0 v = max(v(G1), v(G2))
+.ends gate_sense
+
+xsup vbench vddd 0 supplies
+vrip vbench vdda dc 0 ac 1
+xref vrefp vrefn vcm vcmi ibias vdda 0 refs
+xbias ibias ib1 ib2 vdda 0 bias
+
+* coil centre tap from its own VCM source
+xcoil inp inn ct coil
+vct ctv 0 {vcm}
+rct ctv ctr 20
+lct ctr ct 2n
+
+* P1 held: path A integrating with straight Ci and the DAC at +1, path B sampling
+vp1 p1 0 {vddd}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vddd}
+vp1a p1a 0 {vddd}
+vp2a p2a 0 0
+vp1s p1s 0 {vddd}
+vp1x p1x 0 0
+vp2s p2s 0 0
+vp2x p2x 0 0
+vp1as p1as 0 {vddd}
+vp1ax p1ax 0 0
+vp2as p2as 0 0
+vp2ax p2ax 0 0
+vdap dap 0 {vddd}
+vdan dan 0 0
+vdbp dbp 0 0
+vdbn dbn 0 0
+vrsta rsta 0 0
+vrstb rstb 0 0
+
+xres1 inp inn u1p u1n vrefp vrefn vcm vcmi ib1
++ p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax
++ dap dan dbp dbn rsta rstb vdda 0 res1
+xres2 u1p u1n w2p w2n vrefp vrefn vcm vcmi ib2
++ p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax
++ dap dan dbp dbn rsta rstb vdda 0 res2
+
+* comparator with its strobe low, and the top-level wires
+vstrobe strobe 0 0
+xcmp w2p w2n strobe d db vddd 0 comparator
+.nodeset v(d)=0 v(db)=1.6
+cwu1p u1p 0 40f
+cwu1n u1n 0 40f
+cww2p w2p 0 30f
+cww2n w2n 0 30f
+
+* res1: virtual grounds, CMFB, idle Ci of path B, bootstraps of the on switches
+xh1vp xres1.vgp u1n u1p vcmi hold_vg
+xh1vn xres1.vgn u1p u1n vcmi hold_vg
+xh1c xres1.cmc u1p u1n vcm xres1.xota.vb xres1.xota_vb hold_cmc
+xh1il xres1.xpb.cipl xres1.xpb_cipl vcmi hold
+xh1ir xres1.xpb.cipr xres1.xpb_cipr vcm hold
+xh1jl xres1.xpb.cinl xres1.xpb_cinl vcmi hold
+xh1jr xres1.xpb.cinr xres1.xpb_cinr vcm hold
+xh1b7 u1p vdda xres1.xpa.xs7.top xres1.xpa.xs7.bot xres1.xpa_xs7_top xres1.xpa_xs7_bot hold_boot
+xh1b9 u1n vdda xres1.xpa.xs9.top xres1.xpa.xs9.bot xres1.xpa_xs9_top xres1.xpa_xs9_bot hold_boot
+xh1b0 inp vdda xres1.xpb.xs0.top xres1.xpb.xs0.bot xres1.xpb_xs0_top xres1.xpb_xs0_bot hold_boot
+xh1b1 inn vdda xres1.xpb.xs1.top xres1.xpb.xs1.bot xres1.xpb_xs1_top xres1.xpb_xs1_bot hold_boot
+
+* res2 likewise, with its Cs2 and Cd2 bottom-plate switches to VCM
+xh2vp xres2.vgp w2n w2p vcmi hold_vg
+xh2vn xres2.vgn w2p w2n vcmi hold_vg
+xh2c xres2.cmc w2p w2n vcm xres2.xota.vb xres2.xota_vb hold_cmc
+xh2il xres2.xpb.cipl xres2.xpb_cipl vcmi hold
+xh2ir xres2.xpb.cipr xres2.xpb_cipr vcm hold
+xh2jl xres2.xpb.cinl xres2.xpb_cinl vcmi hold
+xh2jr xres2.xpb.cinr xres2.xpb_cinr vcm hold
+xh2b7 w2p vdda xres2.xpa.xs7.top xres2.xpa.xs7.bot xres2.xpa_xs7_top xres2.xpa_xs7_bot hold_boot
+xh2b9 w2n vdda xres2.xpa.xs9.top xres2.xpa.xs9.bot xres2.xpa_xs9_top xres2.xpa_xs9_bot hold_boot
+xh2b18 vcm vdda xres2.xpa.xs18.top xres2.xpa.xs18.bot xres2.xpa_xs18_top xres2.xpa_xs18_bot hold_boot
+xh2b19 vcm vdda xres2.xpa.xs19.top xres2.xpa.xs19.bot xres2.xpa_xs19_top xres2.xpa_xs19_bot hold_boot
+xh2b0 u1p vdda xres2.xpb.xs0.top xres2.xpb.xs0.bot xres2.xpb_xs0_top xres2.xpb_xs0_bot hold_boot
+xh2b1 u1n vdda xres2.xpb.xs1.top xres2.xpb.xs1.bot xres2.xpb_xs1_top xres2.xpb_xs1_bot hold_boot
+xh2b20 vcm vdda xres2.xpb.xs20.top xres2.xpb.xs20.bot xres2.xpb_xs20_top xres2.xpb_xs20_bot hold_boot
+xh2b21 vcm vdda xres2.xpb.xs21.top xres2.xpb.xs21.bot xres2.xpb_xs21_top xres2.xpb_xs21_bot hold_boot
+
+* gates of the on bootstrapped switches, not held, so that the check reads them
+xg1 xres1.xpa.xs7.gate xres1.xpa_xs7_gate g1 gate_sense
+xg2 xres1.xpa.xs9.gate xres1.xpa_xs9_gate g2 gate_sense
+xg3 xres1.xpb.xs0.gate xres1.xpb_xs0_gate g3 gate_sense
+xg4 xres1.xpb.xs1.gate xres1.xpb_xs1_gate g4 gate_sense
+xg5 xres2.xpa.xs7.gate xres2.xpa_xs7_gate g5 gate_sense
+xg6 xres2.xpa.xs9.gate xres2.xpa_xs9_gate g6 gate_sense
+xg7 xres2.xpa.xs18.gate xres2.xpa_xs18_gate g7 gate_sense
+xg8 xres2.xpa.xs19.gate xres2.xpa_xs19_gate g8 gate_sense
+xg9 xres2.xpb.xs0.gate xres2.xpb_xs0_gate g9 gate_sense
+xg10 xres2.xpb.xs1.gate xres2.xpb_xs1_gate g10 gate_sense
+xg11 xres2.xpb.xs20.gate xres2.xpb_xs20_gate g11 gate_sense
+xg12 xres2.xpb.xs21.gate xres2.xpb_xs21_gate g12 gate_sense
 
 .control
-save OUTP OUTN VGP VGN
 op
-let ocm = 0.5*(v(OUTP)+v(OUTN))
-let odm = v(OUTP)-v(OUTN)
-echo "out_cm_v = $&ocm"
-echo "out_dm_v = $&odm"
-ac lin 3 4.9meg 5.1meg
-let vo = abs(v(OUTP)-v(OUTN))
-meas ac vo5 find vo at=5meg
-let rej = -20*log10(vo5)
-echo "rejection_db = $&rej"
+
+* operating-point check: virtual grounds, output common modes, bootstrapped gates
+let vg = vector(4)
+let vg[0] = v(xres1.vgp)
+let vg[1] = v(xres1.vgn)
+let vg[2] = v(xres2.vgp)
+let vg[3] = v(xres2.vgn)
+let vg_err = 1e3*vecmax(abs(vg - v(vcmi)))
+let ocm = vector(2)
+let ocm[0] = 0.5*(v(u1p) + v(u1n))
+let ocm[1] = 0.5*(v(w2p) + v(w2n))
+let ocm_err = 1e3*vecmax(abs(ocm - v(vcm)))
+let gate = vector(12)
+let gate[0] = v(g1)
+let gate[1] = v(g2)
+let gate[2] = v(g3)
+let gate[3] = v(g4)
+let gate[4] = v(g5)
+let gate[5] = v(g6)
+let gate[6] = v(g7)
+let gate[7] = v(g8)
+let gate[8] = v(g9)
+let gate[9] = v(g10)
+let gate[10] = v(g11)
+let gate[11] = v(g12)
+let boot = vecmin(gate) - v(vdda)
+let out_dm = v(u1p) - v(u1n)
+echo "op_vg_err_mv = $&vg_err"
+echo "op_ocm_err_mv = $&ocm_err"
+echo "op_boot_min_v = $&boot"
+let ocm1 = ocm[0]
+echo "out_cm_v = $&ocm1"
+echo "out_dm_v = $&out_dm"
+let op_ok = (vg_err lt 20) and (ocm_err lt 50) and (boot gt 0.5)
+set op_ok = $&op_ok
+echo "op_ok = $op_ok"
+
+* rejection and common-mode gains at 5 MHz against the ripple at the VDDA pin, voided
+* unless the check passed
+ac lin 1 5meg 5meg
+let ripple = abs(v(vdda))
+let dm1 = abs(v(u1p) - v(u1n))/ripple
+let cm1 = abs(0.5*(v(u1p) + v(u1n)))/ripple
+let cm2 = abs(0.5*(v(w2p) + v(w2n)))/ripple
+let rej = -20*log10(dm1)
+let cm1_db = 20*log10(cm1)
+let cm2_db = 20*log10(cm2)
+if $op_ok
+  echo "rejection_db = $&rej"
+  echo "cm_gain_ota1_db = $&cm1_db"
+  echo "cm_gain_ota2_db = $&cm2_db"
+end
 rusage time
 .endc
 .end

@@ -28,12 +28,12 @@ UNIT_FF = 120.0             # one cap_mim_m3_1 unit
 CI1_UNITS = 20
 CI2_UNITS = 5
 
-# OTA DC gain (worse OTA) and delivery-phase feedback factors at each corner,
-# from ota_loop on the schematic netlists (tt, ss_cold, ff_hot)
+# OTA DC gain and delivery-phase feedback factors (OTA1, OTA2) at each corner,
+# from ota_loop on the schematic netlists
 CORNER_OTA = {
-    "tt": {"gain_db": 52.8, "beta": (0.75, 0.60)},
-    "ss_cold": {"gain_db": 55.1, "beta": (0.75, 0.60)},
-    "ff_hot": {"gain_db": 46.5, "beta": (0.75, 0.60)},
+    "tt": {"gain_db": 53.04, "beta": (0.698, 0.371)},
+    "ss_cold": {"gain_db": 55.18, "beta": (0.714, 0.389)},
+    "ff_hot": {"gain_db": 48.26, "beta": (0.682, 0.354)},
 }
 
 

@@ -2,7 +2,7 @@
 .subckt res2 INP INN OUTP OUTN VREFP VREFN VCM VCMI IBIAS
 + P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX
 + DAP DAN DBP DBN RSTA RSTB VDDA VSS
-xota VGP VGN OUTP OUTN VCM IBIAS P1 P1B P2 P2B VDDA VSS ota
+xota VGP VGN OUTP OUTN VCM IBIAS P1 P1B P2 P2B CMC CMC VDDA VSS ota
 
 xpa INP INN VGP VGN OUTP OUTN VCMI VCM VREFP VREFN
 + P1A P1S P1X P1AS P1AX P2 P2A DAP DAN RSTA P1 VDDA VSS res2_path

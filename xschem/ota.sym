@@ -41,6 +41,12 @@ T {P2} -75 -46 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=P2B dir=in}
 L 4 -100 -20 -80 -20 {}
 T {P2B} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=CMC dir=inout}
+L 4 -100 0 -80 0 {}
+T {CMC} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=CMG dir=inout}
+L 4 -100 20 -80 20 {}
+T {CMG} -75 14 0 0 0.2 0.2 {}
 B 5 -22.5 -202.5 -17.5 -197.5 {name=VDDA dir=inout}
 L 4 -20 -200 -20 -180 {}
 T {VDDA} -30 -178 0 0 0.2 0.2 {}
