@@ -1,0 +1,733 @@
+# res1: OTA1 with its CMFB, both capacitor paths and their switches
+drc off
+snap internal
+
+# start from an empty cell: load would read the last run's res1.mag
+file delete -force res1.mag
+load res1
+
+# geometry in um
+set pitch 0.8
+set rowy 0.0
+set up0 10.0
+set lo0 -10.0
+set mid0 -0.8
+
+# channel tracks, one net a track, nearest the device row first.  Each P net
+# mirrors its N net about the middle of its group, and every group of pairs
+# is bounded by VSS shields (S:), so both sides see the same neighbours.
+# Empty slots (E:) widen the spacing around the virtual grounds and outputs.
+set upper {
+  L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA
+  xota/TAIL xota/CMS xota/VB xota/VBP IBIAS CMC VCM VCMI S:1
+  xota/TAP xota/BAP xota/TBP xota/BBP xota/ZP xota/G7P xota/D1P
+  xota/D1N xota/G7N xota/ZN xota/BBN xota/TBN xota/BAN xota/TAN S:2
+  VREFP INP E:1 OUTP E:2 VGP E:3 VGN E:4 OUTN E:5 INN VREFN S:3
+  xpa/TOPP xpa/CIPL xpb/TOPP xpb/CIPL xpb/CINL xpb/TOPN xpa/CINL xpa/TOPN S:4
+  xpa/BOTP xpa/CIPR xpb/BOTP xpb/CIPR xpb/CINR xpb/BOTN xpa/CINR xpa/BOTN S:5
+}
+set middle {xota/D1P xota/TAIL xota/D1N}
+set lower {
+  L:GATE L:SEL L:ENB VSS VDDA xota/TAIL IBIAS xota/VB xota/VBP xota/CMS CMC S:6
+  xota/ZP xota/G7P xota/D1P E:6 VGP E:7 VGN E:8 xota/D1N xota/G7N xota/ZN S:7
+  P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX
+  RSTA RSTB DAP DAN DBP DBN
+}
+
+set capy [expr {$lo0 - [llength $lower] * $pitch - 8.0}]
+
+proc track_key {net} {
+  if {[string match */*/* $net]} {return "L:[lindex [split $net /] end]"}
+  return $net
+}
+
+proc track_y {channel net} {
+  global upper lower middle up0 lo0 mid0 pitch
+  set key [track_key $net]
+  if {$channel eq "mid"} {
+    set k [lsearch -exact $middle $key]
+    if {$k < 0} {error "no middle track for $net"}
+    return [expr {$mid0 + $k * $pitch}]
+  }
+  if {$channel eq "up"} {
+    set k [lsearch -exact $upper $key]
+    if {$k < 0} {error "no upper track for $net"}
+    return [expr {$up0 + $k * $pitch}]
+  }
+  set k [lsearch -exact $lower $key]
+  if {$k < 0} {error "no lower track for $net"}
+  return [expr {$lo0 - $k * $pitch}]
+}
+
+proc snapum {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [snapum $x1]um [snapum $y1]um [snapum $x2]um [snapum $y2]um
+  paint $layer
+}
+
+proc via1 {x y} {
+  rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+  rect m2 [expr {$x-0.18}] [expr {$y-0.15}] [expr {$x+0.18}] [expr {$y+0.15}]
+  rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+  rect m2 [expr {$x-0.19}] [expr {$y-0.15}] [expr {$x+0.19}] [expr {$y+0.15}]
+  rect m3 [expr {$x-0.17}] [expr {$y-0.19}] [expr {$x+0.17}] [expr {$y+0.19}]
+  rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+proc via3 {x y} {
+  rect m3 [expr {$x-0.16}] [expr {$y-0.21}] [expr {$x+0.16}] [expr {$y+0.21}]
+  rect m4 [expr {$x-0.21}] [expr {$y-0.21}] [expr {$x+0.21}] [expr {$y+0.21}]
+  rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# taps on a track, drawn as met2 once every tap is known
+array set taps {}
+proc note {channel net x} {
+  global taps
+  lappend taps($channel,$net) $x
+}
+
+# VSS shields run the full width, held by a met3 spine at each end
+proc shields {xl xr} {
+  global upper lower
+  set ys {}
+  foreach channel {up lo} names [list $upper $lower] {
+    foreach name $names {
+      if {![string match S:* $name]} continue
+      set y [track_y $channel $name]
+      lappend ys $y
+      rect m2 [expr {$xl-0.2}] [expr {$y-0.15}] [expr {$xr+0.2}] [expr {$y+0.15}]
+      via2 $xl $y
+      via2 $xr $y
+    }
+  }
+  set yv [track_y up VSS]
+  lappend ys $yv
+  foreach x [list $xl $xr] {
+    rect m3 [expr {$x-0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x+0.15}] [tcl::mathfunc::max {*}$ys]
+    via2 $x $yv
+    note up VSS $x
+  }
+}
+
+# the N net of a differential pair, or the P net of an N net
+proc partner {net} {
+  foreach {a b} {VGP VGN OUTP OUTN D1P D1N G7P G7N ZP ZN
+      TAP TAN BAP BAN TBP TBN BBP BBN} {
+    foreach {from to} [list $a $b $b $a] {
+      if {[regsub "(^|/)${from}\$" $net "\\1$to" other]} {return $other}
+    }
+  }
+  return ""
+}
+
+# each pair's two tracks are drawn over the same span, so that both sides
+# carry the same length of wire
+proc draw_tracks {} {
+  global taps
+  foreach key [array names taps] {
+    set xs [lsort -real $taps($key)]
+    set span($key) [list [lindex $xs 0] [lindex $xs end]]
+  }
+  foreach key [array names span] {
+    lassign [split $key ,] channel net
+    lassign $span($key) x0 x1
+    set other [partner $net]
+    if {$other ne "" && [info exists span($channel,$other)]} {
+      lassign $span($channel,$other) o0 o1
+      set x0 [expr {min($x0, $o0)}]
+      set x1 [expr {max($x1, $o1)}]
+    }
+    set y [track_y $channel $net]
+    set x0 [expr {$x0 - 0.2}]
+    rect m2 $x0 [expr {$y-0.15}] [expr {$x1+0.2}] [expr {$y+0.15}]
+    box values [snapum $x0]um [snapum [expr {$y-0.15}]]um [snapum [expr {$x0+0.3}]]um [snapum [expr {$y+0.15}]]um
+    label $net center metal2
+  }
+}
+
+# met1 stub from y0 to a track, with its via
+proc stub {channel net x y0} {
+  set y [track_y $channel $net]
+  if {$y > $y0} {
+    rect m1 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y
+  } else {
+    rect m1 [expr {$x-0.13}] $y [expr {$x+0.13}] $y0
+  }
+  via1 $x $y
+  note $channel $net $x
+}
+
+# met3 jumper between the two channels, moved right until it clears every
+# capacitor line that rises through the same span
+set risers {}
+proc link {net x} {
+  global risers
+  set clear 0
+  while {!$clear} {
+    set clear 1
+    foreach r $risers {
+      if {abs($x - $r) < 0.8} {set x [expr {$x + 0.4}]; set clear 0; break}
+    }
+  }
+  set ya [track_y lo $net]
+  set yb [track_y up $net]
+  rect m3 [expr {$x-0.15}] $ya [expr {$x+0.15}] $yb
+  via2 $x $ya
+  via2 $x $yb
+  note lo $net $x
+  note up $net $x
+  lappend risers $x
+  return $x
+}
+
+# kit device from its generator, origin at (x, y)
+proc place {type x y args} {
+  set cell [magic::gencell_makecell sky130::$type {*}$args]
+  box values 0 0 0 0
+  getcell $cell child 0 0 parent [snapum $x]um [snapum $y]um
+}
+
+# one transistor at x; drains and sources go up, gates down
+proc mos {type w l nf x d g s} {
+  global rowy
+  set p [expr {$l + 0.29}]
+  set hw [expr {$nf * $p / 2.0 + 0.145}]
+  set cx [expr {$x + $hw}]
+  place sky130_fd_pr__$type $cx $rowy w $w l $l nf $nf guard 0 topc 0 botc 1
+  for {set i 0} {$i <= $nf} {incr i} {
+    set sx [expr {$cx + ($i - $nf / 2.0) * $p}]
+    stub up [expr {$i % 2 ? $s : $d}] $sx $rowy
+  }
+  set gy [expr {$rowy - $w / 2.0 - 0.13}]
+  set fx0 [expr {$cx - ($nf - 1) * $p / 2.0}]
+  set fx1 [expr {$cx + ($nf - 1) * $p / 2.0}]
+  rect m1 [expr {$fx0-0.145}] [expr {$gy-0.2}] [expr {$fx1+0.145}] [expr {$gy+0.115}]
+  stub lo $g $cx $gy
+  return [expr {$x + 2 * $hw}]
+}
+
+# substrate or well tap column centred at x, stub to its net
+proc tap {kind x net channel {y ""}} {
+  global rowy
+  if {$y eq ""} {set y $rowy}
+  box values [snapum [expr {$x-0.085}]]um [snapum [expr {$y-0.6}]]um [snapum [expr {$x+0.085}]]um [snapum [expr {$y+0.6}]]um
+  if {$kind eq "p"} {paint psc} else {paint nsc}
+  box grow n 0.08um; box grow s 0.08um
+  paint li
+  box grow n 0.04um; box grow s 0.04um
+  if {$kind eq "p"} {paint psd} else {paint nsd}
+  box values [snapum [expr {$x-0.085}]]um [snapum [expr {$y-0.6}]]um [snapum [expr {$x+0.085}]]um [snapum [expr {$y+0.6}]]um
+  paint mcon
+  rect m1 [expr {$x-0.13}] [expr {$y-0.66}] [expr {$x+0.13}] [expr {$y+0.66}]
+  stub $channel $net $x $y
+}
+
+# nmos followed by its substrate tap; returns the next free x
+proc nmos {type w l x d g s} {
+  set x [mos $type $w $l 1 $x $d $g $s]
+  tap p [expr {$x + 0.6}] VSS lo
+  return [expr {$x + 1.2}]
+}
+
+proc pmos {type w l x d g s body channel} {
+  set x [mos $type $w $l 1 $x $d $g $s]
+  tap n [expr {$x + 0.6}] $body $channel
+  return [expr {$x + 1.2}]
+}
+
+proc nwell_box {x1 x2 wmax} {
+  global rowy
+  rect nwell $x1 [expr {$rowy - $wmax / 2.0 - 0.4}] $x2 [expr {$rowy + $wmax / 2.0 + 0.6}]
+}
+
+# MIM unit with its plates brought up to the upper channel on met3
+proc bootcap {x top bot} {
+  global capy risers
+  place sky130_fd_pr__cap_mim_m3_1 $x $capy w 12 l 12
+  set ytop [expr {$capy + 6.2}]
+  set xt [expr {$x - 4.0}]
+  set xb [expr {$x + 3.0}]
+  lappend risers $xt $xb
+  rect m4 [expr {$xt-0.3}] [expr {$capy+5.0}] [expr {$xt+0.3}] [expr {$ytop+2.2}]
+  via3 $xt [expr {$ytop + 2.0}]
+  set yu [track_y up $top]
+  rect m3 [expr {$xt-0.15}] [expr {$ytop+2.0}] [expr {$xt+0.15}] $yu
+  via2 $xt $yu
+  note up $top $xt
+  set yu [track_y up $bot]
+  rect m3 [expr {$xb-0.15}] [expr {$ytop-0.5}] [expr {$xb+0.15}] $yu
+  via2 $xb $yu
+  note up $bot $xb
+}
+
+# bootstrapped switch A-B, enabled by EN; returns the next free x
+proc bootsw {inst x a b en} {
+  set gate $inst/GATE
+  set top $inst/TOP
+  set bot $inst/BOT
+  set sel $inst/SEL
+  set enb $inst/ENB
+  set x0 $x
+
+  # main switch as two parallel fingers
+  set x [nmos nfet_01v8_lvt 4 0.15 $x $a $gate $b]
+  set x [nmos nfet_01v8_lvt 4 0.15 $x $b $gate $a]
+  link $gate [expr {$x - 0.4}]
+  set x [nmos nfet_01v8 2 0.15 $x $a $gate $bot]
+  set x [nmos nfet_01v8 3 0.15 $x $bot $enb VSS]
+  link $enb [expr {$x - 0.4}]
+  set x [nmos nfet_01v8 1 0.15 $x $sel $en $bot]
+  set x [nmos nfet_01v8 1 0.15 $x $gate $sel $bot]
+  link $sel [expr {$x - 0.4}]
+  set x [nmos nfet_01v8 1 0.15 $x $enb $en VSS]
+
+  # pmos in the boosted well
+  set x [expr {$x + 0.8}]
+  set w0 $x
+  set x [pmos pfet_01v8 2 0.15 $x $top $gate VDDA $top up]
+  set x [pmos pfet_01v8 4 0.15 $x $gate $sel $top $top up]
+  nwell_box [expr {$w0 - 0.6}] [expr {$x - 0.2}] 4
+  set x [expr {$x + 2.2}]
+
+  # pmos on VDDA
+  set w0 $x
+  set x [pmos pfet_01v8 1 0.15 $x $sel $en VDDA VDDA lo]
+  set x [pmos pfet_01v8 2 0.15 $x $enb $en VDDA VDDA lo]
+  nwell_box [expr {$w0 - 0.6}] [expr {$x - 0.2}] 2
+  bootcap [expr {($x0 + $x) / 2.0}] $top $bot
+  return [expr {$x + 0.8}]
+}
+
+proc nswitch {inst x a b en} {
+  return [nmos nfet_01v8 4 0.15 $x $a $en $b]
+}
+
+proc pswitch {inst x a b en} {
+  set enb $inst/ENB
+  set w0 [expr {$x + 0.6}]
+  set x [expr {$x + 1.2}]
+  foreach k {1 2 3} {
+    set x [pmos pfet_01v8 10 0.15 $x $b $enb $a VDDA lo]
+  }
+  set x [pmos pfet_01v8 4 0.15 $x $enb $en VDDA VDDA lo]
+  nwell_box $w0 [expr {$x - 0.2}] 10
+  set x [expr {$x + 0.6}]
+  link $enb $x
+  set x [expr {$x + 0.6}]
+  return [nmos nfet_01v8 2 0.15 $x $enb $en VSS]
+}
+
+# one path's switch row: input and reference switches at the far end, the
+# output and virtual-ground switches next to the OTA to keep those nets short
+proc path_row {p x pda pds pdx pdas pdax ps psa dp dn rst mirror} {
+  set row [list \
+      bootsw xs0 INP $p/BOTP $ps \
+      bootsw xs1 INN $p/BOTN $ps \
+      pswitch xs18 VREFP $p/BOTP $dp \
+      nswitch xs19 VREFN $p/BOTN $dp \
+      nswitch xs20 VREFN $p/BOTP $dn \
+      pswitch xs21 VREFP $p/BOTN $dn \
+      bootsw xs16 VCM $p/CIPR $rst \
+      bootsw xs17 VCM $p/CINR $rst \
+      nswitch xs14 $p/CIPL VCMI $rst \
+      nswitch xs15 $p/CINL VCMI $rst \
+      nswitch xs2 $p/TOPP VCMI $psa \
+      nswitch xs3 $p/TOPN VCMI $psa \
+      bootsw xs7 OUTP $p/CIPR $pds \
+      bootsw xs9 OUTN $p/CINR $pds \
+      bootsw xs11 OUTN $p/CIPR $pdx \
+      bootsw xs13 OUTP $p/CINR $pdx \
+      nswitch xs4 $p/TOPP VGN $pda \
+      nswitch xs5 $p/TOPN VGP $pda \
+      nswitch xs6 $p/CIPL VGN $pdas \
+      nswitch xs8 $p/CINL VGP $pdas \
+      nswitch xs10 $p/CIPL VGP $pdax \
+      nswitch xs12 $p/CINL VGN $pdax]
+  if {$mirror} {
+    set flipped {}
+    foreach {kind n a b en} $row {set flipped [linsert $flipped 0 $kind $n $a $b $en]}
+    set row $flipped
+  }
+  foreach {kind n a b en} $row {
+    set x [$kind $p/$n $x $a $b $en]
+    set x [expr {$x + 0.6}]
+  }
+  return $x
+}
+
+
+# capacitor array: 10 x 10 units in a ring of dummies, 12 um by 9.4 um pitch.
+# Every bank is two half columns, one below the middle row and one above it
+# in the mirrored column, so each bank is point-symmetric about the centre
+# (paths A and B share one centroid) and each N bank is the P bank mirrored
+# left to right.  Each unit has its own top-plate stub (met4, left gap) and
+# bottom-plate stub (met3, right gap) to its bank's line, and no other wire
+# crosses the array.
+set unit 7.6
+set colpitch 12.0
+set rowpitch 9.4
+
+proc cap_unit {cx cy} {
+  global unit
+  place sky130_fd_pr__cap_mim_m3_1 $cx $cy w $unit l $unit
+}
+
+# a dummy unit has its plates shorted, and the ring is tied to VSS, so that
+# LVS drops it and no plate floats
+proc dummy_unit {cx cy} {
+  cap_unit $cx $cy
+  rect m4 [expr {$cx+2.6}] [expr {$cy-1.0}] [expr {$cx+4.5}] [expr {$cy+1.0}]
+}
+
+# bank of units in one column, rows r0..r1, plates to their lines
+proc bank {c r0 r1 top bot far} {
+  global ax0 ay0 colpitch rowpitch
+  set cx [expr {$ax0 + $c * $colpitch}]
+  set xt [expr {$cx - ($far ? 5.7 : 5.0)}]
+  set xb [expr {$cx + ($far ? 5.98 : 5.28)}]
+  for {set r $r0} {$r <= $r1} {incr r} {
+    set cy [expr {$ay0 + $r * $rowpitch}]
+    cap_unit $cx $cy
+    rect m4 [expr {$xt-0.15}] [expr {$cy-0.3}] [expr {$cx-3.8}] [expr {$cy+0.3}]
+    rect m3 [expr {$cx+4.5}] [expr {$cy-0.3}] [expr {$xb+0.15}] [expr {$cy+0.3}]
+  }
+  set ytop [expr {$ay0 + $r1 * $rowpitch + 0.3}]
+  set yt [track_y up $top]
+  rect m4 [expr {$xt-0.15}] [expr {$yt-0.2}] [expr {$xt+0.15}] $ytop
+  via3 $xt $yt
+  via2 $xt $yt
+  rect m3 [expr {$xt-0.21}] [expr {$yt-0.31}] [expr {$xt+0.21}] [expr {$yt+0.31}]
+  note up $top $xt
+  set yb [track_y up $bot]
+  rect m3 [expr {$xb-0.15}] [expr {$yb-0.2}] [expr {$xb+0.15}] $ytop
+  via2 $xb $yb
+  note up $bot $xb
+}
+
+proc cap_array {} {
+  global ax0 ay0 colpitch rowpitch xa
+  set ytop [expr {$ay0 + 11 * $rowpitch}]
+  for {set c 0} {$c <= 11} {incr c} {
+    set cx [expr {$ax0 + $c * $colpitch}]
+    foreach r {0 11} {dummy_unit $cx [expr {$ay0 + $r * $rowpitch}]}
+
+    # bottom-row dummies drop onto a met2 bar, which the bank lines cross
+    set ybar [expr {$ay0 - 6.0}]
+    rect m3 [expr {$cx-0.15}] [expr {$ybar-0.2}] [expr {$cx+0.15}] [expr {$ay0-3.9}]
+    via2 $cx $ybar
+  }
+  rect m2 [expr {$xa+0.1}] [expr {$ybar-0.15}] [expr {$ax0+11*$colpitch+0.2}] [expr {$ybar+0.15}]
+
+  # the bar reaches VSS left of the array, clear of the OTA's capacitor lines
+  set yv [track_y up VSS]
+  set xv [expr {$xa + 0.3}]
+  rect m3 [expr {$xv-0.15}] $yv [expr {$xv+0.15}] $ybar
+  via2 $xv $ybar
+  via2 $xv $yv
+  note up VSS $xv
+  for {set r 1} {$r <= 10} {incr r} {
+    foreach c {0 11} {dummy_unit [expr {$ax0 + $c * $colpitch}] [expr {$ay0 + $r * $rowpitch}]}
+  }
+
+  # the side columns and the top row joined on met3
+  foreach c {0 11} {
+    set cx [expr {$ax0 + $c * $colpitch}]
+    rect m3 [expr {$cx-4.73}] [expr {$ay0-3.9}] [expr {$cx-3.0}] [expr {$ytop+3.9}]
+  }
+  rect m3 [expr {$ax0-4.73}] [expr {$ytop-3.0}] [expr {$ax0+11*$colpitch+4.73}] [expr {$ytop-1.0}]
+  foreach {c p} {1 xpa 2 xpb 3 xpa 4 xpb} {
+    set m [expr {11 - $c}]
+    bank $c 1 5 $p/CIPL $p/CIPR 0
+    bank $m 6 10 $p/CIPL $p/CIPR 1
+    bank $m 1 5 $p/CINL $p/CINR 0
+    bank $c 6 10 $p/CINL $p/CINR 1
+  }
+  bank 5 1 5 xpa/TOPP xpa/BOTP 0
+  bank 5 6 10 xpb/TOPP xpb/BOTP 1
+  bank 6 1 5 xpb/TOPN xpb/BOTN 0
+  bank 6 6 10 xpa/TOPN xpa/BOTN 1
+}
+
+# MIM from its generator, plates brought up to the upper channel on met3;
+# flip mirrors it left to right for the N side
+proc mim {x size top bot {flip 0}} {
+  global capy risers
+  set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+  box values 0 0 0 0
+  getcell $cell [expr {$flip ? "h" : "0"}] child 0 0 parent [snapum $x]um [snapum $capy]um
+  set half [expr {$size / 2.0}]
+  set sign [expr {$flip ? -1.0 : 1.0}]
+  set ytop [expr {$capy + $half + 0.2}]
+  set xt [expr {$x - $sign * 2.0}]
+  set xb [expr {$x + $sign * ($half - 2.5)}]
+  lappend risers $xt $xb
+  rect m4 [expr {$xt-0.3}] [expr {$capy+$half-1.0}] [expr {$xt+0.3}] [expr {$ytop+2.2}]
+  via3 $xt [expr {$ytop + 2.0}]
+  set yu [track_y up $top]
+  rect m3 [expr {$xt-0.15}] [expr {$ytop+2.0}] [expr {$xt+0.15}] $yu
+  via2 $xt $yu
+  note up $top $xt
+  set yu [track_y up $bot]
+  rect m3 [expr {$xb-0.15}] [expr {$ytop-0.5}] [expr {$xb+0.15}] $yu
+  via2 $xb $yu
+  note up $bot $xb
+  return [expr {$x + $half + 3.5}]
+}
+
+# li terminal of a resistor to a met1 stub up into the lower channel
+proc res_end {x y net} {
+  box values [snapum [expr {$x-0.085}]]um [snapum [expr {$y-0.5}]]um [snapum [expr {$x+0.085}]]um [snapum [expr {$y+0.5}]]um
+  paint mcon
+  rect m1 [expr {$x-0.13}] [expr {$y-0.56}] [expr {$x+0.13}] [expr {$y+0.56}]
+  stub lo $net $x $y
+}
+
+# serpentine from the generator, both ends at its bottom.  The segment
+# lengths are trimmed so that the extracted length equals the schematic's
+# (720 um as 24 x 30.05, 180 um as 6 x 30.59).
+proc snake {x nx seg a b} {
+  global capy
+  set half [expr {($nx - 1) * 0.415}]
+  set ry [expr {$capy + 6.0 - $seg / 2.0}]
+  place sky130_fd_pr__res_high_po_0p35 [expr {$x + $half + 0.5}] $ry l $seg nx $nx snake 1 guard 0
+  set ye [expr {$ry - $seg / 2.0 + 1.08}]
+  res_end [expr {$x + 0.5}] $ye $a
+  res_end [expr {$x + 2 * $half + 0.5}] $ye $b
+  return [expr {$x + 2 * $half + 3.0}]
+}
+
+# short zero resistor; its lower end turns aside (left when flipped) to
+# clear the upper one
+proc short_res {x a b {flip 0}} {
+  global capy
+  set ry [expr {$capy + 6.2 - 3.0}]
+  set cx [expr {$x + 1.6}]
+  set side [expr {$flip ? -1.0 : 1.0}]
+  place sky130_fd_pr__res_high_po_0p35 $cx $ry l 1.4 guard 0
+  stub lo $a $cx [expr {$ry + 1.7}]
+  set xj [expr {$cx + $side * 1.17}]
+  rect m1 [expr {min($cx, $xj) - 0.13}] [expr {$ry-2.75}] [expr {max($cx, $xj) + 0.13}] [expr {$ry-2.4}]
+  rect m1 [expr {$xj-0.13}] [expr {$ry-2.75}] [expr {$xj+0.13}] [expr {$ry+0.0}]
+  stub lo $b $xj [expr {$ry - 0.2}]
+  return [expr {$x + 3.2}]
+}
+
+# multi-finger transistors in a row, each with its tap
+proc mosrow {x kind body channel devices} {
+  foreach dev $devices {
+    lassign $dev type w l nf d g s
+    set x [mos $type [expr {double($w) / $nf}] $l $nf $x $d $g $s]
+    tap $kind [expr {$x + 0.6}] $body $channel
+    set x [expr {$x + 1.2}]
+  }
+  return $x
+}
+
+# one half of the input pair at (cx, y); the upper halves are turned over so
+# that their gates leave upwards, and their drains and the tail meet the
+# lower halves' on the middle tracks
+proc pair_half {cx y flip d g} {
+  set l 1.5
+  set w 6.0
+  set nf 4
+  set p [expr {$l + 0.29}]
+  set cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w $w l $l nf $nf guard 0 topc 0 botc 1]
+  box values 0 0 0 0
+  getcell $cell [expr {$flip ? 180 : 0}] child 0 0 parent [snapum $cx]um [snapum $y]um
+  for {set i 0} {$i <= $nf} {incr i} {
+    stub mid [expr {$i % 2 ? "xota/TAIL" : $d}] [expr {$cx + ($i - $nf / 2.0) * $p}] $y
+  }
+  set sign [expr {$flip ? 1.0 : -1.0}]
+  set gy [expr {$y + $sign * ($w / 2.0 + 0.13)}]
+  set fx [expr {($nf - 1) * $p / 2.0}]
+  set ya [expr {$gy - $sign * 0.115}]
+  set yb [expr {$gy + $sign * 0.2}]
+  rect m1 [expr {$cx-$fx-0.145}] [expr {min($ya,$yb)}] [expr {$cx+$fx+0.145}] [expr {max($ya,$yb)}]
+  stub [expr {$flip ? "up" : "lo"}] $g $cx $gy
+}
+
+# met3 riser from a middle track to the upper channel, clear of the others
+proc riser {net x} {
+  global risers
+  set clear 0
+  while {!$clear} {
+    set clear 1
+    foreach r $risers {
+      if {abs($x - $r) < 0.8} {set x [expr {$x + 0.4}]; set clear 0; break}
+    }
+  }
+  set ya [track_y mid $net]
+  set yb [track_y up $net]
+  rect m3 [expr {$x-0.15}] $ya [expr {$x+0.15}] $yb
+  via2 $x $ya
+  via2 $x $yb
+  note mid $net $x
+  note up $net $x
+  lappend risers $x
+  return $x
+}
+
+# input pair as a common-centroid quad: each device is split in two halves
+# on one diagonal, in a well tied to the tail
+proc input_quad {x} {
+  set p 1.79
+  set hw [expr {2 * $p + 0.145}]
+  set yl -5.2
+  set yu 5.2
+  set x0 $x
+  set c1 [expr {$x + 1.2 + $hw}]
+  set c2 [expr {$c1 + 2 * $hw + 1.2}]
+  set shift [expr {$p / 2.0}]
+  pair_half $c1 $yl 0 xota/D1P VGP
+  pair_half $c2 $yl 0 xota/D1N VGN
+  pair_half [expr {$c1 + $shift}] $yu 1 xota/D1N VGN
+  pair_half [expr {$c2 + $shift}] $yu 1 xota/D1P VGP
+  # well taps leave outwards, clear of the drains on the middle tracks
+  foreach tx [list [expr {$c1 - $hw - 0.6}] [expr {$c1 + $hw + 0.6}] [expr {$c2 + $hw + 0.6}]] {
+    tap n $tx xota/TAIL lo $yl
+    tap n [expr {$tx + $shift}] xota/TAIL up $yu
+  }
+  set x1 [expr {$c2 + $shift + $hw + 1.4}]
+  rect nwell $x0 [expr {$yl - 3.6}] $x1 [expr {$yu + 3.6}]
+
+  # risers ordered so that none crosses another middle track
+  set x [riser xota/D1N [expr {$x1 + 0.8}]]
+  set x [riser xota/TAIL [expr {$x + 1.0}]]
+  set x [riser xota/D1P [expr {$x + 1.0}]]
+  set x [link xota/TAIL [expr {$x + 1.0}]]
+  return [expr {$x + 0.8}]
+}
+
+proc ota {x} {
+  set o xota
+
+  # first-stage loads, second-stage sinks and the bias sinks
+  set x [mosrow $x p VSS lo [list \
+      [list nfet_01v8_lvt 5 0.5 1 $o/VB $o/VB VSS] \
+      [list nfet_01v8_lvt 5 0.5 1 $o/VBP $o/VB VSS] \
+      [list nfet_01v8_lvt 40 1 8 $o/D1P $o/CMS VSS] \
+      [list nfet_01v8_lvt 40 1 8 $o/D1N $o/CMS VSS] \
+      [list nfet_01v8_lvt 40 1 8 OUTP $o/D1P VSS] \
+      [list nfet_01v8_lvt 40 1 8 OUTN $o/D1N VSS] \
+      [list nfet_01v8_lvt 60 0.5 12 OUTP CMC VSS] \
+      [list nfet_01v8_lvt 60 0.5 12 OUTN CMC VSS]]]
+  set x [expr {$x + 1.0}]
+
+  # bias mirror, tail and the class-AB output pmos in one VDDA well
+  set w0 $x
+  set x [mosrow [expr {$x + 0.6}] n VDDA lo [list \
+      [list pfet_01v8 4 1 1 IBIAS IBIAS VDDA] \
+      [list pfet_01v8 4 1 1 $o/VB IBIAS VDDA] \
+      [list pfet_01v8 5 0.5 1 $o/VBP $o/VBP VDDA] \
+      [list pfet_01v8 48 1 8 $o/TAIL IBIAS VDDA] \
+      [list pfet_01v8 85 0.5 17 OUTP $o/G7P VDDA] \
+      [list pfet_01v8 85 0.5 17 OUTN $o/G7N VDDA]]]
+  nwell_box $w0 [expr {$x - 0.2}] 6
+  set x [expr {$x + 2.2}]
+
+  # input pair
+  set x [input_quad $x]
+  set x [link VGP [expr {$x + 0.6}]]
+  set x [link VGN [expr {$x + 1.0}]]
+  set x [expr {$x + 1.4}]
+
+  # SC CMFB: output, level, CMC and bias switches of the four capacitor sets
+  set nsw {}
+  set psw {}
+  foreach {set on off onb offb out} {
+      AP P2 P1 P2B P1B OUTP  AN P2 P1 P2B P1B OUTN
+      BP P1 P2 P1B P2B OUTP  BN P1 P2 P1B P2B OUTN} {
+    set t $o/T$set
+    set b $o/B$set
+    lappend nsw [list nfet_01v8 1 0.15 1 $t $on $out] [list nfet_01v8 1 0.15 1 $t $off VCM] \
+        [list nfet_01v8 1 0.15 1 $b $on CMC] [list nfet_01v8 1 0.15 1 $b $off $o/VB]
+    lappend psw [list pfet_01v8 2 0.15 1 $out $onb $t] [list pfet_01v8 2 0.15 1 VCM $offb $t] \
+        [list pfet_01v8 2 0.15 1 CMC $onb $b] [list pfet_01v8 2 0.15 1 $o/VB $offb $b]
+  }
+  set x [mosrow $x p VSS lo $nsw]
+  set x [expr {$x + 1.0}]
+  set w0 $x
+  set x [mosrow [expr {$x + 0.6}] n VDDA lo $psw]
+  nwell_box $w0 [expr {$x - 0.2}] 2
+  return [expr {$x + 1.0}]
+}
+
+# resistors and capacitors of the OTA, below its lower channel; the resistors
+# sit under the amplifier's own devices, clear of the deep phase-gate stubs
+proc ota_passives {x} {
+  set o xota
+
+  # resistors, P side mirrored about the middle onto the N side
+  set x [short_res $x $o/D1P $o/ZP]
+  set x [snake $x 6 30.59 $o/G7P $o/VBP]
+  set x [snake $x 24 30.05 $o/CMS $o/D1P]
+  set x [snake $x 24 30.05 $o/D1N $o/CMS]
+  set x [snake $x 6 30.59 $o/VBP $o/G7N]
+  set x [short_res $x $o/D1N $o/ZN 1]
+  set x [expr {$x + 1.0}]
+
+  # capacitors in the same mirrored order, bias decoupling in the middle
+  set x [mim [expr {$x + 4.0}] 7 $o/TAP $o/BAP]
+  set x [mim [expr {$x + 4.0}] 7 $o/TBP $o/BBP]
+  set x [mim [expr {$x + 5.5}] 10 OUTP CMC]
+  set x [mim [expr {$x + 9.0}] 17 OUTP $o/ZP]
+  set x [mim [expr {$x + 10.5}] 20 $o/D1P $o/G7P]
+  set x [mim [expr {$x + 6.0}] 10 $o/VB VSS]
+  set x [mim [expr {$x + 10.5}] 20 $o/D1N $o/G7N 1]
+  set x [mim [expr {$x + 9.0}] 17 OUTN $o/ZN 1]
+  set x [mim [expr {$x + 5.5}] 10 OUTN CMC 1]
+  set x [mim [expr {$x + 4.0}] 7 $o/TBN $o/BBN 1]
+  set x [mim [expr {$x + 4.0}] 7 $o/TAN $o/BAN 1]
+  return $x
+}
+
+# jumpers for the OTA nets that have both gates and drains
+proc ota_links {x} {
+  foreach net {IBIAS xota/VB xota/VBP xota/D1P xota/D1N CMC xota/G7P xota/G7N xota/ZP xota/ZN} {
+    set x [expr {[link $net $x] + 1.0}]
+  }
+  return $x
+}
+
+set xa [path_row xpa 0.0 P1A P1S P1X P1AS P1AX P2 P2A DAP DAN RSTA 0]
+set xcap [ota_passives [expr {$xa + 1.0}]]
+set xota [ota [expr {$xa + 1.0}]]
+ota_links [expr {$xcap + 1.0}]
+set xo [expr {max($xota, $xcap + 14.0) + 2.0}]
+set xb [path_row xpb $xo P2A P2S P2X P2AS P2AX P1 P1A DBP DBN RSTB 1]
+
+set ax0 [expr {($xa + $xo) / 2.0 - 5.5 * $colpitch}]
+set ay0 [expr {[track_y up xpa/BOTN] + 10.0}]
+cap_array
+link VSS -1.0
+link VDDA -2.0
+link VSS [expr {$xb + 1.0}]
+link VDDA [expr {$xb + 2.0}]
+
+shields -3.0 [expr {$xb + 3.0}]
+draw_tracks
+
+# Magic's rules on the finished cell; the cell is written either way, and
+# the run fails on any error
+select top cell
+drc on
+drc check
+drc catchup
+units microns
+set errors 0
+foreach {why boxes} [drc listall why] {
+  puts "DRC $why: [llength $boxes] at [lrange [lindex $boxes 0] 0 1]"
+  incr errors [llength $boxes]
+}
+writeall force
+gds write res1
+if {$errors > 0} {
+  puts "res1: $errors DRC errors"
+  exit 1
+}
+quit -noprompt
