@@ -4,45 +4,9 @@ supply_ripple: 5 MHz VDDA ripple to the OTA outputs, res1 with res2 as its load,
 .include $ROOT/benches/include/supplies.spice
 .include $ROOT/benches/include/refs.spice
 .include $ROOT/benches/include/coil.spice
-
-* Keepers hold each floating net at its charged level, under both forms of its name
-* (schematic and flat extracted). They are 10 Mohm, not 1 Gohm, because at ff_hot the
-* off devices of a bootstrapped switch leak a few nA, and through 1 Gohm its capacitor
-* sagged 0.85 V. 10 Mohm is still at least 50 times the impedance of any held net at 5 MHz.
-.param rhold=10meg
-.subckt hold N1 N2 L
-r1 L N1 {rhold}
-r2 L N2 {rhold}
-.ends hold
-
-* Ci's differential charge only; the sampling capacitors refresh the common mode to VCMI
-.subckt hold_vg VG OUT OUTX VCMI
-b1 level 0 v = v(VCMI) + 0.5*(v(OUT) - v(OUTX))
-r1 level VG {rhold}
-.ends hold_vg
-
-* The CMFB capacitors hold VCM - VB between the output common mode and CMC. VB1 and VB2
-* are VB under its two names, joined so that the level reads whichever one exists.
-.subckt hold_cmc CMC OUTP OUTN VCM VB1 VB2
-b1 level 0 v = 0.5*(v(OUTP) + v(OUTN)) - v(VCM) + v(VB1)
-r1 level CMC {rhold}
-r2 VB1 VB2 1g
-.ends hold_cmc
-
-.subckt hold_boot A VDDA TOP1 BOT1 TOP2 BOT2
-b1 level 0 v = v(A) + v(VDDA)
-r1 level TOP1 {rhold}
-r2 level TOP2 {rhold}
-r3 A BOT1 {rhold}
-r4 A BOT2 {rhold}
-.ends hold_boot
-
-* reads a bootstrapped gate under either name, the missing one at 0 V
-.subckt gate_sense G1 G2 OUT
-r1 G1 0 1t
-r2 G2 0 1t
-b1 OUT 0 v = max(v(G1), v(G2))
-.ends gate_sense
+.include $ROOT/benches/include/keepers.spice
+.include $ROOT/benches/include/phases_p1.spice
+.include $ROOT/benches/include/res1_held.spice
 
 xsup vbench vddd 0 supplies
 vrip vbench vdda dc 0 ac 1
@@ -55,27 +19,8 @@ vct ctv 0 {vcm}
 rct ctv ctr 20
 lct ctr ct 2n
 
-* P1 held: path A integrating with straight Ci and the DAC at +1, path B sampling
-vp1 p1 0 {vddd}
-vp1b p1b 0 0
-vp2 p2 0 0
-vp2b p2b 0 {vddd}
-vp1a p1a 0 {vddd}
-vp2a p2a 0 0
-vp1s p1s 0 {vddd}
-vp1x p1x 0 0
-vp2s p2s 0 0
-vp2x p2x 0 0
-vp1as p1as 0 {vddd}
-vp1ax p1ax 0 0
-vp2as p2as 0 0
-vp2ax p2ax 0 0
-vdap dap 0 {vddd}
-vdan dan 0 0
-vdbp dbp 0 0
-vdbn dbn 0 0
-vrsta rsta 0 0
-vrstb rstb 0 0
+xph p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax
++ dap dan dbp dbn rsta rstb phases_p1
 
 xres1 inp inn u1p u1n vrefp vrefn vcm vcmi ib1
 + p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax
@@ -93,20 +38,8 @@ cwu1n u1n 0 40f
 cww2p w2p 0 30f
 cww2n w2n 0 30f
 
-* res1: virtual grounds, CMFB, idle Ci of path B, bootstraps of the on switches
-xh1vp xres1.vgp u1n u1p vcmi hold_vg
-xh1vn xres1.vgn u1p u1n vcmi hold_vg
-xh1c xres1.cmc u1p u1n vcm xres1.xota.vb xres1.xota_vb hold_cmc
-xh1il xres1.xpb.cipl xres1.xpb_cipl vcmi hold
-xh1ir xres1.xpb.cipr xres1.xpb_cipr vcm hold
-xh1jl xres1.xpb.cinl xres1.xpb_cinl vcmi hold
-xh1jr xres1.xpb.cinr xres1.xpb_cinr vcm hold
-xh1b7 u1p vdda xres1.xpa.xs7.top xres1.xpa.xs7.bot xres1.xpa_xs7_top xres1.xpa_xs7_bot hold_boot
-xh1b9 u1n vdda xres1.xpa.xs9.top xres1.xpa.xs9.bot xres1.xpa_xs9_top xres1.xpa_xs9_bot hold_boot
-xh1b0 inp vdda xres1.xpb.xs0.top xres1.xpb.xs0.bot xres1.xpb_xs0_top xres1.xpb_xs0_bot hold_boot
-xh1b1 inn vdda xres1.xpb.xs1.top xres1.xpb.xs1.bot xres1.xpb_xs1_top xres1.xpb_xs1_bot hold_boot
-
-* res2 likewise, with its Cs2 and Cd2 bottom-plate switches to VCM
+* res2: virtual grounds, CMFB, idle Ci of path B, bootstraps of the on switches, with
+* its Cs2 and Cd2 bottom-plate switches to VCM
 xh2vp xres2.vgp w2n w2p vcmi hold_vg
 xh2vn xres2.vgn w2p w2n vcmi hold_vg
 xh2c xres2.cmc w2p w2n vcm xres2.xota.vb xres2.xota_vb hold_cmc
@@ -123,11 +56,7 @@ xh2b1 u1n vdda xres2.xpb.xs1.top xres2.xpb.xs1.bot xres2.xpb_xs1_top xres2.xpb_x
 xh2b20 vcm vdda xres2.xpb.xs20.top xres2.xpb.xs20.bot xres2.xpb_xs20_top xres2.xpb_xs20_bot hold_boot
 xh2b21 vcm vdda xres2.xpb.xs21.top xres2.xpb.xs21.bot xres2.xpb_xs21_top xres2.xpb_xs21_bot hold_boot
 
-* gates of the on bootstrapped switches, not held, so that the check reads them
-xg1 xres1.xpa.xs7.gate xres1.xpa_xs7_gate g1 gate_sense
-xg2 xres1.xpa.xs9.gate xres1.xpa_xs9_gate g2 gate_sense
-xg3 xres1.xpb.xs0.gate xres1.xpb_xs0_gate g3 gate_sense
-xg4 xres1.xpb.xs1.gate xres1.xpb_xs1_gate g4 gate_sense
+* gates of res2's on bootstrapped switches, not held, so that the check reads them
 xg5 xres2.xpa.xs7.gate xres2.xpa_xs7_gate g5 gate_sense
 xg6 xres2.xpa.xs9.gate xres2.xpa_xs9_gate g6 gate_sense
 xg7 xres2.xpa.xs18.gate xres2.xpa_xs18_gate g7 gate_sense

@@ -13,23 +13,31 @@ set up0 10.0
 set lo0 -10.0
 set mid0 -0.8
 
-# channel tracks, one net a track, nearest the device row first.  Each P net
-# mirrors its N net about the middle of its group, and every group of pairs
-# is bounded by VSS shields (S:), so both sides see the same neighbours.
-# Empty slots (E:) widen the spacing around the virtual grounds and outputs.
+# channel tracks, one net a track, nearest the device row first.  The two
+# nets of a pair sit on adjacent tracks between VSS shields (S:), so that
+# every stub, jumper and riser that crosses one of them crosses the other,
+# and both have the same neighbours.  A pair nested inside another would let
+# the outer N net's stubs cross the inner pair while the outer P net's did
+# not.  The lower channel puts the N net nearer the row, to even out the
+# stub lengths between the two channels.  Empty slots (E:) keep the shields
+# a track away from the virtual grounds and outputs.
 set upper {
   L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA
   xota/TAIL xota/CMS xota/VB xota/VBP IBIAS CMC VCM VCMI S:1
-  xota/TAP xota/BAP xota/TBP xota/BBP xota/ZP xota/G7P xota/D1P
-  xota/D1N xota/G7N xota/ZN xota/BBN xota/TBN xota/BAN xota/TAN S:2
-  VREFP INP E:1 OUTP E:2 VGP E:3 VGN E:4 OUTN E:5 INN VREFN S:3
-  xpa/TOPP xpa/CIPL xpb/TOPP xpb/CIPL xpb/CINL xpb/TOPN xpa/CINL xpa/TOPN S:4
-  xpa/BOTP xpa/CIPR xpb/BOTP xpb/CIPR xpb/CINR xpb/BOTN xpa/CINR xpa/BOTN S:5
+  xota/TAP xota/TAN S:10 xota/BAP xota/BAN S:11 xota/TBP xota/TBN S:12
+  xota/BBP xota/BBN S:13 xota/ZP xota/ZN S:14 xota/G7P xota/G7N S:15
+  xota/D1P xota/D1N S:2
+  VREFP VREFN S:16 INP INN S:17 E:1 OUTP OUTN E:2 S:18 E:3 VGP VGN E:4 S:3
+  xpa/TOPP xpa/TOPN S:19 xpb/TOPP xpb/TOPN S:20
+  xpa/CIPL xpa/CINL S:21 xpb/CIPL xpb/CINL S:4
+  xpa/BOTP xpa/BOTN S:22 xpb/BOTP xpb/BOTN S:23
+  xpa/CIPR xpa/CINR S:24 xpb/CIPR xpb/CINR S:5
 }
 set middle {xota/D1P xota/TAIL xota/D1N}
 set lower {
   L:GATE L:SEL L:ENB VSS VDDA xota/TAIL IBIAS xota/VB xota/VBP xota/CMS CMC S:6
-  xota/ZP xota/G7P xota/D1P E:6 VGP E:7 VGN E:8 xota/D1N xota/G7N xota/ZN S:7
+  xota/ZN xota/ZP S:25 xota/G7N xota/G7P S:26 xota/D1N xota/D1P S:27
+  E:5 VGN VGP E:6 S:7
   P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX
   RSTA RSTB DAP DAN DBP DBN
 }
@@ -362,39 +370,61 @@ proc path_row {p x pda pds pdx pdas pdax ps psa dp dn rst mirror} {
 
 
 # capacitor array: 10 x 10 units in a ring of dummies, 12 um by 9.4 um pitch.
-# Every bank is two half columns, one below the middle row and one above it
-# in the mirrored column, so each bank is point-symmetric about the centre
+# Every Ci bank is two half columns, one below the middle row and one above
+# it in the mirrored column, so each bank is point-symmetric about the centre
 # (paths A and B share one centroid) and each N bank is the P bank mirrored
-# left to right.  Each unit has its own top-plate stub (met4, left gap) and
-# bottom-plate stub (met3, right gap) to its bank's line, and no other wire
-# crosses the array.
+# left to right.  The Cs banks share the two middle columns, point-symmetric
+# too.  Each unit has its own top-plate stub (met4) and bottom-plate stub
+# (met3) to its bank's lines in the gaps beside it, and no other wire crosses
+# the array.  The right half is drawn as the mirror image of the left, units
+# and lines alike, so that a P bank and its N partner see the same
+# neighbours.
 set unit 7.6
 set colpitch 12.0
 set rowpitch 9.4
 
-proc cap_unit {cx cy} {
+# column centre, and +1 on the left half or -1 on the mirrored right half
+proc col_x {c} {
+  global ax0 colpitch
+  set extra [expr {($c >= 5 ? 0.8 : 0.0) + ($c >= 6 ? 1.0 : 0.0) + ($c >= 7 ? 0.8 : 0.0)}]
+  return [expr {$ax0 + $c * $colpitch + $extra}]
+}
+proc col_side {c} {expr {$c >= 6 ? -1.0 : 1.0}}
+
+# rectangle between two x values in either order
+proc hrect {layer xa ya xb yb} {
+  rect $layer [expr {min($xa, $xb)}] $ya [expr {max($xa, $xb)}] $yb
+}
+
+# unit with its top-plate side towards dir (-1 left, as the generator draws it)
+proc cap_unit {cx cy dir} {
   global unit
-  place sky130_fd_pr__cap_mim_m3_1 $cx $cy w $unit l $unit
+  set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l $unit]
+  box values 0 0 0 0
+  getcell $cell [expr {$dir > 0 ? "h" : "0"}] child 0 0 parent [snapum $cx]um [snapum $cy]um
 }
 
 # a dummy unit has its plates shorted, and the ring is tied to VSS, so that
 # LVS drops it and no plate floats
-proc dummy_unit {cx cy} {
-  cap_unit $cx $cy
-  rect m4 [expr {$cx+2.6}] [expr {$cy-1.0}] [expr {$cx+4.5}] [expr {$cy+1.0}]
+proc dummy_unit {c cy} {
+  set cx [col_x $c]
+  set s [col_side $c]
+  cap_unit $cx $cy [expr {-$s}]
+  hrect m4 [expr {$cx + $s * 2.6}] [expr {$cy-1.0}] [expr {$cx + $s * 4.5}] [expr {$cy+1.0}]
 }
 
 # bank of units in one column, rows r0..r1, plates to their lines
 proc bank {c r0 r1 top bot far} {
-  global ax0 ay0 colpitch rowpitch
-  set cx [expr {$ax0 + $c * $colpitch}]
-  set xt [expr {$cx - ($far ? 5.7 : 5.0)}]
-  set xb [expr {$cx + ($far ? 5.98 : 5.28)}]
+  global ay0 rowpitch
+  set cx [col_x $c]
+  set s [col_side $c]
+  set xt [expr {$cx - $s * ($far ? 5.7 : 5.0)}]
+  set xb [expr {$cx + $s * ($far ? 5.98 : 5.28)}]
   for {set r $r0} {$r <= $r1} {incr r} {
     set cy [expr {$ay0 + $r * $rowpitch}]
-    cap_unit $cx $cy
-    rect m4 [expr {$xt-0.15}] [expr {$cy-0.3}] [expr {$cx-3.8}] [expr {$cy+0.3}]
-    rect m3 [expr {$cx+4.5}] [expr {$cy-0.3}] [expr {$xb+0.15}] [expr {$cy+0.3}]
+    cap_unit $cx $cy [expr {-$s}]
+    hrect m4 [expr {$xt - $s * 0.15}] [expr {$cy-0.3}] [expr {$cx - $s * 3.8}] [expr {$cy+0.3}]
+    hrect m3 [expr {$cx + $s * 4.5}] [expr {$cy-0.3}] [expr {$xb + $s * 0.15}] [expr {$cy+0.3}]
   }
   set ytop [expr {$ay0 + $r1 * $rowpitch + 0.3}]
   set yt [track_y up $top]
@@ -409,19 +439,54 @@ proc bank {c r0 r1 top bot far} {
   note up $bot $xb
 }
 
+# Cs bank in one of the two middle columns, on alternate rows.  Path A's
+# units have their top plates towards the outer gap and path B's towards the
+# middle one (B's units are turned over), and every line runs the full
+# height of the array, so that a bank's P and N lines have the same length
+# and the same neighbours.  Half columns gave one side of each path a top
+# line 47 um longer than the other's.  The gaps beside these columns are
+# wider, because each holds a third bottom line, kept 1.34 um from the
+# capacitor edges.
+proc cs_bank {c rows top bot outer} {
+  global ay0 rowpitch
+  set cx [col_x $c]
+  set dir [expr {$outer ? -[col_side $c] : [col_side $c]}]
+  set xt [expr {$cx + $dir * 5.2}]
+  set xb [expr {$cx - $dir * 6.1}]
+  foreach r $rows {
+    set cy [expr {$ay0 + $r * $rowpitch}]
+    cap_unit $cx $cy $dir
+    hrect m4 [expr {$cx + $dir * 3.8}] [expr {$cy-0.3}] [expr {$xt + $dir * 0.15}] [expr {$cy+0.3}]
+    hrect m3 [expr {$cx - $dir * 4.5}] [expr {$cy-0.3}] [expr {$xb - $dir * 0.15}] [expr {$cy+0.3}]
+  }
+  set ytop [expr {$ay0 + 10 * $rowpitch + 0.3}]
+  set yt [track_y up $top]
+  rect m4 [expr {$xt-0.15}] [expr {$yt-0.2}] [expr {$xt+0.15}] $ytop
+  via3 $xt $yt
+  via2 $xt $yt
+  rect m3 [expr {$xt-0.21}] [expr {$yt-0.31}] [expr {$xt+0.21}] [expr {$yt+0.31}]
+  note up $top $xt
+  set yb [track_y up $bot]
+  rect m3 [expr {$xb-0.15}] [expr {$yb-0.2}] [expr {$xb+0.15}] $ytop
+  via2 $xb $yb
+  note up $bot $xb
+}
+
 proc cap_array {} {
-  global ax0 ay0 colpitch rowpitch xa
+  global ax0 ay0 rowpitch xa
   set ytop [expr {$ay0 + 11 * $rowpitch}]
+  set xl [col_x 0]
+  set xr [col_x 11]
   for {set c 0} {$c <= 11} {incr c} {
-    set cx [expr {$ax0 + $c * $colpitch}]
-    foreach r {0 11} {dummy_unit $cx [expr {$ay0 + $r * $rowpitch}]}
+    set cx [col_x $c]
+    foreach r {0 11} {dummy_unit $c [expr {$ay0 + $r * $rowpitch}]}
 
     # bottom-row dummies drop onto a met2 bar, which the bank lines cross
     set ybar [expr {$ay0 - 6.0}]
     rect m3 [expr {$cx-0.15}] [expr {$ybar-0.2}] [expr {$cx+0.15}] [expr {$ay0-3.9}]
     via2 $cx $ybar
   }
-  rect m2 [expr {$xa+0.1}] [expr {$ybar-0.15}] [expr {$ax0+11*$colpitch+0.2}] [expr {$ybar+0.15}]
+  rect m2 [expr {$xa+0.1}] [expr {$ybar-0.15}] [expr {$xr+0.2}] [expr {$ybar+0.15}]
 
   # the bar reaches VSS left of the array, clear of the OTA's capacitor lines
   set yv [track_y up VSS]
@@ -431,15 +496,16 @@ proc cap_array {} {
   via2 $xv $yv
   note up VSS $xv
   for {set r 1} {$r <= 10} {incr r} {
-    foreach c {0 11} {dummy_unit [expr {$ax0 + $c * $colpitch}] [expr {$ay0 + $r * $rowpitch}]}
+    foreach c {0 11} {dummy_unit $c [expr {$ay0 + $r * $rowpitch}]}
   }
 
   # the side columns and the top row joined on met3
   foreach c {0 11} {
-    set cx [expr {$ax0 + $c * $colpitch}]
-    rect m3 [expr {$cx-4.73}] [expr {$ay0-3.9}] [expr {$cx-3.0}] [expr {$ytop+3.9}]
+    set cx [col_x $c]
+    set s [col_side $c]
+    hrect m3 [expr {$cx - $s * 4.73}] [expr {$ay0-3.9}] [expr {$cx - $s * 3.0}] [expr {$ytop+3.9}]
   }
-  rect m3 [expr {$ax0-4.73}] [expr {$ytop-3.0}] [expr {$ax0+11*$colpitch+4.73}] [expr {$ytop-1.0}]
+  rect m3 [expr {$xl-4.73}] [expr {$ytop-3.0}] [expr {$xr+4.73}] [expr {$ytop-1.0}]
   foreach {c p} {1 xpa 2 xpb 3 xpa 4 xpb} {
     set m [expr {11 - $c}]
     bank $c 1 5 $p/CIPL $p/CIPR 0
@@ -447,10 +513,10 @@ proc cap_array {} {
     bank $m 1 5 $p/CINL $p/CINR 0
     bank $c 6 10 $p/CINL $p/CINR 1
   }
-  bank 5 1 5 xpa/TOPP xpa/BOTP 0
-  bank 5 6 10 xpb/TOPP xpb/BOTP 1
-  bank 6 1 5 xpb/TOPN xpb/BOTN 0
-  bank 6 6 10 xpa/TOPN xpa/BOTN 1
+  cs_bank 5 {1 3 5 7 9} xpa/TOPP xpa/BOTP 1
+  cs_bank 5 {2 4 6 8 10} xpb/TOPP xpb/BOTP 0
+  cs_bank 6 {2 4 6 8 10} xpa/TOPN xpa/BOTN 1
+  cs_bank 6 {1 3 5 7 9} xpb/TOPN xpb/BOTN 0
 }
 
 # MIM from its generator, plates brought up to the upper channel on met3;
@@ -632,8 +698,10 @@ proc ota {x} {
 
   # input pair
   set x [input_quad $x]
-  set x [link VGP [expr {$x + 0.6}]]
+  set x [link VSS [expr {$x + 1.0}]]
+  set x [link VGP [expr {$x + 1.0}]]
   set x [link VGN [expr {$x + 1.0}]]
+  set x [link VSS [expr {$x + 1.0}]]
   set x [expr {$x + 1.4}]
 
   # SC CMFB: output, level, CMC and bias switches of the four capacitor sets
@@ -686,9 +754,12 @@ proc ota_passives {x} {
   return $x
 }
 
-# jumpers for the OTA nets that have both gates and drains
+# jumpers for the OTA nets that have both gates and drains, mirrored about
+# CMC and fenced by VSS, so that each P jumper has the same neighbours as its
+# N partner
 proc ota_links {x} {
-  foreach net {IBIAS xota/VB xota/VBP xota/D1P xota/D1N CMC xota/G7P xota/G7N xota/ZP xota/ZN} {
+  foreach net {IBIAS xota/VB xota/VBP VSS xota/ZP xota/G7P xota/D1P CMC
+      xota/D1N xota/G7N xota/ZN VSS} {
     set x [expr {[link $net $x] + 1.0}]
   }
   return $x
@@ -697,12 +768,14 @@ proc ota_links {x} {
 set xa [path_row xpa 0.0 P1A P1S P1X P1AS P1AX P2 P2A DAP DAN RSTA 0]
 set xcap [ota_passives [expr {$xa + 1.0}]]
 set xota [ota [expr {$xa + 1.0}]]
-ota_links [expr {$xcap + 1.0}]
-set xo [expr {max($xota, $xcap + 14.0) + 2.0}]
+set xlinks [ota_links [expr {$xcap + 1.0}]]
+set xo [expr {max($xota, $xlinks + 1.0) + 2.0}]
 set xb [path_row xpb $xo P2A P2S P2X P2AS P2AX P1 P1A DBP DBN RSTB 1]
+puts "res1 x: path A to $xa, passives to $xcap, OTA to $xota, jumpers to $xlinks, path B $xo to $xb"
 
-set ax0 [expr {($xa + $xo) / 2.0 - 5.5 * $colpitch}]
-set ay0 [expr {[track_y up xpa/BOTN] + 10.0}]
+set ax0 [expr {($xa + $xo) / 2.0 - 5.5 * $colpitch - 1.3}]
+puts "res1 x: array from [expr {$ax0 - 6.0}]"
+set ay0 [expr {[track_y up S:5] + 9.2}]
 cap_array
 link VSS -1.0
 link VDDA -2.0

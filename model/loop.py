@@ -29,11 +29,11 @@ CI1_UNITS = 20
 CI2_UNITS = 5
 
 # OTA DC gain and delivery-phase feedback factors (OTA1, OTA2) at each corner,
-# from ota_loop on the schematic netlists
+# from ota_loop with res1's extracted wiring
 CORNER_OTA = {
-    "tt": {"gain_db": 53.04, "beta": (0.698, 0.371)},
-    "ss_cold": {"gain_db": 55.18, "beta": (0.714, 0.389)},
-    "ff_hot": {"gain_db": 48.26, "beta": (0.682, 0.354)},
+    "tt": {"gain_db": 53.04, "beta": (0.647, 0.371)},
+    "ss_cold": {"gain_db": 55.18, "beta": (0.667, 0.389)},
+    "ff_hot": {"gain_db": 48.26, "beta": (0.626, 0.354)},
 }
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Extracted wiring capacitance of res1's virtual grounds and outputs against the plan."""
+"""Extracted wiring capacitance of res1's virtual grounds and outputs against the plan,
+and the difference between the P and N side of each differential pair."""
 import argparse
 import collections
 import sys
@@ -29,6 +30,22 @@ def groups():
     return rows
 
 
+# P/N partners.  VREFP and VREFN are no pair: each has both PMOS or both NMOS switches
+PAIRS = [("outp", "outn"), ("vgp", "vgn"), ("inp", "inn")]
+PAIRS += [(f"xota_{n}p", f"xota_{n}n") for n in ("d1", "g7", "z", "ta", "ba", "tb", "bb")]
+PAIRS += [(f"{path}_{p}", f"{path}_{n}") for path in ("xpa", "xpb")
+          for p, n in (("topp", "topn"), ("cipl", "cinl"), ("cipr", "cinr"), ("botp", "botn"))]
+
+
+def partner(net):
+    for p, n in PAIRS:
+        if net == p:
+            return n
+        if net == n:
+            return p
+    return net
+
+
 def read_caps(path):
     caps = collections.defaultdict(float)
     with open(path) as netlist:
@@ -55,6 +72,26 @@ def totals(caps, nets, parallel):
     return load * 1e15, plate * 1e15
 
 
+def pair_table(caps):
+    # each pair's total, and the other net whose coupling differs most between
+    # the P side and the mirrored N side
+    coupling = collections.defaultdict(float)
+    for (a, b), value in caps.items():
+        coupling[a, b] += value
+        coupling[b, a] += value
+    nets = {a for a, _ in coupling}
+    print(f"\n{'P net':14} {'N net':14} {'P fF':>7} {'N fF':>7} {'P-N fF':>7}  largest difference")
+    for p, n in PAIRS:
+        if p not in nets or n not in nets:
+            continue
+        total_p = sum(v for (a, _), v in coupling.items() if a == p)
+        total_n = sum(v for (a, _), v in coupling.items() if a == n)
+        worst = max((abs(coupling.get((p, o), 0.0) - coupling.get((n, partner(o)), 0.0)), o)
+                    for o in nets if o not in (p, n))
+        print(f"{p:14} {n:14} {total_p*1e15:7.1f} {total_n*1e15:7.1f} {(total_p-total_n)*1e15:7.1f}"
+              f"  {worst[1]}: {worst[0]*1e15:.2f} fF")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/extracted/res1.spice")
@@ -70,6 +107,7 @@ def main():
             sys.exit(f"{' '.join(missing)} not in {args.netlist}")
         load, plate = totals(caps, nets, parallel)
         print(f"{name:28} {load:8.1f} {ESTIMATE_FF[kind]:12.0f} {plate:17.1f}")
+    pair_table(caps)
 
 
 if __name__ == "__main__":
