@@ -2,8 +2,8 @@ Design review table
 ===================
 
 The plan was reviewed before design work by reading it against the specification and working
-concrete cases through it. Each row below is one finding, the fix as built, and the test or run
-that covers it. Status words: *covered* (the named run exists and passes), *open* (the run exists
+concrete cases through it, and again after the first landing (R15 to R24). Each row below is one
+finding, the fix as built, and the test or run that covers it. Status words: *covered* (the named run exists and passes), *open* (the run exists
 and the figure is missed, listed in ``signoff/pending``), *not built* (the part or run does not
 exist yet, listed in ``signoff/pending``).
 
@@ -134,3 +134,79 @@ exist yet, listed in ``signoff/pending``).
        check it with an asymmetric known sequence.
      - logic bench
      - not built
+   * - R15
+     - serious
+     - The SNDR band was centred on the test tone, 11 bins above 5 MHz, where the shaped noise
+       rises, so the loop model read 76.6 dB at -3 dBFS instead of 80.8 dB.
+     - ``sndr_db`` always integrates 5 MHz +- 50 kHz, apart from the fit frequency. The
+       coefficient search and the low-level sweep were rerun: k1 0.25, c1 0.6, a2 0.4 still ranks
+       first, 80.8 dB SQNR and 78.9 dB SNDR (-87 dBFS thermal) at -3 dBFS.
+     - ``tests/test_spectrum.py``: an off-centre tone over shaped noise of known in-band power
+       reads 78 +- 0.5 dB and a band centred on the tone reads under 70 dB; doubled noise reads
+       3 dB lower; ``make model``
+     - covered
+   * - R16
+     - serious
+     - CLK duty error passes through the receiver one for one, so 0.1% of duty gives about
+       100 ps of sampling skew, an image over the -60 dBc budget.
+     - Nothing changed in the design. The ``clkgen`` bench measures the sensitivity, and the
+       datasheet will state the duty limit from it.
+     - ``clkgen`` prints ``duty_sens_ps_per_0p1pct``: -97.8 ps (tt), -97.8 ps (ss_cold),
+       -98.3 ps (ff_hot), so the 30 ps share allows about +-0.03% of duty
+     - covered (the datasheet's limit is not written yet)
+   * - R17
+     - serious
+     - An .ac of res1 held in its integrating phase with floating nodes converged at a false
+       operating point and read the supply rejection 12 to 37 dB too good.
+     - ``supply_ripple`` and ``ota_loop`` instantiate the real resonator cells, hold every
+       floating node at its charged level through 10 Mohm (1 Gohm let the bootstrap
+       capacitors sag at ff_hot) by its flattened name (schematic and extracted forms), print their operating-point check and void the figure when it fails.
+     - ``supply_ripple`` and ``ota_loop`` at every corner
+     - covered (``supply_rejection`` itself is open, see ``signoff/pending``)
+   * - R18
+     - serious
+     - The model's tone and the transistors' must come from one bench at the same corner.
+     - The modulator stays a plain deck; its post script will run the model.
+     - agreement row
+     - not built
+   * - R19
+     - moderate
+     - A bank written with m and no mult draws one unit's sigma in the combined models.
+     - Every bank is the project symbol ``mimbank``, which writes mult equal to m.
+     - ``cap_bank`` with 30 seeds at tt: Cs1 (5 units) 0.031%, Ci1 (20 units) 0.0137%, the same
+       20 units without mult 0.059%; ``tests/test_capacitor_units.py``
+     - covered
+   * - R20
+     - minor
+     - The cell-wide wiring figure can't be held against 30 fF a virtual ground and 60 fF an
+       output.
+     - ``tools/net_caps.py`` sums the extracted capacitance per net.
+     - design notes after extraction
+     - covered: 127 fF a virtual ground (300 fF with its plates) and 316 to 321 fF an output against 30 and 60 fF; ``ota_loop`` carries them
+   * - R21
+     - moderate
+     - The common-mode phase margin came from a DC-ratio scaling, not from a broken loop.
+     - The M6B gates are the ota's own port CMG, joined to CMC one level up; ``ota_loop`` breaks the loop there with a Tian probe, the SC CMFB capacitors in place.
+     - ``ota_loop`` at every corner
+     - covered: 63.1 deg at ss_cold, crossovers 7.7 to 10.4 MHz
+   * - R22
+     - moderate
+     - The loop model had no finite-gain leak, so the SNDR margin at ff_hot was unknown.
+     - ``model/loop.py`` keeps 1/(1 + 1/(A beta)) of each path's charge a use, from the DC gain
+       and feedback factor of each corner.
+     - ``make model``: peak SNDR 81.4 (tt), 81.1 (ss_cold) and 79.0 dB (ff_hot) with each corner's gain; ``tests/test_loop.py`` (known leak factor, a 20 dB OTA loses
+       over 10 dB)
+     - covered
+   * - R23
+     - minor
+     - DOUT's hold margin at the controller is only the 1.5 ns after each CLK edge.
+     - The controller's constraints will give DOUT its minimum input delay against both edges.
+     - flow hold slack
+     - not built
+   * - R24
+     - moderate
+     - The OTAs' output common mode follows VDDA at 1.39 V/V at 5 MHz.
+     - None yet. A capacitor from the second-stage PMOS gates to VDDA removed most of the gain but cost phase margin and made the worst mismatch sample lower; the headroom cost at 50 mV of ripple is small (design notes).
+     - ``supply_ripple`` prints the common-mode gain from VDDA at every corner
+     - open: +2.1 dB (tt), +4.0 dB (ss_cold), +1.7 dB (ff_hot) on the schematic
+

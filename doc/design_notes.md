@@ -24,6 +24,38 @@ gate bias of the pull-up M7 (undriven below about 1 MHz) and M6B's output conduc
 This is a design target, not a limit of the specification. Its effect on the loop is to be
 carried into the model.
 
+**Output common mode follows VDDA.** At 5 MHz the output common mode of both OTAs moves with
+VDDA at +2.1 dB (tt), +4.0 dB (ss_cold) and +1.7 dB (ff_hot) on the schematic, 1.59 V/V at
+ss_cold (`supply_ripple`, `cm_gain_ota1_db`). The second stage's PMOS gates are AC-coupled
+through CLSP/CLSN to the first stage, which is referenced to VSS, so supply ripple lands on
+their gate-source voltage, and the common-mode loop (8 to 10 MHz crossover) takes out only a
+little of it at 5 MHz. With 50 mV of ripple at ss_cold the output moves +-80 mV. At the bottom
+of the swing M6 keeps about 0.47 V against its 0.07 V saturation voltage, and M7 keeps about
+0.2 V above its 0.13 V at 1.25 V output, so the headroom it costs is small. Its real cost is
+the differential rejection, because every P/N mismatch turns this common-mode ripple into a
+differential one. We tried 0.8 pF from each PMOS gate to VDDA, alone and with RZ lengthened
+from 1.4 to 2.4 um. The common-mode gain fell to -0.4 dB at ss_cold, but the differential
+margin fell to 52.8 deg at ff_hot (56.5 deg with the longer RZ), OTA1's unity-gain frequency
+fell from 106 to 91 MHz, and the worst of 20 mismatch samples got worse (40.3, 42.5 and
+43.1 dB at ss_cold, tt and ff_hot), because the added capacitors' own mismatch couples VDDA in
+differentially. Any capacitive reference to VDDA divides the class-AB drive from about 0.73 to
+at most 0.46, so removing the common-mode gain means reworking the output stage's bias and
+compensation. That is not done yet, and the common-mode gain is printed at every corner.
+
+**Common-mode dip after each strobe.** In a 2.6 us whole-macro run at tt both OTA outputs dip
+together 0.5 ns after each strobe rise (u1 from 0.892 to 0.545 V, w2 to 0.65 V), while the VCM
+pin sags 58 mV and the differential does not move. The dip starts when the main phase falls,
+0.34 ns after the strobe rise. Every bootstrapped switch on an OTA output or on VCM turns off
+there, and inside bootsw the inverter turns MD on and pulls the bottom plate to VSS before MK
+has discharged the gate, so MA and MS briefly tie the signal node to VSS. One switch at tt draws
+0.2 pC, and u1 carries two a side. It costs neither settling nor headroom. The advanced edge
+has already opened every top plate, so the charge on Ci, Cs1, Cs2 and Cd2 is frozen before the
+dip, the outputs are back within 20 mV 0.97 ns after the strobe rise, and the next advanced
+edge comes 2.42 ns after it, inside the non-overlap gap. The end-of-phase output common mode
+(0.892 V) equals the operating point's. The comparator sees a 0.24 V common-mode step on w2
+0.5 ns into its evaluation and still resolves. Driving MD only after the gate has been
+discharged would remove the dip. That is a change in bootsw, which is not made yet.
+
 **Slew at ss_cold.** A 0.7 V step slews at 135 V/us at ss_cold, against 175 V/us for the planned
 1.4 V path-exchange jump in 8 ns. The resonator still settles inside its phase
 (`resonator_step`), so no change was made yet.
@@ -62,6 +94,13 @@ The split is now three stages on each side.
 **Receiver bias time constant.** A 60 kohm bias resistor gave 49 ns against a 50 ns half period.
 It is now 190 kohm (155 ns).
 
+**CLK duty passes straight through.** The receiver removes edge-time effects but not duty
+error, because the two sampling edges come from opposite CLK edges. The `clkgen` bench repeats
+its 1 ns case with the high time 100 ps long (50.1% duty) and reads -97.8 ps of spacing change
+at tt and ss_cold and -98.3 ps at ff_hot. Of the 64 ps skew budget for -60 dBc, 30 ps belongs to
+CLK's duty and edges, which is about +-0.03% of duty. The datasheet will state that limit.
+Nothing in the design was changed for it.
+
 **Simulator scatter.** At the default reltol the 0.5 ns edges scattered 20 to 30 ps from cycle
 to cycle. The `clkgen` and `resonator_step` benches set reltol to 1e-4.
 
@@ -80,6 +119,70 @@ the PMOS is barely on, so the reset did not finish inside its 45 ns idle phase. 
 at ss_cold read 0.24 V where the reset state should give 0.4 V, which is the fixed point of a
 resonator that keeps 60% of its old state. Those switches are now bootstrapped NMOS like the rest.
 
+## Layout
+
+**res1 in one row.** res1 is drawn by `layout/res1.tcl` as one device row, path A's switches on
+the left, the OTA in the middle and path B mirrored on the right, with the 100-unit capacitor
+array and its dummy ring above and the bootstrap, compensation and bias capacitors below.
+Every net runs on its own track in a channel above or below the row, so the virtual-ground
+and output tracks are 300 to 500 um long. The cell is 787 x 267 um and passes DRC and LVS
+(`signoff run signoff/res1.toml`).
+
+**Wiring far above the estimates.** `tools/net_caps.py` on the extracted netlist gives 127 fF on
+each virtual ground (300 to 306 fF with the Cs1 top and Ci plates that join it in delivery) and
+316 and 321 fF on OUTP and OUTN, against the schematic's 30 and 60 fF. `ota_loop` now carries
+305 fF a virtual ground and 320 fF an output and still reads 63.8 deg of differential margin at
+ff_hot, and `resonator_step` on the extracted res1 settles in 21.2 ns at ss_cold (the first
+extracted layout). A folded floorplan with the OTA between short switch columns would cut both.
+
+**Supply rejection lost to the layout.** The specification's row holds the worst of 20 mismatch
+samples to 40 dB on the extracted res1. The schematic gives 45.5, 42.8 and 44.1 dB at tt,
+ss_cold and ff_hot (`supply_ripple`), and the extracted res1 missed it. Three attempts are
+recorded.
+1. VSS shields between track groups and a fixed track order took the nominal figure at tt from
+   44 to 55.5 dB. The worst of 20 samples was 39.7 dB at tt and 38.0 dB at ss_cold.
+2. Averaging P/N coupling pairs in a copy of the extracted netlist located the asymmetry. Path
+   A's Cs1 top-plate lines differed by 47 um and one ran beside path B's CIPR line, groups
+   mirrored about their middle let the outer N net's risers cross the inner pair, and the OTA's
+   met3 jumpers put only one side of each pair beside CMC. Every pair now sits on adjacent
+   tracks between shields, the jumpers are mirrored about CMC and the right half of the
+   capacitor array mirrors the left. The nominal figure at tt rose to 63.2 dB, but the worst of
+   20 samples is 39.5 dB at tt, 38.7 dB at ss_cold and 41.2 dB at ff_hot.
+3. A capacitor from each second-stage PMOS gate to VDDA (see the OTA entry on the output common
+   mode) removed most of the common-mode gain on the schematic but made the worst sample lower
+   (40.3 dB at ss_cold) and cost phase margin.
+
+With every P/N coupling pair made equal the worst sample at tt only rises from 39.5 to 40.4 dB,
+and with all wiring halved `res1_ripple` rises from 36.5 to 39.3 dB. Device mismatch in the
+OTA, loaded by the long wiring and driven by the common-mode supply gain, sets the figure now.
+The row stays listed in `signoff/pending` with these figures. A shorter floorplan and an
+output stage without the common-mode supply gain are the next steps.
+
+**Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
+right half as the mirror of the left with each net swapped for its partner. The first version
+read 1.0 mV of offset at ss_cold on the extracted netlist, all of it from the pair-drain tracks
+DI1/DI2 having unequal capacitance, so the two tracks now cross over at the cell's axis, which
+leaves -0.12 mV. The extracted wiring (55 fF in all, 6.8 fF on each of D and DB) slows the
+resolve time at ss_cold from 1.10 to 1.56 ns. Over 12 mismatch samples the offset sigma is
+2.90 mV extracted against 2.53 mV on the schematic.
+
+## Benches
+
+**Held charge in the .ac benches.** `supply_ripple` and `ota_loop` hold every floating net of the
+real resonator cells at its charged level through keepers, under both forms of its name
+(schematic and flat extracted). The keepers are 10 Mohm, not 1 Gohm. At ff_hot the off devices
+of a bootstrapped switch leak a few nA, and through 1 Gohm its capacitor sagged 0.85 V and the
+gate check failed. 10 Mohm is still 50 times or more the impedance of every held net at 5 MHz.
+The virtual-ground keepers hold only Ci's differential charge, with the common mode at VCMI,
+because the sampling capacitors refresh the input common mode to VCMI in the real circuit.
+
+**Common-mode loop broken in place.** The CMFB loop is local to the OTA (output, CSP/CSN, CMC,
+the M6B gates, output), so the ota cell now brings the M6B gates out as their own port CMG,
+which res1 and res2 join to CMC. `ota_loop` breaks the loop there with a Tian probe while the SC
+CMFB capacitors stay in place, and reads 63.1 deg at ss_cold with crossovers of 7.7 to 10.4 MHz
+across the corners. The earlier figure scaled a CMC-to-output gain by a DC ratio and had no
+defined meaning.
+
 ## Measurement
 
 **Input common mode read at the advanced edge.** The first `startup` run at tt read the OTA
@@ -90,15 +193,43 @@ charge. Read 2 ns earlier, the input common mode is within 6 mV of VCMI. Every s
 
 ## Loop model
 
+**The SNDR band followed the test tone.** The first measurement centred its 100 kHz band on the
+tone, which sits 11 bins (27 kHz) above 5 MHz, so the band took in shaped noise from 5.05 to
+5.077 MHz and the loop model read 76.6 dB at -3 dBFS. The band is now always 5 MHz +- 50 kHz.
+With it, `make model` gives 80.8 dB SQNR and 78.9 dB SNDR with -87 dBFS of thermal noise at
+-3 dBFS. The coefficient search (`python3 model/loop.py --search`) was rerun in the corrected
+band and still ranks k1 0.25, c1 0.6, a2 0.4 first, with one hole against two or more for
+every other set.
+
 **A dip in the amplitude sweep near -35 dBFS.** With -87 dBFS of thermal noise the chosen set
-(k1 0.25, c1 0.6, a2 0.4) reads 31.1 dB at -35 dBFS against 37.7 dB at -40 dBFS (`make model`),
+reads 31.2 dB at -35 dBFS against 43.0 dB at -40 dBFS in the corrected band (`make model`),
 which the sweep's hole test (3 dB below any lower amplitude) counts as a hole. Three attempts
-are recorded. The search over whole capacitor units (27 sets) found a dip near -35 to -40 dBFS
-in every set. A finer grid with Ci2 of 10 units (144 sets) found the same. Moving the test tone
-by 5, 11, 17 and 23 bins from 5 MHz moved the low-level figures between 20 and 46 dB with no
-fixed position, so the dip is idle-tone pattern noise of the one-bit loop below about -35 dBFS
-rather than a property of the coefficients. Near full scale, where the review found collapses,
-the chosen set has none. The dip stays listed in `signoff/pending`.
+were recorded before the band was corrected. The search over whole capacitor units (27 sets)
+found a dip near -35 to -40 dBFS in every set. A finer grid with Ci2 of 10 units (144 sets)
+found the same. Moving the test tone by 5, 11, 17 and 23 bins from 5 MHz moved the low-level
+figures between 20 and 46 dB with no fixed position, so the dip is idle-tone pattern noise of
+the one-bit loop below about -35 dBFS rather than a property of the coefficients. Near full
+scale, where the review found collapses, the chosen set has none. The rerun search in the
+corrected band still shows a hole for every set, and the dip stays listed in `signoff/pending`.
+
+**Finite OTA gain.** The loop model now keeps 1/(1 + 1/(A beta)) of each path's charge at each
+use, from each corner's DC gain and delivery-phase feedback factor. With the gains and
+feedback factors that `ota_loop` measures with res1's extracted wiring (53.0 dB, 0.65 and 0.37
+at tt; 55.2 dB, 0.67 and 0.39 at ss_cold; 48.3 dB, 0.63 and 0.35 at ff_hot, for OTA1 and OTA2)
+the peak behavioural SNDR with thermal noise is 81.4, 81.1 and 79.0 dB (`make model`), so the
+gain stays as it is. OTA2's feedback factor is low because the OTA's input capacitance is large
+next to res2's small capacitors. The leak costs little because the in-band noise is set by thermal noise and by
+the shaped quantization noise at the band edges, 50 kHz from the notch, where kept-charge
+factors of 0.994 (u1) and 0.989 (w2) a use at ff_hot barely lift the floor.
+
+## Capacitor banks
+
+**A bank written with m drew one unit's mismatch.** The combined models that signoff loads
+draw a cap_mim_m3_1 mismatch scaled by 1/sqrt(mult) and ignore MF, so a 20-unit bank written
+MF=20 m=20 had one unit's sigma. Every bank is now the project symbol `mimbank`, which writes
+mult equal to m. The `cap_bank` bench over 30 seeds at tt gives a sigma of 0.031% for Cs1
+(5 units), 0.0137% for Ci1 (20 units), and 0.059% for the same 20 units without mult. Three
+sigma of the difference in k1 between the two paths is about 0.14%.
 
 ## Simulation cost
 
@@ -112,3 +243,27 @@ and the rest under a minute each. With the corners side by side on 8 cores the w
 27 minutes. Three more clean runs gave the same figures, with 1360 to 1431, 1586 to 1778 and 1832 to
 1942 CPU seconds a modulator corner, in 27, 34 and 34 minutes. The spread follows the load on
 the machine, not the netlists.
+
+**Cheaper transients.** The modulator, start-up and resonator step decks use KLU, which took
+23% less CPU than the default solver on the modulator with the same tone error. The modulator
+record ends 0.2 us after its last decision (16.6 us instead of 17.5 us). The settling part
+before the record stays at 32 cycles, which the controller will count before it raises
+dvalid. The loop's poles sit at radius 0.93 per sample, so 64 samples leave about 1% of the
+start transient, and that transient rings near 5 MHz where it would bias the tone fit.
+The configurations in `signoff/` run side by side in CI.
+
+**The extracted res1 doubles the cost.** The drawn res1 has 371 transistors against 233 in its
+schematic, because every finger of a multi-finger device is extracted as its own device, and
+1515 wiring capacitors. At tt the modulator took 2250 CPU s with the schematic res1 and 3462 s
+with the extracted one, and resonator_step at ss_cold 693 s and 1331 s (single `signoff sim`
+runs on a shared 8-core host). The long benches' time-outs are three times those figures or
+more (modulator 180 minutes, resonator step 70, start-up 60). A host 2.5 times slower would
+need about 145 minutes for one modulator corner, past CI's limit of 120, so the modulator's
+cost stays listed in `signoff/pending`.
+
+**Shared boost for the VCM switches.** The 16 bootstrapped switches that only ever connect to
+VCM (176 devices) could share one boosted gate line a phase, because their source never moves.
+This was considered and not built yet. It changes res1's switch rows while they are being
+drawn, and the charge each shared line must deliver at the phase edge needs its own settling
+check at ss_cold.
+
