@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Runs the block benches at the corner crossings and writes doc/crossings.md."""
 
+import argparse
+import json
 import re
 import subprocess
 import sys
@@ -12,6 +14,7 @@ CONFIG = "tools/crossings.toml"
 CORNERS = ["ss_lv_cold", "ff_lv_hot", "ff_hv_cold", "ss_low_rc", "ff_high_rc"]
 BENCHES = ["ota_loop", "supply_ripple", "comparator", "switch", "clkgen"]
 ROW = re.compile(r"^row (\w+), (.*)$")
+RESULTS = ROOT / "build" / "crossings"
 
 
 def run_bench(bench):
@@ -31,8 +34,25 @@ def run_bench(bench):
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
-        outcome = dict(pool.map(run_bench, BENCHES))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="*", default=BENCHES,
+                        help="rerun only these; the others keep their last results")
+    args = parser.parse_args()
+    unknown = set(args.benches) - set(BENCHES)
+    if unknown:
+        parser.error(f"unknown bench {sorted(unknown)}")
+
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=len(args.benches)) as pool:
+        for bench, results in pool.map(run_bench, args.benches):
+            (RESULTS / f"{bench}.json").write_text(json.dumps(results))
+    outcome = {}
+    for bench in BENCHES:
+        path = RESULTS / f"{bench}.json"
+        if not path.exists():
+            print(f"no results for {bench}: run it first", file=sys.stderr)
+            return 1
+        outcome[bench] = json.loads(path.read_text())
 
     lines = [
         "# Corner crossings",
@@ -40,8 +60,10 @@ def main():
         "Each block's shortest bench at the crossings of the specification's supply and",
         "temperature ranges that the three signed-off corners leave out, and with the",
         "passives against the transistors. The table was written by `make crossings`",
-        f"(`python3 tools/crossings.py`, configuration `{CONFIG}`) on the schematic",
-        "netlists unless a row says otherwise. A missed row is kept here as it was seen.",
+        f"(`python3 tools/crossings.py`, configuration `{CONFIG}`). res1 and the comparator",
+        "are simulated from their extracted layouts, every other cell from its schematic, so",
+        "signoff's words 'on the schematic' below mean that some cell of the bench is not drawn.",
+        "A missed row is kept here as it was seen.",
         "",
         "| corner | process | VDDA | temp | R, C |",
         "|---|---|---|---|---|",
