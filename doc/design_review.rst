@@ -99,9 +99,12 @@ exist yet, listed in ``signoff/pending``).
    * - R12
      - moderate
      - The modulator and start-up runs leave CI no headroom.
-     - Fixed 0.2 ns step; 1 us CPU probe (``cpu_probe`` bench); CPU seconds printed per bench.
+     - Fixed 0.2 ns step; KLU on the long transients; the record ends 0.2 us after the last
+       decision; configurations side by side; 1 us CPU probe (``cpu_probe`` bench); CPU seconds
+       printed per bench.
      - ``cpu_probe`` (``make cpu-probe``) and the CPU line of every bench, printed by CI
-     - open: 27 minutes in all, but 24 CPU minutes a modulator corner against 12
+     - open: with the extracted res1 one modulator corner takes about an hour of CPU against 12
+       minutes
    * - R13
      - minor
      - Reconnecting the integrating pair the same way each time gives notches at DC and fs/2.
@@ -114,9 +117,11 @@ exist yet, listed in ``signoff/pending``).
    * - R14
      - moderate
      - Many coefficient sets that look good at -3 dBFS collapse near -6 dBFS.
-     - Coefficients chosen from a sweep from -60 to -1 dBFS with thermal noise.
-     - ``model/loop.py --search``; every unit-ratio set shows an idle-tone dip near -35 to
-       -40 dBFS, which stays listed
+     - Coefficients chosen from a sweep from -60 to -1 dBFS with thermal noise, in the band
+       5 MHz +- 50 kHz.
+     - ``model/loop.py --search``; the chosen set has no hole near full scale, and every
+       unit-ratio set shows an idle-tone dip near -35 dBFS (31.2 dB against 43.0 dB at
+       -40 dBFS), which stays listed
      - open
    * - C1
      - serious

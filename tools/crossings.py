@@ -26,7 +26,9 @@ def run_bench(bench):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         rows = [ROW.match(line) for line in done.stdout.splitlines()]
         rows = [(match.group(1), match.group(2)) for match in rows if match]
-        if done.returncode != 0 or not rows:
+        # signoff sim exits 1 on a missed row; only a run with no missed row to show for it
+        # is a failure of the run itself
+        if not rows or (done.returncode != 0 and not any("missed" in text for _, text in rows)):
             tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
             rows.append(("run", f"failed (exit {done.returncode}): " + " / ".join(tail)))
         results[corner] = rows

@@ -44,28 +44,58 @@ Every figure comes from the schematic netlists (junction areas given, estimated 
 SPICE level); nothing is drawn or extracted yet. What is not met or not built is listed in
 `signoff/pending`, which CI prints.
 
+## Layout
+
+res1 (OTA1 with its CMFB, both paths' switches and the common-centroid array of Cs1 and Ci1)
+and the comparator are drawn by short Magic scripts in `layout/`, which place the kit's own
+devices. `make layout` builds them into `build/layout`. Every bench that holds res1 or the
+comparator simulates their extracted netlists.
+
+![res1](doc/res1_layout.png)
+
+res1 is 787 x 267 um: path A's switches on the left, the OTA in the middle, path B mirrored on
+the right, the 100-unit capacitor array in its dummy ring above and the bootstrap and
+compensation capacitors below.
+
+![comparator](doc/comparator_layout.png)
+
+The comparator is 15.2 x 23.5 um, with its input pair as a common-centroid quad and its right
+half the mirror of the left.
+
 ## Running it
 
-The main job, the whole modulator on transistors at typical (about 25 CPU minutes):
+The main job, the whole modulator on transistors at typical (about an hour of CPU with the
+extracted res1):
 
     make modulator
 
-The tests of the measurement code and the loop model:
+The tests of the measurement code and the loop model, and the loop model itself:
 
     make test
+    make model
 
-Both need `ngspice`, `xschem` and the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the
-packages in `requirements.txt` (numpy and pytest). `make netlist` writes the leaf
-netlists from the xschem schematics into `build/sch`.
+The block benches at the corner crossings, once, outside CI (results in `doc/crossings.md`):
+
+    make crossings
+
+These need `ngspice`, `xschem`, `magic`, `netgen`, `klayout` and the SKY130 PDK under
+`$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy and pytest).
+`make netlist` writes the leaf netlists from the xschem schematics into `build/sch`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, which
-runs every bench at the corners of `signoff/tulbpsd.limits.toml` and holds each figure to the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`. CI (`.ci/run`) builds the netlists,
-runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending` and each bench's CPU time.
+The project needs `signoff`, the sign-off command installed on the design machines. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`. There are three configurations:
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/tulbpsd.toml` | models | every row of the specification on the whole macro and its blocks, with res1 and the comparator extracted |
+| `signoff/res1.toml` | analog | res1's DRC, LVS and extraction, and its supply rejection on res1 alone |
+| `signoff/comparator.toml` | analog | the comparator's DRC, LVS and extraction, and its resolve time |
+
+CI (`.ci/run`) builds the netlists and layouts, runs `make test`, then `signoff run` on the
+three configurations side by side, and prints `signoff/pending` and each bench's CPU time.
 
 ## Ports
 
@@ -88,15 +118,17 @@ yet. Its rule for the pair is fixed already: `dout[1]` holds the earlier decisio
 the falling CLK edge, and `dout[0]` the later one, captured on the rising edge. Swapping them
 mirrors the spectrum about fs/4 while every amplitude figure still passes.
 
-## Layout of the repository
+## Repository
 
 | folder | contents |
 |---|---|
 | xschem | leaf cells (schematics and symbols) |
-| spice | res1, res2 and the top level tulbpsd, with estimated wire loads |
+| spice | res1, res2 and the top level tulbpsd, with estimated wire loads where nothing is drawn |
+| layout | Magic scripts of the drawn cells |
 | benches | ngspice decks, one per bench, and the bench parts they include |
 | model | the behavioural loop model, the source of the capacitor ratios |
 | measure | tone fit, SNDR and the benches' post-processing |
-| tools | generators of the schematics that were sized by sweeps, and CI scripts |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design notes and the design review table |
+| tools | CI's bench-time script, the crossings runner, the layout PNG and net-capacitance scripts |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| tests | tests of the measurement code and the loop model, and the planted faults |
+| doc | design notes, the design review table, the crossings and the layout pictures |
