@@ -261,6 +261,12 @@ more (modulator 180 minutes, resonator step 70, start-up 60). A host 2.5 times s
 need about 145 minutes for one modulator corner, past CI's limit of 120, so the modulator's
 cost stays listed in `signoff/pending`.
 
+**A longer time step moves the tone.** With the extracted res1 at tt, a maximum step of 0.4 ns
+instead of 0.2 ns took 2753 CPU s instead of 3462 s, but the tone error moved from +0.25 to
+-0.14 dB and the peak |u1| from 0.431 to 0.456 V (single `signoff sim` runs). A 0.4 dB shift
+from the step alone is too close to the 0.5 dB that the model and the transistors may differ
+by, so the modulator keeps its 0.2 ns step.
+
 **Shared boost for the VCM switches.** The 16 bootstrapped switches that only ever connect to
 VCM (176 devices) could share one boosted gate line a phase, because their source never moves.
 This was considered and not built yet. It changes res1's switch rows while they are being
