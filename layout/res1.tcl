@@ -170,10 +170,11 @@ proc stub {channel net x y0} {
   note $channel $net $x
 }
 
-# met3 jumper between the two channels, moved right until it clears every
-# capacitor line that rises through the same span
+# met3 jumper from the lower channel (lo) or a middle track (mid) up to the
+# upper channel, moved right until it clears every capacitor line and riser
+# that rises through the same span
 set risers {}
-proc link {net x} {
+proc jumper {from net x} {
   global risers
   set clear 0
   while {!$clear} {
@@ -182,12 +183,12 @@ proc link {net x} {
       if {abs($x - $r) < 0.8} {set x [expr {$x + 0.4}]; set clear 0; break}
     }
   }
-  set ya [track_y lo $net]
+  set ya [track_y $from $net]
   set yb [track_y up $net]
   rect m3 [expr {$x-0.15}] $ya [expr {$x+0.15}] $yb
   via2 $x $ya
   via2 $x $yb
-  note lo $net $x
+  note $from $net $x
   note up $net $x
   lappend risers $x
   return $x
@@ -285,13 +286,13 @@ proc bootsw {inst x a b en} {
   # main switch as two parallel fingers
   set x [nmos nfet_01v8_lvt 4 0.15 $x $a $gate $b]
   set x [nmos nfet_01v8_lvt 4 0.15 $x $b $gate $a]
-  link $gate [expr {$x - 0.4}]
+  jumper lo $gate [expr {$x - 0.4}]
   set x [nmos nfet_01v8 2 0.15 $x $a $gate $bot]
   set x [nmos nfet_01v8 3 0.15 $x $bot $enb VSS]
-  link $enb [expr {$x - 0.4}]
+  jumper lo $enb [expr {$x - 0.4}]
   set x [nmos nfet_01v8 1 0.15 $x $sel $en $bot]
   set x [nmos nfet_01v8 1 0.15 $x $gate $sel $bot]
-  link $sel [expr {$x - 0.4}]
+  jumper lo $sel [expr {$x - 0.4}]
   set x [nmos nfet_01v8 1 0.15 $x $enb $en VSS]
 
   # pmos in the boosted well
@@ -325,7 +326,7 @@ proc pswitch {inst x a b en} {
   set x [pmos pfet_01v8 4 0.15 $x $enb $en VDDA VDDA lo]
   nwell_box $w0 [expr {$x - 0.2}] 10
   set x [expr {$x + 0.6}]
-  link $enb $x
+  jumper lo $enb $x
   set x [expr {$x + 0.6}]
   return [nmos nfet_01v8 2 0.15 $x $enb $en VSS]
 }
@@ -617,26 +618,6 @@ proc pair_half {cx y flip d g} {
   stub [expr {$flip ? "up" : "lo"}] $g $cx $gy
 }
 
-# met3 riser from a middle track to the upper channel, clear of the others
-proc riser {net x} {
-  global risers
-  set clear 0
-  while {!$clear} {
-    set clear 1
-    foreach r $risers {
-      if {abs($x - $r) < 0.8} {set x [expr {$x + 0.4}]; set clear 0; break}
-    }
-  }
-  set ya [track_y mid $net]
-  set yb [track_y up $net]
-  rect m3 [expr {$x-0.15}] $ya [expr {$x+0.15}] $yb
-  via2 $x $ya
-  via2 $x $yb
-  note mid $net $x
-  note up $net $x
-  lappend risers $x
-  return $x
-}
 
 # input pair as a common-centroid quad: each device is split in two halves
 # on one diagonal, in a well tied to the tail
@@ -662,10 +643,10 @@ proc input_quad {x} {
   rect nwell $x0 [expr {$yl - 3.6}] $x1 [expr {$yu + 3.6}]
 
   # risers ordered so that none crosses another middle track
-  set x [riser xota/D1N [expr {$x1 + 0.8}]]
-  set x [riser xota/TAIL [expr {$x + 1.0}]]
-  set x [riser xota/D1P [expr {$x + 1.0}]]
-  set x [link xota/TAIL [expr {$x + 1.0}]]
+  set x [jumper mid xota/D1N [expr {$x1 + 0.8}]]
+  set x [jumper mid xota/TAIL [expr {$x + 1.0}]]
+  set x [jumper mid xota/D1P [expr {$x + 1.0}]]
+  set x [jumper lo xota/TAIL [expr {$x + 1.0}]]
   return [expr {$x + 0.8}]
 }
 
@@ -698,10 +679,10 @@ proc ota {x} {
 
   # input pair
   set x [input_quad $x]
-  set x [link VSS [expr {$x + 1.0}]]
-  set x [link VGP [expr {$x + 1.0}]]
-  set x [link VGN [expr {$x + 1.0}]]
-  set x [link VSS [expr {$x + 1.0}]]
+  set x [jumper lo VSS [expr {$x + 1.0}]]
+  set x [jumper lo VGP [expr {$x + 1.0}]]
+  set x [jumper lo VGN [expr {$x + 1.0}]]
+  set x [jumper lo VSS [expr {$x + 1.0}]]
   set x [expr {$x + 1.4}]
 
   # SC CMFB: output, level, CMC and bias switches of the four capacitor sets
@@ -760,7 +741,7 @@ proc ota_passives {x} {
 proc ota_links {x} {
   foreach net {IBIAS xota/VB xota/VBP VSS xota/ZP xota/G7P xota/D1P CMC
       xota/D1N xota/G7N xota/ZN VSS} {
-    set x [expr {[link $net $x] + 1.0}]
+    set x [expr {[jumper lo $net $x] + 1.0}]
   }
   return $x
 }
@@ -777,10 +758,10 @@ set ax0 [expr {($xa + $xo) / 2.0 - 5.5 * $colpitch - 1.3}]
 puts "res1 x: array from [expr {$ax0 - 6.0}]"
 set ay0 [expr {[track_y up S:5] + 9.2}]
 cap_array
-link VSS -1.0
-link VDDA -2.0
-link VSS [expr {$xb + 1.0}]
-link VDDA [expr {$xb + 2.0}]
+jumper lo VSS -1.0
+jumper lo VDDA -2.0
+jumper lo VSS [expr {$xb + 1.0}]
+jumper lo VDDA [expr {$xb + 2.0}]
 
 shields -3.0 [expr {$xb + 3.0}]
 draw_tracks
