@@ -154,7 +154,8 @@ proc draw_tracks {} {
     set x0 [expr {$x0 - 0.2}]
     rect m2 $x0 [expr {$y-0.15}] [expr {$x1+0.2}] [expr {$y+0.15}]
     box values [snapum $x0]um [snapum [expr {$y-0.15}]]um [snapum [expr {$x0+0.3}]]um [snapum [expr {$y+0.15}]]um
-    label $net center metal2
+    # Magic refuses "/" in a label, so inner nets take the flat extracted form (xpa_CIPL)
+    label [string map {/ _} $net] center metal2
   }
 }
 
