@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while designing, with its cause and fix. Figures name the bench and
-corner that showed them; every run here is on the schematic netlists.
+corner that showed them. Runs are on the schematic netlists unless an entry says that res1 or
+the comparator was extracted.
 
 ## OTA
 
@@ -21,8 +22,8 @@ giving 61 deg at ss_cold (`ota_loop`), at the cost of DC gain.
 **DC gain below the 60 dB target.** `ota_loop` reads 55.1 dB at ss_cold, 52.8 dB at tt and
 46.5 dB at ff_hot. The pair's output conductance (about 0.15 V above saturation), the AC-coupled
 gate bias of the pull-up M7 (undriven below about 1 MHz) and M6B's output conductance set it.
-This is a design target, not a limit of the specification. Its effect on the loop is to be
-carried into the model.
+This is a design target, not a limit of the specification. Its effect on the loop is now in
+the loop model (see Finite OTA gain below).
 
 **Output common mode follows VDDA.** At 5 MHz the output common mode of both OTAs moves with
 VDDA at +2.1 dB (tt), +4.0 dB (ss_cold) and +1.7 dB (ff_hot) on the schematic, 1.59 V/V at
@@ -50,8 +51,8 @@ there, and inside bootsw the inverter turns MD on and pulls the bottom plate to 
 has discharged the gate, so MA and MS briefly tie the signal node to VSS. One switch at tt draws
 0.2 pC, and u1 carries two a side. It costs neither settling nor headroom. The advanced edge
 has already opened every top plate, so the charge on Ci, Cs1, Cs2 and Cd2 is frozen before the
-dip, the outputs are back within 20 mV 0.97 ns after the strobe rise, and the next advanced
-edge comes 2.42 ns after it, inside the non-overlap gap. The end-of-phase output common mode
+dip, the outputs are back within 20 mV 0.97 ns after the strobe rise, and the next phase's switches
+close 2.42 ns after it, at the end of the non-overlap gap. The end-of-phase output common mode
 (0.892 V) equals the operating point's. The comparator sees a 0.24 V common-mode step on w2
 0.5 ns into its evaluation and still resolves. Driving MD only after the gate has been
 discharged would remove the dip. That is a change in bootsw, which is not made yet.
