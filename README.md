@@ -15,34 +15,43 @@ drives the one-bit DAC's reference switches.
  IBIAS --> [bias]   VREFP VREFN VCM VCMI VDDA VDDD --> [decap]
 ```
 
-## Results at typical
+## Results
 
-The figures below come from the `signoff run signoff/tulbpsd.toml` inside `.ci/run` on a clean
-clone on 2026-12-20 (schematic netlists, tt corner unless the row names another). The bench
-named in the last column printed each one.
+The figures below come from one `.ci/run` on a clean clone on 2026-12-21, with res1 and the
+comparator simulated from their extracted layouts and every other cell from its schematic. The
+last columns say which netlist set each figure and which bench printed it. Where a row names no
+corner the figure is at tt, and brackets give the worst corner.
 
-| figure | limit | result | bench |
-|---|---|---|---|
-| 5 MHz tone of 256 settled decisions against the input, -6 dBFS | within 1 dB | -0.16 dB (ss_cold +0.05, ff_hot -0.17) | modulator |
-| power, every supply and reference pin | at most 6 mW | 1.82 mW | modulator |
-| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.44 V, 0.42 V | modulator |
-| 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 19.1 ns | resonator_step |
-| path exchange, end-of-phase error against -u1[n-2] + q, ss_cold | at most 10 mV | 0.7 mV | resonator_step |
-| 5 MHz VDDA ripple to the differential OTA output, worst of 20 mismatch samples | at least 40 dB | 45.9 dB | supply_ripple |
-| 1 mV resolved to a full SR-latch output, ss_cold | at most 4 ns | 1.10 ns | comparator |
-| differential phase margin, worse OTA (worst corner ff_hot) | at least 55 deg | 70.1 deg (66.9) | ota_loop |
-| common-mode phase margin, worse OTA (worst corner ss_cold) | at least 55 deg | 77.7 deg (61.1) | ota_loop |
-| start-up from empty capacitors, RST released at 1.5 us | at most 5 us | 1.78 us | startup |
-| P1A to P2A spacing error, 0.5 to 2 ns CLK edges (worst corner ss_cold) | at most 20 ps | 5.6 ps (9.0) | clkgen |
-| bootstrapped switch on-resistance spread, 0.4 to 1.4 V (ss_cold) | at most 2 | 1.08 (1.11) | switch |
+| figure | limit | result | from | bench |
+|---|---|---|---|---|
+| 5 MHz tone of 256 settled decisions against the input, -6 dBFS | within 1 dB | -0.12 dB (-0.13, ff_hot) | extracted res1 and comparator | modulator |
+| power, every supply and reference pin | at most 6 mW | 1.85 mW | extracted res1 and comparator | modulator |
+| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.44 V, 0.42 V (0.46 V, 0.43 V, ss_cold) | extracted res1 and comparator | modulator |
+| 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 24.0 ns | extracted res1 | resonator_step |
+| path exchange, end-of-phase error against -u1[n-2] + q, ss_cold | at most 10 mV | 2.3 mV | extracted res1 | resonator_step |
+| 5 MHz VDDA ripple to the differential OTA output, worst of 20 mismatch samples | at least 40 dB | 39.5 dB, missed | extracted res1 | supply_ripple |
+| the same on res1 alone, worst of 20 samples at each corner | at least 40 dB | 35.0 dB (ss_cold), missed | extracted res1 | res1_ripple |
+| 1 mV resolved to a full SR-latch output, ss_cold | at most 4 ns | 1.56 ns | extracted comparator | comparator |
+| comparator offset, sigma of 12 samples, ss_cold (printed only) | | 2.90 mV | extracted comparator | comparator |
+| differential phase margin, worse OTA | at least 55 deg | 66.3 deg (63.8, ff_hot) | schematic, res1's extracted wiring added | ota_loop |
+| common-mode phase margin, loop broken at CMG, worse OTA | at least 55 deg | 77.3 deg (63.1, ss_cold) | schematic, res1's extracted wiring added | ota_loop |
+| start-up from empty capacitors, RST released at 1.5 us | at most 5 us | 1.78 us (2.03, ss_cold) | extracted res1 and comparator | startup |
+| OTA input common mode after RST against VCMI | at most 50 mV | 14.0 mV (45.6, ss_cold) | extracted res1 and comparator | startup |
+| P1A to P2A spacing error, 0.5 to 2 ns CLK edges | at most 20 ps | 5.6 ps (9.0, ss_cold) | schematic | clkgen |
+| spacing change for 0.1% of CLK duty (printed only) | | -97.8 ps (-98.3, ff_hot) | schematic | clkgen |
+| bootstrapped switch on-resistance spread, 0.4 to 1.4 V | at most 2 | 1.08 (1.11, ss_cold) | schematic | switch |
 
-The behavioural loop model (`make model`) gives 76.6 dB SQNR and 74.3 dB SNDR with -87 dBFS of
-thermal noise at -3 dBFS, with peaks of 0.64 V (u1) and 0.59 V (w2). The real-number model that
-the specification's SNDR and image rows judge is not built yet.
+res1 and the comparator pass DRC and LVS in their own configurations (`signoff/res1.toml`,
+`signoff/comparator.toml`). The behavioural loop model (`make model`) gives 80.8 dB SQNR and
+78.9 dB SNDR with -87 dBFS of thermal noise at -3 dBFS in the band 5 MHz +- 50 kHz, with peaks
+of 0.64 V (u1) and 0.59 V (w2), and 81.4, 81.1 and 79.0 dB of peak SNDR with the OTA gain and
+feedback factors of tt, ss_cold and ff_hot. The real-number model that the specification's SNDR
+and image rows judge is not built yet.
 
-Every figure comes from the schematic netlists (junction areas given, estimated wire loads at the
-SPICE level); nothing is drawn or extracted yet. What is not met or not built is listed in
-`signoff/pending`, which CI prints.
+The supply rejection misses on the extracted res1. The schematic meets it (45.5 dB worst of 20
+at tt), and `doc/design_notes.md` records the three layout and circuit attempts and what limits
+it. What is not met or not built is listed in `signoff/pending`, which CI prints. The block
+benches at the corner crossings are in `doc/crossings.md`.
 
 ## Layout
 
@@ -65,7 +74,7 @@ half the mirror of the left.
 ## Running it
 
 The main job, the whole modulator on transistors at typical (about an hour of CPU with the
-extracted res1):
+extracted res1, 3647 s in the CI run):
 
     make modulator
 

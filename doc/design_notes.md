@@ -133,8 +133,10 @@ and output tracks are 300 to 500 um long. The cell is 787 x 267 um and passes DR
 each virtual ground (300 to 306 fF with the Cs1 top and Ci plates that join it in delivery) and
 316 and 321 fF on OUTP and OUTN, against the schematic's 30 and 60 fF. `ota_loop` now carries
 305 fF a virtual ground and 320 fF an output and still reads 63.8 deg of differential margin at
-ff_hot, and `resonator_step` on the extracted res1 settles in 21.2 ns at ss_cold (the first
-extracted layout). A folded floorplan with the OTA between short switch columns would cut both.
+ff_hot, and `resonator_step` on the extracted res1 settles in 24.0 ns at ss_cold (CI run of
+2026-12-21), against 19.5 ns on the schematic. A folded floorplan with the OTA between short switch columns would cut both. The wiring
+also narrows one project row: after RST is released the OTA input common mode at ss_cold now
+strays 45.6 mV from VCMI (`startup`, CI run), against the row's 50 mV and 14.0 mV at tt.
 
 **Supply rejection lost to the layout.** The specification's row holds the worst of 20 mismatch
 samples to 40 dB on the extracted res1. The schematic gives 45.5, 42.8 and 44.1 dB at tt,
@@ -256,10 +258,13 @@ The configurations in `signoff/` run side by side in CI.
 **The extracted res1 doubles the cost.** The drawn res1 has 371 transistors against 233 in its
 schematic, because every finger of a multi-finger device is extracted as its own device, and
 1515 wiring capacitors. At tt the modulator took 2250 CPU s with the schematic res1 and 3462 s
-with the extracted one, and resonator_step at ss_cold 693 s and 1331 s (single `signoff sim`
-runs on a shared 8-core host). The long benches' time-outs are three times those figures or
-more (modulator 180 minutes, resonator step 70, start-up 60). A host 2.5 times slower would
-need about 145 minutes for one modulator corner, past CI's limit of 120, so the modulator's
+with the first extracted layout, and resonator_step at ss_cold 693 s and 1331 s (single
+`signoff sim` runs on a shared 8-core host). In the clean-clone CI run of 2026-12-21, with the
+final layout and everything side by side on 8 cores, the modulator took 3647 to 3678 CPU s a
+corner, start-up 1463 to 1496 s, resonator_step 1743 s and every other bench under 4 minutes,
+and the whole run took 68 minutes. The long benches' time-outs are three times those figures
+or more (modulator 180 minutes, resonator step 70, start-up 60). A host 2.5 times slower would
+need about 150 minutes for one modulator corner, past CI's limit of 120, so the modulator's
 cost stays listed in `signoff/pending`.
 
 **A longer time step moves the tone.** With the extracted res1 at tt, a maximum step of 0.4 ns
