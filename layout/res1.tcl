@@ -415,6 +415,20 @@ proc dummy_unit {c cy} {
   hrect m4 [expr {$cx + $s * 2.6}] [expr {$cy-1.0}] [expr {$cx + $s * 4.5}] [expr {$cy+1.0}]
 }
 
+# a bank's top line (met4) and bottom line (met3) down to their upper-channel tracks
+proc bank_lines {top bot xt xb ytop} {
+  set yt [track_y up $top]
+  rect m4 [expr {$xt-0.15}] [expr {$yt-0.2}] [expr {$xt+0.15}] $ytop
+  via3 $xt $yt
+  via2 $xt $yt
+  rect m3 [expr {$xt-0.21}] [expr {$yt-0.31}] [expr {$xt+0.21}] [expr {$yt+0.31}]
+  note up $top $xt
+  set yb [track_y up $bot]
+  rect m3 [expr {$xb-0.15}] [expr {$yb-0.2}] [expr {$xb+0.15}] $ytop
+  via2 $xb $yb
+  note up $bot $xb
+}
+
 # bank of units in one column, rows r0..r1, plates to their lines
 proc bank {c r0 r1 top bot far} {
   global ay0 rowpitch
@@ -429,16 +443,7 @@ proc bank {c r0 r1 top bot far} {
     hrect m3 [expr {$cx + $s * 4.5}] [expr {$cy-0.3}] [expr {$xb + $s * 0.15}] [expr {$cy+0.3}]
   }
   set ytop [expr {$ay0 + $r1 * $rowpitch + 0.3}]
-  set yt [track_y up $top]
-  rect m4 [expr {$xt-0.15}] [expr {$yt-0.2}] [expr {$xt+0.15}] $ytop
-  via3 $xt $yt
-  via2 $xt $yt
-  rect m3 [expr {$xt-0.21}] [expr {$yt-0.31}] [expr {$xt+0.21}] [expr {$yt+0.31}]
-  note up $top $xt
-  set yb [track_y up $bot]
-  rect m3 [expr {$xb-0.15}] [expr {$yb-0.2}] [expr {$xb+0.15}] $ytop
-  via2 $xb $yb
-  note up $bot $xb
+  bank_lines $top $bot $xt $xb $ytop
 }
 
 # Cs bank in one of the two middle columns, on alternate rows.  Path A's
@@ -462,16 +467,7 @@ proc cs_bank {c rows top bot outer} {
     hrect m3 [expr {$cx - $dir * 4.5}] [expr {$cy-0.3}] [expr {$xb - $dir * 0.15}] [expr {$cy+0.3}]
   }
   set ytop [expr {$ay0 + 10 * $rowpitch + 0.3}]
-  set yt [track_y up $top]
-  rect m4 [expr {$xt-0.15}] [expr {$yt-0.2}] [expr {$xt+0.15}] $ytop
-  via3 $xt $yt
-  via2 $xt $yt
-  rect m3 [expr {$xt-0.21}] [expr {$yt-0.31}] [expr {$xt+0.21}] [expr {$yt+0.31}]
-  note up $top $xt
-  set yb [track_y up $bot]
-  rect m3 [expr {$xb-0.15}] [expr {$yb-0.2}] [expr {$xb+0.15}] $ytop
-  via2 $xb $yb
-  note up $bot $xb
+  bank_lines $top $bot $xt $xb $ytop
 }
 
 proc cap_array {} {

@@ -9,9 +9,11 @@ XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
 BANK = re.compile(r"^C \{mimbank\.sym\} .*\{name=(\w+) W=([\d.]+) L=([\d.]+) units=(\d+) ")
 
 
-def banks(cell):
+def banks(cell, text=None):
     found = {}
-    for line in (XSCHEM / f"{cell}.sch").read_text().splitlines():
+    if text is None:
+        text = (XSCHEM / f"{cell}.sch").read_text()
+    for line in text.splitlines():
         match = BANK.match(line)
         if match:
             name, width, length, units = match.groups()
@@ -19,12 +21,15 @@ def banks(cell):
     return found
 
 
-def test_res1_path_units_give_k1():
-    res1 = banks("res1_path")
+def check_k1(res1):
     k1, _, _ = CHOSEN
     assert res1["CIP"][2] == res1["CIN"][2] == CI1_UNITS
     assert res1["CSP"][2] == res1["CSN"][2]
     assert res1["CSP"][2] / res1["CIP"][2] == pytest.approx(k1)
+
+
+def test_res1_path_units_give_k1():
+    check_k1(banks("res1_path"))
 
 
 def test_res2_path_units_give_c1_and_a2():
@@ -40,10 +45,8 @@ def test_every_bank_uses_one_unit_size():
     assert sizes == {(7.6, 7.6)}
 
 
-def test_a_changed_unit_count_is_seen(tmp_path, monkeypatch):
+def test_a_changed_unit_count_is_seen():
     text = (XSCHEM / "res1_path.sch").read_text().replace("name=CSP W=7.6 L=7.6 units=5",
                                                           "name=CSP W=7.6 L=7.6 units=4")
-    (tmp_path / "res1_path.sch").write_text(text)
-    monkeypatch.setattr(__import__(__name__), "XSCHEM", tmp_path)
     with pytest.raises(AssertionError):
-        test_res1_path_units_give_k1()
+        check_k1(banks("res1_path", text))
