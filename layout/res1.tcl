@@ -255,15 +255,12 @@ proc nwell_box {x1 x2 wmax} {
   rect nwell $x1 [expr {$rowy - $wmax / 2.0 - 0.4}] $x2 [expr {$rowy + $wmax / 2.0 + 0.6}]
 }
 
-# MIM unit with its plates brought up to the upper channel on met3
-proc bootcap {x top bot} {
-  global capy risers
-  place sky130_fd_pr__cap_mim_m3_1 $x $capy w 12 l 12
-  set ytop [expr {$capy + 6.2}]
-  set xt [expr {$x - 4.0}]
-  set xb [expr {$x + 3.0}]
+# a MIM's top plate (met4 from y4) and bottom plate brought up to their
+# upper-channel tracks on met3
+proc plate_risers {xt xb y4 ytop top bot} {
+  global risers
   lappend risers $xt $xb
-  rect m4 [expr {$xt-0.3}] [expr {$capy+5.0}] [expr {$xt+0.3}] [expr {$ytop+2.2}]
+  rect m4 [expr {$xt-0.3}] $y4 [expr {$xt+0.3}] [expr {$ytop+2.2}]
   via3 $xt [expr {$ytop + 2.0}]
   set yu [track_y up $top]
   rect m3 [expr {$xt-0.15}] [expr {$ytop+2.0}] [expr {$xt+0.15}] $yu
@@ -273,6 +270,16 @@ proc bootcap {x top bot} {
   rect m3 [expr {$xb-0.15}] [expr {$ytop-0.5}] [expr {$xb+0.15}] $yu
   via2 $xb $yu
   note up $bot $xb
+}
+
+# MIM unit with its plates brought up to the upper channel on met3
+proc bootcap {x top bot} {
+  global capy risers
+  place sky130_fd_pr__cap_mim_m3_1 $x $capy w 12 l 12
+  set ytop [expr {$capy + 6.2}]
+  set xt [expr {$x - 4.0}]
+  set xb [expr {$x + 3.0}]
+  plate_risers $xt $xb [expr {$capy+5.0}] $ytop $top $bot
 }
 
 # bootstrapped switch A-B, enabled by EN; returns the next free x
@@ -529,17 +536,7 @@ proc mim {x size top bot {flip 0}} {
   set ytop [expr {$capy + $half + 0.2}]
   set xt [expr {$x - $sign * 2.0}]
   set xb [expr {$x + $sign * ($half - 2.5)}]
-  lappend risers $xt $xb
-  rect m4 [expr {$xt-0.3}] [expr {$capy+$half-1.0}] [expr {$xt+0.3}] [expr {$ytop+2.2}]
-  via3 $xt [expr {$ytop + 2.0}]
-  set yu [track_y up $top]
-  rect m3 [expr {$xt-0.15}] [expr {$ytop+2.0}] [expr {$xt+0.15}] $yu
-  via2 $xt $yu
-  note up $top $xt
-  set yu [track_y up $bot]
-  rect m3 [expr {$xb-0.15}] [expr {$ytop-0.5}] [expr {$xb+0.15}] $yu
-  via2 $xb $yu
-  note up $bot $xb
+  plate_risers $xt $xb [expr {$capy+$half-1.0}] $ytop $top $bot
   return [expr {$x + $half + 3.5}]
 }
 
