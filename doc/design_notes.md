@@ -262,8 +262,9 @@ with the first extracted layout, and resonator_step at ss_cold 693 s and 1331 s 
 `signoff sim` runs on a shared 8-core host). In the clean-clone CI run of 2026-12-21, with the
 final layout and everything side by side on 8 cores, the modulator took 3647 to 3678 CPU s a
 corner, start-up 1463 to 1496 s, resonator_step 1743 s and every other bench under 4 minutes,
-and the whole run took 68 minutes. The long benches' time-outs are three times those figures
-or more (modulator 180 minutes, resonator step 70, start-up 60). A host 2.5 times slower would
+and the whole run took 68 minutes. The long benches' time-outs are three times the largest of those figures
+or more (modulator 190 minutes, resonator step 90, start-up 80). A second CI run on the
+final code gave 3263 to 3308 s, 1378 s and 1101 to 1168 s. A host 2.5 times slower would
 need about 150 minutes for one modulator corner, past CI's limit of 120, so the modulator's
 cost stays listed in `signoff/pending`.
 
