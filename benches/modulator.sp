@@ -23,9 +23,11 @@ rrst rstv rst 50
 xdut vdda vddd 0 clk inp inn vrefp vrefn vcm vcmi ibias rst dout tulbpsd
 cdout dout 0 20f
 
-* KLU: 23% less CPU than the default solver on this deck, same figures
+* KLU: 23% less CPU than the default solver on this deck, same figures.
+* 0.3 ns steps: at tt the tone error read -0.1175, -0.1172 and -0.1162 dB with 0.2, 0.25 and
+* 0.3 ns steps, and 0.3 ns takes 17% fewer iterations (design notes, simulation cost)
 .options klu
-.tran 0.2n 16.6u 0 0.2n
+.tran 0.3n 16.6u 0 0.3n
 
 .control
 save v(dout) v(xdut.strobe) v(inp) v(inn) v(xdut.u1p) v(xdut.u1n) v(xdut.w2p) v(xdut.w2n)

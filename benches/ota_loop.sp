@@ -93,10 +93,14 @@ cwu1n u1n 0 40f
 * res2 as in spice/res2.spice, sampling u1: the load of OTA1
 va2 vdda vd2 0
 xo2 a2p a2n w2p w2n vcm ib2 p1 p1b p2 p2b c2 g2 vd2 0 ota
+xb21 vcm g21 p1 vdda 0 vcmboost
+xb22 vcm g22 p2 vdda 0 vcmboost
+xb2ra vcm g2ra rsta vdda 0 vcmboost
+xb2rb vcm g2rb rstb vdda 0 vcmboost
 xr2a u1p u1n v2p v2n w2p w2n vcmi vcm vrefp vrefn
-+ p1a p1s p1x p1as p1ax p2 p2a dap dan rsta p1 vdda 0 res2_path
++ p1a p1s p1x p1as p1ax p2 p2a dap dan rsta p1 g2ra g21 g22 vdda 0 res2_path
 xr2b u1p u1n v2p v2n w2p w2n vcmi vcm vrefp vrefn
-+ p2a p2s p2x p2as p2ax p1 p1a dbp dbn rstb p2 vdda 0 res2_path
++ p2a p2s p2x p2as p2ax p1 p1a dbp dbn rstb p2 g2rb g22 g21 vdda 0 res2_path
 vz2p a2p v2p dc 0 ac 0
 vz2n a2n v2n dc 0 ac 0
 iz2p 0 v2p dc 0 ac 0
@@ -108,6 +112,10 @@ cw2gp v2p 0 20f
 cw2gn v2n 0 20f
 cw2op w2p 0 40f
 cw2on w2n 0 40f
+cw2g1 g21 0 20f
+cw2g2 g22 0 20f
+cw2ra g2ra 0 10f
+cw2rb g2rb 0 10f
 cww2p w2p 0 30f
 cww2n w2n 0 30f
 
@@ -140,12 +148,9 @@ xh2jl xr2b.cinl vcmi hold
 xh2jr xr2b.cinr vcm hold
 xh2b7 w2p vdda xr2a.xs7.top xr2a.xs7.bot xr2a.xs7_top xr2a.xs7_bot hold_boot
 xh2b9 w2n vdda xr2a.xs9.top xr2a.xs9.bot xr2a.xs9_top xr2a.xs9_bot hold_boot
-xh2b18 vcm vdda xr2a.xs18.top xr2a.xs18.bot xr2a.xs18_top xr2a.xs18_bot hold_boot
-xh2b19 vcm vdda xr2a.xs19.top xr2a.xs19.bot xr2a.xs19_top xr2a.xs19_bot hold_boot
+xh2g1 vcm vdda xb21.top xb21.bot xb21_top xb21_bot hold_boot
 xh2b0 u1p vdda xr2b.xs0.top xr2b.xs0.bot xr2b.xs0_top xr2b.xs0_bot hold_boot
 xh2b1 u1n vdda xr2b.xs1.top xr2b.xs1.bot xr2b.xs1_top xr2b.xs1_bot hold_boot
-xh2b20 vcm vdda xr2b.xs20.top xr2b.xs20.bot xr2b.xs20_top xr2b.xs20_bot hold_boot
-xh2b21 vcm vdda xr2b.xs21.top xr2b.xs21.bot xr2b.xs21_top xr2b.xs21_bot hold_boot
 
 * gates of the on bootstrapped switches, not held, so that the check reads them
 xg1 xr1a.xs7.gate xr1a.xs7_gate g7a gate_sense
@@ -154,12 +159,8 @@ xg3 xr1b.xs0.gate xr1b.xs0_gate g0b gate_sense
 xg4 xr1b.xs1.gate xr1b.xs1_gate g1b gate_sense
 xg5 xr2a.xs7.gate xr2a.xs7_gate h7a gate_sense
 xg6 xr2a.xs9.gate xr2a.xs9_gate h9a gate_sense
-xg7 xr2a.xs18.gate xr2a.xs18_gate h18a gate_sense
-xg8 xr2a.xs19.gate xr2a.xs19_gate h19a gate_sense
 xg9 xr2b.xs0.gate xr2b.xs0_gate h0b gate_sense
 xg10 xr2b.xs1.gate xr2b.xs1_gate h1b gate_sense
-xg11 xr2b.xs20.gate xr2b.xs20_gate h20b gate_sense
-xg12 xr2b.xs21.gate xr2b.xs21_gate h21b gate_sense
 xg13 xr1b.xs16.gate xr1b.xs16_gate g16b gate_sense
 xg14 xr1b.xs17.gate xr1b.xs17_gate g17b gate_sense
 
@@ -189,12 +190,13 @@ while case lt 2
   let gate[3] = v(g1b)
   let gate[4] = v(h7a)
   let gate[5] = v(h9a)
-  let gate[6] = v(h18a)
-  let gate[7] = v(h19a)
+  * res2's switches to VCM share the boosted P1 line g21
+  let gate[6] = v(g21)
+  let gate[7] = v(g21)
   let gate[8] = v(h0b)
   let gate[9] = v(h1b)
-  let gate[10] = v(h20b)
-  let gate[11] = v(h21b)
+  let gate[10] = v(g21)
+  let gate[11] = v(g21)
   let gate[12] = v(g16b)
   let gate[13] = v(g17b)
   if case eq 0

@@ -49,22 +49,17 @@ xh2jl xres2.xpb.cinl xres2.xpb_cinl vcmi hold
 xh2jr xres2.xpb.cinr xres2.xpb_cinr vcm hold
 xh2b7 w2p vdda xres2.xpa.xs7.top xres2.xpa.xs7.bot xres2.xpa_xs7_top xres2.xpa_xs7_bot hold_boot
 xh2b9 w2n vdda xres2.xpa.xs9.top xres2.xpa.xs9.bot xres2.xpa_xs9_top xres2.xpa_xs9_bot hold_boot
-xh2b18 vcm vdda xres2.xpa.xs18.top xres2.xpa.xs18.bot xres2.xpa_xs18_top xres2.xpa_xs18_bot hold_boot
-xh2b19 vcm vdda xres2.xpa.xs19.top xres2.xpa.xs19.bot xres2.xpa_xs19_top xres2.xpa_xs19_bot hold_boot
+xh2g1 vcm vdda xres2.xg1.top xres2.xg1.bot xres2.xg1_top xres2.xg1_bot hold_boot
 xh2b0 u1p vdda xres2.xpb.xs0.top xres2.xpb.xs0.bot xres2.xpb_xs0_top xres2.xpb_xs0_bot hold_boot
 xh2b1 u1n vdda xres2.xpb.xs1.top xres2.xpb.xs1.bot xres2.xpb_xs1_top xres2.xpb_xs1_bot hold_boot
-xh2b20 vcm vdda xres2.xpb.xs20.top xres2.xpb.xs20.bot xres2.xpb_xs20_top xres2.xpb_xs20_bot hold_boot
-xh2b21 vcm vdda xres2.xpb.xs21.top xres2.xpb.xs21.bot xres2.xpb_xs21_top xres2.xpb_xs21_bot hold_boot
 
 * gates of res2's on bootstrapped switches, not held, so that the check reads them
 xg5 xres2.xpa.xs7.gate xres2.xpa_xs7_gate g5 gate_sense
 xg6 xres2.xpa.xs9.gate xres2.xpa_xs9_gate g6 gate_sense
-xg7 xres2.xpa.xs18.gate xres2.xpa_xs18_gate g7 gate_sense
-xg8 xres2.xpa.xs19.gate xres2.xpa_xs19_gate g8 gate_sense
+* res2's switches to VCM share the boosted P1 line
+xg7 xres2.g1 xres2_g1 g7 gate_sense
 xg9 xres2.xpb.xs0.gate xres2.xpb_xs0_gate g9 gate_sense
 xg10 xres2.xpb.xs1.gate xres2.xpb_xs1_gate g10 gate_sense
-xg11 xres2.xpb.xs20.gate xres2.xpb_xs20_gate g11 gate_sense
-xg12 xres2.xpb.xs21.gate xres2.xpb_xs21_gate g12 gate_sense
 
 .control
 op
@@ -80,7 +75,7 @@ let ocm = vector(2)
 let ocm[0] = 0.5*(v(u1p) + v(u1n))
 let ocm[1] = 0.5*(v(w2p) + v(w2n))
 let ocm_err = 1e3*vecmax(abs(ocm - v(vcm)))
-let gate = vector(12)
+let gate = vector(9)
 let gate[0] = v(g1)
 let gate[1] = v(g2)
 let gate[2] = v(g3)
@@ -88,11 +83,8 @@ let gate[3] = v(g4)
 let gate[4] = v(g5)
 let gate[5] = v(g6)
 let gate[6] = v(g7)
-let gate[7] = v(g8)
-let gate[8] = v(g9)
-let gate[9] = v(g10)
-let gate[10] = v(g11)
-let gate[11] = v(g12)
+let gate[7] = v(g9)
+let gate[8] = v(g10)
 let boot = vecmin(gate) - v(vdda)
 let out_dm = v(u1p) - v(u1n)
 echo "op_vg_err_mv = $&vg_err"

@@ -64,9 +64,25 @@ vbp nbp 0 1.2
 rbp nbp bp 1k
 xp ap bp en vdda 0 pswitch
 
+* vcmboost: one boosted line for four switches at VCM as in res2, each B pulled 0.1 V
+* above through 1 kohm; the first one is measured
+vag nag 0 0.9
+rag nag ag 50
+xgb ag gl en vdda 0 vcmboost
+cgl gl 0 20f
+vbq nbq 0 1.0
+rbq0 nbq bq0 1k
+rbq1 nbq bq1 1k
+rbq2 nbq bq2 1k
+rbq3 nbq bq3 1k
+xq0 ag gl bq0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xq1 ag gl bq1 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xq2 ag gl bq2 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xq3 ag gl bq3 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
 .tran 0.05n 300n
 .save v(en) v(vdda) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5)
-+ v(an) v(bn) v(am) v(bm) v(ap) v(bp) v(xs0.gate) v(xs5.gate)
++ v(an) v(bn) v(am) v(bm) v(ap) v(bp) v(xs0.gate) v(xs5.gate) v(ag) v(bq0) v(gl)
 
 .control
 run
@@ -106,6 +122,19 @@ meas tran tgate_off when v(xs5.gate)=$&down fall=3
 let ton_ns = (tgate_on - ten_on) * 1e9
 let toff_ns = (tgate_off - ten_off) * 1e9
 
+* the shared VCM line: on-resistance, boost and edges against bootsw's
+meas tran vqa avg v(ag) from=240n to=260n
+meas tran vqb avg v(bq0) from=240n to=260n
+meas tran gate_vcm avg v(gl) from=240n to=260n
+let vcm_ron_ohm = (vqb - vqa) / ((1.0 - vqb) / 1000)
+let vcm_boost_ratio = (gate_vcm - 0.9) / vsupply
+let vup = 0.9 + 0.9 * (gate_vcm - 0.9)
+let vdown = 0.1 * gate_vcm
+meas tran tvcm_on when v(gl)=$&vup rise=3
+meas tran tvcm_off when v(gl)=$&vdown fall=3
+let vcm_ton_ns = (tvcm_on - ten_on) * 1e9
+let vcm_toff_ns = (tvcm_off - ten_off) * 1e9
+
 meas tran vna avg v(an) from=240n to=260n
 meas tran vnb avg v(bn) from=240n to=260n
 let nswitch_ron_ohm = (vnb - vna) / ((0.45 - vnb) / 1000)
@@ -129,6 +158,10 @@ if ok = 1
   echo "nswitch_ron_ohm = $&nswitch_ron_ohm"
   echo "nswitch_vrefn_ron_ohm = $&nswitch_vrefn_ron_ohm"
   echo "pswitch_ron_ohm = $&pswitch_ron_ohm"
+  echo "vcm_ron_ohm = $&vcm_ron_ohm"
+  echo "vcm_boost_ratio = $&vcm_boost_ratio"
+  echo "vcm_ton_ns = $&vcm_ton_ns"
+  echo "vcm_toff_ns = $&vcm_toff_ns"
 else
   echo "no current through a bootsw instance"
 end

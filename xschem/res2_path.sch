@@ -25,8 +25,11 @@ C {ipin.sym} -800 -60 0 0 {name=p18 lab=DP}
 C {ipin.sym} -800 -30 0 0 {name=p19 lab=DN}
 C {ipin.sym} -800 0 0 0 {name=p20 lab=RST}
 C {ipin.sym} -800 30 0 0 {name=p21 lab=PD}
-C {iopin.sym} -800 60 0 0 {name=p22 lab=VDDA}
-C {iopin.sym} -800 90 0 0 {name=p23 lab=VSS}
+C {ipin.sym} -800 60 0 0 {name=p24 lab=GRST}
+C {ipin.sym} -800 90 0 0 {name=p25 lab=GPD}
+C {ipin.sym} -800 120 0 0 {name=p26 lab=GPS}
+C {iopin.sym} -800 150 0 0 {name=p22 lab=VDDA}
+C {iopin.sym} -800 180 0 0 {name=p23 lab=VSS}
 C {bootsw.sym} -400 -500 0 0 {name=xs0}
 T {bottom-plate sampling, tracks the input} -460 -590 0 0 0.15 0.15 {}
 C {lab_pin.sym} -480 -510 0 0 {name=l1 lab=INP}
@@ -129,45 +132,39 @@ C {lab_pin.sym} 580 100 0 0 {name=l77 lab=VCMI}
 C {lab_pin.sym} 420 110 0 0 {name=l78 lab=RST}
 C {lab_pin.sym} 500 40 0 0 {name=l79 lab=VDDA}
 C {lab_pin.sym} 500 160 0 0 {name=l80 lab=VSS}
-C {bootsw.sym} -400 300 0 0 {name=xs16}
-T {VCM has no overdrive for a gate at ss_cold} -460 210 0 0 0.15 0.15 {}
-C {lab_pin.sym} -480 290 0 0 {name=l81 lab=VCM}
-C {lab_pin.sym} -320 300 0 0 {name=l82 lab=CIPR}
-C {lab_pin.sym} -480 310 0 0 {name=l83 lab=RST}
-C {lab_pin.sym} -400 240 0 0 {name=l84 lab=VDDA}
-C {lab_pin.sym} -400 360 0 0 {name=l85 lab=VSS}
-C {bootsw.sym} -100 300 0 0 {name=xs17}
-C {lab_pin.sym} -180 290 0 0 {name=l86 lab=VCM}
-C {lab_pin.sym} -20 300 0 0 {name=l87 lab=CINR}
-C {lab_pin.sym} -180 310 0 0 {name=l88 lab=RST}
-C {lab_pin.sym} -100 240 0 0 {name=l89 lab=VDDA}
-C {lab_pin.sym} -100 360 0 0 {name=l90 lab=VSS}
-C {bootsw.sym} 200 300 0 0 {name=xs18}
+T {VCM has no overdrive for a gate at ss_cold. Switches that only meet VCM are bare MS devices (as in bootsw) on the boosted lines GRST, GPD and GPS, each line one vcmboost in res2 shared by the switches of both paths on that phase} -460 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 300 0 0 {name=MS16 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 270 0 0 {name=lMS16a lab=VCM}
+C {lab_pin.sym} -380 330 0 0 {name=lMS16b lab=CIPR}
+C {lab_pin.sym} -420 300 0 0 {name=lMS16g lab=GRST}
+C {lab_pin.sym} -380 300 0 0 {name=lMS16v lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=MS17 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -80 270 0 0 {name=lMS17a lab=VCM}
+C {lab_pin.sym} -80 330 0 0 {name=lMS17b lab=CINR}
+C {lab_pin.sym} -120 300 0 0 {name=lMS17g lab=GRST}
+C {lab_pin.sym} -80 300 0 0 {name=lMS17v lab=VSS}
 T {Cs2 bottom to VCM in delivery} 140 210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 290 0 0 {name=l91 lab=VCM}
-C {lab_pin.sym} 280 300 0 0 {name=l92 lab=BOTP}
-C {lab_pin.sym} 120 310 0 0 {name=l93 lab=PD}
-C {lab_pin.sym} 200 240 0 0 {name=l94 lab=VDDA}
-C {lab_pin.sym} 200 360 0 0 {name=l95 lab=VSS}
-C {bootsw.sym} 500 300 0 0 {name=xs19}
-C {lab_pin.sym} 420 290 0 0 {name=l96 lab=VCM}
-C {lab_pin.sym} 580 300 0 0 {name=l97 lab=BOTN}
-C {lab_pin.sym} 420 310 0 0 {name=l98 lab=PD}
-C {lab_pin.sym} 500 240 0 0 {name=l99 lab=VDDA}
-C {lab_pin.sym} 500 360 0 0 {name=l100 lab=VSS}
-C {bootsw.sym} -400 500 0 0 {name=xs20}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MS18 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 270 0 0 {name=lMS18a lab=VCM}
+C {lab_pin.sym} 220 330 0 0 {name=lMS18b lab=BOTP}
+C {lab_pin.sym} 180 300 0 0 {name=lMS18g lab=GPD}
+C {lab_pin.sym} 220 300 0 0 {name=lMS18v lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MS19 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 270 0 0 {name=lMS19a lab=VCM}
+C {lab_pin.sym} 520 330 0 0 {name=lMS19b lab=BOTN}
+C {lab_pin.sym} 480 300 0 0 {name=lMS19g lab=GPD}
+C {lab_pin.sym} 520 300 0 0 {name=lMS19v lab=VSS}
 T {Cd2 bottom at VCM while sampling} -460 410 0 0 0.15 0.15 {}
-C {lab_pin.sym} -480 490 0 0 {name=l101 lab=VCM}
-C {lab_pin.sym} -320 500 0 0 {name=l102 lab=DBOTP}
-C {lab_pin.sym} -480 510 0 0 {name=l103 lab=PS}
-C {lab_pin.sym} -400 440 0 0 {name=l104 lab=VDDA}
-C {lab_pin.sym} -400 560 0 0 {name=l105 lab=VSS}
-C {bootsw.sym} -100 500 0 0 {name=xs21}
-C {lab_pin.sym} -180 490 0 0 {name=l106 lab=VCM}
-C {lab_pin.sym} -20 500 0 0 {name=l107 lab=DBOTN}
-C {lab_pin.sym} -180 510 0 0 {name=l108 lab=PS}
-C {lab_pin.sym} -100 440 0 0 {name=l109 lab=VDDA}
-C {lab_pin.sym} -100 560 0 0 {name=l110 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 500 0 0 {name=MS20 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 470 0 0 {name=lMS20a lab=VCM}
+C {lab_pin.sym} -380 530 0 0 {name=lMS20b lab=DBOTP}
+C {lab_pin.sym} -420 500 0 0 {name=lMS20g lab=GPS}
+C {lab_pin.sym} -380 500 0 0 {name=lMS20v lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 500 0 0 {name=MS21 L=0.15 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -80 470 0 0 {name=lMS21a lab=VCM}
+C {lab_pin.sym} -80 530 0 0 {name=lMS21b lab=DBOTN}
+C {lab_pin.sym} -120 500 0 0 {name=lMS21g lab=GPS}
+C {lab_pin.sym} -80 500 0 0 {name=lMS21v lab=VSS}
 C {nswitch.sym} 200 500 0 0 {name=xs22}
 T {Cd2 DAC level, v = +1 lifts w2} 140 410 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 490 0 0 {name=l111 lab=VREFN}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 480 60 480 {}
-L 4 -60 -20 -60 480 {}
-L 4 60 -20 60 480 {}
+L 4 -60 540 60 540 {}
+L 4 -60 -20 -60 540 {}
+L 4 60 -20 60 540 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=INP dir=in}
 L 4 -80 0 -60 0 {}
 T {INP} -55 -6 0 0 0.15 0.15 {}
@@ -74,11 +74,20 @@ T {RST} -55 374 0 0 0.15 0.15 {}
 B 5 -82.5 397.5 -77.5 402.5 {name=PD dir=in}
 L 4 -80 400 -60 400 {}
 T {PD} -55 394 0 0 0.15 0.15 {}
-B 5 -82.5 417.5 -77.5 422.5 {name=VDDA dir=inout}
+B 5 -82.5 417.5 -77.5 422.5 {name=GRST dir=in}
 L 4 -80 420 -60 420 {}
-T {VDDA} -55 414 0 0 0.15 0.15 {}
-B 5 -82.5 437.5 -77.5 442.5 {name=VSS dir=inout}
+T {GRST} -55 414 0 0 0.15 0.15 {}
+B 5 -82.5 437.5 -77.5 442.5 {name=GPD dir=in}
 L 4 -80 440 -60 440 {}
-T {VSS} -55 434 0 0 0.15 0.15 {}
+T {GPD} -55 434 0 0 0.15 0.15 {}
+B 5 -82.5 457.5 -77.5 462.5 {name=GPS dir=in}
+L 4 -80 460 -60 460 {}
+T {GPS} -55 454 0 0 0.15 0.15 {}
+B 5 -82.5 477.5 -77.5 482.5 {name=VDDA dir=inout}
+L 4 -80 480 -60 480 {}
+T {VDDA} -55 474 0 0 0.15 0.15 {}
+B 5 -82.5 497.5 -77.5 502.5 {name=VSS dir=inout}
+L 4 -80 500 -60 500 {}
+T {VSS} -55 494 0 0 0.15 0.15 {}
 T {@symname} -55 -40 0 0 0.2 0.2 {}
-T {@name} -55 484 0 0 0.2 0.2 {}
+T {@name} -55 544 0 0 0.2 0.2 {}

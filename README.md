@@ -104,7 +104,8 @@ failed is listed in `signoff/pending`. There are three configurations:
 | `signoff/comparator.toml` | analog | the comparator's DRC, LVS and extraction, and its resolve time |
 
 CI (`.ci/run`) builds the netlists and layouts, runs `make test`, then `signoff run` on the
-three configurations side by side, and prints `signoff/pending` and each bench's CPU time.
+three configurations side by side (the two block configurations on one core each, the whole
+macro on the rest), and prints `signoff/pending` and each bench's CPU time.
 
 ## Ports
 

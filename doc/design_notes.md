@@ -71,6 +71,18 @@ reset entry below for the fixed VCM level).
 **Bootstrap gate boost at ff_hot.** A 200 fF bootstrap capacitor left only 0.85 VDDA across the
 gate at ff_hot (`switch`). It is now about 300 fF.
 
+**One boosted line for res2's switches to VCM.** Twelve of res2's bootstrapped switches only
+ever connect a plate to VCM (the reset of Ci2's right plates, the Cs2 bottom plates in
+delivery and the Cd2 bottom plates while sampling). Their source never moves, so each is now a
+bare switch device on one of four boosted lines (P1, P2, RSTA, RSTB), each line driven by one
+`vcmboost` cell in res2: bootsw without its switch, with a 1060 fF capacitor and the drive
+devices scaled for four gates. This removes 72 of the macro's transistors. The `switch` bench
+drives four such switches from one line: on-resistance 88.4, 87.1 and 86.3 ohm at tt, ss_cold
+and ff_hot against bootsw's 84 to 87 ohm at 0.8 to 1.0 V, gate boost 0.92, 0.93 and 0.91 VDDA
+as in bootsw, and turn-on and turn-off 0.07 ns slower. A first line with 880 fF left
+0.91 VDDA at tt; the capacitor was raised to 1060 fF to match bootsw. res1's four reset
+switches to VCM stay bootstrapped, because res1 is drawn.
+
 ## Comparator
 
 **Hysteresis above 1 mV.** With the NAND SR latch driven straight from the StrongARM outputs, a
@@ -268,15 +280,35 @@ final code gave 3263 to 3308 s, 1378 s and 1101 to 1168 s. A host 2.5 times slow
 need about 150 minutes for one modulator corner, past CI's limit of 120, so the modulator's
 cost stays listed in `signoff/pending`.
 
-**A longer time step moves the tone.** With the extracted res1 at tt, a maximum step of 0.4 ns
-instead of 0.2 ns took 2753 CPU s instead of 3462 s, but the tone error moved from +0.25 to
--0.14 dB and the peak |u1| from 0.431 to 0.456 V (single `signoff sim` runs). A 0.4 dB shift
-from the step alone is too close to the 0.5 dB that the model and the transistors may differ
-by, so the modulator keeps its 0.2 ns step.
+**CPU seconds on this host are not repeatable.** The same 1.5 us probe of the whole macro (the
+CI run's tt netlist, 36110 iterations) took 176 CPU s in one run and 260 s in another ten
+minutes later, and the 0.1 ns run below took 6.6 ms an iteration where the CI run took 8.1 ms.
+Cost comparisons are therefore made in iterations and in instructions counted by
+`valgrind --tool=callgrind`, which repeat. For 0.3 us of the modulator at tt (parsing
+included) the counts were 98.0 G instructions with the schematic res1, 124.0 G with the
+extracted res1 and 113.9 G with the extracted res1 and the shared VCM lines in res2 (next
+entries). The extracted res1 adds 1123 circuit equations (3961 against 2838). Its devices carry
+no nrd or nrs, so the kit's default diffusion resistance applies to them, which the schematic's
+nrd=0 and nrs=0 leave out; a bare switch device without them read 103 ohm against 86 ohm with
+them (tt, 0.8 V).
 
-**Shared boost for the VCM switches.** The 16 bootstrapped switches that only ever connect to
-VCM (176 devices) could share one boosted gate line a phase, because their source never moves.
-This was considered and not built yet. It changes res1's switch rows while they are being
-drawn, and the charge each shared line must deliver at the phase edge needs its own settling
-check at ss_cold.
+**The time step does not move the tone.** On the final extracted netlist at tt (copies of the CI
+run's deck with only the step changed) the tone error read -0.1178, -0.1175, -0.1172, -0.1162
+and -0.1186 dB with maximum steps of 0.1, 0.2, 0.25, 0.3 and 0.4 ns, and the power 1.8321 to
+1.8328 mW in all but the CI run's own 0.2 ns figure (1.8524 mW, run under signoff's settings).
+The peak |u1| over the record moved between 0.441 and 0.475 V, which is the scatter of a
+maximum over 256 samples of a chaotic loop. 0.3 ns takes 334,492 iterations against 404,778 at
+0.2 ns (17% fewer), and the modulator deck now uses it. An earlier pair of runs on the first
+extracted layout had read +0.25 dB at 0.2 ns and -0.14 dB at 0.4 ns; that layout is gone and
+the pair was not repeated, and on the final netlist the step moves the tone by at most 0.0024 dB.
+
+**Shared boost for the VCM switches.** res2's twelve bootstrapped switches to VCM now share four
+boosted lines (see Switches), which takes the macro from 906 to 834 transistors and the
+instruction count of the probe above by 8% (10% of the simulation without parsing). With the
+shared lines at the 0.2 ns step the modulator read -0.1179 dB at tt and -0.096 dB at ss_cold
+against -0.1175 and -0.10 dB before, and the states 0.445 and 0.457 V (`signoff sim`, single
+runs). res1's four reset switches to VCM stay as they are, because res1 is drawn.
+
+**CI's cores.** The two block configurations now run on one core each and the whole macro on the
+rest (`signoff run -j`), so that the three modulator runs never share a core.
 
