@@ -99,11 +99,14 @@ exist yet, listed in ``signoff/pending``).
    * - R12
      - moderate
      - The modulator and start-up runs leave CI no headroom.
-     - Fixed 0.2 ns step; KLU on the long transients; the record ends 0.2 us after the last
-       decision; configurations side by side; 1 us CPU probe (``cpu_probe`` bench); CPU seconds
-       printed per bench.
+     - KLU on the long transients; the record ends 0.2 us after the last decision; the
+       modulator at a 0.3 ns step (the tone error within 0.0024 dB from 0.1 to 0.4 ns at tt);
+       res2's switches to VCM on four shared boosted lines (72 fewer transistors);
+       configurations side by side, the block ones on one core each; 1 us CPU probe
+       (``cpu_probe`` bench); CPU seconds printed per bench.
      - ``cpu_probe`` (``make cpu-probe``) and the CPU line of every bench, printed by CI
-     - open: with the extracted res1 one modulator corner takes about an hour of CPU against 12
+     - open: one modulator corner takes 2408 to 2460 CPU s against 12 minutes (CI run on
+       e93ad81, 47 minutes in all); a host 2.5 times slower would need about 116 of CI's 120
        minutes
    * - R13
      - minor

@@ -17,16 +17,17 @@ drives the one-bit DAC's reference switches.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on 2026-12-21, with res1 and the
-comparator simulated from their extracted layouts and every other cell from its schematic. The
+The figures below come from one `.ci/run` on a clean clone on 2026-12-21 (commit e93ad81), with
+res1 and the comparator simulated from their extracted layouts and every other cell from its
+schematic. The
 last columns say which netlist set each figure and which bench printed it. Where a row names no
 corner the figure is at tt, and brackets give the worst corner.
 
 | figure | limit | result | from | bench |
 |---|---|---|---|---|
-| 5 MHz tone of 256 settled decisions against the input, -6 dBFS | within 1 dB | -0.12 dB (-0.13, ff_hot) | extracted res1 and comparator | modulator |
+| 5 MHz tone of 256 settled decisions against the input, -6 dBFS | within 1 dB | -0.12 dB (-0.13, ff_hot; +0.11, ss_cold) | extracted res1 and comparator | modulator |
 | power, every supply and reference pin | at most 6 mW | 1.85 mW | extracted res1 and comparator | modulator |
-| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.44 V, 0.42 V (0.46 V, 0.43 V, ss_cold) | extracted res1 and comparator | modulator |
+| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.45 V, 0.42 V (0.47 V, 0.43 V, ss_cold) | extracted res1 and comparator | modulator |
 | 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 24.0 ns | extracted res1 | resonator_step |
 | path exchange, end-of-phase error against -u1[n-2] + q, ss_cold | at most 10 mV | 2.3 mV | extracted res1 | resonator_step |
 | 5 MHz VDDA ripple to the differential OTA output, worst of 20 mismatch samples | at least 40 dB | 39.5 dB, missed | extracted res1 | supply_ripple |
@@ -36,10 +37,11 @@ corner the figure is at tt, and brackets give the worst corner.
 | differential phase margin, worse OTA | at least 55 deg | 66.3 deg (63.8, ff_hot) | schematic, res1's extracted wiring added | ota_loop |
 | common-mode phase margin, loop broken at CMG, worse OTA | at least 55 deg | 77.3 deg (63.1, ss_cold) | schematic, res1's extracted wiring added | ota_loop |
 | start-up from empty capacitors, RST released at 1.5 us | at most 5 us | 1.78 us (2.03, ss_cold) | extracted res1 and comparator | startup |
-| OTA input common mode after RST against VCMI | at most 50 mV | 14.0 mV (45.6, ss_cold) | extracted res1 and comparator | startup |
+| OTA input common mode after RST against VCMI | at most 50 mV | 14.1 mV (45.4, ss_cold) | extracted res1 and comparator | startup |
 | P1A to P2A spacing error, 0.5 to 2 ns CLK edges | at most 20 ps | 5.6 ps (9.0, ss_cold) | schematic | clkgen |
 | spacing change for 0.1% of CLK duty (printed only) | | -97.8 ps (-98.3, ff_hot) | schematic | clkgen |
 | bootstrapped switch on-resistance spread, 0.4 to 1.4 V | at most 2 | 1.08 (1.11, ss_cold) | schematic | switch |
+| on-resistance of a switch to VCM on res2's shared boosted line (printed only) | | 88.4 ohm (87.1 ss_cold, 86.3 ff_hot) | schematic | switch |
 
 res1 and the comparator pass DRC and LVS in their own configurations (`signoff/res1.toml`,
 `signoff/comparator.toml`). The behavioural loop model (`make model`) gives 80.8 dB SQNR and
@@ -73,8 +75,8 @@ half the mirror of the left.
 
 ## Running it
 
-The main job, the whole modulator on transistors at typical (about an hour of CPU with the
-extracted res1, 3647 s in the CI run):
+The main job, the whole modulator on transistors at typical (about 40 minutes of CPU with the
+extracted res1, 2449 s in the CI run):
 
     make modulator
 

@@ -277,8 +277,16 @@ corner, start-up 1463 to 1496 s, resonator_step 1743 s and every other bench und
 and the whole run took 68 minutes. The long benches' time-outs are three times the largest of those figures
 or more (modulator 190 minutes, resonator step 90, start-up 80). A second CI run on the
 final code gave 3263 to 3308 s, 1378 s and 1101 to 1168 s. A host 2.5 times slower would
-need about 150 minutes for one modulator corner, past CI's limit of 120, so the modulator's
-cost stays listed in `signoff/pending`.
+have needed about 150 minutes for one modulator corner, past CI's limit of 120.
+
+With the shared VCM lines in res2, the 0.3 ns step and the block configurations on one core
+each (entries below), the clean-clone CI run of 2026-12-21 on commit e93ad81 took 2408 to
+2460 CPU s a modulator corner, 989 to 1097 s a start-up corner and 1224 s for the resonator
+step, 47 minutes in all (the modulator runs from minute 2 to minute 43); a `make crossings`
+run shared the host for the first 20 minutes. On a host 2.5 times slower one modulator corner
+would take about 103 minutes and the whole run about 116, inside the limit of 120 with little
+to spare. The time-outs stay at three times the largest CPU figures of the earlier
+runs (modulator 190 minutes, resonator step 90, start-up 80).
 
 **CPU seconds on this host are not repeatable.** The same 1.5 us probe of the whole macro (the
 CI run's tt netlist, 36110 iterations) took 176 CPU s in one run and 260 s in another ten
@@ -296,11 +304,23 @@ them (tt, 0.8 V).
 run's deck with only the step changed) the tone error read -0.1178, -0.1175, -0.1172, -0.1162
 and -0.1186 dB with maximum steps of 0.1, 0.2, 0.25, 0.3 and 0.4 ns, and the power 1.8321 to
 1.8328 mW in all but the CI run's own 0.2 ns figure (1.8524 mW, run under signoff's settings).
-The peak |u1| over the record moved between 0.441 and 0.475 V, which is the scatter of a
-maximum over 256 samples of a chaotic loop. 0.3 ns takes 334,492 iterations against 404,778 at
-0.2 ns (17% fewer), and the modulator deck now uses it. An earlier pair of runs on the first
-extracted layout had read +0.25 dB at 0.2 ns and -0.14 dB at 0.4 ns; that layout is gone and
-the pair was not repeated, and on the final netlist the step moves the tone by at most 0.0024 dB.
+Between these runs 28 to 58 of the 256 decisions differ, but the fitted amplitude of the
+bitstream is the same 0.4866 of full scale in every one, and the small differences come from
+the input's fitted amplitude. The peak |u1| over the record moved between 0.441 and 0.475 V,
+which is the scatter of a maximum over 256 samples of a chaotic loop. 0.3 ns takes 334,492
+iterations against 404,778 at 0.2 ns (17% fewer), and the modulator deck now uses it. At
+ss_cold the same change of step moved the tone from -0.096 to +0.111 dB (see the next entry).
+An earlier pair of runs on the first extracted layout had read +0.25 dB at 0.2 ns and -0.14 dB
+at 0.4 ns; that layout is gone and the pair was not repeated.
+
+**The 256-decision tone moves in steps.** The tone error fits a 5 MHz sine to 256 one-bit
+decisions taken at 20 MS/s. At a quarter of the sample rate each fitted coefficient is a sum of
+128 terms of +-1 over 128, so the fitted amplitude can only take values some 0.2 dB apart
+near -6 dBFS. At ss_cold 53 of the 256 decisions differ between the 0.2 and the 0.3 ns runs
+with the shared VCM lines, and the fitted amplitude moved by one such step, from 0.4866 to
+0.4983 of full scale (-0.096 and +0.111 dB; `signoff sim` and the CI run). The row's 1 dB
+limit is five steps wide. The agreement row will compare the model's tone of the same record
+length and has to allow for this resolution.
 
 **Shared boost for the VCM switches.** res2's twelve bootstrapped switches to VCM now share four
 boosted lines (see Switches), which takes the macro from 906 to 834 transistors and the
