@@ -105,9 +105,9 @@ exist yet, listed in ``signoff/pending``).
        configurations side by side, the block ones on one core each; 1 us CPU probe
        (``cpu_probe`` bench); CPU seconds printed per bench.
      - ``cpu_probe`` (``make cpu-probe``) and the CPU line of every bench, printed by CI
-     - open: one modulator corner takes 2408 to 2460 CPU s against 12 minutes (CI run on
-       e93ad81, 47 minutes in all); a host 2.5 times slower would need about 116 of CI's 120
-       minutes
+     - open: one modulator corner takes 2408 to 2551 CPU s against 12 minutes (CI runs on
+       e93ad81 and 959f7d3, 47 and 49 minutes in all); a host 2.5 times slower would need
+       about 116 to 122 minutes, at CI's limit of 120
    * - R13
      - minor
      - Reconnecting the integrating pair the same way each time gives notches at DC and fs/2.

@@ -283,9 +283,13 @@ With the shared VCM lines in res2, the 0.3 ns step and the block configurations 
 each (entries below), the clean-clone CI run of 2026-12-21 on commit e93ad81 took 2408 to
 2460 CPU s a modulator corner, 989 to 1097 s a start-up corner and 1224 s for the resonator
 step, 47 minutes in all (the modulator runs from minute 2 to minute 43); a `make crossings`
-run shared the host for the first 20 minutes. On a host 2.5 times slower one modulator corner
-would take about 103 minutes and the whole run about 116, inside the limit of 120 with little
-to spare. The time-outs stay at three times the largest CPU figures of the earlier
+run shared the host for the first 20 minutes. A second run, on commit 959f7d3 with the host to
+itself, took 2476 to 2551 s a modulator corner and 49 minutes in all: the modulator ran from
+minute 2 to minute 44, and the planted fault's three clkgen runs, which signoff starts after
+every bench, added 4 minutes at the end. On a host 2.5 times slower CI would take about 116
+to 122 minutes, at its limit of 120. A 0.4 ns step (checked at tt only, above) would take
+another 11% of the modulator's iterations; it needs the same check at ss_cold and ff_hot
+first. The time-outs stay at three times the largest CPU figures of the earlier
 runs (modulator 190 minutes, resonator step 90, start-up 80).
 
 **CPU seconds on this host are not repeatable.** The same 1.5 us probe of the whole macro (the
