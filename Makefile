@@ -9,10 +9,12 @@ NETLISTS := $(addprefix build/sch/,$(addsuffix .spice,$(CELLS)))
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlist layout test modulator cpu-probe model crossings signoff clean
+.PHONY: all netlist rtl layout test modulator cpu-probe model crossings signoff clean
+.PHONY: model-runs sweep-sndr sweep-image model-sensitivity
 all: netlist layout
 
-netlist: $(NETLISTS)
+# the benches load the controller through d_cosim, so it is built with the netlists
+netlist: $(NETLISTS) rtl
 
 build/sch/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/sch $(HOME)/.xschem
@@ -22,6 +24,14 @@ build/sch/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
 	@# keep the cell's own subcircuit; its children come from their own netlists
 	@awk '/^\.subckt $* /{on=1} on{print} on&&/^\.ends/{exit}' $@ > $@.own && mv $@.own $@
+
+# controller for ngspice's d_cosim (Icarus)
+rtl: build/rtl/tulbpsd_ctrl.vvp
+
+build/rtl/%.vvp: rtl/%.sv
+	@mkdir -p build/rtl
+	@echo "iverilog $*"
+	@iverilog -g2012 -Wall -o $@ $<
 
 # each layout script runs in build/layout and writes CELL.mag and CELL.gds there
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
@@ -48,6 +58,33 @@ model:
 # block benches at the corner crossings, once, outside CI; writes doc/crossings.md
 crossings: netlist layout
 	$(PYTHON) tools/crossings.py
+
+# the model bench at every corner, for the sweeps; each leaves its block figures and plusargs
+SWEEP_RUNS := build/sweep
+SWEEP_CORNERS := tt ss_cold ff_hot
+model-runs: netlist layout
+	@rm -rf $(SWEEP_RUNS)
+	@mkdir -p $(SWEEP_RUNS)
+	@for corner in $(SWEEP_CORNERS); do \
+	  signoff sim signoff/tulbpsd.toml model --corner $$corner --out $(SWEEP_RUNS)/sim_$$corner \
+	    >$(SWEEP_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(SWEEP_CORNERS); do \
+	  test -s $(SWEEP_RUNS)/sim_$$corner/spec/model/$$corner/model_plusargs.json \
+	    || { cat $(SWEEP_RUNS)/$$corner.log; exit 1; }; \
+	  cp -r $(SWEEP_RUNS)/sim_$$corner/spec/model/$$corner $(SWEEP_RUNS)/$$corner; \
+	done
+
+# long sweeps on the model; their tables and plots are committed in doc/sweeps, failures too
+sweep-sndr: model-runs
+	$(PYTHON) model/sweep.py sndr $(SWEEP_RUNS) doc/sweeps
+
+sweep-image: model-runs
+	$(PYTHON) model/sweep.py image $(SWEEP_RUNS) doc/sweeps
+
+# what the parameters that the agreement run leaves nominal do to its tone
+model-sensitivity: model-runs
+	$(PYTHON) model/sensitivity.py $(SWEEP_RUNS) doc/sweeps/model_sensitivity.md
 
 signoff: netlist
 	signoff run signoff/tulbpsd.toml

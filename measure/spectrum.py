@@ -92,6 +92,41 @@ def sndr_db(bits, frequency=F_CARRIER, rate=FS, bandwidth=BANDWIDTH, beta=KAISER
     return 10 * math.log10(signal / noise)
 
 
+def windowed_power(residual, rate=FS, beta=KAISER_BETA):
+    """One-sided power per bin of a Kaiser-windowed record, scaled so that a
+    white record sums to its variance and a tone's main lobe to its power."""
+    residual = np.asarray(residual, dtype=float)
+    if len(residual) != NFFT:
+        raise ValueError(f"need {NFFT} samples, got {len(residual)}")
+    window = np.kaiser(NFFT, beta)
+    spectrum = np.fft.rfft(residual * window)
+    power = 2 * np.abs(spectrum) ** 2 / (NFFT * np.sum(window ** 2))
+    power[0] /= 2
+    return np.fft.rfftfreq(NFFT, 1 / rate), power
+
+
+def image_dbc(bits, frequency, image_frequency, rate=FS, lobe_bins=4):
+    """A spur at a known frequency against the fitted tone.
+
+    The tone is fitted and removed, and the spur's power is summed over its
+    main lobe in the Kaiser-windowed residual. A fit at the spur frequency on
+    the raw residual would pick up the shaped noise far from the band through
+    the rectangular window's sidelobes (about -60 dBc here)."""
+    bits = np.asarray(bits, dtype=float)
+    amplitude, _, residual = tone_fit(bits, frequency, rate)
+    if amplitude <= 0:
+        raise ValueError("no tone in the record")
+    freqs, power = windowed_power(residual, rate)
+    step = rate / NFFT
+    lobe = np.abs(freqs - image_frequency) <= lobe_bins * step
+    if abs(image_frequency - frequency) <= 2 * lobe_bins * step:
+        raise ValueError("the spur's lobe overlaps the tone's")
+    spur = float(np.sum(power[lobe]))
+    if spur <= 0:
+        raise ValueError("no power at the spur frequency")
+    return 10 * math.log10(spur / (amplitude ** 2 / 2))
+
+
 def worst(values, sense):
     """The worst of several figures: 'min' where larger is better, 'max' where smaller is."""
     values = list(values)

@@ -9,13 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.modulator_post import WaveformError, column, read_waves, rising_edges  # noqa: E402
+from measure.modulator_post import (WaveformError, column, falling_edges, read_waves,  # noqa: E402
+                                    rising_edges)
 from measure.spectrum import worst  # noqa: E402
 
 VCM = 0.9
 VCMI = 0.35
 WINDOW_V = 0.05
-RELEASE_S = 1.5e-6
 TOGGLE_WINDOW_S = 0.5e-6
 # States are read just before the advanced edge: the virtual grounds float and
 # take the switches' charge at that edge.
@@ -28,6 +28,12 @@ def figures(waves):
     edges = rising_edges(time, strobe, 0.5 * float(np.max(strobe)))
     if len(edges) < 20:
         raise WaveformError(f"{len(edges)} strobes in the run")
+
+    # the controller releases RST once
+    releases = falling_edges(time, column(waves, "v(rst)"), 0.5 * float(np.max(strobe)))
+    if len(releases) != 1:
+        raise WaveformError(f"RST falls {len(releases)} times")
+    release = releases[0]
 
     def at(name):
         return np.interp(edges - BEFORE_EDGE_S, time, column(waves, name))
@@ -43,7 +49,7 @@ def figures(waves):
     # decisions toggle in every window after release
     decisions = np.interp(edges + 15e-9, time, column(waves, "v(dout)")) > 0.5 * float(np.max(strobe))
     toggles = edges[1:][decisions[1:] != decisions[:-1]]
-    toggles = toggles[toggles > RELEASE_S]
+    toggles = toggles[toggles > release]
     if len(toggles) == 0:
         raise WaveformError("the bitstream never toggles after release")
     first_toggle = toggles[0]
@@ -53,7 +59,7 @@ def figures(waves):
         raise WaveformError(f"no toggle in the window from {idle[0] * 1e6:.2f} us")
 
     # input common mode of both OTAs from the first cycle after release
-    after = edges > RELEASE_S + 100e-9
+    after = edges > release + 100e-9
     errors = []
     for stage in ("xres1", "xres2"):
         cm = (at(f"v(xdut.{stage}.vgp)") + at(f"v(xdut.{stage}.vgn)")) / 2
@@ -61,6 +67,7 @@ def figures(waves):
     input_error = worst(errors, "max")
 
     return {
+        "release_us": release * 1e6,
         "cm_settle_us": cm_settled * 1e6,
         "first_toggle_us": first_toggle * 1e6,
         "settle_us": max(cm_settled, first_toggle) * 1e6,

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.spectrum import (BANDWIDTH, FS, NFFT, BitstreamError, read_bitstream,
+from measure.spectrum import (BANDWIDTH, FS, NFFT, BitstreamError, image_dbc, read_bitstream,
                               sndr_db, tone_error_db, tone_fit, worst)
 
 CARRIER = (NFFT // 4 + 11) * FS / NFFT
@@ -155,3 +155,53 @@ def test_worst_refuses_nothing_and_nan():
         worst([], "min")
     with pytest.raises(ValueError):
         worst([1.0, float("nan")], "min")
+
+
+IMAGE = FS / 2 - CARRIER
+
+
+def strong_far_noise(count, seed):
+    """Large noise far from the band, as a bandpass loop shapes it toward DC and fs/2."""
+    rng = np.random.default_rng(seed)
+    n = np.arange(count)
+    noise = np.zeros(count)
+    for b in list(range(1, 400)) + list(range(count // 2 - 400, count // 2)):
+        noise += 0.02 * np.cos(2 * np.pi * b * n / count + rng.uniform(0, 2 * np.pi))
+    return noise
+
+
+@pytest.mark.parametrize("spur_dbc", [-60.0, -70.0, -80.0])
+def test_known_image(spur_dbc):
+    record = (tone(0.5, NFFT) + tone(0.5 * 10 ** (spur_dbc / 20), NFFT, IMAGE, 1.1)
+              + strong_far_noise(NFFT, 3))
+    assert image_dbc(record, CARRIER, IMAGE) == pytest.approx(spur_dbc, abs=0.3)
+
+
+def test_image_doubled_reads_6_db_higher():
+    base = tone(0.5, NFFT) + strong_far_noise(NFFT, 4)
+    once = image_dbc(base + tone(0.5e-3, NFFT, IMAGE), CARRIER, IMAGE)
+    twice = image_dbc(base + tone(1e-3, NFFT, IMAGE), CARRIER, IMAGE)
+    assert twice - once == pytest.approx(6.02, abs=0.1)
+
+
+def test_image_at_the_mirrored_frequency_only():
+    # a spur on the wrong side of 5 MHz (the tone's mirror about 5 MHz plus two bins) is not the image
+    record = tone(0.5, NFFT) + tone(0.5e-3, NFFT, IMAGE + 20 * FS / NFFT)
+    record = record + strong_far_noise(NFFT, 5) * 0.01
+    assert image_dbc(record, CARRIER, IMAGE) < -90
+
+
+def test_image_refuses_a_spur_on_the_tone():
+    with pytest.raises(ValueError):
+        image_dbc(tone(0.5, NFFT), CARRIER, CARRIER + 2 * FS / NFFT)
+
+
+def test_image_needs_the_whole_record():
+    with pytest.raises(ValueError):
+        image_dbc(tone(0.5, NFFT - 1), CARRIER, IMAGE)
+
+
+def test_fit_phase_turns_with_a_swapped_sign():
+    _, phase, _ = tone_fit(tone(0.5, 256), CARRIER, FS)
+    _, swapped, _ = tone_fit(-tone(0.5, 256), CARRIER, FS)
+    assert abs(math.remainder(swapped - phase - math.pi, 2 * math.pi)) < 1e-9

@@ -74,7 +74,7 @@ def test_step_bench_without_phases_fails():
         step_post.figures(waves)
 
 
-def startup_waves(errors, toggling=True, end=6e-6):
+def startup_waves(errors, toggling=True, end=6e-6, release=1.5e-6):
     time = np.arange(0, end, 0.5e-9)
     strobe = np.where(((time - 2e-9) % 50e-9) < 20e-9, VDD, 0.0)
     index = np.floor(time / 50e-9).astype(int)
@@ -84,7 +84,8 @@ def startup_waves(errors, toggling=True, end=6e-6):
         dout = np.zeros_like(time)
     # output common modes settle at 1 us
     cm = np.where(time < 1e-6, 0.5, 0.9)
-    waves = {"time": time, "v(xdut.strobe)": strobe, "v(dout)": dout,
+    rst = np.where(time < release, np.minimum(time / 1e-6, 1) * VDD, 0.0)
+    waves = {"time": time, "v(xdut.strobe)": strobe, "v(dout)": dout, "v(rst)": rst,
              "v(xdut.u1p)": cm + 0.1, "v(xdut.u1n)": cm - 0.1,
              "v(xdut.w2p)": cm + 0.05, "v(xdut.w2n)": cm - 0.05}
     for stage, error in zip(("xres1", "xres2"), errors):
@@ -100,6 +101,17 @@ def test_input_common_mode_error_is_the_larger(errors):
     assert figures["cm_settle_us"] == pytest.approx(1.0, abs=0.06)
     assert figures["settle_us"] == pytest.approx(figures["first_toggle_us"], abs=1e-9)
     assert 1.5 < figures["first_toggle_us"] < 1.7
+
+
+def test_release_comes_from_rst():
+    figures = startup_post.figures(startup_waves((0.0, 0.0), release=2.5e-6))
+    assert figures["release_us"] == pytest.approx(2.5, abs=0.001)
+    assert 2.5 < figures["first_toggle_us"] < 2.7
+
+
+def test_rst_that_never_falls_fails():
+    with pytest.raises(WaveformError, match="RST"):
+        startup_post.figures(startup_waves((0.0, 0.0), release=7e-6))
 
 
 def test_a_silent_bitstream_fails():

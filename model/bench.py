@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""The model bench: block runs at the corner, then the real-number model in Icarus."""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import agree, blocks  # noqa: E402
+from model import run as model_run  # noqa: E402
+
+FULL_SCALE_V = 0.8
+# the OTAs' differential output range, their design target; the model clips a
+# state beyond it
+OTA_RANGE_V = 0.9
+
+
+def model_parameters(measured, ratios):
+    """The model's plusargs from the block figures and the netlist's res2 ratios.
+
+    res2's path mismatch is divided by res1's gain in band, so both of its paths
+    take the ratios of the one res2_path cell."""
+    k1_mean = (measured["k1_a"] + measured["k1_b"]) / 2
+    return {
+        "vfs_v": FULL_SCALE_V,
+        "k1_a": k1_mean, "k1_b": k1_mean,
+        "c1_a": ratios["c1"], "c1_b": ratios["c1"],
+        "a2_a": ratios["a2"], "a2_b": ratios["a2"],
+        "leak1": model_run.leak_factor(measured["ota1_gain_db"], measured["beta1"]),
+        "leak2": model_run.leak_factor(measured["ota2_gain_db"], measured["beta2"]),
+        # res2 settles faster than res1 (a quarter of its capacitance), so
+        # res1's figure stands for both
+        "settle1": measured["settle1"],
+        "settle2": measured["settle1"],
+        # the noise frozen on Ci1 at the end of each use, referred to the input,
+        # with the sampling noise on Cs1 (an estimate from .noise)
+        "noise_v": measured["noise_in_ci_v"],
+        "seed": 1,
+        "offset_v": measured["comparator_offset_mv"] * 1e-3,
+        "hysteresis_v": measured["comparator_hysteresis_mv"] * 1e-3,
+        "skew_s": 0.0,
+        "clip_v": OTA_RANGE_V,
+    }
+
+
+def worst_image(vvp, parameters, measured, folder):
+    """Image with the systematic path difference plus three sigma of mismatch,
+    and the clock's skew, in whichever relative sign is worse."""
+    spread = abs(measured["k1_path_diff"]) + measured["k1_mismatch_3sigma"]
+    skew = measured["clock_skew_ps"] * 1e-12
+    results = []
+    for sign in (1, -1):
+        values = model_run.with_mismatch(parameters, sign * spread, skew)
+        results.append(model_run.image_dbc(vvp, values, folder))
+    return max(results), spread
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        print("model bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        measured = blocks.measure(folder, header, netlist)
+    except blocks.BlockError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in measured.items():
+        print(f"block_{name} = {value:.6g}")
+    ratios = agree.netlist_ratios(Path(netlist).read_text())
+    parameters = model_parameters(measured, ratios)
+    (folder / "model_plusargs.json").write_text(json.dumps(parameters, indent=1))
+    (folder / "block_figures.json").write_text(json.dumps(measured, indent=1))
+
+    vvp = model_run.compile_model(folder / "icarus")
+    records = folder / "records"
+    records.mkdir(exist_ok=True)
+
+    best, points = model_run.sndr_peak(vvp, parameters, records)
+    for amplitude, value, peak_u1, peak_w2 in points:
+        print(f"sndr_at_{-amplitude:02d}dbfs_db = {value:.2f}")
+    print(f"sndr_peak_db = {best[1]:.2f}")
+    print(f"sndr_peak_at_dbfs = {best[0]}")
+    print(f"model_peak_u1_v = {best[2]:.4f}")
+    print(f"model_peak_w2_v = {best[3]:.4f}")
+
+    image, spread = worst_image(vvp, parameters, measured, records)
+    print(f"image_dbc = {image:.2f}")
+    print(f"image_k1_difference_pct = {100 * spread:.4f}")
+    print(f"image_skew_ps = {measured['clock_skew_ps']:.2f}")
+
+    for name in ("leak1", "leak2", "settle1", "noise_v", "offset_v", "hysteresis_v"):
+        print(f"param_{name} = {parameters[name]:.6g}")
+    print(f"param_k1 = {parameters['k1_a']:.6f}")
+    print(f"param_c1 = {parameters['c1_a']:.6f}")
+    print(f"param_a2 = {parameters['a2_a']:.6f}")
+    # ngspice has no periodic noise analysis: these are estimates from .noise
+    print(f"noise_inband_estimate_dbfs = {measured['noise_inband_ci_dbfs']:.2f}")
+    print(f"noise_inband_output_estimate_dbfs = {measured['noise_inband_dbfs']:.2f}")
+    if not math.isfinite(best[1]) or not math.isfinite(image):
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,781 @@
+#!/usr/bin/env python3
+"""Block parameters of the real-number model at one corner, from ngspice runs of the blocks."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+
+FULL_SCALE_V = 0.8
+SAMPLE_RATE_HZ = 20e6
+BAND_HZ = 100e3
+SINE_POWER_V2 = FULL_SCALE_V ** 2 / 2
+BOLTZMANN = 1.380649e-23
+CS1_UNITS = 5
+CI1_UNITS = 20
+
+CAP_SEEDS = tuple(range(1, 41))
+COMPARATOR_SEEDS = tuple(range(1, 7))
+COMPARATOR_SEARCH_MV = 30.0
+COMPARATOR_STEPS_NOMINAL = 16
+COMPARATOR_STEPS_SAMPLE = 10
+SKEW_WINDOW_S = (0.7e-6, 1.1e-6)
+
+# plan: 0.47 % / sqrt(wc lc mult) per bank, wc = W + 0.15 um
+PLAN_MISMATCH = 0.0047
+PLAN_DW_UM = 0.15
+UNIT_UM = 7.6
+
+# wall-clock limits of one run, at least three times its CPU at ss_cold
+TIMEOUT_S = {
+    "ota": 120,
+    "transfer": 1000,
+    "noise": 120,
+    "caps": 30,
+    "comparator_nominal": 120,
+    "comparator_sample": 90,
+    "clock": 200,
+}
+
+# the kit's ngspice settings, as signoff's own init gives them
+KIT_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+KIT_MODE = "Compatibility modes selected: hs a"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.\[\]#-]*)\s*=\s*(\S+)\s*$")
+TROUBLE = re.compile(r"error|fail|out of interval|not available|no such vector|singular|too small|aborted", re.I)
+# the operating point falls back from dynamic to true gmin stepping, or to source stepping;
+# a final failure still ends in an error line
+FALLBACK = re.compile(r"^Warning: (Dynamic gmin|gmin|source) stepping failed$")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    log: str
+    cpu_s: float
+
+
+# decks and runs
+
+def render(template, folder, name, header, netlist, **tokens):
+    """Writes a copy of a deck template with the corner's files and the project root filled in."""
+    text = (DECKS / template).read_text()
+    tokens = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "ROOT": str(ROOT), **tokens}
+    for key in sorted(tokens, key=len, reverse=True):
+        text = text.replace("$" + key, str(tokens[key]))
+    leftover = re.findall(r"\$(ROOT|SIGNOFF_\w+|[A-Z][A-Z_]+)\b", text)
+    if leftover:
+        raise BlockError(f"{template}: no value for ${leftover[0]}")
+    deck = Path(folder) / name
+    deck.write_text(text)
+    return deck
+
+
+def spice_environment(folder):
+    """The kit's init for ngspice: signoff's own when it set one, else a copy in the folder."""
+    environment = dict(os.environ)
+    given = environment.get("SPICE_USERINIT_DIR")
+    if given and "ngbehavior=hsa" in _read(Path(given) / ".spiceinit"):
+        return environment
+    init = Path(folder) / "spiceinit"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(KIT_INIT) + "\n")
+    environment["SPICE_USERINIT_DIR"] = str(init)
+    return environment
+
+
+def _read(path):
+    try:
+        return path.read_text()
+    except OSError:
+        return ""
+
+
+def check_log(name, text):
+    """A run counts only in the kit's mode and with no error or failed measure in its log."""
+    if KIT_MODE not in text:
+        raise BlockError(f"{name}: ngspice did not run in the kit's hsa mode")
+    for line in text.splitlines():
+        if FIGURE.match(line) or FALLBACK.match(line.strip()):
+            continue
+        if TROUBLE.search(line):
+            raise BlockError(f"{name}: {line.strip()}")
+
+
+def run_ngspice(deck, timeout_s, environment):
+    deck = Path(deck)
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+    deadline = time.monotonic() + timeout_s
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise BlockError(f"{deck.name}: no result within {timeout_s} s, stopped")
+        time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise BlockError(f"{deck.name}: ngspice exited with {process.returncode}, see {log_path}")
+    check_log(deck.name, text)
+    return Run(text, usage.ru_utime + usage.ru_stime)
+
+
+def figures(text, names, source="log"):
+    """The last value printed under each name as 'name = number'; every name must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BlockError(f"{source}: no line '{name} = number'")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise BlockError(f"{source}: {name} = {found[name]} is not a number") from None
+        if not math.isfinite(value):
+            raise BlockError(f"{source}: {name} = {found[name]}")
+        values[name] = value
+    return values
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.exists():
+        raise BlockError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BlockError(f"{path.name} holds no waveform")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise BlockError(f"{path.name}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BlockError(f"{path.name}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    if name not in waves:
+        raise BlockError(f"no column {name} in the waveform")
+    return waves[name]
+
+
+def crossings(time, signal, threshold, rising):
+    """Interpolated times at which a signal crosses the threshold in one direction."""
+    sign = 1.0 if rising else -1.0
+    above = sign * (signal - threshold) > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# netlist
+
+def subckt_lines(text, name):
+    """Instance lines of one subcircuit, continuations joined, lower case."""
+    lines = []
+    inside = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        lower = line.lower()
+        if not inside:
+            if lower.startswith(".subckt ") and lower.split()[1] == name:
+                inside = True
+            continue
+        if lower.startswith(".ends"):
+            return lines
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + lower[1:].strip()
+        else:
+            lines.append(lower)
+    raise BlockError(f"no complete .subckt {name} in the netlist")
+
+
+def _parameters(tokens):
+    return dict(token.split("=", 1) for token in tokens if "=" in token)
+
+
+def capacitors(lines):
+    """(name, plus, minus, parameters) of every MIM capacitor instance."""
+    found = []
+    for line in lines:
+        tokens = line.split()
+        if len(tokens) >= 4 and tokens[0].startswith("x") and tokens[3].startswith("sky130_fd_pr__cap_mim_m3"):
+            found.append((tokens[0], tokens[1], tokens[2], tokens[3], _parameters(tokens[4:])))
+    return found
+
+
+def resistors(lines):
+    """Names of the kit's poly resistor instances."""
+    return [line.split()[0] for line in lines
+            if len(line.split()) >= 5 and re.match(r"sky130_fd_pr__res_\w*po", line.split()[4])]
+
+
+def bank_nets():
+    """Each bank by its plate nets in the extracted res1, as res1_path names them."""
+    banks = {}
+    for path in ("a", "b"):
+        prefix = f"xp{path}_"
+        banks[(path, "cs", "p")] = (prefix + "topp", prefix + "botp")
+        banks[(path, "cs", "n")] = (prefix + "topn", prefix + "botn")
+        banks[(path, "ci", "p")] = (prefix + "cipl", prefix + "cipr")
+        banks[(path, "ci", "n")] = (prefix + "cinl", prefix + "cinr")
+    return banks
+
+
+def group_banks(caps):
+    units = {"cs": CS1_UNITS, "ci": CI1_UNITS}
+    banks = {}
+    for key, nets in bank_nets().items():
+        members = [cap for cap in caps if {cap[1], cap[2]} == set(nets)]
+        if len(members) != units[key[1]]:
+            raise BlockError(f"bank {bank_name(key)} ({nets[0]}, {nets[1]}): {len(members)} units, "
+                             f"{units[key[1]]} expected; is res1 in the netlist the extracted one?")
+        banks[key] = members
+    return banks
+
+
+def bank_name(key):
+    path, kind, side = key
+    return f"{kind}_{path}_{side}"
+
+
+def cap_deck(banks, header):
+    lines = ["model cap_banks: res1's Cs1 and Ci1 banks from the extracted netlist, mismatch on",
+             f".include {header}", ".param MC_MM_SWITCH=1", ""]
+    for key, members in banks.items():
+        name = bank_name(key)
+        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
+        for index, (_, _, _, model, parameters) in enumerate(members):
+            values = " ".join(f"{k}={v}" for k, v in parameters.items())
+            lines.append(f"x{name}_{index} n{name} 0 {model} {values}")
+    lines += ["", ".control", "ac lin 1 1meg 1meg"]
+    for key in banks:
+        name = bank_name(key)
+        lines.append(f"let c{name} = -1e15*imag(i(v{name}))/(2*pi*1meg)")
+        lines.append(f'echo "cap_{name}_ff = $&c{name}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mismatch_header(text, seed):
+    """The corner's header with its seed line replaced, since a second '.option seed' is ignored."""
+    lines = [line for line in text.splitlines() if not re.match(r"\s*\.options?\s+seed\s*=", line, re.I)]
+    return "\n".join(lines + [f".option seed={seed}", ""])
+
+
+def header_temperature(text):
+    for line in text.splitlines():
+        match = re.match(r"\s*\.temp\s+([-+0-9.eE]+)", line, re.I)
+        if match:
+            return float(match.group(1))
+    raise BlockError("no .temp line in the header")
+
+
+# path mismatch
+
+def k1_samples(samples):
+    """k1 per path (mean of its P and N sides' Cs1/Ci1) and per side, for each sample."""
+    paths = []
+    sides = []
+    for caps in samples:
+        k1 = {(path, side): caps[f"cs_{path}_{side}"] / caps[f"ci_{path}_{side}"]
+              for path in "ab" for side in "pn"}
+        paths.append((0.5 * (k1["a", "p"] + k1["a", "n"]), 0.5 * (k1["b", "p"] + k1["b", "n"])))
+        sides.append((k1["a", "p"], k1["b", "p"]))
+    return np.array(paths), np.array(sides)
+
+
+def path_mismatch(samples):
+    if len(samples) < 3:
+        raise BlockError(f"{len(samples)} capacitor samples, at least 3 needed")
+    paths, sides = k1_samples(samples)
+    difference = paths[:, 0] / paths[:, 1] - 1
+    side_difference = sides[:, 0] / sides[:, 1] - 1
+    sigma = float(np.std(difference, ddof=1))
+    if sigma == 0 or len(set(np.round(difference, 12))) < len(difference):
+        raise BlockError("the capacitor samples repeat: mismatch is not on or the seed does not change")
+    return {
+        "k1_mismatch_sigma": sigma,
+        "k1_mismatch_3sigma": 3 * sigma,
+        "k1_mismatch_mean": float(np.mean(difference)),
+        "k1_mismatch_3sigma_side": 3 * float(np.std(side_difference, ddof=1)),
+        "k1_mismatch_samples": len(samples),
+    }
+
+
+def plan_mismatch_3sigma(averaged=True):
+    unit = PLAN_MISMATCH / (UNIT_UM + PLAN_DW_UM)
+    side = math.hypot(unit / math.sqrt(CS1_UNITS), unit / math.sqrt(CI1_UNITS))
+    path = side / math.sqrt(2) if averaged else side
+    return 3 * math.sqrt(2) * path
+
+
+# res1 transfer
+
+@dataclass
+class Use:
+    start: float
+    end: float
+    state: float
+    before: float
+    decision: int
+    reset: str
+    sampled: float
+    other: int = 0
+
+
+PATHS = {
+    "a": {"main": "v(p1)", "advanced": "v(p1a)", "plus": "v(r1a_p)", "minus": "v(r1a_n)", "reset": "v(rsta)"},
+    "b": {"main": "v(p2)", "advanced": "v(p2a)", "plus": "v(r1b_p)", "minus": "v(r1b_n)", "reset": "v(rstb)"},
+}
+READ_BEFORE_EDGE_S = 2e-9
+WARM_UP_S = 150e-9
+FULL_RESET_S = 35e-9
+
+
+def path_uses(waves, path):
+    """Every delivery of one path: its end-of-phase state, its decision, and whether its Ci
+    was reset in the idle phase before ('full', 'partial' or 'free')."""
+    names = PATHS[path]
+    time = column(waves, "time")
+    output = column(waves, "v(u1p)") - column(waves, "v(u1n)")
+    source = column(waves, "v(inp)") - column(waves, "v(inn)")
+    supply = float(np.max(column(waves, names["main"])))
+    half = supply / 2
+    starts = crossings(time, column(waves, names["main"]), half, True)
+    ends = crossings(time, column(waves, names["advanced"]), half, False)
+    reset = column(waves, names["reset"])
+    uses = []
+    previous_end = None
+    for start in starts:
+        later = ends[ends > start]
+        if not len(later):
+            break
+        end = later[0]
+        middle = 0.5 * (start + end)
+        plus = np.interp(middle, time, column(waves, names["plus"]))
+        minus = np.interp(middle, time, column(waves, names["minus"]))
+        if plus > half > minus:
+            decision = 1
+        elif minus > half > plus:
+            decision = -1
+        elif start < WARM_UP_S:
+            decision = 0
+        else:
+            raise BlockError(f"path {path}: no DAC decision in the phase at {start * 1e9:.1f} ns")
+        if previous_end is None:
+            kind = "partial"
+        else:
+            idle = (time > previous_end) & (time < start)
+            high = reset[idle] > 0.9 * supply
+            held = float(np.sum(np.diff(time[idle])[high[:-1]])) if np.count_nonzero(idle) > 1 else 0.0
+            if not np.any(reset[idle] > 0.1 * supply):
+                kind = "free"
+            elif held >= FULL_RESET_S:
+                kind = "full"
+            else:
+                kind = "partial"
+        uses.append(Use(start, end, float(np.interp(end - READ_BEFORE_EDGE_S, time, output)),
+                        float(np.interp(start - 5e-9, time, output)), decision, kind,
+                        float(np.interp(start - 5e-9, time, source))))
+        previous_end = end
+    return uses
+
+
+def mark_other(uses, others):
+    """Gives each use the decision of the other path's latest use before it."""
+    for use in uses:
+        earlier = [other for other in others if other.end < use.start]
+        use.other = earlier[-1].decision if earlier else 0
+
+
+@dataclass
+class PathFit:
+    leak: float
+    k1: float
+    crosstalk_v: float
+    offset_reset_v: float
+    offset_free_v: float
+    rms_v: float
+    rows: int
+
+
+def fit_path(uses, full_scale=FULL_SCALE_V, warm_up=WARM_UP_S):
+    """k1 per path is read from its end-of-phase states with constant input: each use adds
+    k1 (x - v VFS) to minus the path's previous state, or to zero after a full reset, and
+    the sum is scaled by the leak. A term in (v_other - v), v_other being the decision of the
+    other path's latest use, takes up the other path's sampling step coupled into this
+    path's delivery; it is zero with constant decisions. The reset and free-running uses
+    carry their own offsets."""
+    rows = []
+    for k in range(1, len(uses)):
+        use = uses[k]
+        if use.end < warm_up or use.reset == "partial" or not use.other or not use.decision:
+            continue
+        free = use.reset == "free"
+        rows.append((-uses[k - 1].state if free else 0.0, use.sampled - use.decision * full_scale,
+                     use.other - use.decision, 0.0 if free else 1.0, 1.0 if free else 0.0, use.state))
+    if not rows:
+        raise BlockError("no use of the path to fit")
+    matrix = np.array([row[:5] for row in rows])
+    state = np.array([row[5] for row in rows])
+    full = matrix[:, 3] == 1
+    if len(set(matrix[full, 1])) < 2 or np.count_nonzero(~full) < 2 or not np.any(matrix[:, 2]) \
+            or len(rows) < 6:
+        raise BlockError(f"{len(rows)} uses ({np.count_nonzero(full)} after a full reset, "
+                         f"{len(set(matrix[full, 1]))} drive levels among them, "
+                         f"{np.count_nonzero(~full)} free-running, "
+                         f"{np.count_nonzero(matrix[:, 2])} after a decision change); "
+                         "at least 6 with two levels after reset, two free-running and one change")
+    solution, *_ = np.linalg.lstsq(matrix, state, rcond=None)
+    leak, gain, crosstalk, offset_reset, offset_free = solution
+    residual = state - matrix @ solution
+    return PathFit(float(leak), float(gain / leak), float(crosstalk / leak), float(offset_reset / leak),
+                   float(offset_free / leak), float(np.sqrt(np.mean(residual ** 2))), len(rows))
+
+
+def settling_fraction(time, output, start, end, before, tail=0.4, guard=1e-9):
+    """Remaining fraction of a phase's step at its end, from an exponential and a constant
+    fitted to the last part of the phase. Returns the fraction and the time constant.
+    A time constant longer than that part cannot be told from a drift, so it is capped
+    there, which reads such a drift as its slope times the window."""
+    final = np.interp(end - guard, time, output)
+    step = final - before
+    if abs(step) < 1e-3:
+        raise BlockError(f"step of {step * 1e3:.2f} mV in the phase at {start * 1e9:.1f} ns")
+    begin = end - tail * (end - start)
+    window = (time >= begin) & (time <= end - guard)
+    t = time[window] - begin
+    u = output[window]
+    if len(t) < 8:
+        raise BlockError(f"{len(t)} points in the settling window at {start * 1e9:.1f} ns")
+
+    def misfit(tau):
+        basis = np.column_stack([np.ones(len(t)), np.exp(-t / tau)])
+        solution, *_ = np.linalg.lstsq(basis, u, rcond=None)
+        return float(np.sum((u - basis @ solution) ** 2)), tau, solution
+
+    longest = end - guard - begin
+    best = min((misfit(tau) for tau in np.geomspace(0.05e-9, longest, 150)), key=lambda item: item[0])
+    best = min((misfit(tau) for tau in np.clip(best[1] * np.linspace(0.94, 1.06, 61), None, longest)),
+               key=lambda item: item[0])
+    _, tau, (_, amplitude) = best
+    remaining = amplitude * math.exp(-(end - guard - begin) / tau)
+    return abs(remaining) / abs(step), tau
+
+
+def transfer_figures(waves):
+    uses = {path: path_uses(waves, path) for path in ("a", "b")}
+    mark_other(uses["a"], uses["b"])
+    mark_other(uses["b"], uses["a"])
+    time = column(waves, "time")
+    output = column(waves, "v(u1p)") - column(waves, "v(u1n)")
+    fits = {}
+    worst = (0.0, 0.0)
+    for path in ("a", "b"):
+        fit = fit_path(uses[path])
+        if not 0.1 < fit.k1 < 0.5 or not 0.9 < fit.leak < 1.02 or fit.rms_v > 2e-3:
+            raise BlockError(f"path {path}: fit out of range (k1 {fit.k1:.4f}, leak {fit.leak:.5f}, "
+                             f"rms {fit.rms_v * 1e3:.3f} mV)")
+        fits[path] = fit
+        for use in uses[path]:
+            if use.end > WARM_UP_S and abs(use.state - use.before) > 0.05:
+                fraction, tau = settling_fraction(time, output, use.start, use.end, use.before)
+                if fraction >= worst[0]:
+                    worst = (fraction, tau)
+    a, b = fits["a"], fits["b"]
+    return {
+        "k1_a": a.k1,
+        "k1_b": b.k1,
+        "k1_path_diff": a.k1 / b.k1 - 1,
+        "leak1": 0.5 * (a.leak + b.leak),
+        "leak1_a": a.leak,
+        "leak1_b": b.leak,
+        "crosstalk1_a": a.crosstalk_v / (a.k1 * FULL_SCALE_V),
+        "crosstalk1_b": b.crosstalk_v / (b.k1 * FULL_SCALE_V),
+        "offset1_a_mv": 1e3 * a.offset_free_v / a.k1,
+        "offset1_b_mv": 1e3 * b.offset_free_v / b.k1,
+        "fit1_rms_mv": 1e3 * max(a.rms_v, b.rms_v),
+        "fit1_uses": min(a.rows, b.rows),
+        "settle1": float(worst[0]),
+        "settle1_tau_ns": 1e9 * float(worst[1]),
+    }
+
+
+# comparator
+
+def comparator_figures(nominal, samples, resolution_mv):
+    """Offset as the trip point after a negative decision, as the comparator bench reads it;
+    hysteresis as the nominal trip point after a negative decision less the one after a
+    positive decision."""
+    negative, positive = nominal
+    for value in (negative, positive, *samples):
+        if abs(value) > COMPARATOR_SEARCH_MV - 2 * resolution_mv:
+            raise BlockError(f"comparator trip point {value:.3f} mV at the edge of the search")
+    if max(samples) - min(samples) < resolution_mv:
+        raise BlockError("the comparator samples give one offset: mismatch is not on")
+    return {
+        "comparator_offset_mv": float(max(abs(value) for value in samples)),
+        "comparator_offset_nominal_mv": negative,
+        "comparator_offset_sigma_mv": float(np.std(samples, ddof=1)),
+        "comparator_hysteresis_mv": negative - positive,
+        "comparator_samples": len(samples),
+    }
+
+
+# clock
+
+def clock_skew(waves, window=SKEW_WINDOW_S):
+    """Signed mean of P2A's falling edge after each P1A falling edge, less 50 ns."""
+    time = column(waves, "time")
+    half = 0.5 * float(np.mean(column(waves, "v(vddc)")))
+    first = crossings(time, column(waves, "v(p1a)"), half, False)
+    second = crossings(time, column(waves, "v(p2a)"), half, False)
+    errors = []
+    for edge in first[(first >= window[0]) & (first <= window[1])]:
+        later = second[second > edge]
+        if len(later):
+            errors.append(later[0] - edge - 50e-9)
+    if len(errors) < 3:
+        raise BlockError(f"{len(errors)} P1A to P2A spacings in the window, at least 3 needed")
+    return {"clock_skew_ps": 1e12 * float(np.mean(errors)),
+            "clock_skew_spread_ps": 1e12 * float(np.max(errors) - np.min(errors))}
+
+
+# noise
+
+def noise_totals(path):
+    """Integrated output noise (V rms) of each source from a 'print all' of a noise2 plot."""
+    text = _read(Path(path))
+    totals = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*onoise_total(\S*)\s*=\s*(\S+)", line)
+        if match:
+            totals[match.group(1).lstrip("._")] = float(match.group(2))
+    if "" not in totals:
+        raise BlockError(f"{Path(path).name}: no onoise_total")
+    return totals
+
+
+def source_total(totals, instance):
+    """A device's integrated noise, summed in power over its parts (rbody, rhead...)."""
+    keys = [key for key in totals if re.search(rf"(^|\.){re.escape(instance)}\.", key)
+            and not re.search(r"_(thermal|1overf)$|\.(id|1overf|igs|igd|igb|rd|rs|rg|flicker)$", key)]
+    return math.sqrt(sum(totals[key] ** 2 for key in keys)), len(keys)
+
+
+def inband_dbfs(sigma):
+    """In-band share of a white per-sample noise, against a full-scale sine."""
+    return 10 * math.log10(sigma ** 2 * BAND_HZ / (SAMPLE_RATE_HZ / 2) / SINE_POWER_V2)
+
+
+def noise_figures(u1_totals, sample_totals, state_totals, k1, cs_farad, temperature_c, poly):
+    """Per-sample noise referred to the input: the output's (or Ci's) over k1, and the
+    sampling capacitor's, added in power."""
+    kelvin = temperature_c + 273.15
+    u1 = u1_totals[""]
+    sample = sample_totals[""]
+    state = state_totals[""]
+    keepers = [key for key in list(u1_totals) + list(sample_totals) if re.search(r"(^|\.)x[hg]\d", key)]
+    if keepers:
+        raise BlockError(f"keeper {keepers[0]} makes noise")
+    poly_power = 0.0
+    found = 0
+    for instance in poly:
+        value, parts = source_total(u1_totals, f"xres1.{instance}")
+        if not parts:
+            raise BlockError(f"poly resistor {instance} is missing from the noise summary")
+        poly_power += value ** 2
+        found += 1
+    if poly and poly_power == 0:
+        raise BlockError("the poly resistors make no noise")
+    sigma = math.sqrt((u1 / k1) ** 2 + sample ** 2)
+    sigma_state = math.sqrt((state / k1) ** 2 + sample ** 2)
+    ktc = math.sqrt(2 * BOLTZMANN * kelvin / cs_farad)
+    return {
+        "noise_u1_uv": 1e6 * u1,
+        "noise_ci1_uv": 1e6 * state,
+        "noise_sampling_uv": 1e6 * sample,
+        "noise_sampling_2ktc_uv": 1e6 * ktc,
+        "noise_sampling_ratio": (sample / ktc) ** 2,
+        "noise_poly_res_uv": 1e6 * math.sqrt(poly_power),
+        "noise_poly_res_count": found,
+        "noise_in_v": sigma,
+        "noise_inband_dbfs": inband_dbfs(sigma),
+        "noise_in_ci_v": sigma_state,
+        "noise_inband_ci_dbfs": inband_dbfs(sigma_state),
+    }
+
+
+# blocks
+
+class Corner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        for path in (self.header, self.netlist):
+            if not path.exists():
+                raise BlockError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.environment = spice_environment(self.folder)
+        self.res1 = subckt_lines(self.netlist.read_text(), "res1")
+        self.banks = group_banks(capacitors(self.res1))
+        self.cpu = {}
+
+    def run(self, block, deck, timeout):
+        result = run_ngspice(deck, timeout, self.environment)
+        self.cpu[block] = self.cpu.get(block, 0.0) + result.cpu_s
+        return result
+
+    def deck(self, template, name, header=None, **tokens):
+        return render(template, self.folder, name, header or self.header, self.netlist, **tokens)
+
+    def seeded_header(self, seed):
+        path = self.folder / f"header_seed{seed}.spice"
+        path.write_text(mismatch_header(self.header.read_text(), seed))
+        return path
+
+    def ota(self):
+        log = self.run("ota", self.deck("ota_gain.sp", "ota_gain.sp"), TIMEOUT_S["ota"]).log
+        values = figures(log, ["op_vg_err_mv", "op_ocm_err_mv", "op_boot_min_v", "ota1_gain_db",
+                               "ota2_gain_db", "beta1", "beta2"], "ota_gain")
+        if values["op_vg_err_mv"] > 20 or values["op_ocm_err_mv"] > 50 or values["op_boot_min_v"] < 0.5:
+            raise BlockError(f"ota_gain: operating point check failed {values}")
+        return {name: values[name] for name in ("ota1_gain_db", "ota2_gain_db", "beta1", "beta2")}
+
+    def transfer(self):
+        self.run("transfer", self.deck("res1_transfer.sp", "res1_transfer.sp"), TIMEOUT_S["transfer"])
+        return transfer_figures(read_waves(self.folder / "res1_transfer.txt"))
+
+    def caps(self):
+        samples = []
+        names = [f"cap_{bank_name(key)}_ff" for key in self.banks]
+        for seed in CAP_SEEDS:
+            deck = self.folder / f"cap_banks_seed{seed}.sp"
+            deck.write_text(cap_deck(self.banks, self.seeded_header(seed)))
+            values = figures(self.run("caps", deck, TIMEOUT_S["caps"]).log, names, deck.name)
+            samples.append({name[4:-3]: value * 1e-15 for name, value in values.items()})
+        result = path_mismatch(samples)
+        result["k1_mismatch_3sigma_plan"] = plan_mismatch_3sigma(averaged=False)
+        result["k1_mismatch_3sigma_plan_averaged"] = plan_mismatch_3sigma(averaged=True)
+        result["cs1_b_ff"] = 1e15 * float(np.mean([0.5 * (s["cs_b_p"] + s["cs_b_n"]) for s in samples]))
+        return result
+
+    def noise(self):
+        topp, botp = bank_nets()[("b", "cs", "p")]
+        topn, botn = bank_nets()[("b", "cs", "n")]
+        deck = self.deck("res1_noise.sp", "res1_noise.sp", TOPP=f"xres1.{topp}", BOTP=f"xres1.{botp}",
+                         TOPN=f"xres1.{topn}", BOTN=f"xres1.{botn}")
+        log = self.run("noise", deck, TIMEOUT_S["noise"]).log
+        check = figures(log, ["op_ok", "op_vg_err_mv", "op_ocm_err_mv", "op_boot_min_v"], "res1_noise")
+        if check["op_ok"] != 1:
+            raise BlockError(f"res1_noise: operating point check failed {check}")
+        return {"u1": noise_totals(self.folder / "res1_noise_u1.txt"),
+                "sample": noise_totals(self.folder / "res1_noise_sample.txt"),
+                "state": noise_totals(self.folder / "res1_noise_state.txt")}
+
+    def comparator(self):
+        def trips(deck, timeout, both):
+            names = ["trip_after_neg_mv", "history_errors"] + (["trip_after_pos_mv"] if both else [])
+            values = figures(self.run("comparator", deck, timeout).log, names, deck.name)
+            if values["history_errors"]:
+                raise BlockError(f"{deck.name}: the 50 mV decisions before the probes were wrong in "
+                                 f"{values['history_errors']:.0f} runs")
+            return values
+
+        search = COMPARATOR_SEARCH_MV / 1e3
+        nominal = trips(self.deck("comparator_trip.sp", "comparator_trip.sp", MISMATCH="", BOTH=1,
+                                  STEPS=COMPARATOR_STEPS_NOMINAL, SEARCH=search, STOP="200n"),
+                        TIMEOUT_S["comparator_nominal"], True)
+        samples = []
+        for seed in COMPARATOR_SEEDS:
+            deck = self.deck("comparator_trip.sp", f"comparator_trip_seed{seed}.sp",
+                             header=self.seeded_header(seed), MISMATCH=".param MC_MM_SWITCH=1", BOTH=0,
+                             STEPS=COMPARATOR_STEPS_SAMPLE, SEARCH=search, STOP="110n")
+            samples.append(trips(deck, TIMEOUT_S["comparator_sample"], False)["trip_after_neg_mv"])
+        result = comparator_figures((nominal["trip_after_neg_mv"], nominal["trip_after_pos_mv"]), samples,
+                                    2 * COMPARATOR_SEARCH_MV / 2 ** COMPARATOR_STEPS_SAMPLE)
+        result["comparator_resolution_mv"] = 2 * COMPARATOR_SEARCH_MV / 2 ** COMPARATOR_STEPS_NOMINAL
+        return result
+
+    def clock(self):
+        self.run("clock", self.deck("clock_skew.sp", "clock_skew.sp"), TIMEOUT_S["clock"])
+        return clock_skew(read_waves(self.folder / "clock_skew.txt"))
+
+
+def measure(folder, header, netlist):
+    """Every block parameter at the corner of header and netlist; runs in folder."""
+    corner = Corner(folder, header, netlist)
+    results = {}
+    # the transient runs beside the short blocks, so never more than two ngspice at once
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transfer = pool.submit(corner.transfer)
+
+        def short_blocks():
+            found = {}
+            for block in (corner.ota, corner.caps, corner.comparator, corner.clock):
+                found.update(block())
+            return found, corner.noise()
+        short = pool.submit(short_blocks)
+        found, noise = short.result()
+        results.update(found)
+        results.update(transfer.result())
+    k1 = 0.5 * (results["k1_a"] + results["k1_b"])
+    results.update(noise_figures(noise["u1"], noise["sample"], noise["state"], k1, results["cs1_b_ff"] * 1e-15,
+                                 header_temperature(corner.header.read_text()), resistors(corner.res1)))
+    for block, seconds in corner.cpu.items():
+        results[f"block_cpu_s_{block}"] = seconds
+    return results
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"blocks: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        results = measure(folder, header, netlist)
+    except BlockError as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), **results}
+    (folder / "model_params.json").write_text(json.dumps(record, indent=2) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

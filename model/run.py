@@ -1,0 +1,150 @@
+"""Runs the real-number model (model/tulbpsd.sv) in Icarus and measures its spectra."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure.spectrum import FS, F_CARRIER, NFFT, sndr_db  # noqa: E402
+from measure.spectrum import image_dbc as spur_dbc  # noqa: E402
+
+SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "tulbpsd.sv"]
+FULL_SCALE_V = 0.8
+RESET_PHASES = 8
+SETTLE_PHASES = 512
+# the image test tone sits 11 bins above 5 MHz, so its image at fs/2 - f
+# falls 11 bins below, inside the band and 22 bins from the tone
+OFFSET_BINS = 11
+F_TEST = (NFFT // 4 + OFFSET_BINS) * FS / NFFT
+F_IMAGE = FS / 2 - F_TEST
+PEAK_SEARCH_DBFS = tuple(range(-12, 0))
+IMAGE_DBFS = -6.0
+RUN_TIMEOUT_S = 120
+
+# plusargs of the model and their nominal values
+NOMINAL = {
+    "vfs_v": 0.8,
+    "k1_a": 0.25, "k1_b": 0.25,
+    "c1_a": 0.6, "c1_b": 0.6,
+    "a2_a": 0.4, "a2_b": 0.4,
+    "leak1": 1.0, "leak2": 1.0,
+    "settle1": 0.0, "settle2": 0.0,
+    "noise_v": 0.0, "seed": 1,
+    "offset_v": 0.0, "hysteresis_v": 0.0,
+    "skew_s": 0.0,
+    "clip_v": 1.0e6,
+}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def compile_model(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "tulbpsd_model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target)] + [str(s) for s in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    if result.returncode != 0 or not target.exists():
+        raise ModelError("iverilog failed:\n" + result.stdout + result.stderr)
+    return target
+
+
+def run(vvp, parameters, phases, out_path):
+    """One run; returns (edge times in s, decisions as +-1, peak |u1|, peak |w2|)."""
+    arguments = [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
+                 for name, value in parameters.items()]
+    command = ["vvp", "-n", str(vvp), f"+out={out_path}", f"+phases={phases}",
+               f"+reset_phases={RESET_PHASES}"] + arguments
+    result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    if result.returncode != 0:
+        raise ModelError("vvp failed:\n" + result.stdout + result.stderr)
+    return read_record(out_path, phases)
+
+
+def read_record(out_path, phases):
+    """The model bench's record: edge time in ns and decision, then a peaks line."""
+    times, bits, peaks = [], [], None
+    with open(out_path) as handle:
+        for line in handle:
+            if line.startswith("#"):
+                fields = line.split()
+                peaks = (float(fields[2]), float(fields[4]))
+                continue
+            fields = line.split()
+            if len(fields) != 2:
+                raise ModelError(f"{out_path}: unreadable line {line!r}")
+            edge_ns, bit = fields
+            if bit not in ("0", "1"):
+                raise ModelError(f"{out_path}: decision {bit!r} is not a logic level")
+            times.append(float(edge_ns) * 1e-9)
+            bits.append(1.0 if bit == "1" else -1.0)
+    if len(bits) != phases or peaks is None:
+        raise ModelError(f"{out_path}: {len(bits)} decisions of {phases}, or no peaks line")
+    return np.array(times), np.array(bits), peaks[0], peaks[1]
+
+
+def settled_record(vvp, parameters, amplitude_dbfs, frequency, folder, tag, count=NFFT):
+    """Decisions after reset and settling, with the input that the model saw."""
+    values = dict(parameters)
+    values["amp_v"] = 10 ** (amplitude_dbfs / 20) * values["vfs_v"]
+    values["freq_hz"] = frequency
+    phases = RESET_PHASES + SETTLE_PHASES + count
+    times, bits, peak_u1, peak_w2 = run(vvp, values, phases, Path(folder) / f"{tag}.txt")
+    return times[-count:], bits[-count:], peak_u1, peak_w2
+
+
+def sndr_at(vvp, parameters, amplitude_dbfs, folder, frequency=F_TEST):
+    _, bits, peak_u1, peak_w2 = settled_record(
+        vvp, parameters, amplitude_dbfs, frequency, folder, f"sndr_{amplitude_dbfs:+.1f}")
+    return sndr_db(bits, frequency=frequency), peak_u1, peak_w2
+
+
+def matched(parameters):
+    """Both paths with their mean ratios and no sampling skew."""
+    values = dict(parameters)
+    for name in ("k1", "c1", "a2"):
+        mean = (values[f"{name}_a"] + values[f"{name}_b"]) / 2
+        values[f"{name}_a"] = values[f"{name}_b"] = mean
+    values["skew_s"] = 0.0
+    return values
+
+
+def sndr_peak(vvp, parameters, folder, amplitudes=PEAK_SEARCH_DBFS):
+    """Peak SNDR of an amplitude sweep with matched paths."""
+    points = [(a,) + sndr_at(vvp, matched(parameters), a, folder) for a in amplitudes]
+    best = max(points, key=lambda point: point[1])
+    return best, points
+
+
+def image_dbc(vvp, parameters, folder, amplitude_dbfs=IMAGE_DBFS):
+    """Image at fs/2 - f against the tone, both fitted on the same record."""
+    _, bits, _, _ = settled_record(vvp, parameters, amplitude_dbfs, F_TEST, folder, "image")
+    return spur_dbc(bits, F_TEST, F_IMAGE)
+
+
+def with_mismatch(parameters, k1_difference, skew_s):
+    """Paths split by a relative k1 difference (a over b minus 1) and a sampling skew."""
+    values = dict(parameters)
+    mean = (values["k1_a"] + values["k1_b"]) / 2
+    values["k1_a"] = mean * (1 + k1_difference / 2)
+    values["k1_b"] = mean * (1 - k1_difference / 2)
+    values["skew_s"] = skew_s
+    return values
+
+
+def leak_factor(gain_db, beta):
+    """Charge kept per use: the virtual ground sits at -vout/A."""
+    return 1.0 / (1.0 + 1.0 / (10 ** (gain_db / 20) * beta))
+
+
+__all__ = ["compile_model", "run", "settled_record", "sndr_at", "sndr_peak", "image_dbc",
+           "with_mismatch", "leak_factor", "matched", "NOMINAL", "F_TEST", "F_IMAGE", "F_CARRIER",
+           "ModelError"]

@@ -1,0 +1,170 @@
+// Real-number model of the tulbpsd modulator: two double-delay resonators,
+// each with one state a capacitor path, and a one-bit quantizer. Every CLK
+// edge ends one phase, in which one path of each resonator delivers its sample
+// and DAC charge into its integrating pair and is reconnected with its sides
+// exchanged. Ratios, leak, settling, noise, comparator and sampling skew are
+// plusargs, so one compiled model serves every corner and test.
+`timescale 1ns / 1ps
+
+module tulbpsd_model (
+    input  wire clk,
+    input  wire rst,
+    output reg  dout
+);
+
+  // input carrier, volts differential
+  real amp_v = 0.4;
+  real freq_hz = 5.0e6;
+  real phase_rad = 0.0;
+
+  // references: full scale VREFP - VREFN
+  real vfs_v = 0.8;
+
+  // res1: Cs1/Ci1 of each path; Cs1 takes the input and the DAC
+  real k1_a = 0.25;
+  real k1_b = 0.25;
+  // res2: Cs2/Ci2 and Cd2/Ci2 of each path
+  real c1_a = 0.6;
+  real c1_b = 0.6;
+  real a2_a = 0.4;
+  real a2_b = 0.4;
+
+  // charge kept per use, 1/(1 + 1/(A beta)), and the step left unsettled
+  real leak1 = 1.0;
+  real leak2 = 1.0;
+  real settle1 = 0.0;
+  real settle2 = 0.0;
+
+  // input-referred noise per sample, volts rms (an estimate from .noise)
+  real noise_v = 0.0;
+  integer seed = 1;
+
+  // comparator, volts at w2
+  real offset_v = 0.0;
+  real hysteresis_v = 0.0;
+
+  // OTA output range, volts differential; a state beyond it is clipped
+  real clip_v = 1.0e6;
+
+  // path B samples this much after the nominal instant (P1A to P2A spacing error)
+  real skew_s = 0.0;
+  real decision_ns = 1.6;
+
+  initial begin
+    void'($value$plusargs("amp_v=%f", amp_v));
+    void'($value$plusargs("freq_hz=%f", freq_hz));
+    void'($value$plusargs("phase_rad=%f", phase_rad));
+    void'($value$plusargs("vfs_v=%f", vfs_v));
+    void'($value$plusargs("k1_a=%f", k1_a));
+    void'($value$plusargs("k1_b=%f", k1_b));
+    void'($value$plusargs("c1_a=%f", c1_a));
+    void'($value$plusargs("c1_b=%f", c1_b));
+    void'($value$plusargs("a2_a=%f", a2_a));
+    void'($value$plusargs("a2_b=%f", a2_b));
+    void'($value$plusargs("leak1=%f", leak1));
+    void'($value$plusargs("leak2=%f", leak2));
+    void'($value$plusargs("settle1=%f", settle1));
+    void'($value$plusargs("settle2=%f", settle2));
+    void'($value$plusargs("noise_v=%f", noise_v));
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("offset_v=%f", offset_v));
+    void'($value$plusargs("hysteresis_v=%f", hysteresis_v));
+    void'($value$plusargs("skew_s=%f", skew_s));
+    void'($value$plusargs("clip_v=%f", clip_v));
+    void'($value$plusargs("decision_ns=%f", decision_ns));
+  end
+
+  // states: integrating pair of each path, in its own frame
+  real held1 [0:1];
+  real held2 [0:1];
+  integer uses [0:1];
+  real u1, w2;                // OTA outputs at the end of the phase
+  real x_held [0:1];          // input on each path's Cs1
+  real u1_held [0:1];         // u1 on each path's Cs2
+  // decisions, v[n-1] to v[n-3], +1 or -1
+  real v1, v2, v3;
+  reg  decision;
+  integer phase_index;
+
+  localparam real PI = 3.14159265358979;
+
+  function automatic real gauss();
+    real first, second;
+    first = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+    second = ($unsigned($random(seed)) + 0.5) / 4294967296.0;
+    return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
+  endfunction
+
+  function automatic real clip(input real value);
+    if (value > clip_v) return clip_v;
+    if (value < -clip_v) return -clip_v;
+    return value;
+  endfunction
+
+  function automatic real carrier(input real at_s);
+    return amp_v * $sin(2.0 * PI * freq_hz * at_s + phase_rad);
+  endfunction
+
+  initial begin
+    held1[0] = 0.0; held1[1] = 0.0;
+    held2[0] = 0.0; held2[1] = 0.0;
+    uses[0] = 0; uses[1] = 0;
+    x_held[0] = 0.0; x_held[1] = 0.0;
+    u1_held[0] = 0.0; u1_held[1] = 0.0;
+    u1 = 0.0; w2 = 0.0;
+    v1 = -1.0; v2 = -1.0; v3 = -1.0;
+    decision = 1'b0;
+    dout = 1'b0;
+    phase_index = 0;
+  end
+
+  // one phase ends at every CLK edge
+  always @(clk) begin : phase
+    integer path, other;
+    real frame, charge, target, now_s;
+    if (clk !== 1'bx) begin
+      path = phase_index % 2;
+      other = 1 - path;
+      now_s = $realtime * 1.0e-9;
+
+      if (rst) begin
+        // RST clears the differential state of every integrating pair
+        held1[0] = 0.0; held1[1] = 0.0;
+        held2[0] = 0.0; held2[1] = 0.0;
+        u1 = 0.0;
+        w2 = 0.0;
+      end else begin
+        frame = (uses[path] % 2 == 0) ? 1.0 : -1.0;
+
+        // res1: this path delivers k1 (x[n-1] - v[n-3])
+        charge = (path == 0 ? k1_a : k1_b) * (x_held[path] - vfs_v * v3);
+        target = leak1 * (held1[path] + frame * charge);
+        held1[path] = clip(target + settle1 * (frame * u1 - target));
+
+        // res2: c1 u1[n-1] + a2 v[n-2]
+        charge = (path == 0 ? c1_a : c1_b) * u1_held[path]
+               + (path == 0 ? a2_a : a2_b) * vfs_v * v2;
+        target = leak2 * (held2[path] + frame * charge);
+        held2[path] = clip(target + settle2 * (frame * w2 - target));
+
+        uses[path] = uses[path] + 1;
+        u1 = frame * held1[path];
+        w2 = frame * held2[path];
+      end
+
+      // quantizer: hysteresis keeps the previous decision
+      decision = (w2 + offset_v > (v1 > 0.0 ? -0.5 : 0.5) * hysteresis_v);
+      v3 = v2;
+      v2 = v1;
+      v1 = decision ? 1.0 : -1.0;
+      dout <= #(decision_ns) decision;
+
+      // the other path samples for the next phase: x at this edge, u1 as it stands
+      x_held[other] = carrier(now_s + (other == 1 ? skew_s : 0.0)) + noise_v * gauss();
+      u1_held[other] = u1;
+
+      phase_index = phase_index + 1;
+    end
+  end
+
+endmodule
