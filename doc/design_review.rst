@@ -74,8 +74,11 @@ exist yet, listed in ``signoff/pending``).
    * - R8
      - moderate
      - A 16 us record ends before 256 valid samples.
-     - 17.5 us run; the measurement refuses a record with fewer than 256 settled decisions.
-     - ``tests/test_modulator_post.py`` (truncated record fails); ``modulator`` prints ``samples``
+     - The 256 samples are keyed on the controller's dvalid: the post takes the pairs of the
+       first 128 rising CLK edges with dvalid high and checks them one for one against DOUT at
+       the strobes. The record ends 0.3 us after its last decision.
+     - ``tests/test_modulator_post.py`` (a short valid record, dvalid dropping, early dvalid, a
+       flipped or swapped pair all fail); ``modulator`` prints ``samples``
      - covered
    * - R9
      - serious
@@ -93,9 +96,12 @@ exist yet, listed in ``signoff/pending``).
    * - R11
      - moderate
      - Thermal noise was counted at 5 kT/C per sample instead of about 7.
-     - Cs1 0.6 pF a side a path; thermal budget -87 dBFS in the loop model.
-     - res1 ``.noise`` into the model
-     - not built
+     - Cs1 0.6 pF a side a path; thermal budget -87 dBFS in the loop model. The model bench
+       estimates the noise from res1's ``.noise`` (noise frozen on Ci1 and on Cs1, referred to
+       the input) and adds it per sample with a fixed seed.
+     - ``model`` bench: ``noise_inband_estimate_dbfs`` -77.0 (tt), -78.4 (ss_cold), -75.6 dBFS
+       (ff_hot), 9 to 11 dB over the budget; the peak SNDR still meets 70 dB
+     - open: the budget is missed (``thermal_noise_budget`` in ``signoff/pending``)
    * - R12
      - moderate
      - The modulator and start-up runs leave CI no headroom.
@@ -140,9 +146,10 @@ exist yet, listed in ``signoff/pending``).
      - Rule for the controller: ``dout[1]`` holds the earlier decision (captured on the falling
        CLK edge) and ``dout[0]`` the later one (captured on the rising edge); the logic bench must
        check it with an asymmetric known sequence.
-     - logic bench
-     - not built
-   * - R15
+     - ``logic`` bench (``tests/logic/ctrl_bench.sv``): every pair against the model's own
+       decisions, and an asymmetric driven sequence (1, 1, 1, 0, 1, 0, 0, 0) at 0.6, 1.6 and
+       3.0 ns after the edges; the planted fault ``ctrl_dout_swap`` gives 127 failures
+     - covered
      - serious
      - The SNDR band was centred on the test tone, 11 bins above 5 MHz, where the shaped noise
        rises, so the loop model read 76.6 dB at -3 dBFS instead of 80.8 dB.
@@ -161,7 +168,8 @@ exist yet, listed in ``signoff/pending``).
        datasheet will state the duty limit from it.
      - ``clkgen`` prints ``duty_sens_ps_per_0p1pct``: -97.8 ps (tt), -97.8 ps (ss_cold),
        -98.3 ps (ff_hot), so the 30 ps share allows about +-0.03% of duty
-     - covered (the datasheet's limit is not written yet)
+     - covered: the datasheet states the limit (+-0.03%) and plots the image against duty
+       (``make sweep-image``)
    * - R17
      - serious
      - An .ac of res1 held in its integrating phase with floating nodes converged at a false
@@ -174,15 +182,23 @@ exist yet, listed in ``signoff/pending``).
    * - R18
      - serious
      - The model's tone and the transistors' must come from one bench at the same corner.
-     - The modulator stays a plain deck; its post script will run the model.
-     - agreement row
-     - not built
+     - The modulator stays a plain deck. Its post runs the model with the capacitor ratios of
+       the corner's netlist, VREFP - VREFN and the P1A to P2A spacing from its own waveforms,
+       and each resonator's kept charge fitted to its own end-of-phase states, because the
+       model shows that the leak moves the -6 dBFS tone by 0.06 to 0.15 dB, over the 0.05 dB
+       allowed for a parameter left nominal (noise and comparator stay under 0.004 dB).
+     - ``make model-sensitivity`` (``doc/sweeps/model_sensitivity.md``); ``modulator`` prints
+       ``agree_db`` at every corner
+     - covered
    * - R19
      - moderate
      - A bank written with m and no mult draws one unit's sigma in the combined models.
      - Every bank is the project symbol ``mimbank``, which writes mult equal to m.
      - ``cap_bank`` with 30 seeds at tt: Cs1 (5 units) 0.031%, Ci1 (20 units) 0.0137%, the same
-       20 units without mult 0.059%; ``tests/test_capacitor_units.py``
+       20 units without mult 0.059%; ``tests/test_capacitor_units.py``; the ``model`` bench
+       samples the extracted res1's 100 units at 40 seeds (three sigma of the path difference
+       in k1 0.081 to 0.083%) and adds the systematic difference from its transfer run (0.49 to
+       0.66%) for the image row (-71.9, -71.8 and -70.3 dBc)
      - covered
    * - R20
      - minor
@@ -203,14 +219,18 @@ exist yet, listed in ``signoff/pending``).
      - ``model/loop.py`` keeps 1/(1 + 1/(A beta)) of each path's charge a use, from the DC gain
        and feedback factor of each corner.
      - ``make model``: peak SNDR 81.4 (tt), 81.1 (ss_cold) and 79.0 dB (ff_hot) with each corner's gain; ``tests/test_loop.py`` (known leak factor, a 20 dB OTA loses
-       over 10 dB)
+       over 10 dB); the ``model`` bench takes the leak from each corner's gain and feedback
+       factor with the estimated noise and reads 74.2, 75.5 and 73.3 dB
      - covered
    * - R23
      - minor
      - DOUT's hold margin at the controller is only the 1.5 ns after each CLK edge.
-     - The controller's constraints will give DOUT its minimum input delay against both edges.
-     - flow hold slack
-     - not built
+     - The modulator runs show DOUT changing 0.61 ns (ff_hot) to 3.0 ns (ss_cold) after each CLK
+       edge, not 1.5 to 1.8 ns. The constraints give DOUT a minimum input delay of 0.5 ns and a
+       maximum of 3.5 ns against both CLK edges.
+     - ``flow`` bench: hold slack 0.223 ns worst (an internal path at the fast corner), DOUT's
+       own 0.669 ns; the logic bench's sequence at 0.6 ns
+     - covered
    * - R24
      - moderate
      - The OTAs' output common mode follows VDDA at 1.39 V/V at 5 MHz.

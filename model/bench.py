@@ -75,7 +75,8 @@ def main():
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     for name, value in measured.items():
-        print(f"block_{name} = {value:.6g}")
+        label = name if name.startswith("block_") else f"block_{name}"
+        print(f"{label} = {value:.6g}")
     ratios = agree.netlist_ratios(Path(netlist).read_text())
     parameters = model_parameters(measured, ratios)
     (folder / "model_plusargs.json").write_text(json.dumps(parameters, indent=1))

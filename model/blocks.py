@@ -32,7 +32,7 @@ COMPARATOR_STEPS_NOMINAL = 16
 COMPARATOR_STEPS_SAMPLE = 10
 SKEW_WINDOW_S = (0.7e-6, 1.1e-6)
 
-# plan: 0.47 % / sqrt(wc lc mult) per bank, wc = W + 0.15 um
+# the kit's MiM local mismatch: 0.47 % / sqrt(wc lc mult) a bank, wc = W + 0.15 um
 PLAN_MISMATCH = 0.0047
 PLAN_DW_UM = 0.15
 UNIT_UM = 7.6

@@ -89,8 +89,13 @@ def main(argv=None):
                      f"{changes['noise']:+.4f} | {changes['comparator']:+.4f} | "
                      f"{changes['all']:+.4f} |")
     verdict = "within" if worst < LIMIT_DB else "NOT within"
+    over = sorted({group for _, _, changes in rows for group, value in changes.items()
+                   if group != "all" and abs(value) >= LIMIT_DB})
     lines += ["", f"The largest change is {worst:.4f} dB, {verdict} the {LIMIT_DB} dB that "
               "the agreement run allows for parameters left nominal."]
+    if over:
+        lines.append("Over the limit: " + ", ".join(over) + ". These can't be left nominal in "
+                     "the agreement run.")
     Path(args.out).write_text("\n".join(lines) + "\n")
     return 0 if worst < LIMIT_DB else 1
 

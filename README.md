@@ -17,17 +17,21 @@ drives the one-bit DAC's reference switches.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on 2026-12-21 (commit e93ad81), with
+The figures below come from one `.ci/run` on a clean clone on 2026-12-21 (commit 67823d4), with
 res1 and the comparator simulated from their extracted layouts and every other cell from its
-schematic. The
+schematic, and the controller as RTL in Icarus through d_cosim in the whole-circuit runs. The
 last columns say which netlist set each figure and which bench printed it. Where a row names no
 corner the figure is at tt, and brackets give the worst corner.
 
 | figure | limit | result | from | bench |
 |---|---|---|---|---|
-| 5 MHz tone of 256 settled decisions against the input, -6 dBFS | within 1 dB | -0.12 dB (-0.13, ff_hot; +0.11, ss_cold) | extracted res1 and comparator | modulator |
+| peak SNDR in 5 MHz +- 50 kHz, matched paths, 8192 points, Kaiser beta 7 | at least 70 dB | 74.2 dB (75.5, ss_cold; 73.3, ff_hot) | model, block runs on extracted res1 and comparator | model |
+| image at three sigma of path mismatch plus the systematic path difference and the clock's skew, -6 dBFS | at most -60 dBc | -71.9 dBc (-71.8, ss_cold; -70.3, ff_hot) | model, as above | model |
+| in-band thermal noise, an estimate from res1 `.noise` (printed only) | | -77.0 dBFS (-78.4, ss_cold; -75.6, ff_hot) | extracted res1 | model |
+| 5 MHz tone of 256 decisions after dvalid against the input, -6 dBFS | within 1 dB | -0.12 dB (-0.09, ss_cold; -0.13, ff_hot) | extracted res1 and comparator | modulator |
+| the model's tone of the same record minus the transistors' | within 0.5 dB | +0.19 dB at every corner | model and extracted res1 and comparator | modulator |
 | power, every supply and reference pin | at most 6 mW | 1.85 mW | extracted res1 and comparator | modulator |
-| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.45 V, 0.42 V (0.47 V, 0.43 V, ss_cold) | extracted res1 and comparator | modulator |
+| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.45 V, 0.42 V (0.46 V, 0.43 V, ss_cold) | extracted res1 and comparator | modulator |
 | 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 24.0 ns | extracted res1 | resonator_step |
 | path exchange, end-of-phase error against -u1[n-2] + q, ss_cold | at most 10 mV | 2.3 mV | extracted res1 | resonator_step |
 | 5 MHz VDDA ripple to the differential OTA output, worst of 20 mismatch samples | at least 40 dB | 39.5 dB, missed | extracted res1 | supply_ripple |
@@ -35,20 +39,38 @@ corner the figure is at tt, and brackets give the worst corner.
 | 1 mV resolved to a full SR-latch output, ss_cold | at most 4 ns | 1.56 ns | extracted comparator | comparator |
 | comparator offset, sigma of 12 samples, ss_cold (printed only) | | 2.90 mV | extracted comparator | comparator |
 | differential phase margin, worse OTA | at least 55 deg | 66.3 deg (63.8, ff_hot) | schematic, res1's extracted wiring added | ota_loop |
-| common-mode phase margin, loop broken at CMG, worse OTA | at least 55 deg | 77.3 deg (63.1, ss_cold) | schematic, res1's extracted wiring added | ota_loop |
-| start-up from empty capacitors, RST released at 1.5 us | at most 5 us | 1.78 us (2.03, ss_cold) | extracted res1 and comparator | startup |
-| OTA input common mode after RST against VCMI | at most 50 mV | 14.1 mV (45.4, ss_cold) | extracted res1 and comparator | startup |
+| common-mode phase margin, loop broken at CMG, worse OTA | at least 55 deg | 77.2 deg (63.1, ss_cold) | schematic, res1's extracted wiring added | ota_loop |
+| start-up from empty capacitors, RST released by the controller at 1.53 us | at most 5 us | 1.78 us (2.03, ss_cold) | extracted res1 and comparator | startup |
+| OTA input common mode after RST against VCMI | at most 50 mV | 14.0 mV (45.6, ss_cold) | extracted res1 and comparator | startup |
 | P1A to P2A spacing error, 0.5 to 2 ns CLK edges | at most 20 ps | 5.6 ps (9.0, ss_cold) | schematic | clkgen |
 | spacing change for 0.1% of CLK duty (printed only) | | -97.8 ps (-98.3, ff_hot) | schematic | clkgen |
 | bootstrapped switch on-resistance spread, 0.4 to 1.4 V | at most 2 | 1.08 (1.11, ss_cold) | schematic | switch |
 | on-resistance of a switch to VCM on res2's shared boosted line (printed only) | | 88.4 ohm (87.1 ss_cold, 86.3 ff_hot) | schematic | switch |
+| controller testbench around the model, failures | 0 | 0 | RTL | logic |
+| controller outputs unknown after reset in Icarus | 0 | 0 | RTL | logic |
+| violations after detailed routing, stock OpenROAD flow, sky130_fd_sc_hd | 0 | 0 | routed controller | flow |
+| setup slack at 10 MHz, slow and fast corners, 5% derate | at least 0 | 9.30 ns | routed controller | flow |
+| hold slack, slow and fast corners, 5% derate | at least 0 | 0.22 ns (DOUT's own 0.67 ns at the fast corner) | routed controller | flow |
 
 res1 and the comparator pass DRC and LVS in their own configurations (`signoff/res1.toml`,
-`signoff/comparator.toml`). The behavioural loop model (`make model`) gives 80.8 dB SQNR and
-78.9 dB SNDR with -87 dBFS of thermal noise at -3 dBFS in the band 5 MHz +- 50 kHz, with peaks
-of 0.64 V (u1) and 0.59 V (w2), and 81.4, 81.1 and 79.0 dB of peak SNDR with the OTA gain and
-feedback factors of tt, ss_cold and ff_hot. The real-number model that the specification's SNDR
-and image rows judge is not built yet.
+`signoff/comparator.toml`).
+
+The real-number model (`model/tulbpsd.sv`, run in Icarus by the `model` bench) takes its
+parameters from block runs at the same corner: each OTA's gain and feedback factor (the leak),
+res1's transfer per path (k1 of each path, the systematic path difference and the settling
+error), 40 seeded mismatch samples of the extracted res1's capacitor units, the noise from
+res1's `.noise` (an estimate), the extracted comparator's offset and hysteresis, and the P1A to
+P2A spacing of clkgen. The peak SNDR at the three corners comes at -1 or -2 dBFS. The systematic path
+difference in k1 from the transfer run (0.49 to 0.66%) is six to eight times the random three
+sigma (0.08%), so it sets most of the image.
+
+The behavioural loop model in Python (`make model`) that chose the capacitor ratios gives
+80.8 dB SQNR and 78.9 dB SNDR with -87 dBFS of thermal noise at -3 dBFS. The noise that the
+model bench estimates is 9 to 11 dB above that budget, mostly OTA1's noise frozen on Ci1, so the
+peak SNDR keeps the 70 dB row at every corner but misses the 76 dB stretch row. The SNDR
+against amplitude (`make sweep-sndr`) and the image against mismatch, skew and CLK duty
+(`make sweep-image`) are in `doc/sweeps`, with their plots, and the datasheet is
+`doc/datasheet.md`.
 
 The supply rejection misses on the extracted res1. The schematic meets it (45.5 dB worst of 20
 at tt), and `doc/design_notes.md` records the three layout and circuit attempts and what limits
@@ -75,22 +97,33 @@ half the mirror of the left.
 
 ## Running it
 
-The main job, the whole modulator on transistors at typical (about 40 minutes of CPU with the
-extracted res1, 2449 s in the CI run):
+The main job, the whole modulator on transistors at typical (about 46 minutes of CPU with the
+extracted res1, 2781 s in the CI run):
 
     make modulator
 
-The tests of the measurement code and the loop model, and the loop model itself:
+The tests of the measurement code, the models and the controller's post-processing, and the
+behavioural loop model:
 
     make test
     make model
+
+The long sweeps on the real-number model and the sensitivity of the agreement run to the
+parameters it leaves nominal (each first runs the model bench at the three corners, about 6
+minutes; results in `doc/sweeps`, committed with their failures):
+
+    make sweep-sndr
+    make sweep-image
+    make model-sensitivity
 
 The block benches at the corner crossings, once, outside CI (results in `doc/crossings.md`):
 
     make crossings
 
-These need `ngspice`, `xschem`, `magic`, `netgen`, `klayout` and the SKY130 PDK under
-`$PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (numpy and pytest).
+These need `ngspice`, `xschem`, `magic`, `netgen`, `klayout`, Icarus Verilog (`iverilog`,
+`vvp`, also through ngspice's d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with `yosys`
+and `openroad`, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in
+`requirements.txt` (numpy and pytest). The sweep plots need matplotlib.
 `make netlist` writes the leaf netlists from the xschem schematics into `build/sch`.
 
 ## Sign-off
@@ -109,6 +142,19 @@ CI (`.ci/run`) builds the netlists and layouts, runs `make test`, then `signoff 
 three configurations side by side (the two block configurations on one core each, the whole
 macro on the rest), and prints `signoff/pending` and each bench's CPU time.
 
+Four planted faults, each a patch in `tests/faults` that signoff applies to a copy, were caught
+in that CI run:
+
+| fault | kind | caught by |
+|---|---|---|
+| comparator_pair_swap | layout: half of each input device's fingers gated from the other input | LVS |
+| clkgen_replica_width | circuit: the receiver's bias replica drawn narrow | clock_spacing, 153 ps at ff_hot |
+| clkgen_p2a_driver | circuit: P2A's driver pull-down a third of P1A's, so path B samples late | image (model), -51.7 dBc at ss_cold |
+| ctrl_dout_swap | logic: the two bits of dout_o swapped | logic_bench, 127 failures |
+
+That CI run took 60 minutes on 8 cores, with the sweeps of `doc/sweeps` sharing the host for
+its first 10 minutes. The modulator took 2728 to 2781 CPU s a corner and sets the time.
+
 ## Ports
 
 | port | level | function |
@@ -123,12 +169,24 @@ macro on the rest), and prints `signoff/pending` and each bench's CPU time.
 | VCMI | 0.35 V | OTA input and sampling top-plate level |
 | IBIAS | 20 uA into the pin | bias for both OTAs |
 | RST | active high | clears the integrating capacitors; hold it through the supply ramp |
-| DOUT | 0 to VDDD | bitstream, one decision every 50 ns, valid 4 ns after each strobe |
+| DOUT | 0 to VDDD | bitstream, one decision every 50 ns, changing 0.6 ns (ff_hot) to 3.0 ns (ss_cold) after each CLK edge |
 
-The controller that will sequence RST and pair the decisions (`tulbpsd_ctrl`) is not written
-yet. Its rule for the pair is fixed already: `dout[1]` holds the earlier decision, captured on
-the falling CLK edge, and `dout[0]` the later one, captured on the rising edge. Swapping them
-mirrors the spectrum about fs/4 while every amplitude figure still passes.
+The controller `tulbpsd_ctrl` (`rtl/tulbpsd_ctrl.sv`, on sky130_fd_sc_hd) drives RST and pairs
+the decisions. The whole-circuit benches run it as RTL through ngspice's d_cosim at the macro's
+edge.
+
+| port | function |
+|---|---|
+| clk | CLK |
+| rst_n | asynchronous reset, active low, released through a two-stage synchroniser |
+| en | run enable, through the same synchroniser; low restarts the sequence |
+| bit_i | DOUT, captured on both CLK edges |
+| res_rst_o | RST: high while rst_n is low and for 4 CLK cycles after it rises |
+| dvalid_o | high from 36 CLK cycles after rst_n rises |
+| dout_o[1:0] | the last CLK period's two decisions on each rising edge; dout_o[1] is the earlier one |
+
+Swapping the two bits of dout_o mirrors the spectrum about fs/4 while every amplitude figure
+still passes, so the logic testbench checks the order with an asymmetric sequence.
 
 ## Repository
 
@@ -137,10 +195,12 @@ mirrors the spectrum about fs/4 while every amplitude figure still passes.
 | xschem | leaf cells (schematics and symbols) |
 | spice | res1, res2 and the top level tulbpsd, with estimated wire loads where nothing is drawn |
 | layout | Magic scripts of the drawn cells |
-| benches | ngspice decks, one per bench, and the bench parts they include |
-| model | the behavioural loop model, the source of the capacitor ratios |
-| measure | tone fit, SNDR and the benches' post-processing |
+| benches | ngspice decks, one per bench, the bench parts they include, and the model bench's block decks (`benches/model`) |
+| model | the real-number model (SystemVerilog) with its bench, block runs, sweeps and agreement code, and the behavioural loop model that chose the capacitor ratios |
+| rtl | the controller tulbpsd_ctrl |
+| flow | the controller's stock OpenROAD flow script and constraints |
+| measure | tone fit, SNDR, image and the benches' post-processing |
 | tools | CI's bench-time script, the crossings runner, the layout PNG and net-capacitance scripts |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| tests | tests of the measurement code and the loop model, and the planted faults |
-| doc | design notes, the design review table, the crossings and the layout pictures |
+| tests | tests of the measurement code and the models, the controller's testbench and reset test (`tests/logic`), and the planted faults |
+| doc | the datasheet, design notes, the design review table, the crossings, the sweeps and the layout pictures |

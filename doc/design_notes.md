@@ -336,3 +336,87 @@ runs). res1's four reset switches to VCM stay as they are, because res1 is drawn
 **CI's cores.** The two block configurations now run on one core each and the whole macro on the
 rest (`signoff run -j`), so that the three modulator runs never share a core.
 
+**The model bench, the controller and the flow in CI.** The clean-clone CI run of 2026-12-21 on
+commit 67823d4 took 60 minutes. The modulator took 2728 to 2781 CPU s a corner (the model
+sweeps shared the host for the first 10 minutes), start-up 1154 to 1172 s and the resonator
+step 1353 s. The model bench's block runs take about 340 CPU s a corner, two ngspice runs side
+by side, most of it the 880 ns transient of res1, and its Icarus runs under a minute. The
+planted faults, which signoff starts after every bench, took 376 s, most of it the model bench
+at three corners for the clkgen fault.
+
+
+**Controller in the whole-circuit decks.** With XSPICE devices in a deck, ngspice cuts the
+truncation-error tolerance trtol to 1 for the whole circuit. On 5 us of the modulator at tt
+that took 78% more iterations (181,202 against 101,553). The decks set `xtrtol=7`, ngspice's
+default, and the full run at tt then took 337,299 iterations against 334,492 without the
+controller, with the tone at -0.1160 dB against -0.1161 dB. The first short run left dvalid at
+0.9 V: a digital node inside the controller subcircuit was named dvalid, the same as the
+analog port DVALID, because ngspice names are not case-sensitive. It is renamed.
+
+## Real-number model
+
+**The image read -60 dBc with matched paths.** The first image measurement fitted a sine at
+the image frequency to the residual of the tone fit. The residual holds the loop's shaped
+noise, which is near full scale far from the band, and a fit over the whole record is a
+rectangular window, whose sidelobes brought that noise into the fit at about -60 dBc whatever
+the mismatch. The image is now the power in the Kaiser window's main lobe (+-4 bins) of the
+windowed residual against the fitted tone (`measure/spectrum.py`). With matched paths both
+models then read -80 to -85 dBc, which is the in-band noise in those nine bins.
+
+**SNDR at some start phases.** With matched paths, both the loop model and the real-number
+model read 57 to 63 dB at -6 dBFS (and at -3 and -9 dBFS) for some carrier start phases, and 74
+to 78 dB for others. In the loop model at -6 dBFS, five of nine start phases fell low with ideal
+resonators and one of nine with the leak of tt. The lost power sits on the tone's own
+bins and their neighbours after the fit, so the tone's amplitude or phase wanders inside the
+record. Leak, noise and a longer settling time move which phases fall low but do not remove
+them. The cause is not found. The SNDR row takes the peak of an amplitude sweep, which this
+does not reach, but the sweep shows the dips (`doc/sweeps/sndr_sweep.md`), and the row
+loop_model_idle_dip in `signoff/pending` holds it.
+
+**Leak moves the -6 dBFS tone by more than 0.05 dB.** The agreement run was to leave leak,
+noise and the comparator's offset nominal once the model showed that they move the tone by
+less than 0.05 dB. `make model-sensitivity` (8192 decisions, eight carrier phases, each
+corner's model bench figures) shows that noise and the comparator's offset and hysteresis do
+stay under 0.05 dB, but the leak from each OTA's gain and feedback factor moves the tone by
+more, up to about 0.15 dB at ff_hot (`doc/sweeps/model_sensitivity.md`). The modulator post
+therefore fits each resonator's kept charge a use to its own run's end-of-phase states, with
+each path's own input and DAC weights, and gives the model that leak. At tt the fit read
+1.0007 for res1 and 0.9974 for res2 (rms misfits 2.0 and 0.23 mV).
+
+**res1 keeps more charge than the DC gain says.** The model bench's res1 transfer run fits a
+kept fraction of 0.9989, 0.9991 and 0.9982 a use at tt, ss_cold and ff_hot, against 0.9966,
+0.9974 and 0.9939 from 1/(1 + 1/(A beta)) with the 1 kHz gain. The gain that acts within one
+phase is higher than the DC gain. The model bench uses the formula, which is the pessimistic
+one, and prints the fit beside it.
+
+**Thermal noise is 9 to 11 dB over the plan.** res1's .noise (an estimate: ngspice has no
+periodic noise analysis) held in its integrating phase with noiseless keepers gives 197 uV rms
+of noise frozen on Ci1 at tt and 97 uV across the sampling Cs1 (0.68 of 2kT/C, because the
+plates' parasitics share it). Referred to the input through k1 that is 0.80 mV a sample and
+-77.0 dBFS in band at tt, -78.4 at ss_cold and -75.6 at ff_hot, against the plan's -87 dBFS.
+The noise at u1 itself is larger (369 uV, -71.6 dBFS referred the same way), but only the
+state frozen on Ci1 stays in the loop. u1's own wideband noise is sampled by res2, whose input
+is divided by res1's gain in band, so the model takes the Ci1 figure. OTA1's noise dominates,
+and its six res_high_po resistors do make noise (91 uV at u1 at tt). The model's peak SNDR is
+still over the 70 dB row at every corner but under the 76 dB stretch row at ff_hot. Lowering it
+means a quieter OTA1 or larger res1 capacitors, and the row thermal_noise_budget in
+`signoff/pending` holds it.
+
+**Systematic path difference.** The res1 transfer run finds path A's k1 0.49 to 0.66% below path
+B's, six to eight times the three-sigma random difference from 40 seeded samples of the
+extracted banks (0.082%). Most of it is the other path's latest decision coupling into a
+path's charge (0.6 to 1.3% of a DAC step, different for the two paths). The image row takes the
+systematic difference plus three sigma, 0.74% at ff_hot, with the clock's own skew (-2.5 ps),
+and reads -70.3 dBc there.
+
+**DOUT's delay.** The plan put DOUT's change 1.5 to 1.8 ns after each CLK edge. The modulator
+runs show 0.77 to 1.11 ns at tt, 1.11 to 3.0 ns at ss_cold and 0.61 to 0.90 ns at ff_hot,
+measured from the CLK pin. The controller's constraints now give DOUT a minimum input delay of
+0.5 ns and a maximum of 3.5 ns against both CLK edges, and the logic testbench drives its
+asymmetric sequence 0.6 ns and 3.0 ns after the edges as well as 1.6 ns. DOUT's hold slack at
+the fast corner is 0.67 ns after routing.
+
+**en was not synchronised.** The first controller took en straight into its run condition, so
+an asynchronous input reached eight flip-flops, and a restart by en was two cycles shorter than
+a release of rst_n. The logic testbench caught it. en now passes the same two-stage
+synchroniser as rst_n.

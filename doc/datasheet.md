@@ -1,0 +1,204 @@
+# tulbpsd datasheet
+
+tulbpsd is a hard macro on SKY130 that digitizes the 5 MHz carrier of an inductive position
+sensor's coil directly. It is a double-sampled, fourth-order switched-capacitor bandpass
+sigma-delta modulator: a 10 MHz clock gives one decision every half period (fs = 20 MS/s), the
+noise notch sits at fs/4 = 5 MHz, and the band of interest is 5 MHz +- 50 kHz (oversampling
+ratio 100). The output is a one-bit stream, which the controller tulbpsd_ctrl pairs into two
+bits on each rising clock edge.
+
+## Design
+
+Two double-delay resonators in a cascade with distributed feedback (CIFB) set the loop:
+
+    u1[n] = -u1[n-2] + k1 (x[n-1] - v[n-3])
+    w2[n] = -w2[n-2] + c1 u1[n-1] + a2 v[n-2]
+    v[n]  = sign(w2[n])
+
+with k1 = 0.25, c1 = 0.6 and a2 = 0.4, chosen from an amplitude sweep of the loop. Each
+resonator has one OTA and two capacitor paths. Path A uses the OTA in phase P1 and path B in P2.
+While one path delivers its charge, the other holds its state on its integrating pair and samples
+the next input. Each time a path gets the OTA back, its integrating pair is reconnected with its
+sides exchanged. That exchange is the -1 of 1/(1 + z^-2), so the poles sit at z = +-j whatever
+the capacitor ratios are.
+
+In res1 the coil input and the DAC share the sampling capacitor Cs1: its bottom plate takes the
+coil while sampling and VREFP or VREFN while delivering. A mismatch between the two paths then
+multiplies x - v, which the loop keeps small in band, so the double-sampling image is set mostly
+by the sampling skew between the paths and not by the capacitors.
+
+| block | contents |
+|---|---|
+| res1 | two-stage class-AB Miller OTA with switched-capacitor CMFB, Cs1 = 0.6 pF and Ci1 = 2.4 pF a side a path (5 and 20 units of cap_mim_m3_1), bootstrapped switches; drawn, with a common-centroid capacitor array |
+| res2 | the same OTA, Cs2 3 units, Cd2 2 units, Ci2 5 units a side a path |
+| comparator | StrongARM latch with a NOR SR latch, strobed at the advanced falling edge of each phase; drawn |
+| dacdrv | decision pipeline: v[n-2] to Cd2 and v[n-3] to Cs1, each known a phase ahead |
+| clkgen | AC-coupled receiver biased from a matched replica inverter, divide by two, non-overlapping phases, advanced phases and strobe |
+| bias, decap | IBIAS mirrors; MOS decoupling on every reference and supply |
+
+## What changed from the published design
+
+The architecture comes from the thesis "A Low-Power Eighth-Order Bandpass Sigma-Delta
+Modulator" (King Mongkut's Institute of Technology Ladkrabang, 2006): integrating two-path
+resonators (section 4.1), a class-AB amplifier with switched-capacitor CMFB (section 4.2), a
+dynamic latch comparator (section 4.3) and a clock generator with a divider (sections 4.6 and
+5.1.5). We changed the following for SKY130 and this application.
+
+| change | reason |
+|---|---|
+| order four instead of eight | a 100 kHz band at OSR 100 needs 70 dB, which two resonators give with margin; each extra resonator costs an OTA and its power |
+| cap_mim_m3_1 units | the kit's matched capacitor; each bank is written with mult equal to its unit count, so that its mismatch draw has the bank's sigma |
+| common-mode levels set by switch headroom (VCMI 0.35 V, VCM 0.9 V) | at ss_cold (1.62 V, -40 C) no transmission gate has overdrive near mid-supply, so the OTA input sits low, where an NMOS switch has 0.4 V of overdrive, and the LVT PMOS input pair keeps its tail in saturation |
+| bootstrapped NMOS on every swinging node | the same headroom limit; the gate-source voltage is held at the supply, which keeps the on-resistance within 1.1 times from 0.4 to 1.4 V |
+| decision pipeline (v[n-2] to Cd2, v[n-3] to Cs1) | with every DAC one phase after its decision the loop can't be stable; the extra delays are even in the prototype's z^-2 |
+| shared input and DAC capacitor in res1 | the capacitor part of the image falls from about -48 dBc to below -75 dBc at the same mismatch |
+| AC-coupled, self-biased clock receiver | a fixed threshold turns CLK's edge time into sampling skew (118 ps at ss_cold for 1 ns edges) |
+| references and bias from outside | the sensor chip owns them; the macro decouples them |
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA | supply | 1.62 to 1.98 V | OTAs, CMFB, switch bootstraps |
+| VDDD | supply | equal to VDDA | clock generator, comparator, decision pipeline |
+| VSS | ground | 0 V | the only ground |
+| CLK | input | 0 to VDDD, 10 MHz | sampling clock, AC-coupled inside |
+| INP, INN | input | VCM +- 0.4 V at -6 dBFS | coil, 0.8 V differential peak at full scale |
+| VREFP, VREFN | input | 1.30 V, 0.50 V | DAC references |
+| VCM | input | 0.90 V | coil, OTA output and CMFB common mode |
+| VCMI | input | 0.35 V | OTA input and sampling top-plate level |
+| IBIAS | input | 20 uA into the pin | bias for both OTAs |
+| RST | input | active high | clears every integrating pair; from tulbpsd_ctrl |
+| DOUT | output | 0 to VDDD | one decision every 50 ns, changing 0.6 ns (ff_hot) to 3.0 ns (ss_cold) after each CLK edge |
+
+tulbpsd_ctrl sits in the digital domain beside the macro, on sky130_fd_sc_hd cells.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | CLK |
+| rst_n | input | asynchronous reset, active low, released through a two-stage synchroniser |
+| en | input | run enable, through the same synchroniser; low restarts the sequence |
+| bit_i | input | DOUT |
+| res_rst_o | output | to RST: high while rst_n is low and for 4 CLK cycles after it rises |
+| dvalid_o | output | rises 36 CLK cycles after rst_n rises (4 of reset, 32 to settle) |
+| dout_o[1:0] | output | the two decisions of the last CLK period on each rising edge; dout_o[1] is the earlier one |
+
+DOUT is captured on both CLK edges, half a period after each decision. Swapping the two bits of
+dout_o mirrors the spectrum about fs/4 while every amplitude figure still reads correctly, so the
+pair order is checked by the logic testbench with an asymmetric sequence.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| VDDA, VDDD | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| CLK | 10 MHz, edges 0.5 to 2 ns |
+| CLK duty | 50% +- 0.03% (see below) |
+| input | up to 0 dBFS (0.8 V differential peak) around VCM |
+
+The two paths sample on opposite CLK edges, so any error in CLK's duty cycle shifts path B's
+sampling instant against path A's one for one: 0.1% of duty (100 ps of high time) moves the P1A
+to P2A spacing by 98 ps at every corner (clkgen bench). A skew dt gives an image of pi f dt
+against the carrier, which the loop does not suppress. The macro itself takes 20 ps of the 64 ps
+that a -60 dBc image allows, and CLK's duty and edge mismatch may take 30 ps, which is a duty
+error of about +-0.03%. The image against duty error is plotted below.
+
+## Results
+
+Every figure below comes from the clean-clone CI run of 2026-12-21 on commit 67823d4, except the
+curves, which `make sweep-sndr` and `make sweep-image` made with the same model bench. The
+column "from" says what each figure was computed on. "Model" is the real-number model with that
+corner's block parameters, whose block runs simulate res1 and the comparator from their
+extracted layouts. "Extracted" means the whole macro on transistors with res1 and the comparator
+extracted and every other cell from its schematic.
+
+| figure | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| peak SNDR, 5 MHz +- 50 kHz, matched paths | at least 70 dB | 74.2 dB | 75.5 dB | 73.3 dB | model |
+| amplitude at peak SNDR | | -1 dBFS | -2 dBFS | -1 dBFS | model |
+| image, three-sigma path mismatch plus the systematic difference, clock skew | at most -60 dBc | -71.9 dBc | -71.8 dBc | -70.3 dBc | model |
+| in-band thermal noise (estimate from res1 .noise) | | -77.0 dBFS | -78.4 dBFS | -75.6 dBFS | extracted res1 |
+| 5 MHz tone of 256 decisions at -6 dBFS against the input | within 1 dB | -0.12 dB | -0.09 dB | -0.13 dB | extracted |
+| model minus transistors, same record | within 0.5 dB | +0.19 dB | +0.19 dB | +0.19 dB | model and extracted |
+| power, every supply and reference pin | at most 6 mW at tt | 1.85 mW | 1.35 mW | 2.53 mW | extracted |
+| largest u1, w2 at -6 dBFS | | 0.45 V, 0.42 V | 0.46 V, 0.43 V | 0.45 V, 0.42 V | extracted |
+| start-up from empty capacitors | at most 5 us | 1.78 us | 2.03 us | 1.78 us | extracted |
+| 0.4 V step to 0.1% | at most 40 ns | | 24.0 ns | | extracted res1 |
+| 5 MHz VDDA ripple to the OTA output, worst of 20 mismatch samples | at least 40 dB | 39.5 dB, missed | | | extracted res1 |
+| comparator, 1 mV resolved | at most 4 ns | | 1.56 ns | | extracted comparator |
+| comparator offset, sigma of 12 samples | | | 2.90 mV | | extracted comparator |
+| differential phase margin, worse OTA | at least 55 deg | 66.3 deg | 69.6 deg | 63.8 deg | schematic OTA, extracted wiring |
+| common-mode phase margin, worse OTA | at least 55 deg | 77.2 deg | 63.1 deg | 80.6 deg | schematic OTA, extracted wiring |
+| P1A to P2A spacing error, 0.5 to 2 ns CLK edges | | 5.6 ps | 9.0 ps | 6.0 ps | schematic clkgen |
+| spacing change for 0.1% of CLK duty | | -97.8 ps | -97.8 ps | -98.3 ps | schematic clkgen |
+
+The supply rejection is the one row that is missed. The schematic meets it, and the extracted
+resonator's worst mismatch sample falls 0.5 dB short, because of the OTA's device mismatch with
+the drawn wiring. The in-band noise is an estimate, because ngspice has no periodic noise
+analysis. It is 9 to 11 dB above the design budget of -87 dBFS, mostly OTA1's noise frozen on Ci1, so the
+peak SNDR misses the 76 dB stretch goal. The systematic path difference in k1 (0.49 to 0.66%,
+from the other path's decision coupling into a path's charge) is six to eight times the random
+three sigma of the capacitors (0.08%) and sets most of the image.
+
+The controller, through the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz with the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, routes with no violation, with
+9.30 ns of setup slack and 0.22 ns of hold slack (DOUT's own hold slack 0.67 ns at the fast
+corner). The worst setup path is the 10 ns bound that the constraints put on the asynchronous
+rst_n and en into their synchroniser; the worst clocked path, DOUT into the falling-edge
+capture, has about 48 ns. Its testbench around the model reports no failures, and its reset test in Icarus
+finds no unknown output.
+
+## Curves
+
+SNDR against input amplitude at the three corners. The dips at single amplitudes (for example
+-7 dBFS at tt and -3 dBFS at ss_cold) come from the loop itself. Both the real-number model and
+the behavioural loop model show them at some carrier start phases, and their cause is not
+found yet.
+
+![SNDR against amplitude](sweeps/sndr_sweep.png)
+
+The model's spectrum at the peak SNDR at tt, with the 100 kHz band shaded in the inset.
+
+![spectrum at peak SNDR](sweeps/spectrum_peak.png)
+
+The image at three-sigma path mismatch against the P1A to P2A skew and against CLK's duty error.
+The dotted line is pi f dt.
+
+![image against skew and CLK duty](sweeps/image_sweep.png)
+
+res1 as drawn (787 x 267 um), with path A's switches on the left, the OTA in the middle, path B
+mirrored on the right, and the 100-unit capacitor array in its dummy ring above.
+
+![res1 layout](res1_layout.png)
+
+## Integration notes
+
+**Coil interface.** The coil connects straight across INP and INN, with its centre tap on VCM.
+The input is sampled on Cs1 (0.6 pF a side a path) through bootstrapped switches, so the coil
+sees a switched load of about 1.2 pF a side every 50 ns. The benches model the coil as 2 uH
+with its tuning capacitor and a Q of 20 at 5 MHz, with the centre tap fed from VCM through 20 ohm
+and 2 nH. Full scale is 0.8 V differential peak, and the coil's common mode must stay at VCM
+within the bootstrapped switches' range (0.4 to 1.4 V on either pin).
+
+**References.** VREFP and VREFN carry the DAC's charge, and VCM and VCMI the switched
+capacitors' common-mode charge, once every phase. The macro holds MOS decoupling on each of them
+and on both supplies (cell decap), and every bench drives them through 20 ohm and 2 nH. An
+error in VREFP - VREFN scales the full scale one for one. A ripple on a reference at 5 MHz
+lands in band.
+
+**Clock.** CLK enters through an AC-coupled receiver biased from a replica inverter, so its
+edge time (0.5 to 2 ns) does not turn into sampling skew. Its duty cycle does, one for one, and
+must be held within the limit above. A clock taken from a divide-by-two of a faster clock
+meets it by construction. CLK must run for a microsecond or so before RST is released, because the receiver's
+bias has a time constant of 155 ns.
+
+**Reset and start-up.** tulbpsd_ctrl holds RST while rst_n is low and for 4 CLK cycles after
+it rises, so RST must stay asserted through the supply ramp. From a ramp with every capacitor
+empty the OTAs' output common modes settle and the bitstream toggles within the start-up time
+in the results. dvalid_o rises 32 cycles after RST is released.
+
+**Supplies.** The macro shares its supply grid with the sensor DSP, so ripple on VDDA at 5 MHz
+reaches the OTA outputs attenuated by the supply-rejection figure in the results, which is
+under the specification's 40 dB on the extracted resonator. Keep the DSP's switching away from
+5 MHz or filter VDDA.
