@@ -24,8 +24,9 @@ the capacitor ratios are.
 
 In res1 the coil input and the DAC share the sampling capacitor Cs1: its bottom plate takes the
 coil while sampling and VREFP or VREFN while delivering. A mismatch between the two paths then
-multiplies x - v, which the loop keeps small in band, so the double-sampling image is set mostly
-by the sampling skew between the paths and not by the capacitors.
+multiplies x - v, which the loop keeps small in band, so capacitor mismatch alone gives an image
+near -88 dBc. What is left is the sampling skew between the paths and a systematic difference in
+the charge that each path delivers, which sets most of the image in the results below.
 
 | block | contents |
 |---|---|
@@ -95,7 +96,7 @@ pair order is checked by the logic testbench with an asymmetric sequence.
 | temperature | -40 to 85 C |
 | CLK | 10 MHz, edges 0.5 to 2 ns |
 | CLK duty | 50% +- 0.03% (see below) |
-| input | up to 0 dBFS (0.8 V differential peak) around VCM |
+| input | up to -1 dBFS around VCM (0 dBFS, 0.8 V differential peak, overloads the loop: 55 to 58 dB SNDR on the model) |
 
 The two paths sample on opposite CLK edges, so any error in CLK's duty cycle shifts path B's
 sampling instant against path A's one for one: 0.1% of duty (100 ps of high time) moves the P1A
@@ -176,7 +177,7 @@ mirrored on the right, and the 100-unit capacitor array in its dummy ring above.
 
 **Coil interface.** The coil connects straight across INP and INN, with its centre tap on VCM.
 The input is sampled on Cs1 (0.6 pF a side a path) through bootstrapped switches, so the coil
-sees a switched load of about 1.2 pF a side every 50 ns. The benches model the coil as 2 uH
+sees a switched load of about 0.6 pF a side (the sampling path's Cs1), recharged every 50 ns. The benches model the coil as 2 uH
 with its tuning capacitor and a Q of 20 at 5 MHz, with the centre tap fed from VCM through 20 ohm
 and 2 nH. Full scale is 0.8 V differential peak, and the coil's common mode must stay at VCM
 within the bootstrapped switches' range (0.4 to 1.4 V on either pin).
