@@ -34,25 +34,49 @@ def read_bitstream(path, count):
     return np.array(values)
 
 
-def tone_fit(samples, frequency, rate):
-    """Least-squares fit of offset + cos + sin at a known frequency.
+def fit_tones(samples, frequencies, rate, beta=KAISER_BETA):
+    """Least-squares fit of an offset and a sine at each known frequency, weighted
+    by a Kaiser window of the record's length (beta None leaves it unweighted).
 
-    Returns (amplitude, phase, residual)."""
+    The window multiplies both the basis and the samples, so the loop's large
+    out-of-band noise can't leak into the fit through the record's two ends.
+    Returns one (amplitude, phase) a frequency and the unweighted residual."""
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) < 4:
         raise ValueError("need a one-dimensional record of at least 4 samples")
     if not np.all(np.isfinite(samples)):
         raise ValueError("record holds a non-finite value")
-    time = np.arange(len(samples)) / rate
-    basis = np.column_stack([
-        np.ones_like(time),
-        np.cos(2 * np.pi * frequency * time),
-        np.sin(2 * np.pi * frequency * time),
-    ])
-    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    amplitude = math.hypot(coefficients[1], coefficients[2])
-    phase = math.atan2(-coefficients[2], coefficients[1])
-    residual = samples - basis @ coefficients
+    count = len(samples)
+    frequencies = [float(f) for f in frequencies]
+    if not frequencies:
+        raise ValueError("no frequency to fit")
+    # two sines closer than one bin can't be told apart in one record
+    for index, first in enumerate(frequencies):
+        if not 0 < first < rate / 2:
+            raise ValueError(f"{first:g} Hz is not between 0 and half the rate")
+        for second in frequencies[index + 1:]:
+            if abs(first - second) * count / rate < 1.0:
+                raise ValueError("two fitted frequencies lie within one bin of each other")
+    time = np.arange(count) / rate
+    columns = [np.ones(count)]
+    for frequency in frequencies:
+        columns += [np.cos(2 * np.pi * frequency * time), np.sin(2 * np.pi * frequency * time)]
+    basis = np.column_stack(columns)
+    weight = np.ones(count) if beta is None else np.kaiser(count, beta)
+    coefficients, *_ = np.linalg.lstsq(basis * weight[:, None], samples * weight, rcond=None)
+    tones = []
+    for index in range(len(frequencies)):
+        cosine, sine = coefficients[1 + 2 * index], coefficients[2 + 2 * index]
+        tones.append((math.hypot(cosine, sine), math.atan2(-sine, cosine)))
+    return tones, samples - basis @ coefficients
+
+
+def tone_fit(samples, frequency, rate, beta=KAISER_BETA):
+    """Weighted fit of offset + cos + sin at one known frequency.
+
+    Returns (amplitude, phase, residual)."""
+    tones, residual = fit_tones(samples, [frequency], rate, beta)
+    amplitude, phase = tones[0]
     return amplitude, phase, residual
 
 
@@ -70,20 +94,15 @@ def sndr_db(bits, frequency=F_CARRIER, rate=FS, bandwidth=BANDWIDTH, beta=KAISER
             centre=F_CARRIER):
     """SNDR of a known tone in the band centre +- bandwidth/2.
 
-    The tone is removed by the least-squares fit before windowing, so the
-    window's own leakage never reaches the band. The signal power comes from
-    the fit and the noise from the windowed residual. The band stays on the
-    carrier's nominal 5 MHz when the test tone sits a few bins off it."""
+    The tone is removed by the weighted fit before windowing, so the window's
+    own leakage never reaches the band. The signal power comes from the fit and
+    the noise from the windowed residual. The band stays on the carrier's
+    nominal 5 MHz when the test tone sits a few bins off it."""
     bits = np.asarray(bits, dtype=float)
     if len(bits) != NFFT:
         raise ValueError(f"need {NFFT} samples, got {len(bits)}")
-    amplitude, _, residual = tone_fit(bits, frequency, rate)
-    window = np.kaiser(NFFT, beta)
-    spectrum = np.fft.rfft(residual * window)
-    # one-sided power per bin, scaled so a white residual sums to its variance
-    power = 2 * np.abs(spectrum) ** 2 / (NFFT * np.sum(window ** 2))
-    power[0] /= 2
-    freqs = np.fft.rfftfreq(NFFT, 1 / rate)
+    amplitude, _, residual = tone_fit(bits, frequency, rate, beta)
+    freqs, power = windowed_power(residual, rate, beta)
     in_band = np.abs(freqs - centre) <= bandwidth / 2
     noise = float(np.sum(power[in_band]))
     signal = amplitude ** 2 / 2
@@ -105,26 +124,19 @@ def windowed_power(residual, rate=FS, beta=KAISER_BETA):
     return np.fft.rfftfreq(NFFT, 1 / rate), power
 
 
-def image_dbc(bits, frequency, image_frequency, rate=FS, lobe_bins=4):
-    """A spur at a known frequency against the fitted tone.
-
-    The tone is fitted and removed, and the spur's power is summed over its
-    main lobe in the Kaiser-windowed residual. A fit at the spur frequency on
-    the raw residual would pick up the shaped noise far from the band through
-    the rectangular window's sidelobes (about -60 dBc here)."""
+def image_dbc(bits, frequency, image_frequency, rate=FS, count=NFFT):
+    """A spur at a known frequency against the tone, both from one weighted fit
+    of the offset, the tone and the spur. The record must be count long."""
     bits = np.asarray(bits, dtype=float)
-    amplitude, _, residual = tone_fit(bits, frequency, rate)
+    if len(bits) != count:
+        raise ValueError(f"need {count} samples, got {len(bits)}")
+    tones, _ = fit_tones(bits, [frequency, image_frequency], rate)
+    (amplitude, _), (spur, _) = tones
     if amplitude <= 0:
         raise ValueError("no tone in the record")
-    freqs, power = windowed_power(residual, rate)
-    step = rate / NFFT
-    lobe = np.abs(freqs - image_frequency) <= lobe_bins * step
-    if abs(image_frequency - frequency) <= 2 * lobe_bins * step:
-        raise ValueError("the spur's lobe overlaps the tone's")
-    spur = float(np.sum(power[lobe]))
     if spur <= 0:
         raise ValueError("no power at the spur frequency")
-    return 10 * math.log10(spur / (amplitude ** 2 / 2))
+    return 20 * math.log10(spur / amplitude)
 
 
 def worst(values, sense):

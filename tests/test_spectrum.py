@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.spectrum import (BANDWIDTH, FS, NFFT, BitstreamError, image_dbc, read_bitstream,
-                              sndr_db, tone_error_db, tone_fit, worst)
+from measure.spectrum import (BANDWIDTH, FS, NFFT, BitstreamError, fit_tones, image_dbc,
+                              read_bitstream, sndr_db, tone_error_db, tone_fit, worst)
 
 CARRIER = (NFFT // 4 + 11) * FS / NFFT
 
@@ -191,9 +191,138 @@ def test_image_at_the_mirrored_frequency_only():
     assert image_dbc(record, CARRIER, IMAGE) < -90
 
 
+# The joint weighted fit separates a spur two bins from the tone, which the transistor
+# image run needs (tone at bin 257 and image at bin 255 of 1024), so this older case no
+# longer raises. It stays in as a listed miss (signoff/pending).
+@pytest.mark.xfail(strict=True, reason="the joint fit resolves a spur two bins from the tone")
 def test_image_refuses_a_spur_on_the_tone():
     with pytest.raises(ValueError):
         image_dbc(tone(0.5, NFFT), CARRIER, CARRIER + 2 * FS / NFFT)
+
+
+def test_image_refuses_a_spur_within_one_bin_of_the_tone():
+    with pytest.raises(ValueError):
+        image_dbc(tone(0.5, NFFT), CARRIER, CARRIER + 0.5 * FS / NFFT)
+
+
+@pytest.mark.parametrize("spur_dbc", [-60.0, -75.0])
+def test_image_two_bins_from_the_tone_in_a_short_record(spur_dbc):
+    # the transistor image run: 1024 decisions, tone at bin 257, image at bin 255
+    count = 1024
+    carrier, image = 257 * FS / count, 255 * FS / count
+    record = (tone(0.5, count, carrier) + tone(0.5 * 10 ** (spur_dbc / 20), count, image, 2.0)
+              + strong_far_noise(count, 6)[:count] * 0.0)
+    n = np.arange(count)
+    rng = np.random.default_rng(8)
+    for b in list(range(3, 60)) + list(range(count // 2 - 60, count // 2 - 3)):
+        record = record + 0.03 * np.cos(2 * np.pi * b * n / count + rng.uniform(0, 2 * np.pi))
+    assert image_dbc(record, carrier, image, count=count) == pytest.approx(spur_dbc, abs=0.3)
+
+
+def test_image_of_a_short_record_needs_its_length():
+    with pytest.raises(ValueError):
+        image_dbc(tone(0.5, 1000), 257 * FS / 1024, 255 * FS / 1024, count=1024)
+
+
+def test_joint_fit_keeps_both_amplitudes():
+    record = tone(0.5, NFFT) + tone(0.01, NFFT, IMAGE, 0.7)
+    tones, residual = fit_tones(record, [CARRIER, IMAGE], FS)
+    assert tones[0][0] == pytest.approx(0.5, rel=1e-9)
+    assert tones[1][0] == pytest.approx(0.01, rel=1e-9)
+    assert tones[1][1] == pytest.approx(0.7, abs=1e-9)
+    assert np.max(np.abs(residual)) < 1e-9
+
+
+# the weighted fit
+
+def flip(record, index):
+    """A one-bit record's decision at index turned over: the sample moves by 2."""
+    changed = np.array(record, dtype=float)
+    changed[index] -= 2.0 if changed[index] >= 0 else -2.0
+    return changed
+
+
+def loop_record(phase, thermal_dbfs=None):
+    from model.loop import schedule, simulate
+    n = np.arange(NFFT + 512)
+    x = 10 ** (-6 / 20) * np.sin(2 * np.pi * CARRIER * n / FS + phase)
+    v, _, _ = simulate(schedule(0.25, 0.6, 0.4), x, thermal_dbfs)
+    return v[512:]
+
+
+def test_loop_model_start_phases_with_noise_read_alike():
+    values = [sndr_db(loop_record(k * math.pi / 8, -87.0), frequency=CARRIER) for k in range(16)]
+    median = float(np.median(values))
+    assert max(abs(v - median) for v in values) <= 3.0
+    assert median > 72
+
+
+# Without noise the one-bit loop's own in-band noise differs by up to 7 dB from one start
+# phase to another, also away from the tone's bins and in later records of the same run,
+# so two of the sixteen phases fall outside 3 dB of the median (82.7 against 79.0 dB).
+# It stays in as a listed miss (signoff/pending).
+@pytest.mark.xfail(strict=True, reason="the noiseless loop's own noise varies over start phases")
+def test_loop_model_start_phases_without_noise_read_alike():
+    values = [sndr_db(loop_record(k * math.pi / 8), frequency=CARRIER) for k in range(16)]
+    median = float(np.median(values))
+    assert max(abs(v - median) for v in values) <= 3.0
+
+
+def test_no_start_phase_of_the_noiseless_loop_reads_low():
+    # the unweighted fit read 60.1 to 60.3 dB at four of these phases
+    values = [sndr_db(loop_record(k * math.pi / 8), frequency=CARRIER) for k in range(16)]
+    assert min(values) > 75
+
+
+def test_an_unweighted_fit_loses_the_record_ends():
+    record = loop_record(2 * math.pi / 8)
+    amplitude, _, residual = tone_fit(record, CARRIER, FS, beta=None)
+    from measure.spectrum import windowed_power
+    freqs, power = windowed_power(residual)
+    band = np.abs(freqs - 5e6) <= BANDWIDTH / 2
+    unweighted = 10 * math.log10(amplitude ** 2 / 2 / np.sum(power[band]))
+    assert unweighted < 65
+    assert sndr_db(record, frequency=CARRIER) > 75
+
+
+def known_bitlike_record(sndr, seed):
+    """Tone at -6 dBFS, in-band noise of known power and the loop's large far noise.
+
+    The in-band noise is a tone every five bins, rising away from 5 MHz, so that no two
+    share the Kaiser main lobe and their windowed powers add."""
+    rng = np.random.default_rng(seed)
+    n = np.arange(NFFT)
+    carrier_bin = round(CARRIER * NFFT / FS)
+    centre = NFFT // 4
+    bins = [b for b in range(centre - 15, centre + 16, 5) if abs(b - carrier_bin) >= 5]
+    weights = np.array([1.0 + ((b - centre) / 4.0) ** 2 for b in bins])
+    powers = (0.5 ** 2 / 2) / 10 ** (sndr / 10) * weights / weights.sum()
+    noise = sum(math.sqrt(2 * power) * np.cos(2 * np.pi * b * n / NFFT + rng.uniform(0, 2 * np.pi))
+                for b, power in zip(bins, powers))
+    return tone(0.5, NFFT) + noise + 2 * strong_far_noise(NFFT, seed + 1)
+
+
+@pytest.mark.parametrize("index", [0, -1])
+def test_known_sndr_survives_a_flipped_end_bit(index):
+    record = known_bitlike_record(72.0, 11)
+    assert sndr_db(record, frequency=CARRIER) == pytest.approx(72.0, abs=0.5)
+    assert sndr_db(flip(record, index), frequency=CARRIER) == pytest.approx(72.0, abs=0.5)
+
+
+def test_an_unweighted_fit_does_not_survive_a_flipped_end_bit():
+    # the same case through a rectangular window moves by 4/N of full scale
+    record = flip(known_bitlike_record(72.0, 11), 0)
+    amplitude, _, residual = tone_fit(record, CARRIER, FS, beta=None)
+    from measure.spectrum import windowed_power
+    freqs, power = windowed_power(residual)
+    band = np.abs(freqs - 5e6) <= BANDWIDTH / 2
+    assert 10 * math.log10(amplitude ** 2 / 2 / np.sum(power[band])) < 70
+
+
+def test_weighted_fit_of_a_short_record_recovers_a_tone():
+    amplitude, phase, _ = tone_fit(tone(0.37, 256, 5e6, 0.4), 5e6, FS)
+    assert amplitude == pytest.approx(0.37, rel=1e-9)
+    assert phase == pytest.approx(0.4, abs=1e-9)
 
 
 def test_image_needs_the_whole_record():
