@@ -45,15 +45,19 @@ build/layout/%.gds: layout/%.tcl
 test:
 	$(PYTHON) -m pytest -q tests
 
-modulator: netlist
+modulator: netlist layout
 	signoff sim signoff/tulbpsd.toml modulator --corner tt
 
 # one microsecond of the whole macro at the slowest corner, to size the long benches
-cpu-probe: netlist
+cpu-probe: netlist layout
 	signoff sim signoff/tulbpsd.toml cpu_probe --corner ss_cold
 
+# the loop model's coefficient search (about 8,600 runs) and the chosen set's sweeps
 model:
-	$(PYTHON) model/loop.py
+	@mkdir -p doc/sweeps
+	@echo "# Written by make model (python3 model/loop.py --search) on $$(date -u +%Y-%m-%d)" >doc/sweeps/loop_model.txt
+	$(PYTHON) model/loop.py --search >>doc/sweeps/loop_model.txt
+	@cat doc/sweeps/loop_model.txt
 
 # block benches at the corner crossings, once, outside CI; writes doc/crossings.md
 crossings: netlist layout
@@ -86,7 +90,7 @@ sweep-image: model-runs
 model-sensitivity: model-runs
 	$(PYTHON) model/sensitivity.py $(SWEEP_RUNS) doc/sweeps/model_sensitivity.md
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/tulbpsd.toml
 
 clean:

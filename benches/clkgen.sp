@@ -375,6 +375,6 @@ echo "dac_order_errors = $&daterr_all"
 echo "dac_phases_checked = $&checked_all"
 echo "clkgen_idd_ua = $&iclk"
 echo "dacdrv_idd_ua = $&idac"
-rusage time
+rusage everything
 .endc
 .end

@@ -100,7 +100,7 @@ if decision_pos * decision_neg = 1
 else
   echo "wrong decision, no resolve time"
 end
-rusage time
+rusage everything
 .endc
 
 .end

@@ -419,6 +419,6 @@ if $op_ok
   echo "beta_ota1 = $&beta1"
   echo "beta_ota2 = $&beta2"
 end
-rusage time
+rusage everything
 .endc
 .end

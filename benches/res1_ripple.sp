@@ -101,6 +101,6 @@ if $op_ok
   echo "rejection_db = $&rej"
   echo "cm_gain_ota1_db = $&cm1_db"
 end
-rusage time
+rusage everything
 .endc
 .end

@@ -48,7 +48,7 @@ ccmp2 w2n 0 20f
 .control
 save v(p1) v(p2) v(p1a) v(p2a) v(u1p) v(u1n)
 run
-rusage time
+rusage everything
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

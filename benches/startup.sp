@@ -53,7 +53,7 @@ set xtrtol=7
 save v(clk) v(rst) v(vddd) v(dout1) v(dout0) v(dvalid) v(dout) v(xdut.strobe) v(xdut.u1p) v(xdut.u1n) v(xdut.w2p) v(xdut.w2n)
 + v(xdut.xres1.vgp) v(xdut.xres1.vgn) v(xdut.xres2.vgp) v(xdut.xres2.vgn)
 run
-rusage time
+rusage everything
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

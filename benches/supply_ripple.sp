@@ -112,6 +112,6 @@ if $op_ok
   echo "cm_gain_ota1_db = $&cm1_db"
   echo "cm_gain_ota2_db = $&cm2_db"
 end
-rusage time
+rusage everything
 .endc
 .end

@@ -165,7 +165,7 @@ if ok = 1
 else
   echo "no current through a bootsw instance"
 end
-rusage time
+rusage everything
 .endc
 
 .end

@@ -17,10 +17,11 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parents[1]))
 
-from measure.spectrum import FS, F_CARRIER, NFFT, sndr_db  # noqa: E402
+from measure.spectrum import FS, F_CARRIER, NFFT, sndr_db, tone_fit  # noqa: E402
 
 FULL_SCALE_V = 0.8          # VREFP - VREFN, differential peak
 STATE_LIMIT_V = 0.7         # design target for |u1|, |w2|
+OTA_RANGE_V = 0.9           # the OTAs' planned output range; a peak beyond it is not counted
 THERMAL_DBFS = -87.0        # in-band thermal noise estimate at 85 C, Cs1 = 0.6 pF
 PLAN_K1 = 0.25
 CHOSEN = (0.25, 0.6, 0.4)   # k1, c1, a2 as built; the search must rank them first
@@ -126,33 +127,40 @@ def simulate(resonators, x, thermal_dbfs=None, seed=1, clip_v=None, leak=None):
         # white noise whose in-band share (100 kHz of fs/2) sits at thermal_dbfs
         sigma = 10 ** (thermal_dbfs / 20) / math.sqrt(2) * math.sqrt((FS / 2) / 100e3)
         x = x + rng.normal(0.0, sigma, count)
-    first, second = resonators
+    # one entry a resonator: its source, ratios, DAC delay and sign, leak and clip, in
+    # plain Python lists because this loop sets the cost of every sweep
+    stages = []
+    outputs = []
+    for index, res in enumerate(resonators):
+        source = None if res.sample_from == "x" else [r.name for r in resonators].index(res.sample_from)
+        stages.append((source, res.sample_ratio, res.dac_sign * res.dac_ratio, res.dac_delay,
+                       1.0 if leak is None else leak[index]))
+        outputs.append([0.0] * count)
+    limit = None if clip_v is None else clip_v / FULL_SCALE_V
+    inputs = [float(value) for value in x]
+    decisions = [0.0] * count
     # each path keeps its integrating pair's charge in its own frame
-    held = {res.name: [0.0, 0.0] for res in resonators}
-    uses = {res.name: [0, 0] for res in resonators}
-    out = {res.name: np.zeros(count) for res in resonators}
-    v = np.zeros(count)
-    sources = {"x": x}
+    held = [[0.0, 0.0] for _ in resonators]
+    uses = [[0, 0] for _ in resonators]
+    last = len(resonators) - 1
     for n in range(count):
         path = n % 2
-        for res in (first, second):
-            source = sources[res.sample_from] if res.sample_from != "x" else x
-            sampled = source[n - SAMPLE_DELAY] if n >= SAMPLE_DELAY else 0.0
-            decision = v[n - res.dac_delay] if n >= res.dac_delay else 0.0
-            charge = res.sample_ratio * sampled + res.dac_sign * res.dac_ratio * decision
+        for index, (source, ratio, dac, delay, kept) in enumerate(stages):
+            record = inputs if source is None else outputs[source]
+            sampled = record[n - SAMPLE_DELAY] if n >= SAMPLE_DELAY else 0.0
+            decision = decisions[n - delay] if n >= delay else 0.0
+            charge = ratio * sampled + dac * decision
             # straight on even uses, crossed on odd ones
-            frame = 1 if uses[res.name][path] % 2 == 0 else EXCHANGE_SIGN
-            held[res.name][path] += frame * charge
-            if leak is not None:
-                held[res.name][path] *= leak[resonators.index(res)]
-            if clip_v is not None:
-                limit = clip_v / FULL_SCALE_V
-                held[res.name][path] = max(-limit, min(limit, held[res.name][path]))
-            uses[res.name][path] += 1
-            out[res.name][n] = frame * held[res.name][path]
-            sources[res.name] = out[res.name]
-        v[n] = 1.0 if out[second.name][n] >= 0 else -1.0
-    return v, out[first.name] * FULL_SCALE_V, out[second.name] * FULL_SCALE_V
+            frame = 1.0 if uses[index][path] % 2 == 0 else float(EXCHANGE_SIGN)
+            state = (held[index][path] + frame * charge) * kept
+            if limit is not None:
+                state = max(-limit, min(limit, state))
+            held[index][path] = state
+            uses[index][path] += 1
+            outputs[index][n] = frame * state
+        decisions[n] = 1.0 if outputs[last][n] >= 0 else -1.0
+    return (np.array(decisions), np.array(outputs[0]) * FULL_SCALE_V,
+            np.array(outputs[1]) * FULL_SCALE_V)
 
 
 def simulate_equations(resonators, x):
@@ -172,16 +180,16 @@ def simulate_equations(resonators, x):
     return v, state[resonators[0].name] * FULL_SCALE_V, state[resonators[1].name] * FULL_SCALE_V
 
 
-def carrier(amplitude_dbfs, count, settle=512):
+def carrier(amplitude_dbfs, count, settle=512, phase=0.3):
     """A coherent carrier near 5 MHz, an odd number of cycles in the record."""
     cycles = NFFT // 4 + 11
     frequency = cycles * FS / NFFT
     n = np.arange(count + settle)
-    return frequency, 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * frequency * n / FS + 0.3)
+    return frequency, 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * frequency * n / FS + phase)
 
 
-def run_point(resonators, amplitude_dbfs, thermal_dbfs=None, settle=512, leak=None):
-    frequency, x = carrier(amplitude_dbfs, NFFT, settle)
+def run_point(resonators, amplitude_dbfs, thermal_dbfs=None, settle=512, leak=None, phase=0.3):
+    frequency, x = carrier(amplitude_dbfs, NFFT, settle, phase)
     v, u1, w2 = simulate(resonators, x, thermal_dbfs, leak=leak)
     bits = v[settle:]
     return (sndr_db(bits, frequency=frequency),
@@ -190,10 +198,20 @@ def run_point(resonators, amplitude_dbfs, thermal_dbfs=None, settle=512, leak=No
 
 SWEEP_DBFS = tuple(range(-60, -9, 5)) + tuple(range(-9, 0))
 PEAK_DBFS = tuple(range(-9, 0))
+# a figure is trusted only when it holds over the carrier's start phase
+START_PHASES = tuple(k * math.pi / 8 for k in range(16))
 
 
-def sweep(resonators, amplitudes=SWEEP_DBFS, thermal_dbfs=None, leak=None):
-    return [(a,) + run_point(resonators, a, thermal_dbfs, leak=leak) for a in amplitudes]
+def sweep(resonators, amplitudes=SWEEP_DBFS, thermal_dbfs=None, leak=None, phases=START_PHASES):
+    """(amplitude, median SNDR, largest |u1|, largest |w2|, lowest SNDR) over the start phases."""
+    points = []
+    for amplitude in amplitudes:
+        runs = [run_point(resonators, amplitude, thermal_dbfs, leak=leak, phase=phase)
+                for phase in phases]
+        values = [run[0] for run in runs]
+        points.append((amplitude, float(np.median(values)), max(run[1] for run in runs),
+                       max(run[2] for run in runs), min(values)))
+    return points
 
 
 def holes(points, tolerance_db=3.0):
@@ -216,17 +234,19 @@ def thermal_for(k1):
     return THERMAL_DBFS + 10 * math.log10(PLAN_K1 / k1)
 
 
-def choose(k1_units=(4, 5, 6), c1_units=(2, 3, 4), a2_units=(1, 2, 3), amplitudes=SWEEP_DBFS):
+def choose(k1_units=(4, 5, 6), c1_units=(2, 3, 4), a2_units=(1, 2, 3), amplitudes=SWEEP_DBFS,
+           phases=(0.3,)):
     """Search ratios of whole capacitor units. Stable sets with states within
     target are ranked by their holes (with thermal noise as dither), then by the
-    worse SNDR of -6 and -3 dBFS."""
+    worse SNDR of -6 and -3 dBFS, each the median over the start phases. `make
+    model` with --search takes all sixteen start phases (about 27 x 20 x 16 runs)."""
     candidates = []
     for cs1, cs2, cd2 in itertools.product(k1_units, c1_units, a2_units):
         k1, c1, a2 = cs1 / CI1_UNITS, cs2 / CI2_UNITS, cd2 / CI2_UNITS
         resonators = schedule(k1, c1, a2)
         if not stable(resonators):
             continue
-        points = sweep(resonators, amplitudes, thermal_for(k1))
+        points = sweep(resonators, amplitudes, thermal_for(k1), phases=phases)
         at = {p[0]: p for p in points}
         if at[-3][2] > STATE_LIMIT_V or at[-3][3] > STATE_LIMIT_V:
             continue
@@ -238,6 +258,29 @@ def choose(k1_units=(4, 5, 6), c1_units=(2, 3, 4), a2_units=(1, 2, 3), amplitude
     return [(count, -score, ratios, points) for count, score, ratios, points in candidates]
 
 
+def short_record_tones(resonators, leak=None, amplitude_dbfs=-6.0, length=256, records=64):
+    """The 5 MHz tone of consecutive short records of one run at -6 dBFS, in dB of the
+    input, by the weighted fit and by an unweighted one, as the modulator's function
+    row reads it. Returns both lists and the weighted tone of the first 8192 samples."""
+    settle = 512
+    count = max(NFFT, length * records)
+    amplitude = 10 ** (amplitude_dbfs / 20)
+    n = np.arange(settle + count)
+    v, _, _ = simulate(resonators, amplitude * np.sin(2 * np.pi * F_CARRIER * n / FS + 0.3),
+                       THERMAL_DBFS, leak=leak)
+    record = v[settle:]
+
+    def tone_db(samples, beta="kaiser"):
+        value = tone_fit(samples, F_CARRIER, FS) if beta == "kaiser" else \
+            tone_fit(samples, F_CARRIER, FS, beta=None)
+        return 20 * math.log10(value[0] / amplitude)
+
+    pieces = [record[k * length:(k + 1) * length] for k in range(records)]
+    weighted = [tone_db(piece) for piece in pieces]
+    plain = [tone_db(piece, None) for piece in pieces]
+    return weighted, plain, tone_db(record[:NFFT])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--search", action="store_true", help="search the unit-ratio grid")
@@ -247,13 +290,19 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.search:
-        ranked = choose()
-        for count, score, (k1, c1, a2), _ in ranked[:5]:
+        ranked = choose(phases=START_PHASES)
+        print(f"coefficient search, medians over {len(START_PHASES)} start phases")
+        for count, score, (k1, c1, a2), points in ranked[:6]:
+            at = {p[0]: p for p in points}
             print(f"k1 {k1:.3f}  c1 {c1:.3f}  a2 {a2:.3f}  holes {count}  "
-                  f"worse of -6/-3 dBFS SNDR {score:.1f} dB")
-        k1, c1, a2 = ranked[0][2]
-    else:
-        k1, c1, a2 = args.k1, args.c1, args.a2
+                  f"worse of -6/-3 dBFS SNDR {score:.1f} dB  "
+                  f"-3 dBFS states {at[-3][2]:.3f} {at[-3][3]:.3f} V")
+        print(f"search_best = {ranked[0][2][0]:g} {ranked[0][2][1]:g} {ranked[0][2][2]:g}")
+        built = [item for item in ranked if item[2] == CHOSEN]
+        print(f"search_built_rank = {ranked.index(built[0]) + 1 if built else 0}")
+        print(f"search_built_behind_best_db = "
+              f"{ranked[0][1] - built[0][1] if built else float('nan'):.2f}")
+    k1, c1, a2 = args.k1, args.c1, args.a2
 
     resonators = schedule(k1, c1, a2)
     print("equations from the switch schedule:")
@@ -265,9 +314,11 @@ def main(argv=None):
 
     points = sweep(resonators)
     noisy = sweep(resonators, thermal_dbfs=THERMAL_DBFS)
-    print("amplitude_dbfs  sqnr_db  sndr_db  peak_u1_v  peak_w2_v")
-    for (amplitude, value, u1, w2), (_, with_noise, _, _) in zip(points, noisy):
-        print(f"{amplitude:14d}  {value:7.1f}  {with_noise:7.1f}  {u1:9.3f}  {w2:9.3f}")
+    print(f"median and lowest over {len(START_PHASES)} carrier start phases; states the largest")
+    print("amplitude_dbfs  sqnr_db  lowest  sndr_db  lowest  peak_u1_v  peak_w2_v")
+    for (amplitude, value, u1, w2, low), (_, with_noise, _, _, low_noise) in zip(points, noisy):
+        print(f"{amplitude:14d}  {value:7.1f}  {low:6.1f}  {with_noise:7.1f}  {low_noise:6.1f}  "
+              f"{u1:9.3f}  {w2:9.3f}")
     at = {p[0]: p for p in points}
     found = holes(noisy)
     print("holes_dbfs = " + (" ".join(str(a) for a in found) if found else "none"))
@@ -275,17 +326,27 @@ def main(argv=None):
     print(f"sqnr_3dbfs_db = {at[-3][1]:.2f}")
     print(f"peak_u1_v = {at[-3][2]:.3f}")
     print(f"peak_w2_v = {at[-3][3]:.3f}")
-    sndr, _, _ = run_point(resonators, -3, THERMAL_DBFS)
-    print(f"sndr_3dbfs_thermal_db = {sndr:.2f}")
+    print(f"sndr_3dbfs_thermal_db = {dict((p[0], p) for p in noisy)[-3][1]:.2f}")
 
+    print(f"peak over the amplitudes whose states stay within {OTA_RANGE_V} V")
     print("corner   gain_db  leak_u1   leak_w2   sndr_peak_db  at_dbfs")
     for corner, ota in CORNER_OTA.items():
         leak = leak_factors(ota["gain_db"], ota["beta"])
         leaky = sweep(resonators, PEAK_DBFS, THERMAL_DBFS, leak)
-        best = max(leaky, key=lambda point: point[1])
+        inside = [p for p in leaky if max(p[2], p[3]) <= OTA_RANGE_V]
+        best = max(inside, key=lambda point: point[1])
         print(f"{corner:8s} {ota['gain_db']:7.1f}  {leak[0]:.5f}  {leak[1]:.5f}  "
               f"{best[1]:12.2f}  {best[0]:7d}")
         print(f"sndr_leak_{corner}_db = {best[1]:.2f}")
+
+    leak = leak_factors(CORNER_OTA["tt"]["gain_db"], CORNER_OTA["tt"]["beta"])
+    weighted, plain, reference = short_record_tones(resonators, leak)
+    print(f"5 MHz tone of 64 consecutive 256-decision records at -6 dBFS, tt leak "
+          f"(8192 decisions: {reference:+.4f} dB)")
+    for name, values in (("weighted", weighted), ("unweighted", plain)):
+        print(f"tone256_{name}_mean_db = {np.mean(values):+.4f}")
+        print(f"tone256_{name}_rms_db = {np.std(values):.4f}")
+        print(f"tone256_{name}_distinct = {len(set(np.round(values, 6)))}")
 
     units = {"Cs1": k1 * CI1_UNITS, "Ci1": CI1_UNITS, "Cs2": c1 * CI2_UNITS,
              "Cd2": a2 * CI2_UNITS, "Ci2": CI2_UNITS}

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Prints the CPU seconds of every bench run under a signoff output folder."""
+"""Prints the CPU seconds and Newton iterations of every bench run under a signoff output folder."""
 
 import re
 import sys
 from pathlib import Path
 
-PATTERN = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+SECONDS = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+ITERATIONS = re.compile(r"^Total iterations\s*=\s*(\d+)", re.MULTILINE)
 
 
 def main(root):
@@ -14,16 +15,19 @@ def main(root):
         print(f"no bench runs under {root}")
         return 1
     total = 0.0
-    print(f"{'run':60s} {'cpu_s':>8s}")
+    print(f"{'run':60s} {'cpu_s':>8s} {'iterations':>11s}")
     for log in runs:
-        found = PATTERN.findall(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        found = SECONDS.findall(text)
+        counts = ITERATIONS.findall(text)
         name = str(log.parent.relative_to(root))
+        iterations = f"{sum(int(value) for value in counts):11d}" if counts else f"{'-':>11s}"
         if found:
             seconds = sum(float(value) for value in found)
             total += seconds
-            print(f"{name:60s} {seconds:8.1f}")
+            print(f"{name:60s} {seconds:8.1f} {iterations}")
         else:
-            print(f"{name:60s} {'no line':>8s}")
+            print(f"{name:60s} {'no line':>8s} {iterations}")
     print(f"{'total':60s} {total:8.1f}")
     return 0
 
