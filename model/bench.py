@@ -20,22 +20,39 @@ FULL_SCALE_V = 0.8
 OTA_RANGE_V = 0.9
 
 
+def res1_terms(measured):
+    """Each res1 path's fitted terms as the model's weights. The transfer run gives the
+    coupling terms in percent of the path's DAC step, k1_dac VFS."""
+    values = {"drift_pole1": measured["drift1_pole"]}
+    for path in "ab":
+        dac = measured[f"k1_dac_{path}"]
+        values[f"k1_{path}"] = measured[f"k1_{path}"]
+        values[f"dac1_{path}"] = dac - measured[f"k1_{path}"]
+        for name in ("ahead1", "behind1", "other1", "prior1", "turn1"):
+            values[f"{name}_{path}"] = measured[f"{name}_{path}_pct"] / 100 * dac
+        values[f"offset1_{path}"] = measured[f"offset1_{path}_mv"] * 1e-3
+        values[f"carry1_{path}"] = measured[f"carry1_{path}"]
+        values[f"drift1_{path}"] = measured[f"drift1_{path}"]
+    return values
+
+
 def model_parameters(measured, ratios):
     """The model's plusargs from the block figures and the netlist's res2 ratios.
 
-    res2's path mismatch is divided by res1's gain in band, so both of its paths
-    take the ratios of the one res2_path cell."""
-    k1_mean = (measured["k1_a"] + measured["k1_b"]) / 2
+    res1 takes each path's terms from the transfer run (nominal devices, so the
+    systematic part). res2's path mismatch is divided by res1's gain in band, so
+    both of its paths take the ratios of the one res2_path cell."""
     return {
         "vfs_v": FULL_SCALE_V,
-        "k1_a": k1_mean, "k1_b": k1_mean,
+        **res1_terms(measured),
         "c1_a": ratios["c1"], "c1_b": ratios["c1"],
         "a2_a": ratios["a2"], "a2_b": ratios["a2"],
         "leak1": model_run.leak_factor(measured["ota1_gain_db"], measured["beta1"]),
         "leak2": model_run.leak_factor(measured["ota2_gain_db"], measured["beta2"]),
-        # res2 settles faster than res1 (a quarter of its capacitance), so
-        # res1's figure stands for both
-        "settle1": measured["settle1"],
+        # res1's carry terms hold what its phases leave unsettled; res2 settles
+        # faster than res1 (a quarter of its capacitance), so res1's figure
+        # stands for it
+        "settle1": 0.0,
         "settle2": measured["settle1"],
         # the noise frozen on Ci1 at the end of each use, referred to the input,
         # with the sampling noise on Cs1 (an estimate from .noise)
@@ -49,15 +66,30 @@ def model_parameters(measured, ratios):
 
 
 def worst_image(vvp, parameters, measured, folder):
-    """Image with the systematic path difference plus three sigma of mismatch,
-    and the clock's skew, in whichever relative sign is worse."""
-    spread = abs(measured["k1_path_diff"]) + measured["k1_mismatch_3sigma"]
+    """Image with each path's fitted terms, three sigma of capacitor mismatch added
+    in whichever sign is worse, and the clock's skew."""
+    spread = measured["k1_mismatch_3sigma"]
     skew = measured["clock_skew_ps"] * 1e-12
-    results = []
-    for sign in (1, -1):
-        values = model_run.with_mismatch(parameters, sign * spread, skew)
-        results.append(model_run.image_dbc(vvp, values, folder))
-    return max(results), spread
+    return model_run.image_either_sign(vvp, parameters, spread, skew, folder), spread
+
+
+def coupling_figures(vvp, parameters, measured, ratios, folder):
+    """The image of res1's fitted terms alone (matched capacitors, no skew) beside its
+    first-order estimate, and each path's fitted k1 against its extracted banks."""
+    alternating = measured["coupling_image_pct"] / 100
+    figures = {
+        "coupling_image_pct": measured["coupling_image_pct"],
+        "coupling_se_pct": measured["coupling_se_pct"],
+        "coupling_bound_pct": measured["coupling_bound_pct"],
+        "image_coupling_dbc": model_run.image_dbc(vvp, model_run.coupling_only(parameters), folder),
+        "image_coupling_first_order_dbc": 20 * math.log10(alternating * math.sqrt(2)),
+    }
+    for path in "ab":
+        figures[f"k1_{path}_netlist"] = ratios[f"k1_{path}"]
+        figures[f"k1_{path}_fit"] = measured[f"k1_{path}"]
+        figures[f"k1_dac_{path}_fit"] = measured[f"k1_dac_{path}"]
+        figures[f"k1_{path}_fit_vs_netlist_pct"] = 100 * (measured[f"k1_{path}"] / ratios[f"k1_{path}"] - 1)
+    return figures
 
 
 def main():
@@ -96,18 +128,24 @@ def main():
 
     image, spread = worst_image(vvp, parameters, measured, records)
     print(f"image_dbc = {image:.2f}")
-    print(f"image_k1_difference_pct = {100 * spread:.4f}")
+    print(f"image_k1_fitted_diff_pct = {100 * measured['k1_path_diff']:.4f}")
+    print(f"image_k1_mismatch_pct = {100 * spread:.4f}")
     print(f"image_skew_ps = {measured['clock_skew_ps']:.2f}")
+
+    coupling = coupling_figures(vvp, parameters, measured, ratios, records)
+    for name, value in coupling.items():
+        print(f"{name} = {value:.4f}")
 
     for name in ("leak1", "leak2", "settle1", "noise_v", "offset_v", "hysteresis_v"):
         print(f"param_{name} = {parameters[name]:.6g}")
-    print(f"param_k1 = {parameters['k1_a']:.6f}")
+    print(f"param_k1_a = {parameters['k1_a']:.6f}")
+    print(f"param_k1_b = {parameters['k1_b']:.6f}")
     print(f"param_c1 = {parameters['c1_a']:.6f}")
     print(f"param_a2 = {parameters['a2_a']:.6f}")
     # ngspice has no periodic noise analysis: these are estimates from .noise
     print(f"noise_inband_estimate_dbfs = {measured['noise_inband_ci_dbfs']:.2f}")
     print(f"noise_inband_output_estimate_dbfs = {measured['noise_inband_dbfs']:.2f}")
-    if not math.isfinite(best[1]) or not math.isfinite(image):
+    if not math.isfinite(best[1]) or not math.isfinite(image) or not math.isfinite(coupling["image_coupling_dbc"]):
         return 1
     return 0
 

@@ -340,6 +340,101 @@ def plan_mismatch_3sigma(averaged=True):
 
 # res1 transfer
 
+# Phase j of the transfer run starts at FIRST_PHASE_S + j PHASE_S, in P1 (path A) for even j,
+# and every CLK edge ends one. A decision reaches res1 three phases after the edge that made it.
+PHASE_S = 50e-9
+FIRST_PHASE_S = 28e-9
+CLOCK_EDGE_S = 25e-9
+PIPELINE_PHASES = 3
+# clkgen's strobe rises 0.35 ns after the CLK edge at tt, and the comparator's SR latch
+# follows about 1 ns later
+DECISION_DELAY_S = 1.5e-9
+DECISION_EDGE_S = 0.2e-9
+INPUT_LEVELS_V = (-0.4, 0.0, 0.4)
+INPUT_COMMON_V = 0.9
+INPUT_EDGE_S = 0.5e-9
+RELEASE_S = 200e-9
+RELEASE_EDGE_S = 0.5e-9
+# the fit takes uses that end after this; the first few after RST fit worse, while a slow
+# node in res1 recovers from the reset
+FIT_FROM_S = 600e-9
+TRANSFER_USES = 48
+TRANSFER_SEED = 1
+STATE_BOUND_V = 0.4
+
+
+@dataclass
+class Pattern:
+    decisions: np.ndarray
+    inputs: np.ndarray
+    states: np.ndarray
+
+
+def release_phase():
+    return int((RELEASE_S - FIRST_PHASE_S) // PHASE_S)
+
+
+def transfer_pattern(uses=TRANSFER_USES, seed=TRANSFER_SEED, k1=0.25, full_scale=FULL_SCALE_V,
+                     bound=STATE_BOUND_V):
+    """Decision and input level of every phase, drawn with a fixed seed, with `uses`
+    free-running uses a path after FIT_FROM_S.
+
+    With a constant input a path's state follows u[n] = -u[n-2] + k1 (x - v VFS), which
+    random-walks under drawn decisions, so a decision that would take the ideal |u| past
+    the bound is turned over. The phases before the first decision reaches res1 take the
+    initial D level (v = -1)."""
+    release = release_phase()
+    phases = math.ceil((FIT_FROM_S - FIRST_PHASE_S) / PHASE_S) - 1 + 2 * uses
+    rng = np.random.default_rng(seed)
+    inputs = rng.choice(INPUT_LEVELS_V, size=phases)
+    decisions = np.full(phases, -1)
+    states = np.zeros(phases)
+    for j in range(phases):
+        kept = -states[j - 2] if j > release + 1 else 0.0
+        options = {v: kept + k1 * (inputs[j] - full_scale * v) for v in (-1, 1)}
+        drawn = int(rng.choice((-1, 1)))
+        if j < PIPELINE_PHASES:
+            drawn = -1
+        elif abs(options[drawn]) > bound and abs(options[-drawn]) < abs(options[drawn]):
+            drawn = -drawn
+        decisions[j] = drawn
+        states[j] = options[drawn]
+    return Pattern(decisions, inputs, states)
+
+
+def pwl_text(points):
+    """PWL pairs as deck text, four pairs a continuation line."""
+    pairs = [f"{time * 1e9:.3f}n {level}" for time, level in points]
+    lines = [" ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4)]
+    return "\n+ ".join(lines)
+
+
+def transfer_tokens(pattern):
+    """The deck tokens of one pattern: D and DB change 1.5 ns after the CLK edge three
+    phases before the decision's phase, the input in the middle of the phase before its
+    sampling edge."""
+    high, low = "{vddd}", "0"
+    decision_points = [(0.0, pattern.decisions[0])]
+    for j in range(PIPELINE_PHASES, len(pattern.decisions)):
+        if pattern.decisions[j] != pattern.decisions[j - 1]:
+            edge = CLOCK_EDGE_S + (j - PIPELINE_PHASES + 1) * PHASE_S + DECISION_DELAY_S
+            decision_points += [(edge, pattern.decisions[j - 1]), (edge + DECISION_EDGE_S, pattern.decisions[j])]
+    input_points = [(0.0, pattern.inputs[0])]
+    for j in range(1, len(pattern.inputs)):
+        if pattern.inputs[j] != pattern.inputs[j - 1]:
+            edge = FIRST_PHASE_S + (j - 0.5) * PHASE_S
+            input_points += [(edge, pattern.inputs[j - 1]), (edge + INPUT_EDGE_S, pattern.inputs[j])]
+    return {
+        "DECISION_D": pwl_text([(t, high if v > 0 else low) for t, v in decision_points]),
+        "DECISION_DB": pwl_text([(t, low if v > 0 else high) for t, v in decision_points]),
+        "INPUT_P": pwl_text([(t, f"{INPUT_COMMON_V + x / 2:.4f}") for t, x in input_points]),
+        "INPUT_N": pwl_text([(t, f"{INPUT_COMMON_V - x / 2:.4f}") for t, x in input_points]),
+        "RELEASE": f"{RELEASE_S * 1e9:.3f}n",
+        "RELEASE_END": f"{(RELEASE_S + RELEASE_EDGE_S) * 1e9:.3f}n",
+        "STOP": f"{(FIRST_PHASE_S + len(pattern.decisions) * PHASE_S) * 1e9:.3f}n",
+    }
+
+
 @dataclass
 class Use:
     start: float
@@ -349,7 +444,11 @@ class Use:
     decision: int
     reset: str
     sampled: float
+    opening: float = math.nan
+    ending: float = math.nan
     other: int = 0
+    other_state: float = math.nan
+    earlier: tuple = ()
 
 
 PATHS = {
@@ -357,13 +456,15 @@ PATHS = {
     "b": {"main": "v(p2)", "advanced": "v(p2a)", "plus": "v(r1b_p)", "minus": "v(r1b_n)", "reset": "v(rstb)"},
 }
 READ_BEFORE_EDGE_S = 2e-9
+READ_AFTER_EDGE_S = 5e-9
 WARM_UP_S = 150e-9
 FULL_RESET_S = 35e-9
 
 
 def path_uses(waves, path):
-    """Every delivery of one path: its end-of-phase state, its decision, and whether its Ci
-    was reset in the idle phase before ('full', 'partial' or 'free')."""
+    """Every delivery of one path: its end-of-phase state, its decision, whether its Ci was
+    reset in the idle phase before ('full', 'partial' or 'free'), and the input as its
+    sampling phase began, as it was sampled and at the end of the delivery."""
     names = PATHS[path]
     time = column(waves, "time")
     output = column(waves, "v(u1p)") - column(waves, "v(u1n)")
@@ -393,6 +494,7 @@ def path_uses(waves, path):
             raise BlockError(f"path {path}: no DAC decision in the phase at {start * 1e9:.1f} ns")
         if previous_end is None:
             kind = "partial"
+            opening = math.nan
         else:
             idle = (time > previous_end) & (time < start)
             high = reset[idle] > 0.9 * supply
@@ -403,63 +505,208 @@ def path_uses(waves, path):
                 kind = "full"
             else:
                 kind = "partial"
+            opening = float(np.interp(previous_end + READ_AFTER_EDGE_S, time, source))
         uses.append(Use(start, end, float(np.interp(end - READ_BEFORE_EDGE_S, time, output)),
-                        float(np.interp(start - 5e-9, time, output)), decision, kind,
-                        float(np.interp(start - 5e-9, time, source))))
+                        float(np.interp(start - READ_AFTER_EDGE_S, time, output)), decision, kind,
+                        float(np.interp(start - READ_AFTER_EDGE_S, time, source)), opening,
+                        float(np.interp(end - READ_BEFORE_EDGE_S, time, source))))
         previous_end = end
     return uses
 
 
 def mark_other(uses, others):
-    """Gives each use the decision of the other path's latest use before it."""
+    """Gives each use the decision and the state of the other path's latest use before it."""
     for use in uses:
         earlier = [other for other in others if other.end < use.start]
         use.other = earlier[-1].decision if earlier else 0
+        use.other_state = earlier[-1].state if earlier else math.nan
+
+
+def mark_earlier(*paths):
+    """Gives each use the end-of-phase states of every earlier use of either path, latest first."""
+    ordered = sorted((use for uses in paths for use in uses), key=lambda use: use.start)
+    for index, use in enumerate(ordered):
+        use.earlier = tuple(other.state for other in reversed(ordered[:index]))
+
+
+def check_pattern(uses, pattern, tolerance_v=5e-3):
+    """The decisions on the DAC lines and the sampled inputs must be the pattern's."""
+    for use in uses:
+        j = int(round((use.start - FIRST_PHASE_S) / PHASE_S))
+        if use.end < RELEASE_S or not 0 <= j < len(pattern.decisions):
+            continue
+        if use.decision != pattern.decisions[j] or abs(use.sampled - pattern.inputs[j]) > tolerance_v:
+            raise BlockError(f"phase at {use.start * 1e9:.1f} ns: decision {use.decision} and input "
+                             f"{use.sampled:.4f} V, the pattern has {pattern.decisions[j]} and "
+                             f"{pattern.inputs[j]:.4f} V")
+
+
+# terms of a path's state, in the order of the design matrix
+TERMS = ("leak", "k1", "dac", "other", "prior", "turn", "offset", "ahead", "behind", "carry", "drift")
+MIN_FIT_USES = 30
+MIN_CASES = 5
+CONDITION_LIMIT = 1e3
+# outputs of the third and earlier phases before a use reach it through a slow node (about
+# ten phases at tt), taken as a one-pole average whose pole the fit picks from this grid
+DRIFT_POLES = tuple(np.round(np.arange(0.70, 0.985, 0.01), 2))
+DRIFT_SKIP = 2
 
 
 @dataclass
 class PathFit:
-    leak: float
-    k1: float
-    crosstalk_v: float
-    offset_reset_v: float
-    offset_free_v: float
+    values: dict
+    errors: dict
+    covariance: np.ndarray
     rms_v: float
     rows: int
+    condition: float
+    pole: float
 
 
-def fit_path(uses, full_scale=FULL_SCALE_V, warm_up=WARM_UP_S):
-    """k1 per path is read from its end-of-phase states with constant input: each use adds
-    k1 (x - v VFS) to minus the path's previous state, or to zero after a full reset, and
-    the sum is scaled by the leak. A term in (v_other - v), v_other being the decision of the
-    other path's latest use, takes up the other path's sampling step coupled into this
-    path's delivery; it is zero with constant decisions. The reset and free-running uses
-    carry their own offsets."""
+def drift_input(use, pole):
+    """One-pole average of the outputs of the third and earlier phases before a use."""
+    states = np.array(use.earlier[DRIFT_SKIP:])
+    return float((1 - pole) * np.sum(states * pole ** np.arange(len(states))))
+
+
+def design(uses, pole, full_scale=FULL_SCALE_V, warm_up=FIT_FROM_S):
+    """Rows of every free-running use after warm-up, and their end-of-phase states."""
     rows = []
-    for k in range(1, len(uses)):
-        use = uses[k]
-        if use.end < warm_up or use.reset == "partial" or not use.other or not use.decision:
+    states = []
+    for previous, use in zip(uses, uses[1:]):
+        if use.end < warm_up or use.reset != "free" or not (use.decision and previous.decision and use.other):
             continue
-        free = use.reset == "free"
-        rows.append((-uses[k - 1].state if free else 0.0, use.sampled - use.decision * full_scale,
-                     use.other - use.decision, 0.0 if free else 1.0, 1.0 if free else 0.0, use.state))
-    if not rows:
-        raise BlockError("no use of the path to fit")
-    matrix = np.array([row[:5] for row in rows])
-    state = np.array([row[5] for row in rows])
-    full = matrix[:, 3] == 1
-    if len(set(matrix[full, 1])) < 2 or np.count_nonzero(~full) < 2 or not np.any(matrix[:, 2]) \
-            or len(rows) < 6:
-        raise BlockError(f"{len(rows)} uses ({np.count_nonzero(full)} after a full reset, "
-                         f"{len(set(matrix[full, 1]))} drive levels among them, "
-                         f"{np.count_nonzero(~full)} free-running, "
-                         f"{np.count_nonzero(matrix[:, 2])} after a decision change); "
-                         "at least 6 with two levels after reset, two free-running and one change")
+        if not all(map(math.isfinite, (use.opening, use.ending, use.other_state))):
+            continue
+        rows.append((-previous.state, use.sampled, -full_scale * use.decision, full_scale * use.other,
+                     full_scale * previous.decision, full_scale * use.decision * previous.decision, 1.0,
+                     use.ending, use.opening, use.other_state, drift_input(use, pole)))
+        states.append(use.state)
+    return np.array(rows).reshape(-1, len(TERMS)), np.array(states)
+
+
+def fit_path(uses, pole, full_scale=FULL_SCALE_V, warm_up=FIT_FROM_S):
+    """A path's end-of-phase state against what its charge was found to depend on, from its
+    free-running uses:
+
+        u[n] = (1 - carry) leak (-u[n-2] + charge) + carry u[n-1]
+        charge = k1 x[n] - dac VFS v + VFS (other v_other + prior v_prior + turn v v_prior)
+                 + ahead x[n+1] + behind x[n-1] + drift h + offset
+
+    v is the path's decision, v_prior its decision in its previous use and v_other the
+    decision of the other path's latest use. x[n] is the input the path sampled, x[n+1] the
+    input at the end of the delivery and x[n-1] the input as the path's sampling began.
+    u[n-1] is the other path's latest state and h the one-pole average of the outputs
+    before it. {1, v, v_prior, v v_prior} spans every function of the path's two
+    decisions, so the fit needs changes in both directions, and uses where v_other differs
+    from v_prior to tell the other path from the path's own history. Standard errors come
+    from the residual and the design matrix, propagated to the terms."""
+    matrix, state = design(uses, pole, full_scale, warm_up)
+    count = len(state)
+    if count < MIN_FIT_USES:
+        raise BlockError(f"{count} free-running uses to fit, at least {MIN_FIT_USES} needed")
+    decision = -matrix[:, 2] / full_scale
+    prior = matrix[:, 4] / full_scale
+    other = matrix[:, 3] / full_scale
+    up = np.count_nonzero((prior < 0) & (decision > 0))
+    down = np.count_nonzero((prior > 0) & (decision < 0))
+    if min(up, down) < MIN_CASES:
+        raise BlockError(f"{up} changes up and {down} changes down among {count} uses, "
+                         f"at least {MIN_CASES} of each needed")
+    differ = np.count_nonzero(other != prior)
+    if min(differ, count - differ) < MIN_CASES:
+        raise BlockError(f"the other path's latest decision differs from the path's previous one "
+                         f"in {differ} of {count} uses, and at least {MIN_CASES} of each kind are needed")
+    scaled = matrix / np.linalg.norm(matrix, axis=0)
+    rank = np.linalg.matrix_rank(scaled)
+    condition = float(np.linalg.cond(scaled))
+    if rank < len(TERMS) or condition > CONDITION_LIMIT:
+        raise BlockError(f"design matrix of rank {rank} of {len(TERMS)}, condition {condition:.3g}: "
+                         "the pattern does not tell the terms apart")
+
     solution, *_ = np.linalg.lstsq(matrix, state, rcond=None)
-    leak, gain, crosstalk, offset_reset, offset_free = solution
     residual = state - matrix @ solution
-    return PathFit(float(leak), float(gain / leak), float(crosstalk / leak), float(offset_reset / leak),
-                   float(offset_free / leak), float(np.sqrt(np.mean(residual ** 2))), len(rows))
+    variance = float(residual @ residual) / (count - len(TERMS))
+    covariance = variance * np.linalg.inv(matrix.T @ matrix)
+
+    # the charge terms are the coefficients over the leak's; the carry stands alone
+    kept, carry = solution[0], solution[TERMS.index("carry")]
+    values = solution / kept
+    jacobian = np.diag(np.full(len(TERMS), 1 / kept))
+    jacobian[:, 0] = -solution / kept ** 2
+    values[0] = kept / (1 - carry)
+    jacobian[0] = 0.0
+    jacobian[0, 0] = 1 / (1 - carry)
+    jacobian[0, TERMS.index("carry")] = kept / (1 - carry) ** 2
+    values[TERMS.index("carry")] = carry
+    jacobian[TERMS.index("carry")] = 0.0
+    jacobian[TERMS.index("carry"), TERMS.index("carry")] = 1.0
+    derived = jacobian @ covariance @ jacobian.T
+    errors = np.sqrt(np.diag(derived))
+    return PathFit(dict(zip(TERMS, map(float, values))), dict(zip(TERMS, map(float, errors))), derived,
+                   float(np.sqrt(np.mean(residual ** 2))), count, condition, float(pole))
+
+
+def fit_paths(uses, warm_up=FIT_FROM_S):
+    """Both paths' fits at the drift pole that leaves the least residual in the two."""
+    best = None
+    for pole in DRIFT_POLES:
+        fits = {path: fit_path(path_list, pole, warm_up=warm_up) for path, path_list in uses.items()}
+        total = sum(fit.rms_v ** 2 * fit.rows for fit in fits.values())
+        if best is None or total < best[0]:
+            best = (total, fits)
+    return best[1]
+
+
+# terms that act like a DAC weight at one lag, each with its sign in the charge once the
+# loop has made VFS v equal to x in band: the input at the end of the delivery (lag -1),
+# the DAC weight beyond the input weight, since the part they share multiplies x - v
+# (lag 0), the input as sampling began and the other path's decision (lag 1), and the
+# path's previous decision (lag 2); the direction term, a product of two decisions, has no
+# lag of its own
+STEP_TERMS = (("ahead", -1, 1), ("dac", 0, -1), ("behind", 1, 1), ("other", 1, 1), ("prior", 2, 1),
+              ("turn", None, 1))
+
+
+def step_fractions(fit):
+    """Each STEP_TERMS term in fractions of the path's DAC step (its DAC weight times VFS a
+    unit of decision), with their covariance."""
+    index = {name: TERMS.index(name) for name in TERMS}
+    dac = fit.values["dac"]
+    values = []
+    gradient = np.zeros((len(STEP_TERMS), len(TERMS)))
+    for row, (name, _, _) in enumerate(STEP_TERMS):
+        if name == "dac":
+            values.append(1 - fit.values["k1"] / dac)
+            gradient[row, index["k1"]] = -1 / dac
+            gradient[row, index["dac"]] = fit.values["k1"] / dac ** 2
+        else:
+            values.append(fit.values[name] / dac)
+            gradient[row, index[name]] = 1 / dac
+            gradient[row, index["dac"]] = -fit.values[name] / dac ** 2
+    return np.array(values), gradient @ fit.covariance @ gradient.T
+
+
+def alternating_step(a, b):
+    """Magnitude of the path-alternating part of the DAC weight at 5 MHz, in fractions of a
+    DAC step, and its standard error: the sum over lags k of half each lagged term's path
+    difference times exp(-j k pi/2)."""
+    (values_a, covariance_a), (values_b, covariance_b) = a, b
+    lagged = [row for row, (_, lag, _) in enumerate(STEP_TERMS) if lag is not None]
+    weights = np.array([0.5 * sign * np.exp(-1j * lag * np.pi / 2)
+                        for _, lag, sign in (STEP_TERMS[row] for row in lagged)])
+    difference = (values_a - values_b)[lagged]
+    covariance = (covariance_a + covariance_b)[np.ix_(lagged, lagged)]
+    total = complex(weights @ difference)
+    parts = np.vstack([weights.real, weights.imag])
+    part_covariance = parts @ covariance @ parts.T
+    magnitude = abs(total)
+    if magnitude > 0:
+        direction = np.array([total.real, total.imag]) / magnitude
+        error = math.sqrt(float(direction @ part_covariance @ direction))
+    else:
+        error = math.sqrt(float(np.trace(part_covariance)) / 2)
+    return magnitude, error
 
 
 def settling_fraction(time, output, start, end, before, tail=0.4, guard=1e-9):
@@ -492,42 +739,80 @@ def settling_fraction(time, output, start, end, before, tail=0.4, guard=1e-9):
     return abs(remaining) / abs(step), tau
 
 
-def transfer_figures(waves):
+def transfer_figures(waves, pattern=None, warm_up=FIT_FROM_S):
     uses = {path: path_uses(waves, path) for path in ("a", "b")}
     mark_other(uses["a"], uses["b"])
     mark_other(uses["b"], uses["a"])
+    mark_earlier(uses["a"], uses["b"])
+    if pattern is not None:
+        for path in ("a", "b"):
+            check_pattern(uses[path], pattern)
     time = column(waves, "time")
     output = column(waves, "v(u1p)") - column(waves, "v(u1n)")
-    fits = {}
+
+    # each path's terms
+    fits = fit_paths(uses, warm_up)
+    results = {}
+    steps = {}
+    for path, fit in fits.items():
+        values, errors = fit.values, fit.errors
+        if not 0.1 < values["k1"] < 0.5 or not 0.1 < values["dac"] < 0.5 or not 0.9 < values["leak"] < 1.02 \
+                or fit.rms_v > 2e-3:
+            raise BlockError(f"path {path}: fit out of range (k1 {values['k1']:.4f}, DAC weight "
+                             f"{values['dac']:.4f}, leak {values['leak']:.5f}, rms {fit.rms_v * 1e3:.3f} mV)")
+        steps[path] = step_fractions(fit)
+        step_values, step_covariance = steps[path]
+        for name, label in (("leak", "leak1"), ("k1", "k1"), ("dac", "k1_dac"), ("carry", "carry1"),
+                            ("drift", "drift1")):
+            results[f"{label}_{path}"] = values[name]
+            results[f"{label}_{path}_se"] = errors[name]
+        for row, (name, _, _) in enumerate(STEP_TERMS):
+            results[f"{name}1_{path}_pct"] = 100 * step_values[row]
+            results[f"{name}1_{path}_se_pct"] = 100 * math.sqrt(step_covariance[row, row])
+        # offset at the input, through the path's input weight
+        gradient = np.zeros(len(TERMS))
+        gradient[TERMS.index("offset")] = 1 / values["k1"]
+        gradient[TERMS.index("k1")] = -values["offset"] / values["k1"] ** 2
+        results[f"offset1_{path}_mv"] = 1e3 * values["offset"] / values["k1"]
+        results[f"offset1_{path}_se_mv"] = 1e3 * math.sqrt(gradient @ fit.covariance @ gradient)
+        results[f"fit1_rms_{path}_mv"] = 1e3 * fit.rms_v
+        results[f"fit1_uses_{path}"] = fit.rows
+
+    # path differences
+    a, b = fits["a"], fits["b"]
+    ratio = a.values["k1"] / b.values["k1"]
+    results["k1_path_diff"] = ratio - 1
+    results["k1_path_diff_se"] = ratio * math.hypot(a.errors["k1"] / a.values["k1"], b.errors["k1"] / b.values["k1"])
+    for row, (name, _, _) in enumerate(STEP_TERMS):
+        results[f"{name}1_diff_pct"] = 100 * (steps["a"][0][row] - steps["b"][0][row])
+        results[f"{name}1_diff_se_pct"] = 100 * math.sqrt(steps["a"][1][row, row] + steps["b"][1][row, row])
+    magnitude, error = alternating_step(steps["a"], steps["b"])
+    results["coupling_image_pct"] = 100 * magnitude
+    results["coupling_se_pct"] = 100 * error
+    results["coupling_bound_pct"] = 100 * (magnitude + 2 * error)
+    results["leak1"] = 0.5 * (a.values["leak"] + b.values["leak"])
+    results["drift1_pole"] = a.pole
+    results["fit1_rms_mv"] = 1e3 * max(a.rms_v, b.rms_v)
+    results["fit1_uses"] = min(a.rows, b.rows)
+    results["fit1_condition"] = max(a.condition, b.condition)
+
+    # settling of every large step with a steady input; where the input moves in the
+    # middle of a phase its coupling drifts the output, which would read as a slow tail
     worst = (0.0, 0.0)
+    steady = 0
     for path in ("a", "b"):
-        fit = fit_path(uses[path])
-        if not 0.1 < fit.k1 < 0.5 or not 0.9 < fit.leak < 1.02 or fit.rms_v > 2e-3:
-            raise BlockError(f"path {path}: fit out of range (k1 {fit.k1:.4f}, leak {fit.leak:.5f}, "
-                             f"rms {fit.rms_v * 1e3:.3f} mV)")
-        fits[path] = fit
         for use in uses[path]:
-            if use.end > WARM_UP_S and abs(use.state - use.before) > 0.05:
+            if use.end > WARM_UP_S and abs(use.state - use.before) > 0.05 and abs(use.ending - use.sampled) < 1e-3:
                 fraction, tau = settling_fraction(time, output, use.start, use.end, use.before)
+                steady += 1
                 if fraction >= worst[0]:
                     worst = (fraction, tau)
-    a, b = fits["a"], fits["b"]
-    return {
-        "k1_a": a.k1,
-        "k1_b": b.k1,
-        "k1_path_diff": a.k1 / b.k1 - 1,
-        "leak1": 0.5 * (a.leak + b.leak),
-        "leak1_a": a.leak,
-        "leak1_b": b.leak,
-        "crosstalk1_a": a.crosstalk_v / (a.k1 * FULL_SCALE_V),
-        "crosstalk1_b": b.crosstalk_v / (b.k1 * FULL_SCALE_V),
-        "offset1_a_mv": 1e3 * a.offset_free_v / a.k1,
-        "offset1_b_mv": 1e3 * b.offset_free_v / b.k1,
-        "fit1_rms_mv": 1e3 * max(a.rms_v, b.rms_v),
-        "fit1_uses": min(a.rows, b.rows),
-        "settle1": float(worst[0]),
-        "settle1_tau_ns": 1e9 * float(worst[1]),
-    }
+    if not steady:
+        raise BlockError("no large step with a steady input to read the settling from")
+    results["settle1"] = float(worst[0])
+    results["settle1_tau_ns"] = 1e9 * float(worst[1])
+    results["settle1_steps"] = steady
+    return {name: float(value) for name, value in results.items()}
 
 
 # comparator
@@ -673,8 +958,10 @@ class Corner:
         return {name: values[name] for name in ("ota1_gain_db", "ota2_gain_db", "beta1", "beta2")}
 
     def transfer(self):
-        self.run("transfer", self.deck("res1_transfer.sp", "res1_transfer.sp"), TIMEOUT_S["transfer"])
-        return transfer_figures(read_waves(self.folder / "res1_transfer.txt"))
+        pattern = transfer_pattern()
+        deck = self.deck("res1_transfer.sp", "res1_transfer.sp", **transfer_tokens(pattern))
+        self.run("transfer", deck, TIMEOUT_S["transfer"])
+        return transfer_figures(read_waves(self.folder / "res1_transfer.txt"), pattern)
 
     def caps(self):
         samples = []

@@ -26,11 +26,25 @@ F_IMAGE = FS / 2 - F_TEST
 PEAK_SEARCH_DBFS = tuple(range(-12, 0))
 IMAGE_DBFS = -6.0
 RUN_TIMEOUT_S = 120
+# plusargs given once a path, as NAME_a and NAME_b
+PAIRED = ("k1", "dac1", "ahead1", "behind1", "other1", "prior1", "turn1", "offset1", "carry1", "drift1",
+          "c1", "a2")
+# res1's terms beyond k1 that the transfer run fits
+COUPLING = ("dac1", "ahead1", "behind1", "other1", "prior1", "turn1", "offset1", "carry1", "drift1")
 
 # plusargs of the model and their nominal values
 NOMINAL = {
     "vfs_v": 0.8,
     "k1_a": 0.25, "k1_b": 0.25,
+    "dac1_a": 0.0, "dac1_b": 0.0,
+    "ahead1_a": 0.0, "ahead1_b": 0.0,
+    "behind1_a": 0.0, "behind1_b": 0.0,
+    "other1_a": 0.0, "other1_b": 0.0,
+    "prior1_a": 0.0, "prior1_b": 0.0,
+    "turn1_a": 0.0, "turn1_b": 0.0,
+    "offset1_a": 0.0, "offset1_b": 0.0,
+    "carry1_a": 0.0, "carry1_b": 0.0,
+    "drift1_a": 0.0, "drift1_b": 0.0, "drift_pole1": 0.9,
     "c1_a": 0.6, "c1_b": 0.6,
     "a2_a": 0.4, "a2_b": 0.4,
     "leak1": 1.0, "leak2": 1.0,
@@ -59,7 +73,9 @@ def compile_model(folder):
 
 def run(vvp, parameters, phases, out_path):
     """One run; returns (edge times in s, decisions as +-1, peak |u1|, peak |w2|)."""
-    arguments = [f"+{name}={value!r}" if isinstance(value, float) else f"+{name}={value}"
+    # numpy scalars are written as plain numbers: repr(np.float64(x)) reads "np.float64(x)",
+    # which the model's %f would take as zero
+    arguments = [f"+{name}={float(value)!r}" if isinstance(value, (float, np.floating)) else f"+{name}={value}"
                  for name, value in parameters.items()]
     command = ["vvp", "-n", str(vvp), f"+out={out_path}", f"+phases={phases}",
                f"+reset_phases={RESET_PHASES}"] + arguments
@@ -108,12 +124,24 @@ def sndr_at(vvp, parameters, amplitude_dbfs, folder, frequency=F_TEST):
 
 
 def matched(parameters):
-    """Both paths with their mean ratios and no sampling skew."""
+    """Both paths with the mean of every per-path term and no sampling skew."""
     values = dict(parameters)
-    for name in ("k1", "c1", "a2"):
-        mean = (values[f"{name}_a"] + values[f"{name}_b"]) / 2
-        values[f"{name}_a"] = values[f"{name}_b"] = mean
+    for name in PAIRED:
+        if f"{name}_a" in values and f"{name}_b" in values:
+            mean = (values[f"{name}_a"] + values[f"{name}_b"]) / 2
+            values[f"{name}_a"] = values[f"{name}_b"] = mean
     values["skew_s"] = 0.0
+    return values
+
+
+def coupling_only(parameters):
+    """Matched paths with res1's fitted terms of each path put back."""
+    values = matched(parameters)
+    for name in COUPLING:
+        for path in "ab":
+            key = f"{name}_{path}"
+            if key in parameters:
+                values[key] = parameters[key]
     return values
 
 
@@ -131,13 +159,19 @@ def image_dbc(vvp, parameters, folder, amplitude_dbfs=IMAGE_DBFS):
 
 
 def with_mismatch(parameters, k1_difference, skew_s):
-    """Paths split by a relative k1 difference (a over b minus 1) and a sampling skew."""
+    """A relative k1 difference (a over b minus 1) added to what the paths hold, and a
+    sampling skew."""
     values = dict(parameters)
-    mean = (values["k1_a"] + values["k1_b"]) / 2
-    values["k1_a"] = mean * (1 + k1_difference / 2)
-    values["k1_b"] = mean * (1 - k1_difference / 2)
+    values["k1_a"] = values["k1_a"] * (1 + k1_difference / 2)
+    values["k1_b"] = values["k1_b"] * (1 - k1_difference / 2)
     values["skew_s"] = skew_s
     return values
+
+
+def image_either_sign(vvp, parameters, k1_difference, skew_s, folder):
+    """The larger image of the k1 difference added in either sign, with the skew."""
+    return max(image_dbc(vvp, with_mismatch(parameters, sign * k1_difference, skew_s), folder)
+               for sign in (1, -1))
 
 
 def leak_factor(gain_db, beta):
@@ -146,5 +180,5 @@ def leak_factor(gain_db, beta):
 
 
 __all__ = ["compile_model", "run", "settled_record", "sndr_at", "sndr_peak", "image_dbc",
-           "with_mismatch", "leak_factor", "matched", "NOMINAL", "F_TEST", "F_IMAGE", "F_CARRIER",
-           "ModelError"]
+           "with_mismatch", "image_either_sign", "leak_factor", "matched", "coupling_only", "NOMINAL",
+           "PAIRED", "COUPLING", "F_TEST", "F_IMAGE", "F_CARRIER", "ModelError"]

@@ -5,7 +5,8 @@
 
 The agreement run gives the model the capacitor ratios, reference levels and
 sampling skew of the transistor run, and leaves the resonators' leak, the
-noise and the comparator's offset and hysteresis nominal. This runs the -6 dBFS
+noise, the comparator's offset and hysteresis and res1's coupling terms from
+its transfer run nominal. This runs the -6 dBFS
 5 MHz carrier on the model with each of those at every corner's block figure
 (RUNS/CORNER/model_plusargs.json from the model bench) and prints the change of
 the 5 MHz component. Long records (8192 decisions, eight carrier phases) are
@@ -34,6 +35,7 @@ NOMINAL_NAMES = {
     "leak": ("leak1", "leak2"),
     "noise": ("noise_v",),
     "comparator": ("offset_v", "hysteresis_v"),
+    "coupling": tuple(f"{name}_{path}" for name in model_run.COUPLING for path in "ab") + ("drift_pole1",),
 }
 
 
@@ -64,6 +66,9 @@ def main(argv=None):
         if not path.exists():
             raise SystemExit(f"sensitivity: no {path}")
         measured = json.loads(path.read_text())
+        missing = [name for names in NOMINAL_NAMES.values() for name in names if name not in measured]
+        if missing:
+            raise SystemExit(f"sensitivity: {path} has no {missing[0]}; rerun the model bench")
         base = model_run.matched(dict(model_run.NOMINAL, k1_a=measured["k1_a"],
                                       k1_b=measured["k1_b"]))
         reference = tone_db(vvp, base, work)
@@ -83,11 +88,11 @@ def main(argv=None):
              "model, 8192 decisions a run, mean over eight carrier phases, with the corner's "
              "k1 and each group of parameters taken from that corner's model bench run.", "",
              "| corner | tone, nominal (dB) | leak (dB) | noise (dB) | comparator (dB) | "
-             "all three (dB) |", "|---|---|---|---|---|---|"]
+             "res1 coupling (dB) | all four (dB) |", "|---|---|---|---|---|---|---|"]
     for corner, reference, changes in rows:
         lines.append(f"| {corner} | {reference:.4f} | {changes['leak']:+.4f} | "
                      f"{changes['noise']:+.4f} | {changes['comparator']:+.4f} | "
-                     f"{changes['all']:+.4f} |")
+                     f"{changes['coupling']:+.4f} | {changes['all']:+.4f} |")
     verdict = "within" if worst < LIMIT_DB else "NOT within"
     over = sorted({group for _, _, changes in rows for group, value in changes.items()
                    if group != "all" and abs(value) >= LIMIT_DB})

@@ -114,22 +114,22 @@ def sweep_image(corners, work, out, command):
              "over the Kaiser main lobe against the fitted tone.", ""]
     curves = {}
     for corner, (parameters, figures) in corners.items():
+        # the parameters hold each path's fitted terms; mismatch is added in the worse sign
         sigma = figures["k1_mismatch_sigma"]
         systematic = figures["k1_path_diff"]
-        by_sigma = [model_run.image_dbc(vvp, model_run.with_mismatch(
-            parameters, abs(systematic) + s * sigma, 0.0), work) for s in SIGMAS]
-        by_skew = [model_run.image_dbc(vvp, model_run.with_mismatch(
-            parameters, abs(systematic) + 3 * sigma, ps * 1e-12), work) for ps in SKEWS_PS]
+        by_sigma = [model_run.image_either_sign(vvp, parameters, s * sigma, 0.0, work) for s in SIGMAS]
+        by_skew = [model_run.image_either_sign(vvp, parameters, 3 * sigma, ps * 1e-12, work)
+                   for ps in SKEWS_PS]
         # duty error passes straight to the P1A to P2A spacing
-        by_duty = [model_run.image_dbc(vvp, model_run.with_mismatch(
-            parameters, abs(systematic) + 3 * sigma,
-            figures["clock_skew_ps"] * 1e-12 + pct / 100 * CLK_PERIOD_S), work)
+        by_duty = [model_run.image_either_sign(
+            vvp, parameters, 3 * sigma, figures["clock_skew_ps"] * 1e-12 + pct / 100 * CLK_PERIOD_S, work)
             for pct in DUTY_ERRORS_PCT]
         curves[corner] = (by_sigma, by_skew, by_duty)
         lines += [f"## {corner}", "",
-                  f"Systematic path difference {100 * systematic:.4f}%, mismatch sigma "
+                  f"Fitted k1 path difference {100 * systematic:.4f}%, res1 coupling at 5 MHz "
+                  f"{figures['coupling_image_pct']:.4f}% of a DAC step, mismatch sigma "
                   f"{100 * sigma:.4f}% in k1, clock skew {figures['clock_skew_ps']:.1f} ps.", "",
-                  "| k1 difference (systematic + sigmas) | image (dBc) |", "|---|---|"]
+                  "| k1 mismatch added (sigmas), fitted terms | image (dBc) |", "|---|---|"]
         lines += [f"| {s} | {v:.1f} |" for s, v in zip(SIGMAS, by_sigma)]
         lines += ["", "| skew (ps), three-sigma mismatch | image (dBc) |", "|---|---|"]
         lines += [f"| {p} | {v:.1f} |" for p, v in zip(SKEWS_PS, by_skew)]

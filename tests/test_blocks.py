@@ -58,82 +58,271 @@ def test_crossings_interpolate_both_directions():
 
 # res1 transfer
 
-def synthetic_transfer(k1=(0.25, 0.248), leak=(0.997, 0.995), crosstalk=(0.004, -0.002),
-                       offset_reset=(-1e-3, 0.5e-3), offset_free=(-2e-3, 1e-3), x=0.4,
-                       decisions=(-1, -1, -1, 1, 1, 1, 1, 1, -1, -1, -1, -1, -1, -1, -1, -1, -1, -1),
-                       reset_until=500e-9, tau=1.5e-9):
-    """Phases as clkgen gives them (P1 from 28 ns, P2 from 78 ns, 48 ns long), u1 settling to
-    each path's state as the fitted equations predict."""
-    count = len(decisions)
-    time = np.arange(0, 25e-9 + 50e-9 * count + 10e-9, STEP)
+TERMS_A = {"leak": 0.9995, "k1": 0.2494, "dac": 0.2496, "other": 0.0023, "prior": 0.0001, "turn": 0.00005,
+           "offset": 1e-4, "ahead": -0.0026, "behind": 0.0003, "carry": 0.0002, "drift": -0.006}
+TERMS_B = {"leak": 0.9993, "k1": 0.2496, "dac": 0.2495, "other": 0.0030, "prior": -0.0001, "turn": 0.0,
+           "offset": -1e-4, "ahead": -0.0024, "behind": -0.0005, "carry": 0.0003, "drift": -0.0065}
+POLE = 0.9
+
+
+def ideal_states(pattern, terms, noise_v=0.0, seed=3, pole=POLE, release_phase=None):
+    """End-of-phase outputs of every phase from the fitted equations, with white noise."""
+    rng = np.random.default_rng(seed)
+    decisions, inputs = pattern.decisions, pattern.inputs
+    release = blocks.release_phase() if release_phase is None else release_phase
+    states = np.zeros(len(decisions))
+    for j in range(len(decisions)):
+        values = terms[j % 2]
+        behind = inputs[j - 1] if j else inputs[0]
+        ahead = inputs[j + 1] if j + 1 < len(inputs) else inputs[j]
+        earlier = states[:max(j - 2, 0)][::-1]
+        drift = (1 - pole) * float(np.sum(earlier * pole ** np.arange(len(earlier))))
+        charge = (values["k1"] * inputs[j] - values["dac"] * 0.8 * decisions[j]
+                  + 0.8 * (values["other"] * decisions[j - 1] + values["prior"] * decisions[j - 2]
+                           + values["turn"] * decisions[j] * decisions[j - 2])
+                  + values["ahead"] * ahead + values["behind"] * behind + values["drift"] * drift
+                  + values["offset"])
+        kept = -states[j - 2] if j > release + 1 else 0.0
+        target = values["leak"] * (kept + charge)
+        previous = states[j - 1] if j else 0.0
+        states[j] = target + values["carry"] * (previous - target) + noise_v * rng.standard_normal()
+    return states
+
+
+def synthetic_uses(pattern, terms=(TERMS_A, TERMS_B), noise_v=20e-6, seed=3, pole=POLE):
+    """Uses of both paths as path_uses, mark_other and mark_earlier would leave them."""
+    states = ideal_states(pattern, terms, noise_v, seed, pole)
+    release = blocks.release_phase()
+    uses = {"a": [], "b": []}
+    for j, state in enumerate(states):
+        start = blocks.FIRST_PHASE_S + j * blocks.PHASE_S
+        reset = "free" if j > release + 1 else "full"
+        use = blocks.Use(start, start + 47.6e-9, float(state), float(states[j - 1]) if j else 0.0,
+                         int(pattern.decisions[j]), reset, float(pattern.inputs[j]),
+                         float(pattern.inputs[j - 1]) if j else math.nan,
+                         float(pattern.inputs[j + 1]) if j + 1 < len(states) else float(pattern.inputs[j]))
+        uses["ab"[j % 2]].append(use)
+    blocks.mark_other(uses["a"], uses["b"])
+    blocks.mark_other(uses["b"], uses["a"])
+    blocks.mark_earlier(uses["a"], uses["b"])
+    return uses
+
+
+def synthetic_transfer(pattern, terms=(TERMS_A, TERMS_B), noise_v=20e-6, tau=1.5e-9):
+    """Waveforms of the transfer run: phases as clkgen gives them (phase j from 28 + 50 j ns,
+    47.6 ns long, P1 for even j), RST until RELEASE_S, the input stepping in the middle of
+    each phase and u1 settling to each phase's state."""
+    states = ideal_states(pattern, terms, noise_v)
+    count = len(states)
+    time = np.arange(0, blocks.FIRST_PHASE_S + blocks.PHASE_S * count + 5e-9, STEP)
     waves = {name: np.zeros_like(time) for name in
              ("v(p1)", "v(p2)", "v(p1a)", "v(p2a)", "v(rsta)", "v(rstb)",
               "v(r1a_p)", "v(r1a_n)", "v(r1b_p)", "v(r1b_n)")}
     output = np.zeros_like(time)
-    held = {0: 0.0, 1: 0.0}
+    source = np.full_like(time, pattern.inputs[0])
     previous = 0.0
-    for n in range(count):
-        path = n % 2
-        start = 28e-9 + 50e-9 * n
-        end = start + 47.8e-9
-        suffix = "1" if path == 0 else "2"
-        letter = "a" if path == 0 else "b"
-        waves[f"v(p{suffix})"][(time >= start) & (time < end + 0.5e-9)] = VDD
+    for j, state in enumerate(states):
+        start = blocks.FIRST_PHASE_S + blocks.PHASE_S * j
+        end = start + 47.6e-9
+        suffix, letter = ("1", "a") if j % 2 == 0 else ("2", "b")
+        waves[f"v(p{suffix})"][(time >= start) & (time < end + 0.4e-9)] = VDD
         waves[f"v(p{suffix}a)"][(time >= start) & (time < end)] = VDD
-        waves[f"v(r1{letter}_{'p' if decisions[n] > 0 else 'n'})"][(time >= start) & (time < end)] = VDD
+        waves[f"v(r1{letter}_{'p' if pattern.decisions[j] > 0 else 'n'})"][(time >= start) & (time < end)] = VDD
         # this path's reset runs in the other path's phases while RST is high
-        idle = (time >= start + 50e-9) & (time < start + 50e-9 + 47.8e-9) & (time < reset_until)
+        idle = (time >= start + blocks.PHASE_S) & (time < end + blocks.PHASE_S) & (time < blocks.RELEASE_S)
         waves[f"v(rst{letter})"][idle] = VDD
-        cleared = n < 2 or start - 50e-9 + 47.8e-9 <= reset_until
-        drive = x - decisions[n] * blocks.FULL_SCALE_V
-        other = decisions[n - 1] if n else decisions[n]
-        if cleared:
-            state = leak[path] * (k1[path] * drive + crosstalk[path] * (other - decisions[n])
-                                  + offset_reset[path])
-        else:
-            state = leak[path] * (-held[path] + k1[path] * drive
-                                  + crosstalk[path] * (other - decisions[n]) + offset_free[path])
-        held[path] = state
-        inside = (time >= start) & (time < start + 50e-9)
+        source[time >= start - blocks.PHASE_S / 2] = pattern.inputs[j]
+        inside = (time >= start) & (time < start + blocks.PHASE_S)
         output[inside] = state + (previous - state) * np.exp(-(time[inside] - start) / tau)
+        output[time >= start + blocks.PHASE_S] = state
         previous = state
-        output[time >= start + 50e-9] = state
     waves["time"] = time
     waves["v(u1p)"] = 0.9 + output / 2
     waves["v(u1n)"] = 0.9 - output / 2
-    waves["v(inp)"] = np.full_like(time, 0.9 + x / 2)
-    waves["v(inn)"] = np.full_like(time, 0.9 - x / 2)
+    waves["v(inp)"] = 0.9 + source / 2
+    waves["v(inn)"] = 0.9 - source / 2
     return waves
 
 
-def test_path_uses_classify_resets_and_decisions():
-    uses = blocks.path_uses(synthetic_transfer(), "a")
-    assert [use.decision for use in uses[:5]] == [-1, -1, 1, 1, -1]
-    kinds = [use.reset for use in uses]
-    assert kinds[0] == "partial"
-    assert kinds[1] == "full"
-    assert kinds[-1] == "free"
-    assert uses[2].sampled == pytest.approx(0.4)
+def paired_pattern(pattern):
+    """The pattern with decisions in pairs, so the other path's latest decision always
+    equals the path's own previous one."""
+    decisions = pattern.decisions.copy()
+    decisions[1::2] = decisions[0:-1:2]
+    return blocks.Pattern(decisions, pattern.inputs, pattern.states)
 
 
-def test_fit_recovers_known_path_parameters():
-    waves = synthetic_transfer()
-    figures = blocks.transfer_figures(waves)
-    assert figures["k1_a"] == pytest.approx(0.25, rel=1e-4)
-    assert figures["k1_b"] == pytest.approx(0.248, rel=1e-4)
-    assert figures["k1_path_diff"] == pytest.approx(0.25 / 0.248 - 1, abs=1e-5)
-    assert figures["leak1_a"] == pytest.approx(0.997, abs=1e-4)
-    assert figures["leak1_b"] == pytest.approx(0.995, abs=1e-4)
-    assert figures["crosstalk1_a"] == pytest.approx(0.004 / (0.25 * 0.8), rel=1e-3)
-    assert figures["crosstalk1_b"] == pytest.approx(-0.002 / (0.248 * 0.8), rel=1e-3)
-    assert figures["offset1_a_mv"] == pytest.approx(-2 / 0.25, rel=1e-3)
-    assert figures["fit1_rms_mv"] < 1e-3
+def test_pattern_is_bounded_and_tells_the_terms_apart():
+    pattern = blocks.transfer_pattern()
+    assert np.max(np.abs(pattern.states)) <= blocks.STATE_BOUND_V + 1e-9
+    assert np.array_equal(pattern.decisions, blocks.transfer_pattern().decisions)
+    assert set(pattern.inputs) == set(blocks.INPUT_LEVELS_V)
+    for path in (0, 1):
+        matrix, _ = blocks.design(synthetic_uses(pattern)["ab"[path]], POLE)
+        decision, prior, other = -matrix[:, 2] / 0.8, matrix[:, 4] / 0.8, matrix[:, 3] / 0.8
+        assert len(matrix) >= blocks.MIN_FIT_USES
+        assert np.count_nonzero((prior < 0) & (decision > 0)) >= len(matrix) // 6
+        assert np.count_nonzero((prior > 0) & (decision < 0)) >= len(matrix) // 6
+        assert np.count_nonzero(other != prior) >= len(matrix) // 3
 
 
-def test_fit_needs_both_levels_after_reset():
-    waves = synthetic_transfer(decisions=(-1,) * 18)
-    with pytest.raises(BlockError):
-        blocks.transfer_figures(waves)
+def test_tokens_change_d_three_phases_ahead_and_the_input_mid_phase():
+    pattern = blocks.transfer_pattern()
+    tokens = blocks.transfer_tokens(pattern)
+    j = next(j for j in range(3, len(pattern.decisions)) if pattern.decisions[j] != pattern.decisions[j - 1])
+    pairs = tokens["DECISION_D"].replace("\n+", " ").split()
+    edge = float(pairs[2].rstrip("n")) * 1e-9
+    # the strobe that ends phase j - 3 falls on the CLK edge at 25 + 50 (j - 2) ns
+    assert edge == pytest.approx(25e-9 + 50e-9 * (j - 2) + blocks.DECISION_DELAY_S)
+    assert pairs[1] == ("{vddd}" if pattern.decisions[0] > 0 else "0")
+    inputs = tokens["INPUT_P"].replace("\n+", " ").split()
+    k = next(k for k in range(1, len(pattern.inputs)) if pattern.inputs[k] != pattern.inputs[k - 1])
+    assert float(inputs[2].rstrip("n")) * 1e-9 == pytest.approx(28e-9 + 50e-9 * (k - 0.5))
+    assert float(inputs[5]) == pytest.approx(0.9 + pattern.inputs[k] / 2)
+    assert tokens["STOP"] == f"{(28e-9 + 50e-9 * len(pattern.decisions)) * 1e9:.3f}n"
+
+
+def test_fit_recovers_every_term_within_its_standard_error():
+    uses = synthetic_uses(blocks.transfer_pattern())
+    misses = []
+    for path, terms in (("a", TERMS_A), ("b", TERMS_B)):
+        fit = blocks.fit_path(uses[path], POLE)
+        assert fit.rms_v == pytest.approx(20e-6, rel=0.35)
+        for name, value in terms.items():
+            error = abs(fit.values[name] - value) / fit.errors[name]
+            assert error < 3, (path, name, fit.values[name], value, fit.errors[name])
+            misses.append(error > 1)
+    # about a third of the terms miss by more than one standard error
+    assert 0.1 < np.mean(misses) < 0.6
+
+
+def test_standard_errors_follow_the_noise_and_the_count():
+    pattern = blocks.transfer_pattern()
+    base = blocks.fit_path(synthetic_uses(pattern, noise_v=20e-6)["a"], POLE)
+    noisier = blocks.fit_path(synthetic_uses(pattern, noise_v=40e-6)["a"], POLE)
+    longer = blocks.fit_path(synthetic_uses(blocks.transfer_pattern(uses=4 * blocks.TRANSFER_USES),
+                                            noise_v=20e-6)["a"], POLE)
+    for name in ("k1", "dac", "other", "prior", "turn", "ahead", "behind"):
+        assert noisier.errors[name] / base.errors[name] == pytest.approx(2, rel=0.25)
+        assert base.errors[name] / longer.errors[name] == pytest.approx(2, rel=0.35)
+
+
+def test_the_drift_pole_is_found():
+    pattern = blocks.transfer_pattern()
+    for pole in (0.8, 0.93):
+        fits = blocks.fit_paths(synthetic_uses(pattern, noise_v=5e-6, pole=pole))
+        assert fits["a"].pole == pytest.approx(pole)
+        assert fits["b"].values["drift"] == pytest.approx(TERMS_B["drift"], abs=3 * fits["b"].errors["drift"])
+
+
+def test_a_path_difference_is_told_from_a_direction_difference():
+    pattern = blocks.transfer_pattern()
+    row = {name: index for index, (name, _, _) in enumerate(blocks.STEP_TERMS)}
+    dac = TERMS_A["dac"]
+
+    # the paths differ in the other path's decision only
+    path_difference = (dict(TERMS_A, other=0.003, turn=0.0), dict(TERMS_A, other=0.002, turn=0.0))
+    fits = {path: blocks.fit_path(uses, POLE) for path, uses in synthetic_uses(pattern, path_difference).items()}
+    steps = {path: blocks.step_fractions(fit) for path, fit in fits.items()}
+    other = steps["a"][0][row["other"]] - steps["b"][0][row["other"]]
+    assert other == pytest.approx(0.001 / dac, abs=1e-4)
+    for fit in fits.values():
+        assert abs(fit.values["turn"]) < 3 * fit.errors["turn"]
+    magnitude, error = blocks.alternating_step(steps["a"], steps["b"])
+    assert magnitude == pytest.approx(0.0005 / dac, abs=3 * error)
+
+    # both paths take the same direction term
+    direction = (dict(TERMS_A, other=0.0025, turn=0.0005), dict(TERMS_A, other=0.0025, turn=0.0005))
+    fits = {path: blocks.fit_path(uses, POLE) for path, uses in synthetic_uses(pattern, direction).items()}
+    for fit in fits.values():
+        assert fit.values["turn"] == pytest.approx(0.0005, abs=3 * fit.errors["turn"])
+    steps = {path: blocks.step_fractions(fit) for path, fit in fits.items()}
+    other = steps["a"][0][row["other"]] - steps["b"][0][row["other"]]
+    assert abs(other) < 3 * math.sqrt(steps["a"][1][row["other"], row["other"]]
+                                      + steps["b"][1][row["other"], row["other"]])
+    magnitude, error = blocks.alternating_step(steps["a"], steps["b"])
+    assert magnitude < 3 * error
+
+
+def test_alternating_step_sums_the_lags_at_5_mhz():
+    def steps(**values):
+        vector = np.array([values.get(name, 0.0) for name, _, _ in blocks.STEP_TERMS])
+        return vector, np.diag(np.full(len(vector), 1e-8))
+
+    # a lone term: half its difference
+    magnitude, error = blocks.alternating_step(steps(other=0.004), steps())
+    assert magnitude == pytest.approx(0.002)
+    # along the imaginary axis, where the three terms at lags 1 and -1 lie
+    assert error == pytest.approx(0.5 * math.sqrt(3 * 2e-8))
+    # opposite terms at lags 1 and -1 add; at 5 MHz lag 2 is minus lag 0, and the DAC
+    # weight beyond the input weight takes away charge, so equal prior and DAC terms add
+    assert blocks.alternating_step(steps(other=0.002, ahead=-0.002), steps())[0] == pytest.approx(0.002)
+    assert blocks.alternating_step(steps(prior=0.002, dac=0.002), steps())[0] == pytest.approx(0.002)
+    assert blocks.alternating_step(steps(prior=0.002, dac=-0.002), steps())[0] == pytest.approx(0.0)
+    assert blocks.alternating_step(steps(other=0.003), steps(behind=0.003))[0] == pytest.approx(0.0)
+    assert blocks.alternating_step(steps(turn=0.01), steps())[0] == 0.0
+
+
+def test_fit_refuses_too_few_uses():
+    uses = synthetic_uses(blocks.transfer_pattern(uses=20))
+    with pytest.raises(BlockError, match="free-running uses"):
+        blocks.fit_path(uses["a"], POLE)
+
+
+def test_fit_refuses_a_pattern_without_changes_down():
+    pattern = blocks.transfer_pattern()
+    decisions = pattern.decisions.copy()
+    # path A holds -1 for its first half, +1 after, so it changes up once and never down
+    even = np.arange(0, len(decisions), 2)
+    decisions[even] = np.where(even < len(decisions) // 2, -1, 1)
+    uses = synthetic_uses(blocks.Pattern(decisions, pattern.inputs, pattern.states))
+    with pytest.raises(BlockError, match="1 changes up and 0 changes down"):
+        blocks.fit_path(uses["a"], POLE)
+
+
+def test_fit_refuses_other_decisions_tied_to_previous_ones():
+    uses = synthetic_uses(paired_pattern(blocks.transfer_pattern()))
+    with pytest.raises(BlockError, match="differs from the path's previous one in 0 of"):
+        blocks.fit_path(uses["a"], POLE)
+
+
+def test_transfer_figures_from_waveforms():
+    pattern = blocks.transfer_pattern()
+    figures = blocks.transfer_figures(synthetic_transfer(pattern), pattern)
+    assert figures["fit1_uses"] == blocks.TRANSFER_USES
+    assert figures["drift1_pole"] == pytest.approx(POLE)
+    assert figures["k1_a"] == pytest.approx(TERMS_A["k1"], abs=3 * figures["k1_a_se"])
+    assert figures["k1_dac_b"] == pytest.approx(TERMS_B["dac"], abs=3 * figures["k1_dac_b_se"])
+    other_a = TERMS_A["other"] / TERMS_A["dac"] * 100
+    assert figures["other1_a_pct"] == pytest.approx(other_a, abs=3 * figures["other1_a_se_pct"])
+    assert figures["other1_diff_pct"] == pytest.approx(other_a - TERMS_B["other"] / TERMS_B["dac"] * 100,
+                                                       abs=3 * figures["other1_diff_se_pct"])
+    assert figures["offset1_b_mv"] == pytest.approx(-0.1 / TERMS_B["k1"], abs=3 * figures["offset1_b_se_mv"])
+    assert figures["coupling_bound_pct"] == pytest.approx(figures["coupling_image_pct"]
+                                                          + 2 * figures["coupling_se_pct"])
+    assert 0 < figures["settle1"] < 1e-3
+    assert all(isinstance(value, float) for value in figures.values())
+
+
+def test_path_uses_read_the_inputs_around_each_phase():
+    pattern = blocks.transfer_pattern()
+    uses = blocks.path_uses(synthetic_transfer(pattern), "a")
+    assert [use.decision for use in uses] == list(pattern.decisions[::2])
+    assert uses[0].reset == "partial"
+    assert uses[1].reset == "full"
+    assert uses[-1].reset == "free"
+    for k, use in enumerate(uses[1:-1], start=1):
+        assert use.sampled == pytest.approx(pattern.inputs[2 * k])
+        assert use.ending == pytest.approx(pattern.inputs[2 * k + 1])
+        assert use.opening == pytest.approx(pattern.inputs[2 * k - 1])
+
+
+def test_a_decision_off_the_pattern_fails():
+    pattern = blocks.transfer_pattern()
+    waves = synthetic_transfer(pattern)
+    shifted = blocks.Pattern(np.roll(pattern.decisions, 1), pattern.inputs, pattern.states)
+    with pytest.raises(BlockError, match="the pattern has"):
+        blocks.transfer_figures(waves, shifted)
 
 
 def test_settling_fraction_of_a_first_order_step():

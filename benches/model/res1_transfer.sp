@@ -1,4 +1,4 @@
-model res1_transfer: extracted res1 with clkgen and dacdrv, constant input, decisions held between two changes
+model res1_transfer: extracted res1 with clkgen and dacdrv, stepped input, pseudo-random decisions
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/include/supplies.spice
@@ -18,17 +18,17 @@ xgen clk rst p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax
 + strobe rsta rstb vddd 0 clkgen
 xdac d db p1a p2a r1a_p r1a_n r1b_p r1b_n r2a_p r2a_n r2b_p r2b_n vddd 0 dacdrv
 
-* +0.4 V differential input. Decisions v = -1, +1 from 135 ns, -1 from 385 ns: the first
-* change reaches path A first and the second path B first. RST is released at 500 ns, in P2,
-* which leaves path A's last reset partial.
-vinp inpv 0 1.1
-vinn innv 0 0.7
+* The input steps between three levels in the middle of each phase, and the decisions change
+* 1.5 ns after a CLK edge as the comparator's would. Both sequences are made by model/blocks.py
+* (transfer_pattern) when the deck is written. RST is released at $RELEASE, in P2.
+vinp inpv 0 pwl($INPUT_P)
+vinn innv 0 pwl($INPUT_N)
 rinp inpv inp 50
 rinn innv inn 50
-vrst rstv 0 pwl(0 {vddd} 500n {vddd} 500.5n 0)
+vrst rstv 0 pwl(0 {vddd} $RELEASE {vddd} $RELEASE_END 0)
 rrst rstv rst 50
-vd dv 0 pwl(0 0 135n 0 135.2n {vddd} 385n {vddd} 385.2n 0)
-vdb dbv 0 pwl(0 {vddd} 135n {vddd} 135.2n 0 385n 0 385.2n {vddd})
+vd dv 0 pwl($DECISION_D)
+vdb dbv 0 pwl($DECISION_DB)
 rd dv d 1k
 rdb dbv db 1k
 cd d 0 20f
@@ -69,13 +69,13 @@ cwu1p u1p 0 40f
 cwu1n u1n 0 40f
 
 .options klu
-.tran 0.2n 880n 0 0.2n
+.tran 0.2n $STOP 0 0.2n
 
 .control
 set num_threads=1
 save v(p1) v(p2) v(p1a) v(p2a) v(rsta) v(rstb) v(r1a_p) v(r1a_n) v(r1b_p) v(r1b_n) v(inp) v(inn) v(u1p) v(u1n)
 run
-rusage time
+rusage time traniter
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
