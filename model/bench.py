@@ -145,7 +145,7 @@ def main():
     # ngspice has no periodic noise analysis: these are estimates from .noise
     print(f"noise_inband_estimate_dbfs = {measured['noise_inband_ci_dbfs']:.2f}")
     print(f"noise_inband_output_estimate_dbfs = {measured['noise_inband_dbfs']:.2f}")
-    if not math.isfinite(best[1]) or not math.isfinite(image) or not math.isfinite(coupling["image_coupling_dbc"]):
+    if not all(map(math.isfinite, (best[1], image, coupling["image_coupling_dbc"]))):
         return 1
     return 0
 

@@ -37,10 +37,12 @@ PLAN_MISMATCH = 0.0047
 PLAN_DW_UM = 0.15
 UNIT_UM = 7.6
 
-# wall-clock limits of one run, at least three times its CPU at ss_cold
+# wall-clock limits of one run, at least three times its CPU at ss_cold on the slowest
+# host, which runs 8.8 times slower than the one that measured them. The transfer run
+# takes 201,408 iterations and 92 s there (180,397 and 65 s at tt).
 TIMEOUT_S = {
     "ota": 120,
-    "transfer": 1000,
+    "transfer": 2700,
     "noise": 120,
     "caps": 30,
     "comparator_nominal": 120,
@@ -355,8 +357,8 @@ INPUT_COMMON_V = 0.9
 INPUT_EDGE_S = 0.5e-9
 RELEASE_S = 200e-9
 RELEASE_EDGE_S = 0.5e-9
-# the fit takes uses that end after this; the first few after RST fit worse, while a slow
-# node in res1 recovers from the reset
+# the fit takes uses that end after this; the first few after RST fit worse, while the
+# slow node that the drift term stands for recovers from the reset
 FIT_FROM_S = 600e-9
 TRANSFER_USES = 48
 TRANSFER_SEED = 1
@@ -418,7 +420,8 @@ def transfer_tokens(pattern):
     for j in range(PIPELINE_PHASES, len(pattern.decisions)):
         if pattern.decisions[j] != pattern.decisions[j - 1]:
             edge = CLOCK_EDGE_S + (j - PIPELINE_PHASES + 1) * PHASE_S + DECISION_DELAY_S
-            decision_points += [(edge, pattern.decisions[j - 1]), (edge + DECISION_EDGE_S, pattern.decisions[j])]
+            decision_points += [(edge, pattern.decisions[j - 1]),
+                                (edge + DECISION_EDGE_S, pattern.decisions[j])]
     input_points = [(0.0, pattern.inputs[0])]
     for j in range(1, len(pattern.inputs)):
         if pattern.inputs[j] != pattern.inputs[j - 1]:
@@ -782,7 +785,8 @@ def transfer_figures(waves, pattern=None, warm_up=FIT_FROM_S):
     a, b = fits["a"], fits["b"]
     ratio = a.values["k1"] / b.values["k1"]
     results["k1_path_diff"] = ratio - 1
-    results["k1_path_diff_se"] = ratio * math.hypot(a.errors["k1"] / a.values["k1"], b.errors["k1"] / b.values["k1"])
+    results["k1_path_diff_se"] = ratio * math.hypot(a.errors["k1"] / a.values["k1"],
+                                                    b.errors["k1"] / b.values["k1"])
     for row, (name, _, _) in enumerate(STEP_TERMS):
         results[f"{name}1_diff_pct"] = 100 * (steps["a"][0][row] - steps["b"][0][row])
         results[f"{name}1_diff_se_pct"] = 100 * math.sqrt(steps["a"][1][row, row] + steps["b"][1][row, row])
@@ -802,7 +806,8 @@ def transfer_figures(waves, pattern=None, warm_up=FIT_FROM_S):
     steady = 0
     for path in ("a", "b"):
         for use in uses[path]:
-            if use.end > WARM_UP_S and abs(use.state - use.before) > 0.05 and abs(use.ending - use.sampled) < 1e-3:
+            steady_input = abs(use.ending - use.sampled) < 1e-3
+            if use.end > WARM_UP_S and abs(use.state - use.before) > 0.05 and steady_input:
                 fraction, tau = settling_fraction(time, output, use.start, use.end, use.before)
                 steady += 1
                 if fraction >= worst[0]:
@@ -960,8 +965,13 @@ class Corner:
     def transfer(self):
         pattern = transfer_pattern()
         deck = self.deck("res1_transfer.sp", "res1_transfer.sp", **transfer_tokens(pattern))
-        self.run("transfer", deck, TIMEOUT_S["transfer"])
-        return transfer_figures(read_waves(self.folder / "res1_transfer.txt"), pattern)
+        log = self.run("transfer", deck, TIMEOUT_S["transfer"]).log
+        iterations = re.search(r"^Transient iterations\s*=\s*(\d+)\s*$", log, re.M)
+        if not iterations:
+            raise BlockError("res1_transfer: no transient iteration count in the log")
+        results = transfer_figures(read_waves(self.folder / "res1_transfer.txt"), pattern)
+        results["transfer_iterations"] = float(iterations.group(1))
+        return results
 
     def caps(self):
         samples = []

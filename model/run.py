@@ -75,8 +75,8 @@ def run(vvp, parameters, phases, out_path):
     """One run; returns (edge times in s, decisions as +-1, peak |u1|, peak |w2|)."""
     # numpy scalars are written as plain numbers: repr(np.float64(x)) reads "np.float64(x)",
     # which the model's %f would take as zero
-    arguments = [f"+{name}={float(value)!r}" if isinstance(value, (float, np.floating)) else f"+{name}={value}"
-                 for name, value in parameters.items()]
+    arguments = [f"+{name}={float(value)!r}" if isinstance(value, (float, np.floating))
+                 else f"+{name}={value}" for name, value in parameters.items()]
     command = ["vvp", "-n", str(vvp), f"+out={out_path}", f"+phases={phases}",
                f"+reset_phases={RESET_PHASES}"] + arguments
     result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)

@@ -127,7 +127,8 @@ def synthetic_transfer(pattern, terms=(TERMS_A, TERMS_B), noise_v=20e-6, tau=1.5
         suffix, letter = ("1", "a") if j % 2 == 0 else ("2", "b")
         waves[f"v(p{suffix})"][(time >= start) & (time < end + 0.4e-9)] = VDD
         waves[f"v(p{suffix}a)"][(time >= start) & (time < end)] = VDD
-        waves[f"v(r1{letter}_{'p' if pattern.decisions[j] > 0 else 'n'})"][(time >= start) & (time < end)] = VDD
+        side = "p" if pattern.decisions[j] > 0 else "n"
+        waves[f"v(r1{letter}_{side})"][(time >= start) & (time < end)] = VDD
         # this path's reset runs in the other path's phases while RST is high
         idle = (time >= start + blocks.PHASE_S) & (time < end + blocks.PHASE_S) & (time < blocks.RELEASE_S)
         waves[f"v(rst{letter})"][idle] = VDD
@@ -222,7 +223,8 @@ def test_a_path_difference_is_told_from_a_direction_difference():
 
     # the paths differ in the other path's decision only
     path_difference = (dict(TERMS_A, other=0.003, turn=0.0), dict(TERMS_A, other=0.002, turn=0.0))
-    fits = {path: blocks.fit_path(uses, POLE) for path, uses in synthetic_uses(pattern, path_difference).items()}
+    uses = synthetic_uses(pattern, path_difference)
+    fits = {path: blocks.fit_path(uses[path], POLE) for path in "ab"}
     steps = {path: blocks.step_fractions(fit) for path, fit in fits.items()}
     other = steps["a"][0][row["other"]] - steps["b"][0][row["other"]]
     assert other == pytest.approx(0.001 / dac, abs=1e-4)
@@ -233,7 +235,8 @@ def test_a_path_difference_is_told_from_a_direction_difference():
 
     # both paths take the same direction term
     direction = (dict(TERMS_A, other=0.0025, turn=0.0005), dict(TERMS_A, other=0.0025, turn=0.0005))
-    fits = {path: blocks.fit_path(uses, POLE) for path, uses in synthetic_uses(pattern, direction).items()}
+    uses = synthetic_uses(pattern, direction)
+    fits = {path: blocks.fit_path(uses[path], POLE) for path in "ab"}
     for fit in fits.values():
         assert fit.values["turn"] == pytest.approx(0.0005, abs=3 * fit.errors["turn"])
     steps = {path: blocks.step_fractions(fit) for path, fit in fits.items()}

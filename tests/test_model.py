@@ -158,9 +158,10 @@ def test_sensitivity_moves_res1_coupling_as_one_group(tmp_path, monkeypatch):
         (tmp_path / corner).mkdir()
         (tmp_path / corner / "model_plusargs.json").write_text(json.dumps(values))
     # the tone moves by 1 dB for each 0.1% of a DAC step in the other path's decision
-    monkeypatch.setattr(sensitivity, "tone_db",
-                        lambda vvp, parameters, folder: 1e3 * (parameters["other1_a"] + parameters["other1_b"]) / 2
-                        / parameters["k1_a"])
+    def tone_db(vvp, parameters, folder):
+        return 1e3 * (parameters["other1_a"] + parameters["other1_b"]) / 2 / parameters["k1_a"]
+
+    monkeypatch.setattr(sensitivity, "tone_db", tone_db)
     monkeypatch.setattr(model_run, "compile_model", lambda folder: "model.vvp")
     out = tmp_path / "sensitivity.md"
     assert sensitivity.main([str(tmp_path), str(out)]) == 1
