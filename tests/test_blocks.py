@@ -320,6 +320,18 @@ def test_path_uses_read_the_inputs_around_each_phase():
         assert use.opening == pytest.approx(pattern.inputs[2 * k - 1])
 
 
+def test_settling_is_read_only_where_the_input_holds():
+    pattern = blocks.transfer_pattern()
+    states = ideal_states(pattern, (TERMS_A, TERMS_B), 20e-6)
+    inputs = np.append(pattern.inputs, pattern.inputs[-1])
+    expected = sum(1 for j in range(1, len(states))
+                   if blocks.FIRST_PHASE_S + blocks.PHASE_S * j + 47.6e-9 > blocks.WARM_UP_S
+                   and abs(states[j] - states[j - 1]) > 0.05 and inputs[j + 1] == inputs[j])
+    figures = blocks.transfer_figures(synthetic_transfer(pattern), pattern)
+    assert figures["settle1_steps"] == expected
+    assert expected < len(states) / 2
+
+
 def test_a_decision_off_the_pattern_fails():
     pattern = blocks.transfer_pattern()
     waves = synthetic_transfer(pattern)

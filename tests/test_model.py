@@ -174,3 +174,14 @@ def test_sensitivity_moves_res1_coupling_as_one_group(tmp_path, monkeypatch):
     (tmp_path / "tt" / "model_plusargs.json").write_text(json.dumps(values))
     with pytest.raises(SystemExit, match="turn1_b"):
         sensitivity.main([str(tmp_path), str(out)])
+
+
+@pytest.mark.parametrize("worse_when_a_larger", [True, False])
+def test_image_either_sign_takes_the_worse(monkeypatch, worse_when_a_larger):
+    def image(vvp, values, folder):
+        a_larger = values["k1_a"] > values["k1_b"]
+        return -60.0 if a_larger == worse_when_a_larger else -70.0
+
+    monkeypatch.setattr(model_run, "image_dbc", image)
+    values = dict(model_run.NOMINAL, k1_a=0.2499, k1_b=0.2501)
+    assert model_run.image_either_sign("model.vvp", values, 0.002, 0.0, ".") == -60.0
