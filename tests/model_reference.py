@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes tests/data/model_reference.json, a record of the real-number model:
+"""Writes tests/cases/model_reference.json, a record of the real-number model:
 python3 tests/model_reference.py [VVP].
 
 The committed record was written from the model as it stood at commit 2d05f60, before
@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
 
 from model import run as model_run  # noqa: E402
 
-REFERENCE = ROOT / "tests" / "data" / "model_reference.json"
+REFERENCE = ROOT / "tests" / "cases" / "model_reference.json"
 PHASES = 3000
 # every plusarg that the model had before res1's coupling terms, none at its default
 PARAMETERS = {
