@@ -15,9 +15,6 @@ from model import agree, blocks  # noqa: E402
 from model import run as model_run  # noqa: E402
 
 FULL_SCALE_V = 0.8
-# the OTAs' differential output range, their design target; the model clips a
-# state beyond it
-OTA_RANGE_V = 0.9
 
 
 def model_parameters(measured, ratios):
@@ -33,18 +30,17 @@ def model_parameters(measured, ratios):
         "a2_a": ratios["a2"], "a2_b": ratios["a2"],
         "leak1": model_run.leak_factor(measured["ota1_gain_db"], measured["beta1"]),
         "leak2": model_run.leak_factor(measured["ota2_gain_db"], measured["beta2"]),
-        # res2 settles faster than res1 (a quarter of its capacitance), so
-        # res1's figure stands for both
         "settle1": measured["settle1"],
-        "settle2": measured["settle1"],
+        "settle2": measured["settle2"],
         # the noise frozen on Ci1 at the end of each use, referred to the input,
         # with the sampling noise on Cs1 (an estimate from .noise)
         "noise_v": measured["noise_in_ci_v"],
         "seed": 1,
         "offset_v": measured["comparator_offset_mv"] * 1e-3,
         "hysteresis_v": measured["comparator_hysteresis_mv"] * 1e-3,
-        "skew_s": 0.0,
-        "clip_v": OTA_RANGE_V,
+        "skew_s": measured["clock_skew_ps"] * 1e-12,
+        "clip1_v": measured["ota1_range_v"],
+        "clip2_v": measured["ota2_range_v"],
     }
 
 
@@ -86,20 +82,27 @@ def main():
     records = folder / "records"
     records.mkdir(exist_ok=True)
 
-    best, points = model_run.sndr_peak(vvp, parameters, records)
+    best, points, top = model_run.sndr_peak(vvp, parameters, records)
     for amplitude, value, peak_u1, peak_w2 in points:
         print(f"sndr_at_{-amplitude:02d}dbfs_db = {value:.2f}")
     print(f"sndr_peak_db = {best[1]:.2f}")
     print(f"sndr_peak_at_dbfs = {best[0]}")
+    print(f"sndr_inside_range_up_to_dbfs = {top}")
     print(f"model_peak_u1_v = {best[2]:.4f}")
     print(f"model_peak_w2_v = {best[3]:.4f}")
+
+    # unclipped, so that the figures are what the loop asks of the OTAs
+    state_u1, state_w2 = model_run.state_peaks(vvp, parameters, records)
+    print(f"state_u1_3dbfs_v = {state_u1:.4f}")
+    print(f"state_w2_3dbfs_v = {state_w2:.4f}")
 
     image, spread = worst_image(vvp, parameters, measured, records)
     print(f"image_dbc = {image:.2f}")
     print(f"image_k1_difference_pct = {100 * spread:.4f}")
     print(f"image_skew_ps = {measured['clock_skew_ps']:.2f}")
 
-    for name in ("leak1", "leak2", "settle1", "noise_v", "offset_v", "hysteresis_v"):
+    for name in ("leak1", "leak2", "settle1", "settle2", "noise_v", "offset_v", "hysteresis_v", "clip1_v",
+                 "clip2_v"):
         print(f"param_{name} = {parameters[name]:.6g}")
     print(f"param_k1 = {parameters['k1_a']:.6f}")
     print(f"param_c1 = {parameters['c1_a']:.6f}")

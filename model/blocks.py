@@ -30,7 +30,18 @@ COMPARATOR_SEEDS = tuple(range(1, 7))
 COMPARATOR_SEARCH_MV = 30.0
 COMPARATOR_STEPS_NOMINAL = 16
 COMPARATOR_STEPS_SAMPLE = 10
-SKEW_WINDOW_S = (0.7e-6, 1.1e-6)
+# the clkgen bench's spacing: CLK edge times, and four cycles from 0.7 us
+SKEW_EDGES = ("0.5n", "1n", "2n")
+SPACING_START_S = 0.7e-6
+SPACING_CYCLES = 4
+HALF_PERIOD_S = 50e-9
+
+# res2 in the whole macro: steps read after the output common mode has settled
+SETTLE2_STOP = "2.4u"
+SETTLE2_FROM_S = 1.4e-6
+SETTLE2_FREQUENCY_HZ = 5.02686e6
+SETTLE2_COMMON_MODE_V = 0.05
+SETTLE2_MIN_STEPS = 8
 
 # the kit's MiM local mismatch: 0.47 % / sqrt(wc lc mult) a bank, wc = W + 0.15 um
 PLAN_MISMATCH = 0.0047
@@ -46,6 +57,8 @@ TIMEOUT_S = {
     "comparator_nominal": 120,
     "comparator_sample": 90,
     "clock": 200,
+    "swing": 700,
+    "settle2": 1500,
 }
 
 # the kit's ngspice settings, as signoff's own init gives them
@@ -553,21 +566,50 @@ def comparator_figures(nominal, samples, resolution_mv):
 
 # clock
 
-def clock_skew(waves, window=SKEW_WINDOW_S):
-    """Signed mean of P2A's falling edge after each P1A falling edge, less 50 ns."""
+def time_average(time, signal, begin, end):
+    inside = (time > begin) & (time < end)
+    t = np.concatenate(([begin], time[inside], [end]))
+    v = np.concatenate(([np.interp(begin, time, signal)], signal[inside], [np.interp(end, time, signal)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (end - begin))
+
+
+def spacing_errors(waves, start=SPACING_START_S, cycles=SPACING_CYCLES):
+    """P2A's falling edge less P1A's, less 50 ns, in each cycle, as the clkgen bench measures
+    them: both edges are the first after the middle of the cycle, at half the mean VDDC."""
     time = column(waves, "time")
-    half = 0.5 * float(np.mean(column(waves, "v(vddc)")))
+    period = 2 * HALF_PERIOD_S
+    half = 0.5 * time_average(time, column(waves, "v(vddc)"), start, start + cycles * period)
     first = crossings(time, column(waves, "v(p1a)"), half, False)
     second = crossings(time, column(waves, "v(p2a)"), half, False)
     errors = []
-    for edge in first[(first >= window[0]) & (first <= window[1])]:
-        later = second[second > edge]
-        if len(later):
-            errors.append(later[0] - edge - 50e-9)
-    if len(errors) < 3:
-        raise BlockError(f"{len(errors)} P1A to P2A spacings in the window, at least 3 needed")
-    return {"clock_skew_ps": 1e12 * float(np.mean(errors)),
-            "clock_skew_spread_ps": 1e12 * float(np.max(errors) - np.min(errors))}
+    for cycle in range(cycles):
+        middle = start + cycle * period + HALF_PERIOD_S
+        p1a = first[first > middle]
+        p2a = second[second > middle]
+        if not len(p1a) or not len(p2a):
+            raise BlockError(f"no P1A or P2A falling edge after {middle * 1e9:.0f} ns")
+        errors.append(float(p2a[0] - p1a[0] - HALF_PERIOD_S))
+    return errors
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise BlockError("no value to take the worst of")
+    return max(values, key=abs)
+
+
+def clock_figures(errors):
+    """Each edge time's worst spacing error with its sign, and the worst of them."""
+    result = {}
+    worst = []
+    for edge, values in errors.items():
+        value = worst_signed(values)
+        worst.append(value)
+        result[f"clock_skew_{edge.rstrip('n').replace('.', '')}_ps"] = 1e12 * value
+    result["clock_skew_ps"] = 1e12 * worst_signed(worst)
+    return result
 
 
 # noise
@@ -635,6 +677,100 @@ def noise_figures(u1_totals, sample_totals, state_totals, k1, cs_farad, temperat
     }
 
 
+# OTA output range
+
+def output_range(inputs, outputs):
+    """Differential output at which the incremental gain has fallen to half its value at zero,
+    the smaller of both polarities, from a swept DC transfer curve. Each slope is read
+    between neighbouring points and placed at their mean output."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if len(inputs) < 5 or len(inputs) != len(outputs):
+        raise BlockError(f"{len(inputs)} input and {len(outputs)} output points in the transfer curve")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(outputs)) or not np.all(np.diff(inputs) > 0):
+        raise BlockError("the transfer curve's input does not rise monotonically")
+    level = 0.5 * (outputs[1:] + outputs[:-1])
+    slope = np.diff(outputs) / np.diff(inputs)
+    if not level[0] < 0 < level[-1]:
+        raise BlockError(f"the transfer curve runs from {level[0]:.3f} to {level[-1]:.3f} V, not through zero")
+    zero = float(np.interp(0.0, level, slope))
+    if zero <= 0:
+        raise BlockError(f"gain {zero:.3g} at zero output")
+    edges = []
+    for side in (1, -1):
+        order = np.argsort(side * level)
+        distance = np.concatenate(([0.0], (side * level)[order]))
+        gain = np.concatenate(([zero], slope[order]))
+        keep = distance >= 0
+        distance, gain = distance[keep], gain[keep]
+        below = np.nonzero(gain < zero / 2)[0]
+        if not len(below):
+            raise BlockError(f"the gain does not fall to half within {side * distance[-1]:+.3f} V")
+        index = below[0]
+        fraction = (gain[index - 1] - zero / 2) / (gain[index - 1] - gain[index])
+        edges.append(float(distance[index - 1] + fraction * (distance[index] - distance[index - 1])))
+    return {"range_v": min(edges), "range_positive_v": edges[0], "range_negative_v": edges[1],
+            "swing_gain_db": 20 * math.log10(zero)}
+
+
+def check_operating_point(values, deck):
+    if values["op_vg_err_mv"] > 20 or values["op_ocm_err_mv"] > 50 or values["op_boot_min_v"] < 0.5:
+        raise BlockError(f"{deck}: operating point check failed {values}")
+
+
+# res2 settling
+
+def delivery_windows(time, main, advanced):
+    """(start, end) of every delivery: the main phase's rise to the advanced phase's fall."""
+    half = 0.5 * float(np.max(main))
+    starts = crossings(time, main, half, True)
+    ends = crossings(time, advanced, half, False)
+    windows = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            windows.append((float(start), float(later[0])))
+    return windows
+
+
+def res2_settling(waves, begin=SETTLE2_FROM_S):
+    """Worst remaining fraction of w2's step at the end of a delivery after begin, read as
+    settling_fraction reads res1, over both paths' steps above 50 mV."""
+    time = column(waves, "time")
+    plus = column(waves, "v(xdut.w2p)")
+    minus = column(waves, "v(xdut.w2n)")
+    output = plus - minus
+    common = 0.5 * (plus + minus) - column(waves, "v(vcm)")
+    worst = (0.0, 0.0)
+    steps = 0
+    for main, advanced in (("v(xdut.p1)", "v(xdut.p1a)"), ("v(xdut.p2)", "v(xdut.p2a)")):
+        for start, end in delivery_windows(time, column(waves, main), column(waves, advanced)):
+            if start < begin:
+                continue
+            drift = float(np.interp(end - READ_BEFORE_EDGE_S, time, common))
+            if abs(drift) > SETTLE2_COMMON_MODE_V:
+                raise BlockError(f"w2's common mode {1e3 * drift:+.0f} mV from VCM at {end * 1e9:.1f} ns")
+            before = float(np.interp(start - 5e-9, time, output))
+            if abs(np.interp(end - READ_BEFORE_EDGE_S, time, output) - before) <= 0.05:
+                continue
+            fraction, tau = settling_fraction(time, output, start, end, before)
+            steps += 1
+            if fraction >= worst[0]:
+                worst = (fraction, tau)
+    if steps < SETTLE2_MIN_STEPS:
+        raise BlockError(f"{steps} steps of w2 above 50 mV after {begin * 1e9:.0f} ns, "
+                         f"at least {SETTLE2_MIN_STEPS} needed")
+    return {"settle2": float(worst[0]), "settle2_tau_ns": 1e9 * float(worst[1]), "settle2_steps": steps}
+
+
+def macro_body(path=ROOT / "spice" / "tulbpsd.spice"):
+    """The macro's subcircuit as its netlist gives it."""
+    match = re.search(r"^\.subckt tulbpsd\b.*?^\.ends\b[^\n]*", _read(Path(path)), re.S | re.M | re.I)
+    if not match:
+        raise BlockError(f"no .subckt tulbpsd in {path}")
+    return match.group(0)
+
+
 # blocks
 
 class Corner:
@@ -668,8 +804,7 @@ class Corner:
         log = self.run("ota", self.deck("ota_gain.sp", "ota_gain.sp"), TIMEOUT_S["ota"]).log
         values = figures(log, ["op_vg_err_mv", "op_ocm_err_mv", "op_boot_min_v", "ota1_gain_db",
                                "ota2_gain_db", "beta1", "beta2"], "ota_gain")
-        if values["op_vg_err_mv"] > 20 or values["op_ocm_err_mv"] > 50 or values["op_boot_min_v"] < 0.5:
-            raise BlockError(f"ota_gain: operating point check failed {values}")
+        check_operating_point(values, "ota_gain")
         return {name: values[name] for name in ("ota1_gain_db", "ota2_gain_db", "beta1", "beta2")}
 
     def transfer(self):
@@ -727,9 +862,33 @@ class Corner:
         result["comparator_resolution_mv"] = 2 * COMPARATOR_SEARCH_MV / 2 ** COMPARATOR_STEPS_NOMINAL
         return result
 
+    def swing(self):
+        log = self.run("swing", self.deck("ota_swing.sp", "ota_swing.sp"), TIMEOUT_S["swing"]).log
+        check_operating_point(figures(log, ["op_vg_err_mv", "op_ocm_err_mv", "op_boot_min_v"], "ota_swing"),
+                              "ota_swing")
+        result = {}
+        for ota in (1, 2):
+            waves = read_waves(self.folder / f"ota_swing_{ota}.txt")
+            found = output_range(column(waves, f"in{ota}"), column(waves, f"out{ota}"))
+            for name, value in found.items():
+                result[f"ota{ota}_{name}"] = value
+        return result
+
     def clock(self):
-        self.run("clock", self.deck("clock_skew.sp", "clock_skew.sp"), TIMEOUT_S["clock"])
-        return clock_skew(read_waves(self.folder / "clock_skew.txt"))
+        errors = {}
+        for edge in SKEW_EDGES:
+            folder = self.folder / f"clock_skew_{edge}"
+            folder.mkdir(exist_ok=True)
+            deck = render("clock_skew.sp", folder, "clock_skew.sp", self.header, self.netlist, EDGE=edge)
+            self.run("clock", deck, TIMEOUT_S["clock"])
+            errors[edge] = spacing_errors(read_waves(folder / "clock_skew.txt"))
+        return clock_figures(errors)
+
+    def settle2(self):
+        deck = self.deck("res2_settling.sp", "res2_settling.sp", MACRO=macro_body(),
+                         FREQ=SETTLE2_FREQUENCY_HZ, STOP=SETTLE2_STOP)
+        self.run("settle2", deck, TIMEOUT_S["settle2"])
+        return res2_settling(read_waves(self.folder / "res2_settling.txt"))
 
 
 def measure(folder, header, netlist):
@@ -742,13 +901,21 @@ def measure(folder, header, netlist):
 
         def short_blocks():
             found = {}
-            for block in (corner.ota, corner.caps, corner.comparator, corner.clock):
+            for block in (corner.ota, corner.swing, corner.caps, corner.comparator, corner.clock):
                 found.update(block())
             return found, corner.noise()
         short = pool.submit(short_blocks)
+        # queued behind the first of the two to finish
+        settle2 = pool.submit(corner.settle2)
         found, noise = short.result()
         results.update(found)
         results.update(transfer.result())
+        results.update(settle2.result())
+    # the swept curve and the .ac run must see the same OTA in the same state
+    for ota in (1, 2):
+        if abs(results[f"ota{ota}_swing_gain_db"] - results[f"ota{ota}_gain_db"]) > 1.0:
+            raise BlockError(f"OTA{ota}: gain {results[f'ota{ota}_swing_gain_db']:.2f} dB at zero in the swing "
+                             f"run against {results[f'ota{ota}_gain_db']:.2f} dB at 1 kHz")
     k1 = 0.5 * (results["k1_a"] + results["k1_b"])
     results.update(noise_figures(noise["u1"], noise["sample"], noise["state"], k1, results["cs1_b_ff"] * 1e-15,
                                  header_temperature(corner.header.read_text()), resistors(corner.res1)))

@@ -44,7 +44,7 @@ module model_tb;
     end
     #25 $fdisplay(handle, "%0.3f %0d", $realtime - 25.0, dout);
     if (edge_count == phases) begin
-      $fdisplay(handle, "# peak_u1_v %0.5f peak_w2_v %0.5f", peak_u1, peak_w2);
+      $fdisplay(handle, "# peak_u1_v %0.7f peak_w2_v %0.7f", peak_u1, peak_w2);
       $fclose(handle);
       $finish;
     end

@@ -24,6 +24,10 @@ OFFSET_BINS = 11
 F_TEST = (NFFT // 4 + OFFSET_BINS) * FS / NFFT
 F_IMAGE = FS / 2 - F_TEST
 PEAK_SEARCH_DBFS = tuple(range(-12, 0))
+PEAK_FLOOR_DBFS = -30
+STATE_DBFS = -3.0
+STATE_PHASES = 16
+UNCLIPPED_V = 1.0e6
 IMAGE_DBFS = -6.0
 RUN_TIMEOUT_S = 120
 
@@ -38,7 +42,7 @@ NOMINAL = {
     "noise_v": 0.0, "seed": 1,
     "offset_v": 0.0, "hysteresis_v": 0.0,
     "skew_s": 0.0,
-    "clip_v": 1.0e6,
+    "clip1_v": UNCLIPPED_V, "clip2_v": UNCLIPPED_V,
 }
 
 
@@ -117,11 +121,61 @@ def matched(parameters):
     return values
 
 
-def sndr_peak(vvp, parameters, folder, amplitudes=PEAK_SEARCH_DBFS):
-    """Peak SNDR of an amplitude sweep with matched paths."""
-    points = [(a,) + sndr_at(vvp, matched(parameters), a, folder) for a in amplitudes]
-    best = max(points, key=lambda point: point[1])
-    return best, points
+def limits(parameters):
+    """Each resonator's clip level, as the model takes it: its own, capped by clip_v."""
+    both = parameters.get("clip_v", UNCLIPPED_V)
+    return (min(both, parameters.get("clip1_v", UNCLIPPED_V)),
+            min(both, parameters.get("clip2_v", UNCLIPPED_V)))
+
+
+def inside(point, parameters):
+    """Whether both states of an (amplitude, sndr, peak u1, peak w2) point stayed below their
+    clip levels. A clipped state reads its limit to the record's 1e-7 V."""
+    clip1, clip2 = limits(parameters)
+    return point[2] < clip1 - 1e-6 and point[3] < clip2 - 1e-6
+
+
+def sndr_peak(vvp, parameters, folder, amplitudes=PEAK_SEARCH_DBFS, floor=PEAK_FLOOR_DBFS):
+    """Peak SNDR of an amplitude sweep with matched paths, over the amplitudes whose states
+    stay inside their OTA's range. The sweep is extended downwards, one dB at a time, while
+    the best such amplitude is its lowest. Returns the best point, every point, and the
+    largest amplitude inside the range."""
+    values = matched(parameters)
+    points = {a: (a,) + sndr_at(vvp, values, a, folder) for a in amplitudes}
+    while True:
+        kept = [point for point in points.values() if inside(point, parameters)]
+        lowest = min(points)
+        if kept and max(kept, key=lambda point: point[1])[0] > lowest:
+            break
+        if lowest - 1 < floor:
+            raise ModelError(f"no SNDR peak inside the OTA ranges above {floor} dBFS")
+        points[lowest - 1] = (lowest - 1,) + sndr_at(vvp, values, lowest - 1, folder)
+    best = max(kept, key=lambda point: point[1])
+    top = max(point[0] for point in kept)
+    return best, [points[a] for a in sorted(points)], top
+
+
+def largest_states(paths, phases):
+    """The largest peak |u1| and |w2| over a set of model records."""
+    peaks = [read_record(path, phases)[2:] for path in paths]
+    if not peaks:
+        raise ModelError("no record to read the states from")
+    return max(peak[0] for peak in peaks), max(peak[1] for peak in peaks)
+
+
+def state_peaks(vvp, parameters, folder, amplitude_dbfs=STATE_DBFS, starts=STATE_PHASES):
+    """Largest |u1| and |w2| over carrier start phases 0, 2 pi/starts, ..., matched paths and
+    no clip, so that the figures are what the loop asks of the OTAs."""
+    values = matched(parameters)
+    values.pop("clip_v", None)
+    values["clip1_v"] = values["clip2_v"] = UNCLIPPED_V
+    paths = []
+    for index in range(starts):
+        values["phase_rad"] = 2 * math.pi * index / starts
+        tag = f"states_{amplitude_dbfs:+.1f}_phase{index:02d}"
+        settled_record(vvp, values, amplitude_dbfs, F_TEST, folder, tag)
+        paths.append(Path(folder) / f"{tag}.txt")
+    return largest_states(paths, RESET_PHASES + SETTLE_PHASES + NFFT)
 
 
 def image_dbc(vvp, parameters, folder, amplitude_dbfs=IMAGE_DBFS):
@@ -145,6 +199,6 @@ def leak_factor(gain_db, beta):
     return 1.0 / (1.0 + 1.0 / (10 ** (gain_db / 20) * beta))
 
 
-__all__ = ["compile_model", "run", "settled_record", "sndr_at", "sndr_peak", "image_dbc",
-           "with_mismatch", "leak_factor", "matched", "NOMINAL", "F_TEST", "F_IMAGE", "F_CARRIER",
-           "ModelError"]
+__all__ = ["compile_model", "run", "settled_record", "sndr_at", "sndr_peak", "state_peaks", "largest_states",
+           "image_dbc", "with_mismatch", "leak_factor", "matched", "NOMINAL", "F_TEST", "F_IMAGE",
+           "F_CARRIER", "ModelError"]

@@ -43,8 +43,11 @@ module tulbpsd_model (
   real offset_v = 0.0;
   real hysteresis_v = 0.0;
 
-  // OTA output range, volts differential; a state beyond it is clipped
+  // OTA output ranges, volts differential; a state beyond its own OTA's range is
+  // clipped. clip_v caps both
   real clip_v = 1.0e6;
+  real clip1_v = 1.0e6;
+  real clip2_v = 1.0e6;
 
   // path B samples this much after the nominal instant (P1A to P2A spacing error)
   real skew_s = 0.0;
@@ -71,6 +74,10 @@ module tulbpsd_model (
     void'($value$plusargs("hysteresis_v=%f", hysteresis_v));
     void'($value$plusargs("skew_s=%f", skew_s));
     void'($value$plusargs("clip_v=%f", clip_v));
+    void'($value$plusargs("clip1_v=%f", clip1_v));
+    void'($value$plusargs("clip2_v=%f", clip2_v));
+    if (clip_v < clip1_v) clip1_v = clip_v;
+    if (clip_v < clip2_v) clip2_v = clip_v;
     void'($value$plusargs("decision_ns=%f", decision_ns));
   end
 
@@ -95,9 +102,9 @@ module tulbpsd_model (
     return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
   endfunction
 
-  function automatic real clip(input real value);
-    if (value > clip_v) return clip_v;
-    if (value < -clip_v) return -clip_v;
+  function automatic real clip(input real value, input real limit);
+    if (value > limit) return limit;
+    if (value < -limit) return -limit;
     return value;
   endfunction
 
@@ -139,13 +146,13 @@ module tulbpsd_model (
         // res1: this path delivers k1 (x[n-1] - v[n-3])
         charge = (path == 0 ? k1_a : k1_b) * (x_held[path] - vfs_v * v3);
         target = leak1 * (held1[path] + frame * charge);
-        held1[path] = clip(target + settle1 * (frame * u1 - target));
+        held1[path] = clip(target + settle1 * (frame * u1 - target), clip1_v);
 
         // res2: c1 u1[n-1] + a2 v[n-2]
         charge = (path == 0 ? c1_a : c1_b) * u1_held[path]
                + (path == 0 ? a2_a : a2_b) * vfs_v * v2;
         target = leak2 * (held2[path] + frame * charge);
-        held2[path] = clip(target + settle2 * (frame * w2 - target));
+        held2[path] = clip(target + settle2 * (frame * w2 - target), clip2_v);
 
         uses[path] = uses[path] + 1;
         u1 = frame * held1[path];

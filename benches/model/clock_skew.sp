@@ -1,47 +1,85 @@
-model clock_skew: clkgen P1A and P2A falling edges at 50% CLK duty with 1 ns edges
+model clock_skew: the clkgen bench's circuit at one CLK edge time, P1A and P2A written for the spacing
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/include/supplies.spice
 .include $ROOT/benches/include/clock.spice
+.param tedge=$EDGE
 
-xsc vdda_c vddc 0 supplies
+* separate supplies so each block's current can be read
+xsc vdda_c VDDC 0 supplies
+xsd vdda_d VDDR 0 supplies
 
 * clock held at its mean through the operating point, so the coupling cap starts near its final charge
-.param tedge=1n
-xclk clk cref clock
+xclk CLK cref clock
 vcref cref 0 pwl(0 {vddd/2} 20n {vddd/2} 21n 0)
-vrst rstv 0 pwl(0 {vddd} 400n {vddd} 401n 0)
-rrst rstv rst 1k
-
-xcg clk rst p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax strobe rsta rstb vddc 0 clkgen
-
-* loads as in the clkgen bench
-cp1 p1 0 170f
-cp2 p2 0 170f
-cp1a p1a 0 90f
-cp2a p2a 0 90f
-cp1s p1s 0 80f
-cp1x p1x 0 80f
-cp2s p2s 0 80f
-cp2x p2x 0 80f
-cp1as p1as 0 65f
-cp1ax p1ax 0 65f
-cp2as p2as 0 65f
-cp2ax p2ax 0 65f
-cp1b p1b 0 75f
-cp2b p2b 0 75f
-cst strobe 0 60f
-crsta rsta 0 115f
-crstb rstb 0 115f
-
 .options reltol=1e-4
-.tran 0.1n 1.15u
+vrst rstv 0 pwl(0 {vddd} 400n {vddd} 401n 0)
+rrst rstv RST 1k
+
+xcg CLK RST P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX STROBE RSTA RSTB VDDC 0 clkgen
+
+* loads: gates driven in the macro (charge of a rail step, ff_hot) plus wire, 50 fF or the macro's estimate
+* switch nfet W4 3.8 fF, OTA nfet W1 0.95 fF, OTA pfet W2 1.4 fF, pswitch input 8.1 fF, bootsw EN 6.9 fF, comparator strobe 10 fF
+* P1, P2: 16 OTA nfets, 4 nswitch, 4 pswitch, 4 bootsw, 80 fF wire
+cp1 P1 0 170f
+cp2 P2 0 170f
+* P1A, P2A: 8 nswitch, 60 fF wire
+cp1a P1A 0 90f
+cp2a P2A 0 90f
+* select phases: 4 bootsw each
+cp1s P1S 0 80f
+cp1x P1X 0 80f
+cp2s P2S 0 80f
+cp2x P2X 0 80f
+* advanced select phases: 4 nswitch each
+cp1as P1AS 0 65f
+cp1ax P1AX 0 65f
+cp2as P2AS 0 65f
+cp2ax P2AX 0 65f
+* P1B, P2B: 16 OTA pfets
+cp1b P1B 0 75f
+cp2b P2B 0 75f
+cst STROBE 0 60f
+* RSTA, RSTB: 8 nswitch and 4 pswitch each
+crsta RSTA 0 115f
+crstb RSTB 0 115f
+
+* comparator latch stand-in: known decisions, 0.2 ns edges through 1k, 3 ns after each strobe
+vd dv 0 pwl(
++ 0 {vddd} 129.5n {vddd} 129.7n 0 179.5n 0 179.7n {vddd} 229.5n {vddd} 229.7n 0
++ 279.5n 0 279.7n {vddd} 329.5n {vddd} 329.7n 0 429.5n 0 429.7n {vddd}
++ 679.5n {vddd} 679.7n 0 729.5n 0 729.7n {vddd} 779.5n {vddd} 779.7n 0
++ 979.5n 0 979.7n {vddd} 1129.5n {vddd} 1129.7n 0 1279.5n 0 1279.7n {vddd}
++ 1329.5n {vddd} 1329.7n 0 1429.5n 0 1429.7n {vddd} 1479.5n {vddd} 1479.7n 0
++ 1579.5n 0 1579.7n {vddd} 1679.5n {vddd} 1679.7n 0)
+vdb dbv 0 pwl(
++ 0 0 129.5n 0 129.7n {vddd} 179.5n {vddd} 179.7n 0 229.5n 0 229.7n {vddd}
++ 279.5n {vddd} 279.7n 0 329.5n 0 329.7n {vddd} 429.5n {vddd} 429.7n 0
++ 679.5n 0 679.7n {vddd} 729.5n {vddd} 729.7n 0 779.5n 0 779.7n {vddd}
++ 979.5n {vddd} 979.7n 0 1129.5n 0 1129.7n {vddd} 1279.5n {vddd} 1279.7n 0
++ 1329.5n 0 1329.7n {vddd} 1429.5n {vddd} 1429.7n 0 1479.5n 0 1479.7n {vddd}
++ 1579.5n {vddd} 1579.7n 0 1679.5n 0 1679.7n {vddd})
+rd dv D 1k
+rdb dbv DB 1k
+
+xdd D DB P1A P2A R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N VDDR 0 dacdrv
+
+* reference switch gates: one nswitch and one pswitch each
+cr1ap R1A_P 0 62f
+cr1an R1A_N 0 62f
+cr1bp R1B_P 0 62f
+cr1bn R1B_N 0 62f
+cr2ap R2A_P 0 62f
+cr2an R2A_N 0 62f
+cr2bp R2B_P 0 62f
+cr2bn R2B_N 0 62f
+
 
 .control
 set num_threads=1
 save v(vddc) v(p1a) v(p2a)
-run
-rusage time
+tran 0.1n 1.15u
+rusage everything
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
