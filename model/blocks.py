@@ -39,6 +39,7 @@ HALF_PERIOD_S = 50e-9
 # res2 in the whole macro: steps read after the output common mode has settled
 SETTLE2_STOP = "2.4u"
 SETTLE2_FROM_S = 1.4e-6
+SETTLE2_READ_S = 2e-9
 SETTLE2_FREQUENCY_HZ = 5.02686e6
 SETTLE2_COMMON_MODE_V = 0.05
 SETTLE2_MIN_STEPS = 8
@@ -56,8 +57,8 @@ TIMEOUT_S = {
     "caps": 30,
     "comparator_nominal": 120,
     "comparator_sample": 90,
-    "clock": 200,
-    "swing": 700,
+    "clock": 330,
+    "swing": 1300,
     "settle2": 1500,
 }
 
@@ -747,11 +748,11 @@ def res2_settling(waves, begin=SETTLE2_FROM_S):
         for start, end in delivery_windows(time, column(waves, main), column(waves, advanced)):
             if start < begin:
                 continue
-            drift = float(np.interp(end - READ_BEFORE_EDGE_S, time, common))
+            drift = float(np.interp(end - SETTLE2_READ_S, time, common))
             if abs(drift) > SETTLE2_COMMON_MODE_V:
                 raise BlockError(f"w2's common mode {1e3 * drift:+.0f} mV from VCM at {end * 1e9:.1f} ns")
             before = float(np.interp(start - 5e-9, time, output))
-            if abs(np.interp(end - READ_BEFORE_EDGE_S, time, output) - before) <= 0.05:
+            if abs(np.interp(end - SETTLE2_READ_S, time, output) - before) <= 0.05:
                 continue
             fraction, tau = settling_fraction(time, output, start, end, before)
             steps += 1
@@ -901,16 +902,17 @@ def measure(folder, header, netlist):
 
         def short_blocks():
             found = {}
-            for block in (corner.ota, corner.swing, corner.caps, corner.comparator, corner.clock):
+            for block in (corner.ota, corner.caps, corner.comparator, corner.clock):
                 found.update(block())
             return found, corner.noise()
         short = pool.submit(short_blocks)
         # queued behind the first of the two to finish
-        settle2 = pool.submit(corner.settle2)
+        later = [pool.submit(corner.settle2), pool.submit(corner.swing)]
         found, noise = short.result()
         results.update(found)
         results.update(transfer.result())
-        results.update(settle2.result())
+        for block in later:
+            results.update(block.result())
     # the swept curve and the .ac run must see the same OTA in the same state
     for ota in (1, 2):
         if abs(results[f"ota{ota}_swing_gain_db"] - results[f"ota{ota}_gain_db"]) > 1.0:

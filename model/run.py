@@ -80,7 +80,10 @@ def read_record(out_path, phases):
         for line in handle:
             if line.startswith("#"):
                 fields = line.split()
-                peaks = (float(fields[2]), float(fields[4]))
+                try:
+                    peaks = (float(fields[2]), float(fields[4]))
+                except (IndexError, ValueError):
+                    raise ModelError(f"{out_path}: unreadable peaks line {line!r}") from None
                 continue
             fields = line.split()
             if len(fields) != 2:

@@ -247,22 +247,174 @@ def test_comparator_offset_and_hysteresis():
 
 # clock
 
-def trapezoid(time, rise, fall, edge=0.5e-9, period=100e-9):
-    """A periodic pulse high from rise to fall with linear edges, one a period."""
-    phase = time % period
-    up = np.clip((phase - rise) / edge + 0.5, 0, 1)
-    down = np.clip((phase - fall) / edge + 0.5, 0, 1)
-    return VDD * (up - down)
+def pulses(time, edges, edge=0.5e-9):
+    """High between each (rise, fall) pair, with linear edges."""
+    signal = np.zeros_like(time)
+    for rise, fall in edges:
+        signal += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1)
+    return VDD * signal
 
 
-@pytest.mark.parametrize("skew", [5e-12, -12e-12])
-def test_clock_skew_is_signed(skew):
-    time = np.arange(0, 1.2e-6, 0.1e-9)
-    waves = {"time": time, "v(vddc)": np.full_like(time, VDD),
-             "v(p1a)": trapezoid(time, 28e-9, 76e-9),
-             "v(p2a)": trapezoid(time + 50e-9, 28e-9, 76e-9 + skew)}
-    result = blocks.clock_skew(waves)
-    assert result["clock_skew_ps"] == pytest.approx(skew * 1e12, abs=0.2)
+def clock_waves(skews, supply=VDD):
+    """P1A high 28.6 to 75.9 ns and P2A 50 ns later in every 100 ns cycle, P2A's fall
+    moved by the cycle's skew; the cycles from 0.7 us take the given skews."""
+    time = np.arange(0, 1.15e-6, 0.1e-9)
+    first, second = [], []
+    for cycle in range(11):
+        base = cycle * 100e-9
+        skew = skews[cycle - 7] if 7 <= cycle < 7 + len(skews) else 0.0
+        first.append((base + 28.6e-9, base + 75.9e-9))
+        second.append((base + 78.6e-9, base + 125.9e-9 + skew))
+    return {"time": time, "v(vddc)": np.full_like(time, supply),
+            "v(p1a)": pulses(time, first) * supply / VDD, "v(p2a)": pulses(time, second) * supply / VDD}
+
+
+def test_spacing_errors_are_signed_cycle_by_cycle():
+    skews = [3e-12, -7e-12, 2e-12, 5e-12]
+    errors = blocks.spacing_errors(clock_waves(skews))
+    assert errors == pytest.approx(skews, abs=0.05e-12)
+
+
+def test_spacing_reads_only_the_four_cycles_from_0p7_us():
+    errors = blocks.spacing_errors(clock_waves([0.0, 0.0, 0.0, 0.0, 40e-12]))
+    assert max(abs(value) for value in errors) < 0.05e-12
+
+
+def test_spacing_without_an_edge_fails():
+    waves = clock_waves([0.0] * 4)
+    waves["v(p2a)"] = np.where(waves["time"] > 0.9e-6, 0.0, waves["v(p2a)"])
+    with pytest.raises(BlockError):
+        blocks.spacing_errors(waves)
+
+
+@pytest.mark.parametrize("values, worst", [([5.6e-12, -9.0e-12], -9.0e-12), ([-9.0e-12, 5.6e-12], -9.0e-12),
+                                           ([-2.5e-12, 6.0e-12], 6.0e-12), ([6.0e-12, -2.5e-12], 6.0e-12)])
+def test_worst_signed_keeps_the_largest_magnitude_and_its_sign(values, worst):
+    assert blocks.worst_signed(values) == worst
+
+
+def test_worst_signed_of_nothing_fails():
+    with pytest.raises(BlockError):
+        blocks.worst_signed([])
+
+
+def test_clock_figures_per_edge_and_worst():
+    result = blocks.clock_figures({"0.5n": [1e-12, -1.5e-12], "1n": [0.9e-12, 0.4e-12], "2n": [5.6e-12, 4.2e-12]})
+    assert result["clock_skew_05_ps"] == pytest.approx(-1.5)
+    assert result["clock_skew_1_ps"] == pytest.approx(0.9)
+    assert result["clock_skew_2_ps"] == pytest.approx(5.6)
+    assert result["clock_skew_ps"] == pytest.approx(5.6)
+    result = blocks.clock_figures({"0.5n": [-9e-12], "1n": [3e-12], "2n": [6e-12]})
+    assert result["clock_skew_ps"] == pytest.approx(-9.0)
+
+
+# OTA output range
+
+def transfer_curve(positive=1.3, negative=1.1, gain=450.0, span=2.0, step=0.05):
+    """Output swept in steps, input chosen so that the incremental gain is
+    gain / (1 + (out / edge)^2), which is half at out = edge, one edge a polarity."""
+    output = np.arange(-span, span + step / 2, step)
+    edge = np.where(output >= 0, positive, negative)
+    inputs = (output + output ** 3 / (3 * edge ** 2)) / gain
+    return inputs, output
+
+
+def test_output_range_finds_the_half_gain_point():
+    inputs, output = transfer_curve()
+    result = blocks.output_range(inputs, output)
+    assert result["range_positive_v"] == pytest.approx(1.3, abs=0.01)
+    assert result["range_negative_v"] == pytest.approx(1.1, abs=0.01)
+    assert result["range_v"] == pytest.approx(1.1, abs=0.01)
+    assert result["swing_gain_db"] == pytest.approx(20 * math.log10(450), abs=0.05)
+    swapped = blocks.output_range(*transfer_curve(positive=0.9, negative=1.4))
+    assert swapped["range_v"] == pytest.approx(0.9, abs=0.01)
+    assert swapped["range_negative_v"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_output_range_of_a_curve_that_never_halves_fails():
+    output = np.arange(-2.0, 2.025, 0.05)
+    inputs = (output + 0.1 * output ** 3 / 3) / 450
+    with pytest.raises(BlockError):
+        blocks.output_range(inputs, output)
+
+
+def test_output_range_refuses_a_garbled_curve():
+    inputs, output = transfer_curve()
+    with pytest.raises(BlockError):
+        blocks.output_range(inputs[::-1], output[::-1])
+    bad = inputs.copy()
+    bad[10] = np.nan
+    with pytest.raises(BlockError):
+        blocks.output_range(bad, output)
+    with pytest.raises(BlockError):
+        blocks.output_range(inputs[40:], output[40:])
+    with pytest.raises(BlockError):
+        blocks.output_range(inputs[:3], output[:3])
+
+
+def test_operating_point_check():
+    blocks.check_operating_point({"op_vg_err_mv": 1.0, "op_ocm_err_mv": 8.0, "op_boot_min_v": 0.9}, "deck")
+    with pytest.raises(BlockError):
+        blocks.check_operating_point({"op_vg_err_mv": 1.0, "op_ocm_err_mv": 80.0, "op_boot_min_v": 0.9}, "deck")
+    with pytest.raises(BlockError):
+        blocks.check_operating_point({"op_vg_err_mv": 1.0, "op_ocm_err_mv": 8.0, "op_boot_min_v": 0.3}, "deck")
+
+
+# res2 settling
+
+def res2_waves(tau=4e-9, states=(0.3, -0.2, 0.25, -0.35), drift=0.0, stop=2.4e-6):
+    """The macro's phases (P1 from 28 ns, P2 from 78 ns, ends 47.6 ns later) with w2 settling
+    exponentially from the last state to the phase's own."""
+    time = np.arange(0, stop, 0.1e-9)
+    waves = {name: np.zeros_like(time) for name in ("v(xdut.p1)", "v(xdut.p2)", "v(xdut.p1a)", "v(xdut.p2a)")}
+    output = np.zeros_like(time)
+    previous = 0.0
+    for n in range(int(stop / 50e-9) - 1):
+        start = 28e-9 + 50e-9 * n
+        end = start + 47.6e-9
+        suffix = "1" if n % 2 == 0 else "2"
+        waves[f"v(xdut.p{suffix})"][(time >= start) & (time < end + 0.5e-9)] = VDD
+        waves[f"v(xdut.p{suffix}a)"][(time >= start) & (time < end)] = VDD
+        state = states[n % len(states)]
+        inside = time >= start
+        output[inside] = state + (previous - state) * np.exp(-(time[inside] - start) / tau)
+        previous = state
+    waves["time"] = time
+    waves["v(vcm)"] = np.full_like(time, 0.9)
+    waves["v(xdut.w2p)"] = 0.9 + drift + output / 2
+    waves["v(xdut.w2n)"] = 0.9 + drift - output / 2
+    return waves
+
+
+def test_res2_settling_of_a_known_time_constant():
+    result = blocks.res2_settling(res2_waves())
+    expected = math.exp(-(47.6e-9 - 1e-9) / 4e-9)
+    assert result["settle2"] == pytest.approx(expected, rel=0.1)
+    assert result["settle2_tau_ns"] == pytest.approx(4.0, rel=0.02)
+    assert result["settle2_steps"] == 19
+    slow = blocks.res2_settling(res2_waves(tau=8e-9))
+    assert slow["settle2"] == pytest.approx(math.exp(-(47.6e-9 - 1e-9) / 8e-9), rel=0.1)
+
+
+def test_res2_settling_refuses_a_drifting_common_mode_or_too_few_steps():
+    with pytest.raises(BlockError):
+        blocks.res2_settling(res2_waves(drift=0.08))
+    with pytest.raises(BlockError):
+        blocks.res2_settling(res2_waves(states=(0.1, 0.12)))
+    with pytest.raises(BlockError):
+        blocks.res2_settling(res2_waves(stop=1.7e-6))
+
+
+def test_macro_body_is_the_netlist_subcircuit(tmp_path):
+    body = blocks.macro_body()
+    assert body.lower().startswith(".subckt tulbpsd ")
+    assert body.lower().rstrip().endswith(".ends tulbpsd")
+    assert "res2" in body and "dacdrv" in body
+    (tmp_path / "other.spice").write_text(".subckt res2 A B\n.ends res2\n")
+    with pytest.raises(BlockError):
+        blocks.macro_body(tmp_path / "other.spice")
+    with pytest.raises(BlockError):
+        blocks.macro_body(tmp_path / "missing.spice")
 
 
 # noise

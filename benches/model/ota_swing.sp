@@ -10,7 +10,7 @@ model ota_swing: OTA1 and OTA2 differential output against differential input, D
 r1 L N {rhold}
 .ends hold
 
-* the swept source CTL adds sign*CTL/2 to the held virtual ground, so the loop drives the
+* the swept source CTL adds side*CTL/2 to the held virtual ground, so the loop drives the
 * OTA's differential output to about CTL
 .subckt hold_vg VG OUT OUTX VCMI CTL side=1
 b1 level 0 v = v(VCMI) + 0.5*(v(OUT) - v(OUTX)) + {0.5*side}*v(CTL)
@@ -108,7 +108,7 @@ cw2rb g2rb 0 10f
 cww2p w2p 0 30f
 cww2n w2n 0 30f
 
-* sweep sources, one an OTA
+* one sweep source an OTA
 vs1 s1 0 0
 vs2 s2 0 0
 
@@ -183,7 +183,10 @@ echo "op_vg_err_mv = $&op_vg_err"
 echo "op_ocm_err_mv = $&op_ocm_err"
 echo "op_boot_min_v = $&op_boot_min"
 
-* each OTA's transfer, the other's sweep at zero
+* each OTA's transfer, the other's sweep at zero. The curve is read at the OTA's own pins,
+* so a keeper's error moves a point along the curve, not off it. Every point converges only
+* through dynamic gmin stepping (about 600 iterations a point); the gain at zero still
+* matches ota_gain's to 0.01 dB.
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

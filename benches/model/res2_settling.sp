@@ -22,7 +22,7 @@ vinn innv 0 sin(0.9 -0.2 $FREQ)
 rinp inpv inp 50
 rinn innv inn 50
 
-* RST released at 425 ns, in P1, as the controller releases it in the modulator bench
+* RST released at 425 ns, as the controller releases it in the modulator bench
 vrst rstv 0 pwl(0 {vddd} 425n {vddd} 425.5n 0)
 rrst rstv rst 50
 
