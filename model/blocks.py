@@ -57,7 +57,7 @@ TIMEOUT_S = {
     "caps": 30,
     "comparator_nominal": 120,
     "comparator_sample": 90,
-    "clock": 330,
+    "clock": 400,
     "swing": 1300,
     "settle2": 1500,
 }
