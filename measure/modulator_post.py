@@ -11,6 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.spectrum import FS, F_CARRIER, tone_error_db, tone_fit  # noqa: E402
+from measure.waves import (WaveformError, column, falling_edges, read_waves,  # noqa: E402,F401
+                          rising_edges)
 
 FULL_SCALE_V = 0.8
 SAMPLES = 256
@@ -19,41 +21,6 @@ SETTLE_CYCLES = 32           # rising CLK edges from RST release to the first va
 DECISION_DELAY_S = 15e-9     # strobe edge to a settled SR-latch output
 PAIR_DELAY_S = 25e-9         # rising CLK edge to the controller's pair and dvalid, read mid-phase
 BEFORE_EDGE_S = 2e-9         # states are read before the advanced edge disturbs them
-
-
-class WaveformError(ValueError):
-    pass
-
-
-def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        if not names or names[0] != "time":
-            raise WaveformError(f"{path}: no header line")
-        data = np.loadtxt(handle)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise WaveformError(f"{path}: {data.shape} does not match {len(names)} columns")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def column(waves, name):
-    for key, values in waves.items():
-        if key.lower() == name.lower():
-            return values
-    raise WaveformError(f"no column {name}")
-
-
-def rising_edges(time, signal, threshold):
-    above = signal > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    # linear interpolation of each crossing
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-
-
-def falling_edges(time, signal, threshold):
-    return rising_edges(time, -signal, -threshold)
 
 
 def logic_levels(time, signal, instants, supply, what):

@@ -9,8 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.modulator_post import (WaveformError, column, falling_edges, read_waves,  # noqa: E402
-                                    rising_edges)
+from measure.waves import WaveformError, column, falling_edges, read_waves, rising_edges  # noqa: E402
 from measure.spectrum import worst  # noqa: E402
 
 VCM = 0.9

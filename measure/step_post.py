@@ -9,16 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.modulator_post import WaveformError, column, read_waves, rising_edges  # noqa: E402
+from measure.waves import WaveformError, column, falling_edges, read_waves, rising_edges  # noqa: E402
 from measure.spectrum import worst  # noqa: E402
 
 ACCURACY = 1e-3
 STEP_WINDOW_S = (900e-9, 1150e-9)
 JUMP_WINDOW_S = (1300e-9, 1.8e-6)
-
-
-def falling_edges(time, signal, threshold):
-    return rising_edges(time, -signal, -threshold)
 
 
 def phases(waves):

@@ -2,7 +2,6 @@
 leak from the run's own states, and the model's tone for the same record."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -13,46 +12,10 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import run as model_run  # noqa: E402
-
-CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def subcircuit(text, name):
-    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text,
-                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise NetlistError(f"no subcircuit {name}")
-    # join continuation lines
-    return re.sub(r"\n\+", " ", match.group(0))
-
-
-def capacitors(body):
-    """(plus net, minus net, area in um^2 times units) of every MiM capacitor."""
-    found = []
-    for line in body.splitlines():
-        fields = line.split()
-        if len(fields) < 4 or CAP_MODEL not in fields:
-            continue
-        index = fields.index(CAP_MODEL)
-        values = {}
-        for item in fields[index + 1:]:
-            if "=" in item:
-                key, value = item.split("=", 1)
-                values[key.lower()] = value
-        try:
-            area = float(values["w"]) * float(values["l"]) * float(values.get("mult", 1))
-        except (KeyError, ValueError):
-            raise NetlistError(f"capacitor without W, L or mult: {line.strip()}")
-        found.append((fields[1].lower(), fields[2].lower(), area))
-    return found
-
+from model.netlist import NetlistError, area, capacitors, subckt_lines  # noqa: E402
 
 def bank(caps, plus, minus):
-    total = sum(area for a, b, area in caps if {a, b} == {plus, minus})
+    total = sum(area(cap) for cap in caps if {cap[1], cap[2]} == {plus, minus})
     if total <= 0:
         raise NetlistError(f"no capacitor between {plus} and {minus}")
     return total
@@ -60,7 +23,7 @@ def bank(caps, plus, minus):
 
 def netlist_ratios(text):
     """k1 of each res1 path from the extracted banks, c1 and a2 from res2_path."""
-    res1 = capacitors(subcircuit(text, "res1"))
+    res1 = capacitors(subckt_lines(text, "res1"))
     ratios = {}
     for path in ("a", "b"):
         sampling = (bank(res1, f"xp{path}_topp", f"xp{path}_botp")
@@ -68,7 +31,7 @@ def netlist_ratios(text):
         integrating = (bank(res1, f"xp{path}_cipl", f"xp{path}_cipr")
                        + bank(res1, f"xp{path}_cinl", f"xp{path}_cinr"))
         ratios[f"k1_{path}"] = sampling / integrating
-    res2 = capacitors(subcircuit(text, "res2_path"))
+    res2 = capacitors(subckt_lines(text, "res2_path"))
     integrating = bank(res2, "cipl", "cipr") + bank(res2, "cinl", "cinr")
     ratios["c1"] = (bank(res2, "topp", "botp") + bank(res2, "topn", "botn")) / integrating
     ratios["a2"] = (bank(res2, "topp", "dbotp") + bank(res2, "topn", "dbotn")) / integrating

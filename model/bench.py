@@ -99,7 +99,7 @@ def main():
 
     try:
         measured = blocks.measure(folder, header, netlist)
-    except blocks.BlockError as error:
+    except (blocks.BlockError, blocks.WaveformError, blocks.NetlistError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     for name, value in measured.items():

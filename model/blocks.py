@@ -15,6 +15,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure.waves import WaveformError, column, crossings, read_waves  # noqa: E402,F401
+from model.netlist import NetlistError, capacitors, resistors, subckt_lines  # noqa: E402,F401
+
 DECKS = ROOT / "benches" / "model"
 
 FULL_SCALE_V = 0.8
@@ -178,81 +184,7 @@ def figures(text, names, source="log"):
     return values
 
 
-def read_waves(path):
-    path = Path(path)
-    if not path.exists():
-        raise BlockError(f"{path.name} was not written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise BlockError(f"{path.name} holds no waveform")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise BlockError(f"{path.name}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BlockError(f"{path.name}: {data.shape[1] if data.ndim == 2 else 0} columns for {len(names)} names")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def column(waves, name):
-    if name not in waves:
-        raise BlockError(f"no column {name} in the waveform")
-    return waves[name]
-
-
-def crossings(time, signal, threshold, rising):
-    """Interpolated times at which a signal crosses the threshold in one direction."""
-    sign = 1.0 if rising else -1.0
-    above = sign * (signal - threshold) > 0
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 # netlist
-
-def subckt_lines(text, name):
-    """Instance lines of one subcircuit, continuations joined, lower case."""
-    lines = []
-    inside = False
-    for raw in text.splitlines():
-        line = raw.strip()
-        lower = line.lower()
-        if not inside:
-            if lower.startswith(".subckt ") and lower.split()[1] == name:
-                inside = True
-            continue
-        if lower.startswith(".ends"):
-            return lines
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + lower[1:].strip()
-        else:
-            lines.append(lower)
-    raise BlockError(f"no complete .subckt {name} in the netlist")
-
-
-def _parameters(tokens):
-    return dict(token.split("=", 1) for token in tokens if "=" in token)
-
-
-def capacitors(lines):
-    """(name, plus, minus, parameters) of every MIM capacitor instance."""
-    found = []
-    for line in lines:
-        tokens = line.split()
-        if len(tokens) >= 4 and tokens[0].startswith("x") and tokens[3].startswith("sky130_fd_pr__cap_mim_m3"):
-            found.append((tokens[0], tokens[1], tokens[2], tokens[3], _parameters(tokens[4:])))
-    return found
-
-
-def resistors(lines):
-    """Names of the kit's poly resistor instances."""
-    return [line.split()[0] for line in lines
-            if len(line.split()) >= 5 and re.match(r"sky130_fd_pr__res_\w*po", line.split()[4])]
-
 
 def bank_nets():
     """Each bank by its plate nets in the extracted res1, as res1_path names them."""
@@ -1233,7 +1165,7 @@ def main():
         return 2
     try:
         results = measure(folder, header, netlist)
-    except BlockError as error:
+    except (BlockError, WaveformError, NetlistError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -8,7 +8,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import blocks  # noqa: E402
+from measure.waves import WaveformError  # noqa: E402
 from model.blocks import BlockError  # noqa: E402
+from model.netlist import NetlistError  # noqa: E402
 
 VDD = 1.62
 STEP = 0.1e-9
@@ -41,9 +43,9 @@ def test_check_log_wants_the_kit_mode_and_no_failed_measure():
 def test_read_waves_rejects_a_short_row(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text("time v(a)\n0 1\n1e-9 2\n2e-9\n")
-    with pytest.raises(BlockError):
+    with pytest.raises(WaveformError):
         blocks.read_waves(path)
-    with pytest.raises(BlockError):
+    with pytest.raises(WaveformError):
         blocks.read_waves(tmp_path / "missing.txt")
 
 
@@ -385,7 +387,7 @@ def test_netlist_reading_joins_continuations():
     assert [cap[0] for cap in caps] == ["x0", "x1", "x3"]
     assert caps[2][1:3] == ("xpb_topp", "xpb_botp")
     assert blocks.resistors(lines) == ["x2"]
-    with pytest.raises(BlockError):
+    with pytest.raises(NetlistError):
         blocks.subckt_lines(NETLIST, "res2")
 
 
