@@ -188,6 +188,12 @@ def cpu_seconds(log_text):
     return float(found[-1]) if found else None
 
 
+def iterations(log_text):
+    """Newton iterations of the run, which unlike its seconds are the same on every host."""
+    found = re.findall(r"^Total iterations\s*=\s*(\d+)", log_text, flags=re.MULTILINE)
+    return int(found[-1]) if found else None
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     waves = read_waves(folder / "modulator_wave.txt")
@@ -214,9 +220,13 @@ def main():
     print(f"agree_db = {model_error - error:.4f}")
 
     log = folder / "run.log"
-    seconds = cpu_seconds(log.read_text(errors="replace")) if log.exists() else None
+    text = log.read_text(errors="replace") if log.exists() else ""
+    seconds = cpu_seconds(text)
     if seconds is not None:
         print(f"cpu_s = {seconds:.1f}")
+    count = iterations(text)
+    if count is not None:
+        print(f"iterations = {count}")
     return 0
 
 

@@ -125,3 +125,10 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(dout)\n0 0\n1e-9 1.8\n")
     with pytest.raises(WaveformError):
         decisions(read_waves(path))
+
+
+def test_iterations_read_from_the_run_log():
+    from measure.modulator_post import iterations
+    log = "Total elapsed time (seconds) = 0.017\nTotal iterations = 337299\nTransient iterations = 337101\n"
+    assert iterations(log) == 337299
+    assert iterations("Total analysis time (seconds) = 314\n") is None
