@@ -10,7 +10,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all netlist rtl layout test modulator cpu-probe model crossings signoff clean
-.PHONY: model-runs sweep-sndr sweep-image model-sensitivity
+.PHONY: model-runs sweep-sndr sweep-image model-sensitivity image-transistors image-compare
 all: netlist layout
 
 # the benches load the controller through d_cosim, so it is built with the netlists
@@ -85,6 +85,24 @@ sweep-image: model-runs
 # what the parameters that the agreement run leaves nominal do to its tone
 model-sensitivity: model-runs
 	$(PYTHON) model/sensitivity.py $(SWEEP_RUNS) doc/sweeps/model_sensitivity.md
+
+# the image of the whole macro on transistors, the corners side by side, against the model
+# on the same records; the long runs stay in build/image, so image-compare can redo the model
+IMAGE_RUNS := build/image
+IMAGE_CORNERS := tt ss_cold ff_hot
+IMAGE_COMPARE = $(PYTHON) model/image_compare.py --runs $(IMAGE_RUNS) --sweep $(SWEEP_RUNS) \
+  --corners "$(IMAGE_CORNERS)" --doc doc/image_transistors.md
+image-transistors: netlist layout model-runs
+	@mkdir -p $(IMAGE_RUNS)
+	@for corner in $(IMAGE_CORNERS); do \
+	  rm -rf $(IMAGE_RUNS)/$$corner $(IMAGE_RUNS)/$$corner.log; \
+	  signoff sim signoff/tulbpsd.toml image_transistors --corner $$corner --out $(IMAGE_RUNS)/$$corner \
+	    >$(IMAGE_RUNS)/$$corner.log 2>&1 & \
+	done; wait
+	$(IMAGE_COMPARE) --command "make image-transistors"
+
+image-compare:
+	$(IMAGE_COMPARE) --command "make image-compare"
 
 signoff: netlist
 	signoff run signoff/tulbpsd.toml

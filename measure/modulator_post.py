@@ -162,6 +162,24 @@ def sampling_skew(waves, supply, start, end):
     return float(np.mean(spacing))
 
 
+def model_carrier(waves, instants, frequency):
+    """Phases from RST's release to the first kept decision, and the carrier's
+    amplitude and phase for the model, whose edge of that decision then sees the
+    input that the transistors sampled."""
+    from model import agree
+    from model import run as model_run
+
+    time = column(waves, "time")
+    supply = float(np.max(column(waves, "v(xdut.strobe)")))
+    release, _ = strobes_after_reset(waves, supply)
+    strobes = rising_edges(time, column(waves, "v(xdut.strobe)"), supply / 2)
+    first_phase = int(np.count_nonzero((strobes > release) & (strobes < instants[0])))
+    vin = differential(waves, "v(inp)", "v(inn)", instants)
+    model_edge = (model_run.RESET_PHASES + first_phase + 1) * CLOCK_PERIOD_S / 2
+    amplitude, phase = agree.carrier_phase(instants, vin, frequency, model_edge)
+    return first_phase, amplitude, phase
+
+
 def agreement(folder, waves, instants, bits, input_amplitude):
     """The model's -6 dBFS tone for the same record, with what this run gives."""
     from model import agree
@@ -196,12 +214,7 @@ def agreement(folder, waves, instants, bits, input_amplitude):
                       a2_a=ratios["a2"], a2_b=ratios["a2"], leak1=leak1, leak2=leak2,
                       skew_s=skew)
 
-    # phases from RST's release to the first kept decision, counted in strobes
-    all_strobes = rising_edges(time, column(waves, "v(xdut.strobe)"), supply / 2)
-    first_phase = int(np.count_nonzero((all_strobes > release) & (all_strobes < instants[0])))
-    vin = differential(waves, "v(inp)", "v(inn)", instants)
-    model_edge = (model_run.RESET_PHASES + first_phase + 1) * CLOCK_PERIOD_S / 2
-    amplitude, phase = agree.carrier_phase(instants, vin, F_CARRIER, model_edge)
+    first_phase, amplitude, phase = model_carrier(waves, instants, F_CARRIER)
     vvp = model_run.compile_model(folder / "icarus")
     model_bits = agree.model_tone(vvp, parameters, amplitude, phase, F_CARRIER, first_phase,
                                   len(bits), folder)
