@@ -9,7 +9,7 @@
 .param coil_rp={2*3.14159265359*coil_f*coil_l*coil_q}
 .param coil_detune={coil_q*(coil_drive_f/coil_f-coil_f/coil_drive_f)}
 .param coil_i={vin_pk/coil_rp*sqrt(1+coil_detune**2)}
-.param coil_i0={-coil_q*vin_pk/coil_rp*coil_f/coil_drive_f}
+.param coil_i0={-coil_q*(vin_pk/coil_rp)*(coil_f/coil_drive_f)}
 .param coil_phase={atan(coil_detune)*180/3.14159265359}
 .subckt coil CP CN CT
 l1 CP CT {coil_l/2}
