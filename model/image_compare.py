@@ -214,8 +214,9 @@ def write_doc(path, results, failed, corners, command, today):
     if failed:
         lines.append("Corners without a result: "
                      + "; ".join(f"{corner} ({reason})" for corner, reason in failed.items()) + ".")
-    lines += ["", f"Written by `model/image_compare.py` through `{command}` on {today}, from the "
-              f"transistor runs of `make image-transistors` at the corners {', '.join(corners)}."]
+    lines += ["", f"Written by `model/image_compare.py` through `{command}` on {today} for the "
+              f"corners {', '.join(corners)}. The transistor runs are those of "
+              "`make image-transistors` on the dates in the table."]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
