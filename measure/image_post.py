@@ -13,8 +13,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.modulator_post import (FULL_SCALE_V, column, cpu_seconds, decisions,  # noqa: E402
-                                    differential, model_carrier, read_waves, sampling_skew)
+from measure.modulator_post import (FULL_SCALE_V, WaveformError, column,  # noqa: E402
+                                    cpu_seconds, decisions, differential, model_carrier,
+                                    read_waves, sampling_skew)
 from measure.spectrum import FS, image_dbc, tone_error_db, tone_fit  # noqa: E402
 
 COUNT = 2048
@@ -37,6 +38,17 @@ def images(bits):
             image_dbc(bits[:half], F_TONE, F_IMAGE, count=half))
 
 
+def delivering_path(waves, instant, before_s=10e-9):
+    """The path that delivered in the phase that ends at a strobe: A in P1, B in P2."""
+    time = column(waves, "time")
+    supply = float(np.max(column(waves, "v(xdut.strobe)")))
+    p1a = np.interp(instant - before_s, time, column(waves, "v(xdut.p1a)")) > supply / 2
+    p2a = np.interp(instant - before_s, time, column(waves, "v(xdut.p2a)")) > supply / 2
+    if p1a == p2a:
+        raise WaveformError("P1A and P2A are both high or both low before the first kept strobe")
+    return "a" if p1a else "b"
+
+
 def measure(waves, count=COUNT):
     """Everything the comparison needs from one run's waveforms."""
     instants, bits = decisions(waves, count)
@@ -48,7 +60,7 @@ def measure(waves, count=COUNT):
     inside = (time >= instants[0]) & (time <= instants[-1])
     full_scale = float(np.mean(column(waves, "v(vrefp)")[inside]
                                - column(waves, "v(vrefn)")[inside]))
-    skew = sampling_skew(waves, supply, instants[0], instants[-1])
+    spacing = sampling_skew(waves, supply, instants[0], instants[-1])
     first_phase, amplitude, phase = model_carrier(waves, instants, F_TONE)
 
     image, image_half = images(bits)
@@ -61,8 +73,9 @@ def measure(waves, count=COUNT):
         "input_pk_v": float(input_amplitude),
         "tone_err_db": tone_error_db(bits, input_amplitude / FULL_SCALE_V, F_TONE),
         "full_scale_v": full_scale,
-        "skew_s": skew,
+        "spacing_s": spacing,
         "first_phase": first_phase,
+        "first_path": delivering_path(waves, instants[0]),
         "carrier_amplitude_v": float(amplitude),
         "carrier_phase_rad": float(phase),
         "image_dbc": image,
@@ -88,7 +101,7 @@ def main():
     print(f"image_dbc = {record['image_dbc']:.2f}")
     print(f"image_first_{half}_dbc = {record['image_half_dbc']:.2f}")
     print(f"vfs_v = {record['full_scale_v']:.5f}")
-    print(f"skew_ps = {record['skew_s'] * 1e12:.2f}")
+    print(f"spacing_err_ps = {record['spacing_s'] * 1e12:.2f}")
     print(f"first_phase = {record['first_phase']}")
     if record["cpu_s"] is not None:
         print(f"cpu_s = {record['cpu_s']:.1f}")

@@ -21,8 +21,8 @@ from model import run as model_run  # noqa: E402
 BENCH = "image_transistors"
 AGREE_DB = 3.0
 FLOOR_MARGIN_DB = 10.0
-RECORD_KEYS = ("count", "tone_hz", "image_hz", "decisions", "first_phase", "carrier_amplitude_v",
-               "carrier_phase_rad", "input_pk_v", "full_scale_v", "skew_s", "image_dbc",
+RECORD_KEYS = ("count", "tone_hz", "image_hz", "decisions", "first_phase", "first_path",
+               "carrier_amplitude_v", "carrier_phase_rad", "input_pk_v", "full_scale_v", "spacing_s", "image_dbc",
                "image_half_dbc", "cpu_s", "iterations", "date")
 
 
@@ -53,11 +53,16 @@ def load_record(runs, corner):
         raise CompareError(f"{corner}: the decisions are not {record['count']} values of +-1")
     if record["tone_hz"] != image_post.F_TONE or record["image_hz"] != image_post.F_IMAGE:
         raise CompareError(f"{corner}: tone or image frequency differs from the bench's")
-    for key in ("carrier_amplitude_v", "carrier_phase_rad", "full_scale_v", "skew_s"):
+    for key in ("carrier_amplitude_v", "carrier_phase_rad", "full_scale_v", "spacing_s"):
         if not isinstance(record[key], (int, float)) or not math.isfinite(record[key]):
             raise CompareError(f"{corner}: {key} is not a number")
     if not 0 < record["carrier_amplitude_v"] < record["full_scale_v"]:
         raise CompareError(f"{corner}: carrier of {record['carrier_amplitude_v']} V is out of range")
+    # the model's first active phase after RST is path A's, as the transistors' P1
+    model_path = "ab"[(model_run.RESET_PHASES + record["first_phase"]) % 2]
+    if record["first_path"] != model_path:
+        raise CompareError(f"{corner}: path {record['first_path']} delivers before the first kept "
+                           f"decision, path {model_path} in the model")
     record["bits"] = bits
     return record
 
@@ -84,6 +89,15 @@ def nominal_offset_v(figures):
     return -0.5e-3 * (after_negative + after_positive)
 
 
+def model_skew_s(spacing_s):
+    """The model's skew for a P1A to P2A spacing error.
+
+    Path A samples at P2A's falling edge and path B at P1A's, so a spacing longer than
+    half a period by s puts B's sample s early on A's grid. The model's skew_s delays
+    B's sample, so it takes -s."""
+    return -spacing_s
+
+
 def corner_parameters(plusargs, figures, record):
     """Every parameter of the corner's model bench, with the transient's own conditions.
 
@@ -93,7 +107,7 @@ def corner_parameters(plusargs, figures, record):
     values["noise_v"] = 0.0
     values["vfs_v"] = record["full_scale_v"]
     values["offset_v"] = nominal_offset_v(figures)
-    values["skew_s"] = record["skew_s"]
+    values["skew_s"] = model_skew_s(record["spacing_s"])
     if values["k1_a"] == values["k1_b"]:
         values = model_run.with_mismatch(values, figures["k1_path_diff"], values["skew_s"])
     return values
@@ -172,6 +186,11 @@ def write_doc(path, results, failed, corners, command, today):
         "and res1's systematic path difference in k1 from the block transfer run. It has no "
         "random mismatch, because the transistors are nominal.",
         "",
+        "Path A samples the input when P2A falls and path B when P1A falls. A spacing from P1A to "
+        "P2A that is longer than 50 ns by s therefore puts path B's sample s early against path "
+        "A's, and the model, whose skew delays path B's sample, runs with a skew of -s. The sign "
+        "matters here because the skew's image and the k1 difference's image add or cancel.",
+        "",
         "## Results",
         "",
     ]
@@ -187,19 +206,22 @@ def write_doc(path, results, failed, corners, command, today):
     judged = [(corner, row) for corner, (_, rows, _) in results.items() for row in rows
               if not row["verdict"].startswith("not judged")]
     agreeing = [item for item in judged if item[1]["verdict"].startswith("agree")]
-    if results:
-        lines.append(f"Of the {len(judged)} judged records, {len(agreeing)} agree within "
-                     f"{AGREE_DB:.0f} dB.")
-        misses = [f"{corner} ({row['count']} decisions, {row['difference']:+.1f} dB)"
-                  for corner, row in judged if not row["verdict"].startswith("agree")]
-        if misses:
-            lines.append("The model and the transistors differ by more than that at "
-                         + ", ".join(misses) + ".")
+    if judged:
+        differences = [row["difference"] for _, row in judged]
+        if not agreeing:
+            summary = f"None of the {len(judged)} judged records agrees within {AGREE_DB:.0f} dB."
+        else:
+            summary = (f"{len(agreeing)} of the {len(judged)} judged records agree within "
+                       f"{AGREE_DB:.0f} dB.")
+        lines.append(f"{summary} The model's image less the transistors' ranges from "
+                     f"{min(differences):+.1f} to {max(differences):+.1f} dB.")
         lines.append("")
+    elif results:
+        lines += ["No transistor image stands far enough above the floor to be judged.", ""]
 
     lines += ["## Runs", ""]
     table(lines, ["corner", "run date", "iterations", "CPU (s)", "input peak (V)",
-                  "VREFP - VREFN (V)", "P1A to P2A spacing (ps)", "k1 path difference (%)",
+                  "VREFP - VREFN (V)", "P1A to P2A spacing error (ps)", "k1 path difference (%)",
                   "first phase after RST"])
     for corner, (record, _, parameters) in results.items():
         iterations = f"{record['iterations']:,}" if record["iterations"] is not None else "not logged"
@@ -207,7 +229,7 @@ def write_doc(path, results, failed, corners, command, today):
         difference = 100 * (parameters["k1_a"] / parameters["k1_b"] - 1)
         lines.append(f"| {corner} | {record['date']} | {iterations} | {cpu} | "
                      f"{record['input_pk_v']:.4f} | {record['full_scale_v']:.4f} | "
-                     f"{record['skew_s'] * 1e12:.2f} | {difference:.3f} | {record['first_phase']} |")
+                     f"{record['spacing_s'] * 1e12:.2f} | {difference:.3f} | {record['first_phase']} |")
     lines.append("")
     ran = ", ".join(results) if results else "none"
     lines.append(f"Corners with a result: {ran}.")
@@ -248,7 +270,8 @@ def main(argv=None):
             continue
         results[corner] = (record, rows, parameters)
         print(f"{corner}: iterations {record['iterations']}, cpu {record['cpu_s']} s, "
-              f"vfs {record['full_scale_v']:.5f} V, skew {record['skew_s'] * 1e12:.2f} ps, "
+              f"vfs {record['full_scale_v']:.5f} V, spacing {record['spacing_s'] * 1e12:.2f} ps, "
+              f"model skew {parameters['skew_s'] * 1e12:.2f} ps, "
               f"k1 a/b {parameters['k1_a']:.6f}/{parameters['k1_b']:.6f}, "
               f"offset {parameters['offset_v'] * 1e3:.3f} mV")
         for row in rows:

@@ -63,9 +63,10 @@ def waves_for(bits, vin, release_s=RELEASE_S, end_s=None):
     dvalid = np.where(cycle >= FIRST_VALID, 1.8, 0.0)
     rst = np.where(time < release_s, 1.8, 0.0)
 
-    # P1A falls 10 ns into each cycle, P2A half a period and SKEW_S later
-    p1a = np.where((time - CLOCK_START - 10e-9) % 100e-9 < 50e-9, 0.0, 1.8)
-    p2a = np.where((time - CLOCK_START - 60e-9 - SKEW_S) % 100e-9 < 50e-9, 0.0, 1.8)
+    # P1A falls with the odd strobes (path A delivered), P2A SKEW_S after the even ones,
+    # both half a grid step late so that no edge sits on a grid point
+    p1a = np.where((time - CLOCK_START - 50.525e-9) % 100e-9 >= 52.6e-9, 1.8, 0.0)
+    p2a = np.where((time - CLOCK_START - 0.525e-9 - SKEW_S) % 100e-9 >= 52.6e-9, 1.8, 0.0)
     signal = vin(time)
     return {
         "time": time, "v(xdut.strobe)": strobe, "v(dout)": dout,
@@ -106,9 +107,11 @@ def test_record_reads_the_image_of_a_known_bitstream():
     assert record["image_half_dbc"] == pytest.approx(-60.0, abs=0.6)
     assert record["input_pk_v"] == pytest.approx(0.4, rel=1e-4)
     assert record["full_scale_v"] == pytest.approx(FULL_SCALE, abs=1e-9)
-    assert record["skew_s"] == pytest.approx(SKEW_S, abs=1e-13)
-    # strobes 9 to 71 lie between the release at 430 ns and the first kept one, strobe 72
+    assert record["spacing_s"] == pytest.approx(SKEW_S, abs=1e-13)
+    # strobes 9 to 71 lie between the release at 430 ns and the first kept one, strobe 72,
+    # which ends a P2 phase
     assert record["first_phase"] == 63
+    assert record["first_path"] == "b"
 
 
 def test_a_weaker_image_reads_20_db_lower():
@@ -173,12 +176,13 @@ def plusargs():
 
 
 def test_corner_parameters_take_the_run_and_the_path_difference():
-    record = {"full_scale_v": FULL_SCALE, "skew_s": -2.5e-12}
+    # P2A 2.5 ps early: path B samples 2.5 ps late on path A's grid
+    record = {"full_scale_v": FULL_SCALE, "spacing_s": -2.5e-12}
     values = image_compare.corner_parameters(plusargs(), FIGURES, record)
     # with_mismatch splits about the mean, which leaves a/b - 1 within d^2/2 of d
     assert values["k1_a"] / values["k1_b"] - 1 == pytest.approx(-0.006, abs=2e-5)
     assert (values["k1_a"] + values["k1_b"]) / 2 == pytest.approx(0.25)
-    assert values["skew_s"] == -2.5e-12
+    assert values["skew_s"] == 2.5e-12
     assert values["vfs_v"] == FULL_SCALE
     assert values["noise_v"] == 0.0
     assert values["leak1"] == 0.9989
@@ -254,7 +258,7 @@ def test_compare_model_matches_its_own_record(good_record, vvp, tmp_path):
     # the record is the model's own, with k1 split 1.2%, so the model with that split,
     # no offset and no skew reads the same image exactly
     figures = dict(FIGURES, comparator_offset_nominal_mv=0.2, comparator_hysteresis_mv=0.4)
-    record = dict(good_record, full_scale_v=0.8, skew_s=0.0)
+    record = dict(good_record, full_scale_v=0.8, spacing_s=0.0)
     split = dict(model_run.NOMINAL, k1_a=0.2515, k1_b=0.2485)
     rows, _ = image_compare.compare_corner(vvp, record, split, figures, tmp_path)
     whole = rows[0]
@@ -262,7 +266,8 @@ def test_compare_model_matches_its_own_record(good_record, vvp, tmp_path):
     assert whole["floor"] < whole["transistors"] - 10
 
 
-@pytest.mark.parametrize("damage", ["missing", "truncated", "short", "garbled_bit", "no_phase"])
+@pytest.mark.parametrize("damage", ["missing", "truncated", "short", "garbled_bit", "no_phase",
+                                    "other_path"])
 def test_a_damaged_run_folder_fails(good_record, tmp_path, damage):
     runs = tmp_path / "image"
     record = dict(good_record)
@@ -275,6 +280,8 @@ def test_a_damaged_run_folder_fails(good_record, tmp_path, damage):
             record["decisions"] = record["decisions"][:-1] + [0]
         if damage == "no_phase":
             del record["first_phase"]
+        if damage == "other_path":
+            record["first_path"] = "a"
         path = write_run(runs, "tt", record)
         if damage == "truncated":
             path.write_text(path.read_text()[:5000])
