@@ -179,7 +179,7 @@ def agreement(folder, waves, instants, bits, input_amplitude):
     parameters = dict(model_run.NOMINAL, vfs_v=full_scale, k1_a=ratios["k1_a"],
                       k1_b=ratios["k1_b"], c1_a=ratios["c1"], c1_b=ratios["c1"],
                       a2_a=ratios["a2"], a2_b=ratios["a2"], leak1=leak1, leak2=leak2,
-                      skew_s=skew)
+                      skew_s=model_run.skew_from_spacing(skew))
 
     first_phase, amplitude, phase = model_carrier(waves, instants, F_CARRIER)
     vvp = model_run.compile_model(folder / "icarus")
@@ -187,7 +187,7 @@ def agreement(folder, waves, instants, bits, input_amplitude):
                                   len(bits), folder)
     model_error = tone_error_db(model_bits, input_amplitude / FULL_SCALE_V)
     return model_error, {
-        "model_vfs_v": full_scale, "model_skew_ps": skew * 1e12,
+        "model_vfs_v": full_scale, "model_spacing_ps": skew * 1e12,
         "model_k1_a": ratios["k1_a"], "model_k1_b": ratios["k1_b"],
         "model_c1": ratios["c1"], "model_a2": ratios["a2"],
         "model_leak1": leak1, "model_leak2": leak2,

@@ -55,7 +55,7 @@ def model_parameters(measured, ratios):
         "seed": 1,
         "offset_v": measured["comparator_offset_mv"] * 1e-3,
         "hysteresis_v": measured["comparator_hysteresis_mv"] * 1e-3,
-        "skew_s": measured["clock_skew_ps"] * 1e-12,
+        "skew_s": model_run.skew_from_spacing(measured["clock_skew_ps"] * 1e-12),
         "clip1_v": measured["ota1_range_v"],
         "clip2_v": measured["ota2_range_v"],
     }
@@ -65,7 +65,7 @@ def worst_image(vvp, parameters, measured, folder):
     """Image with each path's fitted terms, three sigma of capacitor mismatch added
     in whichever sign is worse, and the clock's skew."""
     spread = measured["k1_mismatch_3sigma"]
-    skew = measured["clock_skew_ps"] * 1e-12
+    skew = model_run.skew_from_spacing(measured["clock_skew_ps"] * 1e-12)
     return model_run.image_either_sign(vvp, parameters, spread, skew, folder), spread
 
 
@@ -132,7 +132,7 @@ def main():
     print(f"image_dbc = {image:.2f}")
     print(f"image_k1_fitted_diff_pct = {100 * measured['k1_path_diff']:.4f}")
     print(f"image_k1_mismatch_pct = {100 * spread:.4f}")
-    print(f"image_skew_ps = {measured['clock_skew_ps']:.2f}")
+    print(f"image_spacing_ps = {measured['clock_skew_ps']:.2f}")
 
     coupling = coupling_figures(vvp, parameters, measured, ratios, records)
     for name, value in coupling.items():

@@ -89,33 +89,19 @@ def nominal_offset_v(figures):
     return -0.5e-3 * (after_negative + after_positive)
 
 
-def model_skew_s(spacing_s):
-    """The model's skew for a P1A to P2A spacing error.
-
-    Path A samples at P2A's falling edge and path B at P1A's, so a spacing longer than
-    half a period by s puts B's sample s early on A's grid. The model's skew_s delays
-    B's sample, so it takes -s."""
-    return -spacing_s
-
-
 def corner_parameters(plusargs, figures, record):
-    """Every parameter of the corner's model bench, with the transient's own conditions.
-
-    The model bench gives both res1 paths their mean k1, so res1's systematic path
-    difference from its transfer run is put back unless the parameters already split k1."""
+    """Every parameter of the corner's model bench, with the transient's own conditions."""
     values = dict(plusargs)
     values["noise_v"] = 0.0
     values["vfs_v"] = record["full_scale_v"]
     values["offset_v"] = nominal_offset_v(figures)
-    values["skew_s"] = model_skew_s(record["spacing_s"])
-    if values["k1_a"] == values["k1_b"]:
-        values = model_run.with_mismatch(values, figures["k1_path_diff"], values["skew_s"])
+    values["skew_s"] = model_run.skew_from_spacing(record["spacing_s"])
     return values
 
 
 def floor_parameters(parameters):
-    """The loop alone: matched paths, no skew, no noise, and none of the terms that the
-    model has beyond its plain plusargs."""
+    """The loop alone: matched paths (each pair of res1's terms at its mean), no skew and
+    no noise."""
     values = {name: parameters[name] for name in model_run.NOMINAL if name in parameters}
     values = model_run.matched(values)
     values["noise_v"] = 0.0

@@ -225,6 +225,14 @@ def with_mismatch(parameters, k1_difference, skew_s):
     return values
 
 
+def skew_from_spacing(spacing_s):
+    """The model's skew_s for a P1A to P2A spacing error.
+
+    Path A samples at P2A's falling edge and path B at P1A's, so a spacing longer than
+    half a period by s puts B's sample s early on A's grid, and skew_s delays B's sample."""
+    return -spacing_s
+
+
 def image_either_sign(vvp, parameters, k1_difference, skew_s, folder):
     """The larger image of the k1 difference added in either sign, with the skew."""
     return max(image_dbc(vvp, with_mismatch(parameters, sign * k1_difference, skew_s), folder)
@@ -237,6 +245,7 @@ def leak_factor(gain_db, beta):
 
 
 __all__ = ["compile_model", "run", "settled_record", "sndr_at", "sndr_peak", "state_peaks",
-           "largest_states", "image_dbc", "with_mismatch", "image_either_sign", "leak_factor", "matched",
+           "largest_states", "image_dbc", "with_mismatch", "image_either_sign", "skew_from_spacing",
+           "leak_factor", "matched",
            "coupling_only", "NOMINAL", "PAIRED", "COUPLING", "F_TEST", "F_IMAGE", "F_CARRIER",
            "ModelError"]

@@ -110,20 +110,23 @@ def sweep_image(corners, work, out, command):
     vvp = model_run.compile_model(work / "icarus")
     lines = ["# Image against path mismatch, skew and CLK duty, real-number model", "",
              f"Made by `{command}` with each corner's block parameters from the model bench. "
-             "Carrier at -6 dBFS, 11 bins above 5 MHz, image 11 bins below it, power summed "
-             "over the Kaiser main lobe against the fitted tone.", ""]
+             "Carrier at -6 dBFS, 11 bins above 5 MHz, image 11 bins below it, both from one "
+             "Kaiser-weighted fit. A skew or duty error is taken in whichever sign is worse.", ""]
     curves = {}
     for corner, (parameters, figures) in corners.items():
         # the parameters hold each path's fitted terms; mismatch is added in the worse sign
         sigma = figures["k1_mismatch_sigma"]
         systematic = figures["k1_path_diff"]
         by_sigma = [model_run.image_either_sign(vvp, parameters, s * sigma, 0.0, work) for s in SIGMAS]
-        by_skew = [model_run.image_either_sign(vvp, parameters, 3 * sigma, ps * 1e-12, work)
-                   for ps in SKEWS_PS]
-        # duty error passes straight to the P1A to P2A spacing
-        by_duty = [model_run.image_either_sign(
-            vvp, parameters, 3 * sigma, figures["clock_skew_ps"] * 1e-12 + pct / 100 * CLK_PERIOD_S, work)
-            for pct in DUTY_ERRORS_PCT]
+        # a spacing error of either sign against the paths' fitted terms
+        by_skew = [max(model_run.image_either_sign(
+            vvp, parameters, 3 * sigma, model_run.skew_from_spacing(sign * ps * 1e-12), work)
+            for sign in (1, -1)) for ps in SKEWS_PS]
+        # duty error passes straight to the P1A to P2A spacing, in either sign
+        by_duty = [max(model_run.image_either_sign(
+            vvp, parameters, 3 * sigma,
+            model_run.skew_from_spacing(figures["clock_skew_ps"] * 1e-12 + sign * pct / 100 * CLK_PERIOD_S),
+            work) for sign in (1, -1)) for pct in DUTY_ERRORS_PCT]
         curves[corner] = (by_sigma, by_skew, by_duty)
         lines += [f"## {corner}", "",
                   f"Fitted k1 path difference {100 * systematic:.4f}%, res1 coupling at 5 MHz "

@@ -175,13 +175,12 @@ def plusargs():
                 hysteresis_v=4e-4, coupling_ab=0.01)
 
 
-def test_corner_parameters_take_the_run_and_the_path_difference():
+def test_corner_parameters_take_the_run_and_the_paths_as_fitted():
     # P2A 2.5 ps early: path B samples 2.5 ps late on path A's grid
     record = {"full_scale_v": FULL_SCALE, "spacing_s": -2.5e-12}
     values = image_compare.corner_parameters(plusargs(), FIGURES, record)
-    # with_mismatch splits about the mean, which leaves a/b - 1 within d^2/2 of d
-    assert values["k1_a"] / values["k1_b"] - 1 == pytest.approx(-0.006, abs=2e-5)
-    assert (values["k1_a"] + values["k1_b"]) / 2 == pytest.approx(0.25)
+    # the model bench's parameters hold each path's fitted k1, which is kept as it is
+    assert values["k1_a"] == values["k1_b"] == 0.25
     assert values["skew_s"] == 2.5e-12
     assert values["vfs_v"] == FULL_SCALE
     assert values["noise_v"] == 0.0
