@@ -9,14 +9,15 @@ class WaveformError(ValueError):
     pass
 
 
-def read_waves(path):
-    """Every column of a wrdata file by its vector name; the first must be time."""
+def read_waves(path, scale="time"):
+    """Every column of a wrdata file by its vector name; the first must be the scale
+    (time for a transient, the swept source's v-sweep for a DC sweep)."""
     path = Path(path)
     if not path.exists():
         raise WaveformError(f"{path.name} was not written")
     with open(path) as handle:
         names = handle.readline().split()
-        if not names or names[0] != "time":
+        if not names or names[0] != scale:
             raise WaveformError(f"{path.name}: no header line")
         try:
             data = np.loadtxt(handle, ndmin=2)

@@ -1098,7 +1098,7 @@ class Corner:
                               "ota_swing")
         result = {}
         for ota in (1, 2):
-            waves = read_waves(self.folder / f"ota_swing_{ota}.txt")
+            waves = read_waves(self.folder / f"ota_swing_{ota}.txt", scale="v-sweep")
             found = output_range(column(waves, f"in{ota}"), column(waves, f"out{ota}"))
             for name, value in found.items():
                 result[f"ota{ota}_{name}"] = value

@@ -168,9 +168,10 @@ def write_doc(path, results, failed, corners, command, today):
         f"{FLOOR_MARGIN_DB:.0f} dB above the floor, and the model agrees when it lands within "
         f"{AGREE_DB:.0f} dB of it. The model takes every parameter of the corner's model bench with "
         "the noise off, as in the transient, VREFP - VREFN and the P1A to P2A spacing from the "
-        "transistor run, the comparator's nominal offset in place of its worst mismatch sample, "
-        "and res1's systematic path difference in k1 from the block transfer run. It has no "
-        "random mismatch, because the transistors are nominal.",
+        "transistor run, and the comparator's nominal offset in place of its worst mismatch "
+        "sample. The bench's parameters hold each res1 path's own terms from the transfer run "
+        "(k1, the DAC weight and the coupling to the input and to the decisions around the "
+        "use). It has no random mismatch, because the transistors are nominal.",
         "",
         "Path A samples the input when P2A falls and path B when P1A falls. A spacing from P1A to "
         "P2A that is longer than 50 ns by s therefore puts path B's sample s early against path "
@@ -207,7 +208,7 @@ def write_doc(path, results, failed, corners, command, today):
 
     lines += ["## Runs", ""]
     table(lines, ["corner", "run date", "iterations", "CPU (s)", "input peak (V)",
-                  "VREFP - VREFN (V)", "P1A to P2A spacing error (ps)", "k1 path difference (%)",
+                  "VREFP - VREFN (V)", "P1A to P2A spacing error (ps)", "model's k1 path difference (%)",
                   "first phase after RST"])
     for corner, (record, _, parameters) in results.items():
         iterations = f"{record['iterations']:,}" if record["iterations"] is not None else "not logged"
