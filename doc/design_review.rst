@@ -2,7 +2,8 @@ Design review table
 ===================
 
 The plan was reviewed before design work by reading it against the specification and working
-concrete cases through it, and again after the first landing (R15 to R24). Each row below is one
+concrete cases through it, again after the first landing (R15 to R24), and after the drawn
+core, the model and the controller landed (R25 to R38). Each row below is one
 finding, the fix as built, and the test or run that covers it. Status words: *covered* (the named run exists and passes), *open* (the run exists
 and the figure is missed, listed in ``signoff/pending``), *not built* (the part or run does not
 exist yet, listed in ``signoff/pending``).
@@ -38,7 +39,8 @@ exist yet, listed in ``signoff/pending``).
    * - R3
      - moderate
      - Kaiser leakage caps a band-minus-tone SNDR near 55 dB.
-     - The tone is removed by a least-squares fit before windowing (``measure/spectrum.py``).
+     - The tone is removed by a least-squares fit, weighted by the same window (R25), before
+       windowing (``measure/spectrum.py``).
      - ``tests/test_spectrum.py``: 75 dB reads 75 +- 0.5 dB, doubled noise 72 +- 0.5 dB
      - covered
    * - R4
@@ -197,8 +199,8 @@ exist yet, listed in ``signoff/pending``).
      - ``cap_bank`` with 30 seeds at tt: Cs1 (5 units) 0.031%, Ci1 (20 units) 0.0137%, the same
        20 units without mult 0.059%; ``tests/test_capacitor_units.py``; the ``model`` bench
        samples the extracted res1's 100 units at 40 seeds (three sigma of the path difference
-       in k1 0.081 to 0.083%) and adds the systematic difference from its transfer run (0.49 to
-       0.66%) for the image row (-71.9, -71.8 and -70.3 dBc)
+       in k1 0.081 to 0.083%) and adds it in the worse sign to each path's fitted terms for the
+       image row (-67.9, -64.7 and -64.8 dBc, ``make model-runs``)
      - covered
    * - R20
      - minor
@@ -218,9 +220,11 @@ exist yet, listed in ``signoff/pending``).
      - The loop model had no finite-gain leak, so the SNDR margin at ff_hot was unknown.
      - ``model/loop.py`` keeps 1/(1 + 1/(A beta)) of each path's charge a use, from the DC gain
        and feedback factor of each corner.
-     - ``make model``: peak SNDR 81.4 (tt), 81.1 (ss_cold) and 79.0 dB (ff_hot) with each corner's gain; ``tests/test_loop.py`` (known leak factor, a 20 dB OTA loses
-       over 10 dB); the ``model`` bench takes the leak from each corner's gain and feedback
-       factor with the estimated noise and reads 74.2, 75.5 and 73.3 dB
+     - ``make model``: peak SNDR 79.6 (tt), 79.3 (ss_cold) and 79.2 dB (ff_hot) with each
+       corner's gain (median over sixteen start phases); ``tests/test_loop.py`` (known leak
+       factor, a 20 dB OTA loses over 10 dB); the ``model`` bench takes the leak from each
+       corner's gain and feedback factor with the estimated noise and reads 74.3, 75.5 and
+       72.5 dB
      - covered
    * - R23
      - minor
@@ -237,4 +241,118 @@ exist yet, listed in ``signoff/pending``).
      - None yet. A capacitor from the second-stage PMOS gates to VDDA removed most of the gain but cost phase margin and made the worst mismatch sample lower; the headroom cost at 50 mV of ripple is small (design notes).
      - ``supply_ripple`` prints the common-mode gain from VDDA at every corner
      - open: +2.1 dB (tt), +4.0 dB (ss_cold), +1.7 dB (ff_hot) on the schematic
-
+   * - R25
+     - serious
+     - The unweighted tone fit is a rectangular window. The loop's out-of-band noise leaks into it
+       through the record's ends, and the loop model at -6 dBFS read 60.1 to 60.3 dB at four of
+       sixteen start phases against 78.5 to 82.4 dB at the others.
+     - The fit is weighted by the spectrum's Kaiser window, and one fit serves the SNDR, the tone
+       error, the agreement and the image. The coefficient search, the loop model's sweeps, the
+       model bench and the sweeps were rerun.
+     - ``tests/test_spectrum.py`` (sixteen start phases with -87 dBFS within 3 dB of their median,
+       none of the noiseless ones low, a known SNDR within 0.5 dB with and without a flipped end
+       bit, the unweighted fit failing the same cases); ``make model`` (the -35 dBFS dip gone, the
+       256-decision tone's scatter 0.134 dB unweighted against 0.006 dB weighted)
+     - covered; the noiseless sixteen phases miss the 3 dB spread by 0.7 dB at two phases and the
+       search ranks another set first by 0.2 dB, both listed misses in ``signoff/pending``
+   * - R26
+     - serious
+     - The transfer run's crosstalk term rests on one use a path and never reaches the model; the
+       transistors' image is 2 to 5 dB worse than the model's.
+     - The transfer run gives each path 48 uses with changes in both directions and the other
+       path's decision apart from its own previous one; the fit gives every term a path with its
+       standard error, and the model takes them all. ``make image-transistors`` measures the
+       image on the whole macro on transistors and runs the model on the same records.
+     - ``model`` bench (terms and standard errors at every corner); ``doc/image_transistors.md``:
+       the model reads 1.7, 2.4 and 3.0 dB worse than the transistors at tt, ss_cold and ff_hot
+       (2048 decisions), against 4.5 to 11.5 dB better without the terms
+     - covered
+   * - R27
+     - moderate
+     - The sampling phases reach the two paths of the drawn res1 over unequal tracks, and the
+       skew run uses equal phase loads.
+     - Not yet. The whole-macro transistor run measures the spacing that the drawn loads give:
+       +12.6 ps at ff_hot against -1.5 ps from the skew block at the same edges.
+     - ``make image-transistors`` prints the macro's own spacing at each corner
+     - not built (``res1_phase_branches``)
+   * - R28
+     - moderate
+     - Seven rows a path for five unknowns let the k1 difference trade against the crosstalk and
+       the offsets.
+     - As R26, and each path's fitted k1 is printed beside its extracted plate capacitances. The
+       k1 difference was the coupling terms: it is now -0.006, -0.004 and -0.058%.
+     - ``model`` bench: ``k1_a_fit_vs_netlist_pct`` (-0.21% at tt, the OTA's finite gain) and the
+       standard errors
+     - covered
+   * - R29
+     - moderate
+     - The path-exchange jump in ``resonator_step`` is preset to 0.8 V, but real exchanges reach
+       about 1.4 V.
+     - Not yet.
+     - a 1.4 V case in ``resonator_step`` at ss_cold
+     - not built (``exchange_jump_1v4``)
+   * - R30
+     - moderate
+     - The model clips the OTAs at a typed 0.9 V, and its peak SNDR sits on that clip.
+     - An OTA swing block gives each OTA's range (1.36, 1.14 and 1.38 V); each resonator clips at
+       its own, and the peak counts only amplitudes whose states stay inside.
+     - ``model`` bench (``ota_swing.sp``); ``tests/test_blocks.py``, ``tests/test_model.py``
+     - covered
+   * - R31
+     - minor
+     - The image row's skew is the mean spacing at 1 ns edges, not the worst over 0.5 to 2 ns.
+     - The skew block runs the clkgen bench's circuit at each edge time and takes the worst with
+       its sign (+5.6, -9.2 and -6.0 ps); its sign now enters the model as path B's delay, which
+       is minus the P1A to P2A spacing error.
+     - ``model`` bench; ``doc/image_transistors.md`` (the sign)
+     - covered
+   * - R32
+     - serious
+     - The supply rejection misses on the extracted res1 after three attempts.
+     - A redesign of the output stage and the floorplan, not yet made.
+     - ``supply_ripple`` and ``res1_ripple`` at every corner
+     - open (``signoff/pending``)
+   * - R33
+     - serious
+     - CLK's duty error passes one for one to the sampling spacing, so the datasheet's duty limit
+       is about 0.03%, and with the coupling terms now 0.02%.
+     - The 20 MHz clock mode divided inside is not built yet.
+     - the clkgen bench at 40, 50 and 60% duty in that mode
+     - not built (``clock_mode_divided``)
+   * - R34
+     - serious
+     - A transistor image run with the carrier four bins from 5 MHz at 1024 decisions has a floor
+       near -78 dBc.
+     - The carrier sits at bin 514 of 2048 (two bins from 5 MHz at 1024); the model prints the
+       floor of the same record with matched paths and no noise, and only an image 10 dB above it
+       is judged.
+     - ``doc/image_transistors.md``: floors -86 to -99 dBc, every reading judged
+     - covered
+   * - R35
+     - serious
+     - A bound relative to the standard errors passes a poor fit.
+     - Absolute rows: the paths' coupling difference at 5 MHz plus two standard errors at most
+       0.02% of a DAC step, and its standard error at most 0.01%.
+     - project rows ``coupling_bound`` and ``coupling_se`` on the ``model`` bench
+     - open: the bound reads 0.063, 0.064 and 0.072% (``signoff/pending``); the standard error
+       0.005 to 0.008% is met
+   * - R36
+     - serious
+     - Interleaving the paths in one array puts each path's decision-switched plates beside the
+       other path's held units, and the wiring budget left out the delivery plates.
+     - A bank a path, mirrored about the axis with a grounded dummy row, and one budget of 80 fF a
+       virtual ground with its delivery plates and 120 fF an output. Not drawn yet.
+     - the extracted per-net figures; ``coupling_bound``
+     - not built (``res1_bank_per_path``)
+   * - R37
+     - serious
+     - Timing the controller only in a 20 MHz mode would drop the falling-edge hold check.
+     - Comes with the clock mode.
+     - the flow in both modes
+     - not built (``clock_mode_divided``)
+   * - R38
+     - moderate
+     - A redesign leaves the crossings describing circuits that no longer exist.
+     - The crossings are rerun after each redesign. No circuit changed with R25 to R31.
+     - ``make crossings`` (``doc/crossings.md``)
+     - covered for the circuits as they stand

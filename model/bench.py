@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -122,6 +124,10 @@ def main():
     print(f"sndr_inside_range_up_to_dbfs = {top}")
     print(f"model_peak_u1_v = {best[2]:.4f}")
     print(f"model_peak_w2_v = {best[3]:.4f}")
+    # the peak's amplitude again over sixteen carrier start phases, printed only
+    spread = model_run.sndr_over_phases(vvp, parameters, best[0], records)
+    print(f"sndr_peak_median_db = {float(np.median(spread)):.2f}")
+    print(f"sndr_peak_lowest_db = {min(spread):.2f}")
 
     # unclipped, so that the figures are what the loop asks of the OTAs
     state_u1, state_w2 = model_run.state_peaks(vvp, parameters, records)

@@ -130,6 +130,18 @@ def sndr_at(vvp, parameters, amplitude_dbfs, folder, frequency=F_TEST):
     return sndr_db(bits, frequency=frequency), peak_u1, peak_w2
 
 
+def sndr_over_phases(vvp, parameters, amplitude_dbfs, folder, starts=STATE_PHASES):
+    """SNDR with matched paths at carrier start phases 0, 2 pi/starts, ..."""
+    values = matched(parameters)
+    found = []
+    for index in range(starts):
+        values["phase_rad"] = 2 * math.pi * index / starts
+        _, bits, _, _ = settled_record(vvp, values, amplitude_dbfs, F_TEST, folder,
+                                       f"sndr_{amplitude_dbfs:+.1f}_phase{index:02d}")
+        found.append(sndr_db(bits, frequency=F_TEST))
+    return found
+
+
 def matched(parameters):
     """Both paths with the mean of every per-path term and no sampling skew."""
     values = dict(parameters)
@@ -245,7 +257,7 @@ def leak_factor(gain_db, beta):
 
 
 __all__ = ["compile_model", "run", "settled_record", "sndr_at", "sndr_peak", "state_peaks",
-           "largest_states", "image_dbc", "with_mismatch", "image_either_sign", "skew_from_spacing",
+           "largest_states", "sndr_over_phases", "image_dbc", "with_mismatch", "image_either_sign", "skew_from_spacing",
            "leak_factor", "matched",
            "coupling_only", "NOMINAL", "PAIRED", "COUPLING", "F_TEST", "F_IMAGE", "F_CARRIER",
            "ModelError"]

@@ -282,3 +282,12 @@ def test_states_at_minus_3_dbfs_on_the_model(vvp, tmp_path):
     assert u1 == pytest.approx(max(point[1] for point in single), abs=1e-6)
     assert w2 == pytest.approx(max(point[2] for point in single), abs=1e-6)
 
+
+
+def test_sndr_over_start_phases_starts_at_the_plain_record(vvp, tmp_path):
+    values = nominal(phase_rad=0.0)
+    spread = model_run.sndr_over_phases(vvp, values, -6, tmp_path, starts=4)
+    assert len(spread) == 4
+    assert spread[0] == pytest.approx(model_run.sndr_at(vvp, model_run.matched(values), -6,
+                                                        tmp_path)[0], abs=1e-9)
+    assert len(set(round(value, 6) for value in spread)) == 4

@@ -206,6 +206,29 @@ edge, which is the advanced edge itself, when the virtual grounds float and take
 charge. Read 2 ns earlier, the input common mode is within 6 mV of VCMI. Every state is now read
 2 ns before the advanced edge.
 
+**The tone fit was a rectangular window.** `sndr_db` removed the tone by an unweighted
+least-squares fit, and the loop's large out-of-band noise leaked into that fit through the
+record's two ends. The fitted tone was then off by about one decision's worth (4/N of full
+scale), set by the first and last bits, and the Kaiser-windowed residual showed the error as a
+tone of about -60 dBc on the tone's own bins. The loop model at -6 dBFS over sixteen carrier
+start phases (0 to 15 pi/8, ideal resonators, no noise) read 60.1 to 60.3 dB at four of them
+and 78.5 to 82.4 dB at the others, and with -87 dBFS of noise ten of sixteen read 57 to 61 dB.
+The fit is now weighted by the spectrum's own Kaiser window (basis and samples both multiplied
+by it), and one fit serves the SNDR, the tone error, the agreement and the image
+(`measure/spectrum.py`). The same sixteen phases now read 76.2 to 82.7 dB without noise and
+74.6 to 77.5 dB with it. A known tone with shaped noise reads its SNDR within 0.01 dB and moves
+by 0.27 dB when one end bit flips, which is the flipped bit's own noise; the unweighted fit of
+the same record read 60 dB. Without noise two of the sixteen phases still read 3.7 dB above
+their median (82.7 against 79.0 dB). That is the one-bit loop's own in-band noise, which
+varies as much away from the tone's bins and from one record to the next of the same run, so
+the test of that case stays in as a listed miss. With noise all sixteen lie within 3 dB.
+
+**The image is one joint fit.** The image is now read from one Kaiser-weighted fit of the
+offset, the tone and the image together, against the earlier main-lobe power of the windowed
+residual. The joint fit separates a spur two bins from the tone, which the transistor image
+run needs (bins 257 and 255 of 1024), so the older test that expected such a spur to be
+refused stays in as a listed miss.
+
 ## Loop model
 
 **The SNDR band followed the test tone.** The first measurement centred its 100 kHz band on the
@@ -224,15 +247,27 @@ found a dip near -35 to -40 dBFS in every set. A finer grid with Ci2 of 10 units
 found the same. Moving the test tone by 5, 11, 17 and 23 bins from 5 MHz moved the low-level
 figures between 20 and 46 dB with no fixed position, so the dip is idle-tone pattern noise of
 the one-bit loop below about -35 dBFS rather than a property of the coefficients. Near full
-scale, where the review found collapses, the chosen set has none. The rerun search in the
-corrected band still shows a hole for every set, and the dip stays listed in `signoff/pending`.
+scale, where the review found collapses, the chosen set has none. Rerun with the weighted tone
+fit and sixteen carrier start phases (`make model`, `doc/sweeps/loop_model.txt`), the dip is
+gone: the median reads 42.7 dB at -40 dBFS, 47.9 dB at -35 and 51.8 dB at -30, the lowest
+phase 41.1, 44.9 and 49.0 dB, and no amplitude falls 3 dB below a lower one. It was the
+unweighted fit at one start phase, and nothing of it is left in `signoff/pending`.
+
+**The search no longer ranks the built set first.** With the weighted fit and the median over
+sixteen start phases, the search over whole capacitor units ranks k1 0.25, c1 0.4, a2 0.2
+first, 0.23 dB ahead of the built k1 0.25, c1 0.6, a2 0.4 on the worse of -6 and -3 dBFS, and
+the four best sets lie within 0.2 dB of each other (`make model`). That is well inside the
+spread over start phases, so it gives no reason to change res2's capacitors, and the built
+set stays. Its -3 dBFS states are 0.648 and 0.591 V against 0.639 and 0.509 V for the first
+set. The test that asked for the built set to rank first stays in as a listed miss.
 
 **Finite OTA gain.** The loop model now keeps 1/(1 + 1/(A beta)) of each path's charge at each
 use, from each corner's DC gain and delivery-phase feedback factor. With the gains and
 feedback factors that `ota_loop` measures with res1's extracted wiring (53.0 dB, 0.65 and 0.37
 at tt; 55.2 dB, 0.67 and 0.39 at ss_cold; 48.3 dB, 0.63 and 0.35 at ff_hot, for OTA1 and OTA2)
-the peak behavioural SNDR with thermal noise is 81.4, 81.1 and 79.0 dB (`make model`), so the
-gain stays as it is. OTA2's feedback factor is low because the OTA's input capacitance is large
+the peak behavioural SNDR with thermal noise is 79.6, 79.3 and 79.2 dB (`make model`, median
+over sixteen start phases, over the amplitudes whose states stay within 0.9 V), so the gain
+stays as it is. OTA2's feedback factor is low because the OTA's input capacitance is large
 next to res2's small capacitors. The leak costs little because the in-band noise is set by thermal noise and by
 the shaped quantization noise at the band edges, 50 kHz from the notch, where kept-charge
 factors of 0.994 (u1) and 0.989 (w2) a use at ff_hot barely lift the floor.
@@ -317,14 +352,17 @@ ss_cold the same change of step moved the tone from -0.096 to +0.111 dB (see the
 An earlier pair of runs on the first extracted layout had read +0.25 dB at 0.2 ns and -0.14 dB
 at 0.4 ns; that layout is gone and the pair was not repeated.
 
-**The 256-decision tone moves in steps.** The tone error fits a 5 MHz sine to 256 one-bit
-decisions taken at 20 MS/s. At a quarter of the sample rate each fitted coefficient is a sum of
-128 terms of +-1 over 128, so the fitted amplitude can only take values some 0.2 dB apart
-near -6 dBFS. At ss_cold 53 of the 256 decisions differ between the 0.2 and the 0.3 ns runs
-with the shared VCM lines, and the fitted amplitude moved by one such step, from 0.4866 to
-0.4983 of full scale (-0.096 and +0.111 dB; `signoff sim` and the CI run). The row's 1 dB
-limit is five steps wide. The agreement row will compare the model's tone of the same record
-length and has to allow for this resolution.
+**The 256-decision tone moved in steps.** The tone error fits a 5 MHz sine to 256 one-bit
+decisions taken at 20 MS/s. Unweighted, each fitted coefficient at a quarter of the sample rate
+is a sum of 128 terms of +-1 over 128, so the fitted amplitude could only take values some
+0.2 dB apart near -6 dBFS. At ss_cold 53 of the 256 decisions differed between the 0.2 and the
+0.3 ns runs with the shared VCM lines, and the fitted amplitude moved by one such step, from
+0.4866 to 0.4983 of full scale (-0.096 and +0.111 dB). The step was the record's ends. Over 64
+consecutive 256-decision records of one loop-model run at -6 dBFS (`make model`) the unweighted
+fit takes four values with 0.134 dB rms scatter, and the weighted fit 64 values with 0.006 dB
+rms, all within 0.02 dB of the 8192-decision tone. On the transistors at tt the same record
+reads -0.115 dB unweighted and -0.029 dB weighted, and the model's tone of the same record
++0.073 and +0.027 dB, so the agreement moved from +0.19 dB (one step) to +0.06 dB.
 
 **Shared boost for the VCM switches.** res2's twelve bootstrapped switches to VCM now share four
 boosted lines (see Switches), which takes the macro from 906 to 834 transistors and the
@@ -359,19 +397,14 @@ analog port DVALID, because ngspice names are not case-sensitive. It is renamed.
 the image frequency to the residual of the tone fit. The residual holds the loop's shaped
 noise, which is near full scale far from the band, and a fit over the whole record is a
 rectangular window, whose sidelobes brought that noise into the fit at about -60 dBc whatever
-the mismatch. The image is now the power in the Kaiser window's main lobe (+-4 bins) of the
-windowed residual against the fitted tone (`measure/spectrum.py`). With matched paths both
-models then read -80 to -85 dBc, which is the in-band noise in those nine bins.
+the mismatch. The image then became the power in the Kaiser window's main lobe (+-4 bins) of
+the windowed residual, and is now one Kaiser-weighted fit of tone and image (Measurement).
 
 **SNDR at some start phases.** With matched paths, both the loop model and the real-number
 model read 57 to 63 dB at -6 dBFS (and at -3 and -9 dBFS) for some carrier start phases, and 74
-to 78 dB for others. In the loop model at -6 dBFS, five of nine start phases fell low with ideal
-resonators and one of nine with the leak of tt. The lost power sits on the tone's own
-bins and their neighbours after the fit, so the tone's amplitude or phase wanders inside the
-record. Leak, noise and a longer settling time move which phases fall low but do not remove
-them. The cause is not found. The SNDR row takes the peak of an amplitude sweep, which this
-does not reach, but the sweep shows the dips (`doc/sweeps/sndr_sweep.md`), and the row
-loop_model_idle_dip in `signoff/pending` holds it.
+to 78 dB for others, with the lost power on the tone's own bins. The cause was the unweighted
+tone fit (Measurement). With the weighted fit the model bench also prints the SNDR at its peak
+amplitude over sixteen start phases (median and lowest), beside the row's single record.
 
 **Leak moves the -6 dBFS tone by more than 0.05 dB.** The agreement run was to leave leak,
 noise and the comparator's offset nominal once the model showed that they move the tone by
@@ -384,8 +417,8 @@ each path's own input and DAC weights, and gives the model that leak. At tt the 
 1.0007 for res1 and 0.9974 for res2 (rms misfits 2.0 and 0.23 mV).
 
 **res1 keeps more charge than the DC gain says.** The model bench's res1 transfer run fits a
-kept fraction of 0.9989, 0.9991 and 0.9982 a use at tt, ss_cold and ff_hot, against 0.9966,
-0.9974 and 0.9939 from 1/(1 + 1/(A beta)) with the 1 kHz gain. The gain that acts within one
+kept fraction of 0.9995, 0.9996 and 0.9991 a use at tt, ss_cold and ff_hot (both paths alike
+within 0.0001), against 0.9966, 0.9974 and 0.9939 from 1/(1 + 1/(A beta)) with the 1 kHz gain. The gain that acts within one
 phase is higher than the DC gain. The model bench uses the formula, which is the pessimistic
 one, and prints the fit beside it.
 
@@ -402,12 +435,109 @@ still over the 70 dB row at every corner but under the 76 dB stretch row at ff_h
 means a quieter OTA1 or larger res1 capacitors, and the row thermal_noise_budget in
 `signoff/pending` holds it.
 
-**Systematic path difference.** The res1 transfer run finds path A's k1 0.49 to 0.66% below path
-B's, six to eight times the three-sigma random difference from 40 seeded samples of the
-extracted banks (0.082%). Most of it is the other path's latest decision coupling into a
-path's charge (0.6 to 1.3% of a DAC step, different for the two paths). The image row takes the
-systematic difference plus three sigma, 0.74% at ff_hot, with the clock's own skew (-2.5 ps),
-and reads -70.3 dBc there.
+**The transfer run could not tell a path from a direction.** The first res1 transfer run held
+its decisions between two changes, so each path had seven uses and one decision change (path
+A's from -1 to +1, path B's from +1 to -1), and the other path's latest decision always equalled
+the path's own previous one. Its fit put path A's k1 0.49 to 0.66% below path B's, with a
+crosstalk term per path (1.14 and 0.72% of a DAC step at tt) that the model never received, and
+that difference could equally have been a difference between the two directions of a change.
+The run now drives D and DB as the comparator does, 1.5 ns after each CLK edge, from a fixed
+pseudo-random pattern kept bounded by the ideal equation (|u1| at most 0.4 V), and steps the
+input between -0.4, 0 and +0.4 V in mid-phase. Each path has 48 free-running uses, 9 to 11
+changes in each direction and about half its uses with the other path's decision different
+from its own previous one (5.38 us, 180,397 iterations at tt). The fit gives each path its
+input weight, its DAC weight, the other path's latest decision, its own previous decision, the
+direction of a change, its offset and the terms below, each with its standard error, and
+refuses fewer than 30 uses, fewer than five changes either way or a condition number above
+1000. The input and DAC weights of each path agree within their standard errors (0.0067 and
+0.0010% of a step at tt), and k1 (0.2495 at tt) is 0.2% below the extracted banks' 0.2500 at
+tt and ss_cold and 0.4% at ff_hot, which is the OTA's finite gain. The k1 difference between
+the paths is now -0.006, -0.004 and -0.058% at tt, ss_cold and ff_hot. The old figure was the
+coupling terms. Direction and own previous decision read within two standard errors of zero.
+
+**The decision terms alone left 0.8 mV of residual.** The input leaks into the delivering path
+during its phase (about -1% of a DAC step per volt), the input at the instant a path starts
+sampling sets part of its sampled charge (+0.13% for path A, -0.21% for path B at tt), a
+small share of the output of the phase before is carried (about 2e-4), and a slow node pulls
+each state against a one-pole average (pole 0.87 to 0.91 a phase) of earlier outputs. With
+those the rms misfit is 0.016 to 0.045 mV. Decision lags 3 to 10 were each significant alone,
+but the slow node's term took all of them up; products of decisions, the next decisions
+reaching D, x times v and squared states showed nothing. The first uses after RST fit worse
+while the slow node recovers, so the fit starts at 600 ns. The input steps made the delivering
+path's output drift within a phase, which read as a 0.44% settling tail, so the settling
+fraction is read only on phases with a steady input (0.041% at tt). The carried output holds
+what each phase leaves unsettled, so the model's settle1 is now zero.
+
+**The paths' coupling cancels in band, mostly.** Path B couples more to the other path's latest
+decision (path A minus path B -0.27% of a step at tt) and, with the opposite sign, more to the
+input that the other path sampled (+0.33%). Together that is the other path's charge x - v,
+which the loop keeps small in band: in the model the two terms alone give -57 and -55.5 dBc,
+together -69 dBc. The image-relevant difference is therefore the vector sum at 5 MHz of every
+term's path difference at its lag, inputs included: 0.052, 0.049 and 0.057% of a DAC step at
+tt, ss_cold and ff_hot, with standard errors of 0.005 to 0.008%. In the model these terms alone
+give -66.6, -67.8 and -66.7 dBc, and a single term's image follows 20 log10 of half its
+difference within 0.4 dB, so the first-order estimate with a further sqrt(2) reads 3 to 5 dB
+high. The difference plus two standard errors is 0.063 to 0.072% against the 0.02% that a
+-76 dBc coupling image needs (row coupling_bound, in `signoff/pending`), and the image row now
+reads -67.9, -64.7 and -64.8 dBc (make model-runs), under the -60 dBc row and over the -70 dBc
+stretch row. The first drawn res1 interleaves the two paths' units about one centroid, with
+each path's decision-switched Cs1 plates beside the other path's held units, which is where a
+redrawn array with a bank a path has to take this.
+
+**A numpy float read as zero.** The bench read -76.4 dBc for the coupling terms alone while the
+same plusargs file gave -66.7 dBc by hand. numpy 2 prints a float as `np.float64(x)`, which
+the model's `%f` reads as zero. `model_run.run` now writes plain floats, and a test guards it.
+
+**The model's image against the transistors.** `make image-transistors` runs the whole macro on
+transistors (extracted res1 and comparator, nominal devices) for 2048 decisions after dvalid
+with the carrier at 5.01953125 MHz (bin 514, image at bin 510, two bins from 5 MHz at 1024),
+and reads tone and image by the joint weighted fit: -68.4, -69.2 and -73.1 dBc at tt, ss_cold
+and ff_hot (about 2.15 million iterations a corner). The model on the same records with
+matched paths and no noise puts the floor 20 to 25 dB lower, so every reading is judged. The
+model without res1's coupling terms read 4.5 to 11.5 dB better than the transistors. With the
+terms it reads -66.6, -66.8 and -70.1 dBc, 1.7, 2.4 and 3.0 dB worse, so model and transistors
+agree within 3 dB at every corner (`doc/image_transistors.md`, `make image-compare`).
+
+**The skew entered the model with the wrong sign.** Path A samples at P2A's falling edge and
+path B at P1A's, so a P1A to P2A spacing longer than 50 ns by s puts path B's sample s early,
+while the model's skew_s delays path B's sample. The model bench and the agreement run passed
+the spacing as the skew. Its sign matters because the skew's image and the paths' coupling
+image add or cancel: at ff_hot the transistor run's own +12.6 ps gave -70.1 dBc with the
+right sign and the model read 3 dB worse than before. `model_run.skew_from_spacing` now
+converts it in one place.
+
+**The clock's skew came from one edge time's mean.** The image row took the mean P1A to P2A
+spacing at 1 ns CLK edges, from a deck without the dacdrv, while the clock_spacing row takes the
+worst over 0.5, 1 and 2 ns edges. The model bench now runs the clkgen bench's own circuit at
+each edge time and measures the spacing the same way, and takes the worst with its sign: +5.6,
+-9.2 and -6.0 ps at tt, ss_cold and ff_hot. ngspice stores a measure's result to seven
+significant digits, so the clkgen bench's own per-cycle errors can differ from the model
+block's by up to 0.5 ps. In the whole macro on transistors the spacing at ff_hot is +12.6 ps
+with 0.5 ns edges, against -1.5 ps from the skew block, because the block's phase loads are
+equal and the drawn res1's are not. That stays listed (res1_phase_branches in
+`signoff/pending`) until the phases enter res1 at its axis.
+
+**res2's settling was copied from res1's.** Measured in the whole macro with a -6 dBFS carrier
+(`res2_settling.sp` in the model bench), res2 leaves 5.1e-5, 2.8e-5 and 1.0e-4 of its step at
+tt, ss_cold and ff_hot, against res1's 2.7e-4, 1.4e-4 and 3.9e-5. At ff_hot res2 is the slower
+of the two (6.3 ns time constant), so the assumption that its quarter-size capacitors settle it
+faster did not hold. The model takes the measured figure.
+
+**The model clipped the OTAs at a typed 0.9 V.** Its peak SNDR at -1 dBFS had |w2| on that clip.
+Each OTA's differential output range now comes from a DC sweep in the ota_gain network, where
+the incremental gain falls to half its value at zero: 1.36, 1.14 and 1.38 V at tt, ss_cold and
+ff_hot (the same for both OTAs, because at DC the capacitive network carries no current). Each
+resonator clips at its own OTA's range, and the SNDR peak counts only amplitudes whose states
+stay inside. The peak stays at -1 dBFS (74.3, 75.5 and 72.5 dB) with |w2| at 0.97 V at tt. The
+range is a DC figure, so the class-AB drive at 5 MHz and the slew within a phase are not in it,
+and the settling rows hold those. Every point of the sweep needs dynamic gmin stepping, which
+raising itl1 and itl2 did not remove. The curve is smooth and its gain at zero matches
+ota_gain's within 0.01 dB.
+
+**States at -3 dBFS.** Over sixteen carrier start phases, with matched paths, the noise on and
+no clip, the model's largest |u1| is 0.644, 0.642 and 0.634 V and its largest |w2| 0.592, 0.588
+and 0.571 V at tt, ss_cold and ff_hot, against the specification's 0.8 V (rows state_u1_3dbfs
+and state_w2_3dbfs).
 
 **DOUT's delay.** The plan put DOUT's change 1.5 to 1.8 ns after each CLK edge. The modulator
 runs show 0.77 to 1.11 ns at tt, 1.11 to 3.0 ns at ss_cold and 0.61 to 0.90 ns at ff_hot,

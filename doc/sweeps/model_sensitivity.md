@@ -2,11 +2,11 @@
 
 Made by `make model-sensitivity`: the -6 dBFS 5 MHz carrier on the real-number model, 8192 decisions a run, mean over eight carrier phases, with the corner's k1 and each group of parameters taken from that corner's model bench run.
 
-| corner | tone, nominal (dB) | leak (dB) | noise (dB) | comparator (dB) | all three (dB) |
-|---|---|---|---|---|---|
-| tt | -0.0004 | -0.0819 | +0.0001 | +0.0038 | -0.0827 |
-| ss_cold | -0.0004 | -0.0610 | +0.0007 | +0.0000 | -0.0609 |
-| ff_hot | 0.0011 | -0.1457 | -0.0012 | +0.0008 | -0.1445 |
+| corner | tone, nominal (dB) | leak (dB) | noise (dB) | comparator (dB) | res1 coupling (dB) | all four (dB) |
+|---|---|---|---|---|---|---|
+| tt | -0.0000 | -0.0800 | -0.0000 | +0.0000 | -0.0117 | -0.0916 |
+| ss_cold | 0.0000 | -0.0606 | -0.0000 | -0.0000 | -0.0084 | -0.0689 |
+| ff_hot | 0.0000 | -0.1437 | -0.0000 | -0.0000 | -0.0193 | -0.1628 |
 
-The largest change is 0.1457 dB, NOT within the 0.05 dB that the agreement run allows for parameters left nominal.
+The largest change is 0.1628 dB, NOT within the 0.05 dB that the agreement run allows for parameters left nominal.
 Over the limit: leak. These can't be left nominal in the agreement run.
