@@ -33,7 +33,7 @@ exist yet, listed in ``signoff/pending``).
      - serious
      - Cs1/Ci1 = 0.5 puts u1 at 1.22 V differential at -3 dBFS and clipping drops SQNR to 48 dB.
      - k1 = 0.25 (Cs1 5 units, Ci1 20 units a side a path).
-     - ``model/loop.py`` prints peak |u1| and |w2| at -3 dBFS; the ``modulator`` bench prints
+     - ``model/loop.py`` prints peak abs(u1) and abs(w2) at -3 dBFS; the ``modulator`` bench prints
        ``peak_u1_v`` and ``peak_w2_v`` at -6 dBFS
      - covered
    * - R3
@@ -152,12 +152,14 @@ exist yet, listed in ``signoff/pending``).
        decisions, and an asymmetric driven sequence (1, 1, 1, 0, 1, 0, 0, 0) at 0.6, 1.6 and
        3.0 ns after the edges; the planted fault ``ctrl_dout_swap`` gives 127 failures
      - covered
+   * - R15
      - serious
      - The SNDR band was centred on the test tone, 11 bins above 5 MHz, where the shaped noise
        rises, so the loop model read 76.6 dB at -3 dBFS instead of 80.8 dB.
      - ``sndr_db`` always integrates 5 MHz +- 50 kHz, apart from the fit frequency. The
-       coefficient search and the low-level sweep were rerun: k1 0.25, c1 0.6, a2 0.4 still ranks
-       first, 80.8 dB SQNR and 78.9 dB SNDR (-87 dBFS thermal) at -3 dBFS.
+       coefficient search and the low-level sweep were rerun: k1 0.25, c1 0.6, a2 0.4 still ranked
+       first, 80.8 dB SQNR and 78.9 dB SNDR (-87 dBFS thermal) at -3 dBFS. With the weighted fit
+       (R25) it is fourth, 0.23 dB behind the first.
      - ``tests/test_spectrum.py``: an off-centre tone over shaped noise of known in-band power
        reads 78 +- 0.5 dB and a band centred on the tone reads under 70 dB; doubled noise reads
        3 dB lower; ``make model``
@@ -170,8 +172,8 @@ exist yet, listed in ``signoff/pending``).
        datasheet will state the duty limit from it.
      - ``clkgen`` prints ``duty_sens_ps_per_0p1pct``: -97.8 ps (tt), -97.8 ps (ss_cold),
        -98.3 ps (ff_hot), so the 30 ps share allows about +-0.03% of duty
-     - covered: the datasheet states the limit (+-0.03%) and plots the image against duty
-       (``make sweep-image``)
+     - covered: the datasheet states the limit and plots the image against duty
+       (``make sweep-image``); with res1's coupling terms in the model the limit is +-0.02%
    * - R17
      - serious
      - An .ac of res1 held in its integrating phase with floating nodes converged at a false
