@@ -17,19 +17,23 @@ drives the one-bit DAC's reference switches.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on 2026-12-21 (commit 67823d4), with
-res1 and the comparator simulated from their extracted layouts and every other cell from its
-schematic, and the controller as RTL in Icarus through d_cosim in the whole-circuit runs. The
-last columns say which netlist set each figure and which bench printed it. Where a row names no
-corner the figure is at tt, and brackets give the worst corner.
+The figures below come from one `.ci/run` on a clean clone on 2026-12-21 (commit d086442, 14
+minutes on 8 cores), with res1 and the comparator simulated from their extracted layouts and
+every other cell from its schematic, and the controller as RTL in Icarus through d_cosim in the
+whole-circuit runs. The last columns say which netlist set each figure and which bench printed
+it. Where a row names no corner the figure is at tt, and brackets give the worst corner.
 
 | figure | limit | result | from | bench |
 |---|---|---|---|---|
-| peak SNDR in 5 MHz +- 50 kHz, matched paths, 8192 points, Kaiser beta 7 | at least 70 dB | 74.2 dB (75.5, ss_cold; 73.3, ff_hot) | model, block runs on extracted res1 and comparator | model |
-| image at three sigma of path mismatch plus the systematic path difference and the clock's skew, -6 dBFS | at most -60 dBc | -71.9 dBc (-71.8, ss_cold; -70.3, ff_hot) | model, as above | model |
-| in-band thermal noise, an estimate from res1 `.noise` (printed only) | | -77.0 dBFS (-78.4, ss_cold; -75.6, ff_hot) | extracted res1 | model |
-| 5 MHz tone of 256 decisions after dvalid against the input, -6 dBFS | within 1 dB | -0.12 dB (-0.09, ss_cold; -0.13, ff_hot) | extracted res1 and comparator | modulator |
-| the model's tone of the same record minus the transistors' | within 0.5 dB | +0.19 dB at every corner | model and extracted res1 and comparator | modulator |
+| peak SNDR in 5 MHz +- 50 kHz, matched paths, 8192 points, Kaiser beta 7, states inside each OTA's range | at least 70 dB | 74.3 dB (75.5, ss_cold; 72.5, ff_hot) | model, block runs on extracted res1 and comparator | model |
+| the same amplitude over 16 carrier start phases, lowest (printed only) | | 73.5 dB (73.5, ss_cold; 72.5, ff_hot) | model | model |
+| image at res1's fitted path terms, three sigma of capacitor mismatch and the clock's worst skew, -6 dBFS | at most -60 dBc | -67.9 dBc (-64.7, ss_cold; -64.8, ff_hot) | model, as above | model |
+| res1's path difference in coupling at 5 MHz plus two standard errors | at most 0.02% of a DAC step | 0.063% (0.064, ss_cold; 0.072, ff_hot), missed | extracted res1 | model |
+| its standard error | at most 0.01% | 0.005% (0.008, ff_hot) | extracted res1 | model |
+| largest \|u1\| and \|w2\| at -3 dBFS over 16 start phases, no clip | at most 0.8 V | 0.64 V, 0.59 V (0.64 V, 0.59 V, ss_cold) | model | model |
+| in-band thermal noise, an estimate from res1 `.noise` (printed only) | | -77.0 dBFS (-78.5, ss_cold; -75.7, ff_hot) | extracted res1 | model |
+| 5 MHz tone of 256 decisions after dvalid against the input, -6 dBFS | within 1 dB | -0.03 dB (-0.03, ss_cold; -0.05, ff_hot) | extracted res1 and comparator | modulator |
+| the model's tone of the same record minus the transistors' | within 0.5 dB | +0.06 dB (+0.04, ss_cold; +0.05, ff_hot) | model and extracted res1 and comparator | modulator |
 | power, every supply and reference pin | at most 6 mW | 1.85 mW | extracted res1 and comparator | modulator |
 | largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.45 V, 0.42 V (0.46 V, 0.43 V, ss_cold) | extracted res1 and comparator | modulator |
 | 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 24.0 ns | extracted res1 | resonator_step |
@@ -56,26 +60,47 @@ res1 and the comparator pass DRC and LVS in their own configurations (`signoff/r
 `signoff/comparator.toml`).
 
 The real-number model (`model/tulbpsd.sv`, run in Icarus by the `model` bench) takes its
-parameters from block runs at the same corner: each OTA's gain and feedback factor (the leak),
-res1's transfer per path (k1 of each path, the systematic path difference and the settling
-error), 40 seeded mismatch samples of the extracted res1's capacitor units, the noise from
-res1's `.noise` (an estimate), the extracted comparator's offset and hysteresis, and the P1A to
-P2A spacing of clkgen. The peak SNDR at the three corners comes at -1 or -2 dBFS. The systematic path
-difference in k1 from the transfer run (0.49 to 0.66%) is six to eight times the random three
-sigma (0.08%), so it sets most of the image.
+parameters from block runs at the same corner: each OTA's gain and feedback factor (the leak)
+and its output range from a DC sweep, res1's transfer with each path's own terms and their
+standard errors, res2's settling in the whole macro, 40 seeded mismatch samples of the
+extracted res1's capacitor units, the noise from res1's `.noise` (an estimate), the extracted
+comparator's offset and hysteresis, and the worst P1A to P2A spacing of clkgen over 0.5, 1 and
+2 ns CLK edges. The transfer run drives res1 with 48 uses a path and a pseudo-random decision
+pattern, and fits each path's input and DAC weights, its coupling to the other path's decision
+and sampled input, to its own previous decision and to the direction of a change, its offset
+and a slow node's pull. The two paths' coupling differs by about 0.05% of a DAC step at 5 MHz,
+and that difference sets most of the image: the coupling terms alone give -66.6 to -67.8 dBc.
 
-The behavioural loop model in Python (`make model`) that chose the capacitor ratios gives
-80.8 dB SQNR and 78.9 dB SNDR with -87 dBFS of thermal noise at -3 dBFS. The noise that the
-model bench estimates is 9 to 11 dB above that budget, mostly OTA1's noise frozen on Ci1, so the
-peak SNDR keeps the 70 dB row at every corner but misses the 76 dB stretch row. The SNDR
-against amplitude (`make sweep-sndr`) and the image against mismatch, skew and CLK duty
-(`make sweep-image`) are in `doc/sweeps`, with their plots, and the datasheet is
-`doc/datasheet.md`.
+The image was also measured on the whole macro on transistors (`make image-transistors`, 2048
+decisions after dvalid at 5.01953125 MHz, -6 dBFS, nominal devices, about 2.15 million
+iterations a corner, outside CI) and compared with the model on the same records
+(`doc/image_transistors.md`):
+
+| corner | transistors | model, same record | floor (matched model) |
+|---|---|---|---|
+| tt | -68.4 dBc | -66.6 dBc | -92.5 dBc |
+| ss_cold | -69.2 dBc | -66.8 dBc | -89.2 dBc |
+| ff_hot | -73.1 dBc | -70.1 dBc | -92.5 dBc |
+
+The model reads 1.7 to 3.0 dB worse than the transistors, within the 3 dB that the comparison
+allows at every corner.
+
+The tone is fitted by least squares weighted with the spectrum's own Kaiser window, and one fit
+serves the SNDR, the tone error, the agreement and the image (`measure/spectrum.py`). The
+behavioural loop model in Python (`make model`, `doc/sweeps/loop_model.txt`) that chose the
+capacitor ratios gives 81.3 dB SQNR and 78.7 dB SNDR with -87 dBFS of thermal noise at -3 dBFS,
+medians over 16 carrier start phases, and no hole from -60 to -1 dBFS. The noise that the model
+bench estimates is 9 to 11 dB above that budget, mostly OTA1's noise frozen on Ci1, so the peak
+SNDR keeps the 70 dB row at every corner but misses the 76 dB stretch row. The SNDR against
+amplitude (`make sweep-sndr`) and the image against mismatch, skew and CLK duty (`make
+sweep-image`) are in `doc/sweeps`, with their plots, and the datasheet is `doc/datasheet.md`.
 
 The supply rejection misses on the extracted res1. The schematic meets it (45.5 dB worst of 20
 at tt), and `doc/design_notes.md` records the three layout and circuit attempts and what limits
-it. What is not met or not built is listed in `signoff/pending`, which CI prints. The block
-benches at the corner crossings are in `doc/crossings.md`.
+it. The paths' coupling bound and the image's -70 dBc stretch row miss too, and they wait for
+res1's redrawn array with a bank a path. What is not met or not built is listed in
+`signoff/pending`, which CI prints. The block benches at the corner crossings are in
+`doc/crossings.md`.
 
 ## Layout
 
@@ -97,13 +122,14 @@ half the mirror of the left.
 
 ## Running it
 
-The main job, the whole modulator on transistors at typical (about 46 minutes of CPU with the
-extracted res1, 2781 s in the CI run):
+The main job, the whole modulator on transistors at typical (337,299 Newton iterations with the
+extracted res1; 264 CPU s in the CI run above, and 2,781 s for the same run on a slower host):
 
     make modulator
 
 The tests of the measurement code, the models and the controller's post-processing, and the
-behavioural loop model:
+behavioural loop model with its coefficient search (about 8,600 loop runs; the result is
+written to `doc/sweeps/loop_model.txt`):
 
     make test
     make model
@@ -116,6 +142,15 @@ minutes; results in `doc/sweeps`, committed with their failures):
     make sweep-image
     make model-sensitivity
 
+The image on the whole macro on transistors at the three corners side by side, against the
+model on the same records (about 2.15 million iterations a corner, 25 minutes on the host of
+the CI run above;
+`IMAGE_CORNERS=tt` runs one corner), and the comparison alone on runs already made, after the
+model changes (results in `doc/image_transistors.md`):
+
+    make image-transistors
+    make image-compare
+
 The block benches at the corner crossings, once, outside CI (results in `doc/crossings.md`):
 
     make crossings
@@ -123,7 +158,7 @@ The block benches at the corner crossings, once, outside CI (results in `doc/cro
 These need `ngspice`, `xschem`, `magic`, `netgen`, `klayout`, Icarus Verilog (`iverilog`,
 `vvp`, also through ngspice's d_cosim), OpenROAD-flow-scripts under `$FLOW_HOME` with `yosys`
 and `openroad`, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in
-`requirements.txt` (numpy and pytest). The sweep plots need matplotlib.
+`requirements.txt` (numpy, pytest and matplotlib for the sweep plots).
 `make netlist` writes the leaf netlists from the xschem schematics into `build/sch`.
 
 ## Sign-off
@@ -140,7 +175,7 @@ failed is listed in `signoff/pending`. There are three configurations:
 
 CI (`.ci/run`) builds the netlists and layouts, runs `make test`, then `signoff run` on the
 three configurations side by side (the two block configurations on one core each, the whole
-macro on the rest), and prints `signoff/pending` and each bench's CPU time.
+macro on the rest), and prints `signoff/pending` and each bench's CPU time and iterations.
 
 Four planted faults, each a patch in `tests/faults` that signoff applies to a copy, were caught
 in that CI run:
@@ -149,11 +184,13 @@ in that CI run:
 |---|---|---|
 | comparator_pair_swap | layout: half of each input device's fingers gated from the other input | LVS |
 | clkgen_replica_width | circuit: the receiver's bias replica drawn narrow | clock_spacing, 153 ps at ff_hot |
-| clkgen_p2a_driver | circuit: P2A's driver pull-down a third of P1A's, so path B samples late | image (model), -51.7 dBc at ss_cold |
+| clkgen_p2a_driver | circuit: P2A's driver pull-down a third of P1A's, so path B samples late | image (model), -51.9 dBc at ss_cold |
 | ctrl_dout_swap | logic: the two bits of dout_o swapped | logic_bench, 127 failures |
 
-That CI run took 60 minutes on 8 cores, with the sweeps of `doc/sweeps` sharing the host for
-its first 10 minutes. The modulator took 2728 to 2781 CPU s a corner and sets the time.
+That CI run took 14 minutes on 8 cores. The modulator took 333,062 to 337,299 iterations (254
+to 271 CPU s) a corner and sets the time. An earlier CI run on a host where the same modulator
+run took 2,781 CPU s took 60 minutes. Costs are compared in iterations, which are the same
+on every host (`tools/bench_times.py` prints both).
 
 ## Ports
 
@@ -196,11 +233,11 @@ still passes, so the logic testbench checks the order with an asymmetric sequenc
 | spice | res1, res2 and the top level tulbpsd, with estimated wire loads where nothing is drawn |
 | layout | Magic scripts of the drawn cells |
 | benches | ngspice decks, one per bench, the bench parts they include, and the model bench's block decks (`benches/model`) |
-| model | the real-number model (SystemVerilog) with its bench, block runs, sweeps and agreement code, and the behavioural loop model that chose the capacitor ratios |
+| model | the real-number model (SystemVerilog) with its bench, block runs, netlist reader, sweeps, agreement and image comparison, and the behavioural loop model that chose the capacitor ratios |
 | rtl | the controller tulbpsd_ctrl |
 | flow | the controller's stock OpenROAD flow script and constraints |
-| measure | tone fit, SNDR, image and the benches' post-processing |
+| measure | the weighted tone fit, SNDR and image, the waveform reader, and the benches' post-processing |
 | tools | CI's bench-time script, the crossings runner, the layout PNG and net-capacitance scripts |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| tests | tests of the measurement code and the models, the controller's testbench and reset test (`tests/logic`), and the planted faults |
+| tests | tests of the measurement code and the models with their inputs (`tests/cases`), the controller's testbench and reset test (`tests/logic`), and the planted faults |
 | doc | the datasheet, design notes, the design review table, the crossings, the sweeps and the layout pictures |

@@ -25,8 +25,10 @@ the capacitor ratios are.
 In res1 the coil input and the DAC share the sampling capacitor Cs1: its bottom plate takes the
 coil while sampling and VREFP or VREFN while delivering. A mismatch between the two paths then
 multiplies x - v, which the loop keeps small in band, so capacitor mismatch alone gives an image
-near -88 dBc. What is left is the sampling skew between the paths and a systematic difference in
-the charge that each path delivers, which sets most of the image in the results below.
+near -88 dBc. What is left is the sampling skew between the paths and a difference between the
+paths in the charge that couples into each use from the decisions and the input around it
+(about 0.05% of a DAC step at 5 MHz in the drawn res1), which sets most of the image in the
+results below.
 
 | block | contents |
 |---|---|
@@ -95,33 +97,40 @@ pair order is checked by the logic testbench with an asymmetric sequence.
 | VDDA, VDDD | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | CLK | 10 MHz, edges 0.5 to 2 ns |
-| CLK duty | 50% +- 0.03% (see below) |
-| input | up to -1 dBFS around VCM (0 dBFS, 0.8 V differential peak, overloads the loop: 55 to 58 dB SNDR on the model) |
+| CLK duty | 50% +- 0.02% (see below) |
+| input | up to -1 dBFS around VCM (0 dBFS, 0.8 V differential peak, overloads the loop: 55 to 59 dB SNDR on the model) |
 
 The two paths sample on opposite CLK edges, so any error in CLK's duty cycle shifts path B's
 sampling instant against path A's one for one: 0.1% of duty (100 ps of high time) moves the P1A
 to P2A spacing by 98 ps at every corner (clkgen bench). A skew dt gives an image of pi f dt
-against the carrier, which the loop does not suppress. The macro itself takes 20 ps of the 64 ps
-that a -60 dBc image allows, and CLK's duty and edge mismatch may take 30 ps, which is a duty
-error of about +-0.03%. The image against duty error is plotted below.
+against the carrier, which the loop does not suppress. The skew's image adds to the paths' own
+(-64.7 dBc at ss_cold with the clock's own worst skew), so on the model a duty error of 0.02%
+keeps the image under -60 dBc at every corner (-60.7 dBc at ss_cold) and 0.03% does not
+(-59.5 dBc, `make sweep-image`). The image against duty error is plotted below.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 on commit 67823d4, except the
-curves, which `make sweep-sndr` and `make sweep-image` made with the same model bench. The
-column "from" says what each figure was computed on. "Model" is the real-number model with that
-corner's block parameters, whose block runs simulate res1 and the comparator from their
-extracted layouts. "Extracted" means the whole macro on transistors with res1 and the comparator
-extracted and every other cell from its schematic.
+Every figure below comes from the clean-clone CI run of 2026-12-21 on commit d086442, except the
+curves, which `make sweep-sndr` and `make sweep-image` made with the same model bench, and the
+image on transistors, which `make image-transistors` made. The column "from" says what each
+figure was computed on. "Model" is the real-number model with that corner's block parameters,
+whose block runs simulate res1 and the comparator from their extracted layouts. "Extracted"
+means the whole macro on transistors with res1 and the comparator extracted and every other
+cell from its schematic.
 
 | figure | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| peak SNDR, 5 MHz +- 50 kHz, matched paths | at least 70 dB | 74.2 dB | 75.5 dB | 73.3 dB | model |
-| amplitude at peak SNDR | | -1 dBFS | -2 dBFS | -1 dBFS | model |
-| image, three-sigma path mismatch plus the systematic difference, clock skew | at most -60 dBc | -71.9 dBc | -71.8 dBc | -70.3 dBc | model |
-| in-band thermal noise (estimate from res1 .noise) | | -77.0 dBFS | -78.4 dBFS | -75.6 dBFS | extracted res1 |
-| 5 MHz tone of 256 decisions at -6 dBFS against the input | within 1 dB | -0.12 dB | -0.09 dB | -0.13 dB | extracted |
-| model minus transistors, same record | within 0.5 dB | +0.19 dB | +0.19 dB | +0.19 dB | model and extracted |
+| peak SNDR, 5 MHz +- 50 kHz, matched paths | at least 70 dB | 74.3 dB | 75.5 dB | 72.5 dB | model |
+| amplitude at peak SNDR | | -1 dBFS | -1 dBFS | -1 dBFS | model |
+| SNDR there, lowest of 16 carrier start phases | | 73.5 dB | 73.5 dB | 72.5 dB | model |
+| image, res1's path terms, three-sigma capacitor mismatch, clock skew | at most -60 dBc | -67.9 dBc | -64.7 dBc | -64.8 dBc | model |
+| image, nominal devices, 2048 decisions | | -68.4 dBc | -69.2 dBc | -73.1 dBc | extracted |
+| the model's image on the same records | | -66.6 dBc | -66.8 dBc | -70.1 dBc | model |
+| largest u1, w2 at -3 dBFS, 16 start phases | at most 0.8 V | 0.64 V, 0.59 V | 0.64 V, 0.59 V | 0.63 V, 0.57 V | model |
+| OTA output range, differential, gain halved | | 1.36 V | 1.14 V | 1.38 V | schematic OTA |
+| in-band thermal noise (estimate from res1 .noise) | | -77.0 dBFS | -78.5 dBFS | -75.7 dBFS | extracted res1 |
+| 5 MHz tone of 256 decisions at -6 dBFS against the input | within 1 dB | -0.03 dB | -0.03 dB | -0.05 dB | extracted |
+| model minus transistors, same record | within 0.5 dB | +0.06 dB | +0.04 dB | +0.05 dB | model and extracted |
 | power, every supply and reference pin | at most 6 mW at tt | 1.85 mW | 1.35 mW | 2.53 mW | extracted |
 | largest u1, w2 at -6 dBFS | | 0.45 V, 0.42 V | 0.46 V, 0.43 V | 0.45 V, 0.42 V | extracted |
 | start-up from empty capacitors | at most 5 us | 1.78 us | 2.03 us | 1.78 us | extracted |
@@ -134,13 +143,15 @@ extracted and every other cell from its schematic.
 | P1A to P2A spacing error, 0.5 to 2 ns CLK edges | | 5.6 ps | 9.0 ps | 6.0 ps | schematic clkgen |
 | spacing change for 0.1% of CLK duty | | -97.8 ps | -97.8 ps | -98.3 ps | schematic clkgen |
 
-The supply rejection is the one row that is missed. The schematic meets it, and the extracted
-resonator's worst mismatch sample falls 0.5 dB short, because of the OTA's device mismatch with
-the drawn wiring. The in-band noise is an estimate, because ngspice has no periodic noise
-analysis. It is 9 to 11 dB above the design budget of -87 dBFS, mostly OTA1's noise frozen on Ci1, so the
-peak SNDR misses the 76 dB stretch goal. The systematic path difference in k1 (0.49 to 0.66%,
-from the other path's decision coupling into a path's charge) is six to eight times the random
-three sigma of the capacitors (0.08%) and sets most of the image.
+The supply rejection is the one binding row that is missed. The schematic meets it, and the
+extracted resonator's worst mismatch sample falls 0.5 dB short, because of the OTA's device
+mismatch with the drawn wiring. The in-band noise is an estimate, because ngspice has no
+periodic noise analysis. It is 9 to 11 dB above the design budget of -87 dBFS, mostly OTA1's
+noise frozen on Ci1, so the peak SNDR misses the 76 dB stretch goal. The image is set by the
+paths' difference in coupling (0.05% of a DAC step at 5 MHz, 0.063 to 0.072% with two standard
+errors against a design bound of 0.02%), which the model takes from res1's transfer run, and
+misses the -70 dBc stretch goal. The model reads the image 1.7 to 3.0 dB worse than the whole
+macro on transistors on the same records (`doc/image_transistors.md`).
 
 The controller, through the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, routes with no violation, with
@@ -152,10 +163,9 @@ finds no unknown output.
 
 ## Curves
 
-SNDR against input amplitude at the three corners. The dips at single amplitudes (for example
--7 dBFS at tt and -3 dBFS at ss_cold) come from the loop itself. Both the real-number model and
-the behavioural loop model show them at some carrier start phases, and their cause is not
-found yet.
+SNDR against input amplitude at the three corners, one carrier start phase each. The start
+phase moves a point by about 1 dB (at the peak, the lowest of 16 phases is 0 to 0.9 dB under the
+figure).
 
 ![SNDR against amplitude](sweeps/sndr_sweep.png)
 
@@ -163,8 +173,8 @@ The model's spectrum at the peak SNDR at tt, with the 100 kHz band shaded in the
 
 ![spectrum at peak SNDR](sweeps/spectrum_peak.png)
 
-The image at three-sigma path mismatch against the P1A to P2A skew and against CLK's duty error.
-The dotted line is pi f dt.
+The image with res1's path terms and three-sigma capacitor mismatch against the P1A to P2A
+skew and against CLK's duty error, each in the worse sign. The dotted line is pi f dt alone.
 
 ![image against skew and CLK duty](sweeps/image_sweep.png)
 

@@ -383,6 +383,16 @@ planted faults, which signoff starts after every bench, took 376 s, most of it t
 at three corners for the clkgen fault.
 
 
+**Cost in iterations.** CPU seconds for the same run differ about eightfold between hosts (the
+modulator at tt took 264 s in the clean-clone CI run of 2026-12-21 on commit d086442 and 2,781 s
+on another host), so bench costs are compared in Newton iterations, which every long deck now
+prints (`rusage everything`) and `tools/bench_times.py` lists. The modulator takes 333,062 to
+337,299 iterations a corner, inside the plan's 12 minutes a corner (about 400,000 iterations at
+1.8 ms), so the earlier row on its CPU seconds is closed. In the same CI run the start-up took
+about 140,000 iterations a corner and the resonator step 161,772. The model bench's block runs
+took 212 to 230 CPU s a corner, most of it the 5.38 us transfer run (180,397 to 201,408
+iterations), and the whole CI run 14 minutes on 8 cores.
+
 **Controller in the whole-circuit decks.** With XSPICE devices in a deck, ngspice cuts the
 truncation-error tolerance trtol to 1 for the whole circuit. On 5 us of the modulator at tt
 that took 78% more iterations (181,202 against 101,553). The decks set `xtrtol=7`, ngspice's
