@@ -55,19 +55,19 @@ PLAN_MISMATCH = 0.0047
 PLAN_DW_UM = 0.15
 UNIT_UM = 7.6
 
-# wall-clock limits of one run, at least three times its CPU at ss_cold on the slowest
-# host, which runs 8.8 times slower than the one that measured them. The transfer run
-# takes 201,408 iterations and 92 s there (180,397 and 65 s at tt).
+# wall-clock limits of one run, at least three times its largest CPU in the clean-clone CI
+# run of 2026-12-21 times 10.5, the ratio of the slowest host's modulator CPU (2,781 s) to
+# that run's (264 s). The transfer run takes 201,408 iterations at ss_cold (89 s in that run).
 TIMEOUT_S = {
     "ota": 120,
-    "transfer": 2700,
-    "noise": 120,
+    "transfer": 3200,
+    "noise": 150,
     "caps": 30,
-    "comparator_nominal": 120,
-    "comparator_sample": 90,
+    "comparator_nominal": 240,
+    "comparator_sample": 120,
     "clock": 400,
-    "swing": 1300,
-    "settle2": 1500,
+    "swing": 1500,
+    "settle2": 1600,
 }
 
 # the kit's ngspice settings, as signoff's own init gives them

@@ -86,8 +86,8 @@ def first_kept_s():
 
 def shaped_record(ratio):
     """2048 kept decisions with a known image, and waveforms that carry them."""
-    lead = 2 * (FIRST_VALID - 1)
-    x = tone_and_image(lead + image_post.COUNT, ratio)
+    settle = 2 * (FIRST_VALID - 1)
+    x = tone_and_image(settle + image_post.COUNT, ratio)
     bits = shaped_bits(x)
     return bits, waves_for(bits, lambda t: 0.4 * np.sin(2 * np.pi * image_post.F_TONE * t))
 
@@ -138,8 +138,8 @@ def model_record(vvp, folder, first_phase, release_s):
     bits = agree.model_tone(vvp, parameters, amplitude, phase, image_post.F_TONE, first_phase,
                             count, folder)
     edge = (model_run.RESET_PHASES + first_phase + 1) * 25e-9 * 2
-    lead = 2 * (FIRST_VALID - 1)
-    laid_out = np.concatenate([np.ones(lead), bits])
+    settle = 2 * (FIRST_VALID - 1)
+    laid_out = np.concatenate([np.ones(settle), bits])
     waves = waves_for(laid_out, lambda t: amplitude * np.sin(
         2 * np.pi * image_post.F_TONE * (t - first_kept_s() + edge) + phase), release_s=release_s)
     return bits, parameters, image_post.measure(waves)
