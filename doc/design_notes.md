@@ -506,7 +506,11 @@ and ff_hot (about 2.15 million iterations a corner). The model on the same recor
 matched paths and no noise puts the floor 20 to 25 dB lower, so every reading is judged. The
 model without res1's coupling terms read 4.5 to 11.5 dB better than the transistors. With the
 terms it reads -66.6, -66.8 and -70.1 dBc, 1.7, 2.4 and 3.0 dB worse, so model and transistors
-agree within 3 dB at every corner (`doc/image_transistors.md`, `make image-compare`).
+agree within 3 dB at every corner (`doc/image_transistors.md`, `make image-compare`). The three
+transient runs were made once, side by side, by `make image-transistors` on 2026-12-21 (about
+1,500 CPU s each on the host of the CI run); their post was rerun on the stored waveforms after
+two fields of its record were renamed, and every comparison since is `make image-compare` on
+those runs.
 
 **The skew entered the model with the wrong sign.** Path A samples at P2A's falling edge and
 path B at P1A's, so a P1A to P2A spacing longer than 50 ns by s puts path B's sample s early,
