@@ -6,7 +6,8 @@ model res2_settling: the whole macro with a -6 dBFS carrier, res2's output read 
 .include $ROOT/benches/include/refs.spice
 .include $ROOT/benches/include/clock.spice
 
-* the macro's own body, copied from its netlist when the deck is written
+* The macro's own body is copied from spice/tulbpsd.spice when the deck is written, because
+* that file includes the schematic res1, which would clash with the extracted one above.
 $MACRO
 
 xsup vdda vddd 0 supplies
