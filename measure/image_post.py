@@ -5,7 +5,6 @@ keeps the record that the model comparison runs on."""
 import datetime
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,8 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.modulator_post import (FULL_SCALE_V, WaveformError, column,  # noqa: E402
-                                    cpu_seconds, decisions, differential, model_carrier,
-                                    read_waves, sampling_skew)
+                                    cpu_seconds, decisions, differential, iterations,
+                                    model_carrier, read_waves, sampling_skew)
 from measure.spectrum import FS, image_dbc, tone_error_db, tone_fit  # noqa: E402
 
 COUNT = 2048
@@ -24,11 +23,6 @@ F_TONE = TONE_BIN * FS / COUNT
 F_IMAGE = FS / 2 - F_TONE
 WAVES = "image_wave.txt"
 RECORD = "image_record.json"
-
-
-def iterations(log_text):
-    found = re.findall(r"^\s*Total iterations\s*=\s*([0-9]+)", log_text, flags=re.MULTILINE)
-    return int(found[-1]) if found else None
 
 
 def images(bits):
