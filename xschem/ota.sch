@@ -43,18 +43,6 @@ C {lab_pin.sym} 220 -1170 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 180 -1200 0 0 {name=l15 lab=VB}
 C {lab_pin.sym} 220 -1200 0 0 {name=l16 lab=VSS}
 T {M6B replica at 1/12, VB is the CMFB reference} 250 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -1200 0 0 {name=MNB2 L=0.5 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -1230 0 0 {name=l17 lab=VBP}
-C {lab_pin.sym} 620 -1170 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 580 -1200 0 0 {name=l19 lab=VB}
-C {lab_pin.sym} 620 -1200 0 0 {name=l20 lab=VSS}
-T {10 uA for the M7 diode} 650 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -1200 0 0 {name=MPD L=0.5 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -1230 0 0 {name=l21 lab=VDDA}
-C {lab_pin.sym} 1020 -1170 0 0 {name=l22 lab=VBP}
-C {lab_pin.sym} 980 -1200 0 0 {name=l23 lab=VBP}
-C {lab_pin.sym} 1020 -1200 0 0 {name=l24 lab=VDDA}
-T {M7 replica at 1/17, 170 uA a side} 1050 -1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -1200 0 0 {name=CVB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -1230 0 0 {name=l25 lab=VB}
 C {lab_pin.sym} 1400 -1170 0 0 {name=l26 lab=VSS}
@@ -98,27 +86,30 @@ C {lab_pin.sym} -980 -570 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} -1020 -600 0 0 {name=l51 lab=D1P}
 C {lab_pin.sym} -980 -600 0 0 {name=l52 lab=VSS}
 T {pull-down, 1x mirror of MLP} -950 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -600 0 0 {name=M6BP L=0.5 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -600 0 0 {name=M6BP L=0.5 W=75 nf=15 mult=1 ad=11.6 pd=84.64 as=11.6 ps=84.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -630 0 0 {name=l53 lab=OUTP}
 C {lab_pin.sym} -580 -570 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} -620 -600 0 0 {name=l55 lab=CMG}
 C {lab_pin.sym} -580 -600 0 0 {name=l56 lab=VSS}
-T {CMFB sink, 120 uA at CMG = VB, CMG joined to CMC one level up} -550 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -600 0 0 {name=M7P L=0.5 W=85 nf=17 mult=1 ad=13.05 pd=95.22 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {CMFB sink, 150 uA at CMG = VB, CMG joined to CMC one level up} -550 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -600 0 0 {name=M7P L=0.5 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -630 0 0 {name=l57 lab=VDDA}
 C {lab_pin.sym} -180 -570 0 0 {name=l58 lab=OUTP}
 C {lab_pin.sym} -220 -600 0 0 {name=l59 lab=G7P}
 C {lab_pin.sym} -180 -600 0 0 {name=l60 lab=VDDA}
-T {pull-up, driven from D1 through CLS for class-AB slewing} -150 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=CLSP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -630 0 0 {name=l61 lab=D1P}
-C {lab_pin.sym} 200 -570 0 0 {name=l62 lab=G7P}
-T {0.8 pF level shift} 250 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -600 0 0 {name=RBP L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -630 0 0 {name=l63 lab=VBP}
-C {lab_pin.sym} 600 -570 0 0 {name=l64 lab=G7P}
-C {lab_pin.sym} 580 -600 0 0 {name=l65 lab=VSS}
-T {M7 gate bias, 200 kohm} 650 -610 0 0 0.2 0.2 {}
+T {pull-up, 200 uA, 8x mirror of MPDP, so its gate-source voltage is held against VDDA} -150 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -600 0 0 {name=MNMP L=1 W=20 nf=4 mult=1 ad=2.9 pd=21.16 as=3.48 ps=26.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -630 0 0 {name=l61 lab=G7P}
+C {lab_pin.sym} 220 -570 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 180 -600 0 0 {name=l63 lab=D1N}
+C {lab_pin.sym} 220 -600 0 0 {name=l64 lab=VSS}
+T {half of MLN from the other side: the pull-up is driven across, so the first stage's common mode cancels at the output} 250 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MPDP L=0.5 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -630 0 0 {name=l65 lab=VDDA}
+C {lab_pin.sym} 620 -570 0 0 {name=l233 lab=G7P}
+C {lab_pin.sym} 580 -600 0 0 {name=l234 lab=G7P}
+C {lab_pin.sym} 620 -600 0 0 {name=l235 lab=VDDA}
+T {diode referenced to VDDA} 650 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CCP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 0 {name=l66 lab=OUTP}
 C {lab_pin.sym} 1000 -570 0 0 {name=l67 lab=ZP}
@@ -133,23 +124,26 @@ C {lab_pin.sym} -980 -330 0 0 {name=l71 lab=OUTN}
 C {lab_pin.sym} -980 -270 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} -1020 -300 0 0 {name=l73 lab=D1N}
 C {lab_pin.sym} -980 -300 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=M6BN L=0.5 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=M6BN L=0.5 W=75 nf=15 mult=1 ad=11.6 pd=84.64 as=11.6 ps=84.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 0 {name=l75 lab=OUTN}
 C {lab_pin.sym} -580 -270 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} -620 -300 0 0 {name=l77 lab=CMG}
 C {lab_pin.sym} -580 -300 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M7N L=0.5 W=85 nf=17 mult=1 ad=13.05 pd=95.22 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M7N L=0.5 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 0 {name=l79 lab=VDDA}
 C {lab_pin.sym} -180 -270 0 0 {name=l80 lab=OUTN}
 C {lab_pin.sym} -220 -300 0 0 {name=l81 lab=G7N}
 C {lab_pin.sym} -180 -300 0 0 {name=l82 lab=VDDA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=CLSN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -330 0 0 {name=l83 lab=D1N}
-C {lab_pin.sym} 200 -270 0 0 {name=l84 lab=G7N}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -300 0 0 {name=RBN L=180 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -330 0 0 {name=l85 lab=VBP}
-C {lab_pin.sym} 600 -270 0 0 {name=l86 lab=G7N}
-C {lab_pin.sym} 580 -300 0 0 {name=l87 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=MNMN L=1 W=20 nf=4 mult=1 ad=2.9 pd=21.16 as=3.48 ps=26.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 0 {name=l83 lab=G7N}
+C {lab_pin.sym} 220 -270 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 180 -300 0 0 {name=l85 lab=D1P}
+C {lab_pin.sym} 220 -300 0 0 {name=l86 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPDN L=0.5 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=l87 lab=VDDA}
+C {lab_pin.sym} 620 -270 0 0 {name=l236 lab=G7N}
+C {lab_pin.sym} 580 -300 0 0 {name=l237 lab=G7N}
+C {lab_pin.sym} 620 -300 0 0 {name=l238 lab=VDDA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CCN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l88 lab=OUTN}
 C {lab_pin.sym} 1000 -270 0 0 {name=l89 lab=ZN}
