@@ -80,9 +80,55 @@ xq1 ag gl bq1 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8
 xq2 ag gl bq2 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
 xq3 ag gl bq3 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
+* turn-off race: A held as OTA1's output in res1 (0.58 pF Miller, 0.2 pF CMFB sense, 0.1 pF
+* refresh, Cs2 and wire, about 1 pF), through 1 kohm because the output stage is stronger and
+* the dip then errs high; B as an integrating plate whose other side has already opened.
+* Their enable has its own driver, so that the edges of the cases above keep their load.
+rvenr ensrc enr0 50
+xd3 enr0 enr1 vddd 0 benchinv wp=2 wn=1
+xd4 enr1 enr vddd 0 benchinv wp=8 wn=4
+vl0 nl0 0 0.5
+rl0 nl0 l0 1k
+cl0 l0 0 1p
+rlb0 l0 lb0 10k
+clb0 lb0 0 100f
+xr0 l0 lb0 enr vdda 0 bootsw
+vl1 nl1 0 0.9
+rl1 nl1 l1 1k
+cl1 l1 0 1p
+rlb1 l1 lb1 10k
+clb1 lb1 0 100f
+xr1 l1 lb1 enr vdda 0 bootsw
+vl2 nl2 0 1.3
+rl2 nl2 l2 1k
+cl2 l2 0 1p
+rlb2 l2 lb2 10k
+clb2 lb2 0 100f
+xr2 l2 lb2 enr vdda 0 bootsw
+
+* the same race in vcmboost, its A at VCM loaded as bootsw's and four switches on the line
+vlq nlq 0 0.9
+rlq nlq lq 1k
+clq lq 0 1p
+xgr lq glr enr vdda 0 vcmboost
+cglr glr 0 20f
+rlq0 lq lq0 10k
+clq0 lq0 0 100f
+rlq1 lq lq1 10k
+clq1 lq1 0 100f
+rlq2 lq lq2 10k
+clq2 lq2 0 100f
+rlq3 lq lq3 10k
+clq3 lq3 0 100f
+xr3 lq glr lq0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xr4 lq glr lq1 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xr5 lq glr lq2 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xr6 lq glr lq3 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
 .tran 0.05n 300n
 .save v(en) v(vdda) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5)
 + v(an) v(bn) v(am) v(bm) v(ap) v(bp) v(xs0.gate) v(xs5.gate) v(ag) v(bq0) v(gl)
++ v(enr) v(l0) v(l1) v(l2) v(lq)
 
 .control
 run
@@ -135,6 +181,26 @@ meas tran tvcm_off when v(gl)=$&vdown fall=3
 let vcm_ton_ns = (tvcm_on - ten_on) * 1e9
 let vcm_toff_ns = (tvcm_off - ten_off) * 1e9
 
+* turn-off dip: the lowest A within 10 ns of EN falling, below its level just before
+meas tran tenr_off when v(enr)=$&half fall=3
+let race = vector(3)
+let race_end = tenr_off + 10n
+let race_hold = tenr_off - 1n
+let i = 0
+while i < 3
+  meas tran held avg v(l$&i) from=255n to=$&race_hold
+  meas tran lowest min v(l$&i) from=$&tenr_off to=$&race_end
+  let race[i] = (held - lowest) * 1000
+  let i = i + 1
+end
+let race_dip_mv = vecmax(race)
+let race_0v5 = race[0]
+let race_0v9 = race[1]
+let race_1v3 = race[2]
+meas tran held_vcm avg v(lq) from=255n to=$&race_hold
+meas tran lowest_vcm min v(lq) from=$&tenr_off to=$&race_end
+let vcm_race_dip_mv = (held_vcm - lowest_vcm) * 1000
+
 meas tran vna avg v(an) from=240n to=260n
 meas tran vnb avg v(bn) from=240n to=260n
 let nswitch_ron_ohm = (vnb - vna) / ((0.45 - vnb) / 1000)
@@ -162,6 +228,11 @@ if ok = 1
   echo "vcm_boost_ratio = $&vcm_boost_ratio"
   echo "vcm_ton_ns = $&vcm_ton_ns"
   echo "vcm_toff_ns = $&vcm_toff_ns"
+  echo "race_dip_0v5_mv = $&race_0v5"
+  echo "race_dip_0v9_mv = $&race_0v9"
+  echo "race_dip_1v3_mv = $&race_1v3"
+  echo "race_dip_mv = $&race_dip_mv"
+  echo "vcm_race_dip_mv = $&vcm_race_dip_mv"
 else
   echo "no current through a bootsw instance"
 end

@@ -15,6 +15,8 @@ from measure.spectrum import worst  # noqa: E402
 ACCURACY = 1e-3
 STEP_WINDOW_S = (900e-9, 1150e-9)
 JUMP_WINDOW_S = (1300e-9, 1.8e-6)
+EXCHANGE_WINDOW_S = (1.95e-6, 2.45e-6)
+HELD_PHASE_S = 120e-9
 
 
 def phases(waves):
@@ -71,6 +73,30 @@ def exchange_error(waves, window=STEP_WINDOW_S, before_edge=2e-9):
     return worst(errors, "max")
 
 
+def exchange_settling(waves, window=EXCHANGE_WINDOW_S, accuracy=ACCURACY, before_edge=2e-9):
+    """(jump, settle time) of the held exchange phase, judged against its own final value.
+
+    The bench holds one phase for three half periods, so the value 2 ns before its end is
+    the final value and not a snapshot of a phase that is still settling."""
+    time = column(waves, "time")
+    output = column(waves, "v(u1p)") - column(waves, "v(u1n)")
+    spans = phases(waves)
+    held = [k for k, (start, end) in enumerate(spans)
+            if window[0] <= start <= window[1] and end - start >= HELD_PHASE_S]
+    if len(held) != 1 or held[0] == 0:
+        raise WaveformError(f"{len(held)} held phases in the exchange window, 1 expected")
+    start, end = spans[held[0]]
+    final = np.interp(end - before_edge, time, output)
+    jump = final - np.interp(spans[held[0] - 1][1] - before_edge, time, output)
+
+    inside = (time >= start) & (time <= end - before_edge)
+    if np.count_nonzero(inside) < 10:
+        raise WaveformError(f"held phase at {start:.3e} s has too few points")
+    outside = np.abs(output[inside] - final) > accuracy * abs(jump)
+    last = time[inside][outside][-1] if np.any(outside) else start
+    return abs(jump), last - start
+
+
 def figures(waves):
     results = settling(waves)
 
@@ -81,6 +107,7 @@ def figures(waves):
     if not jumps:
         raise WaveformError("no phase in the jump window")
     largest = max(jumps, key=lambda r: abs(r[1]))
+    exchange_v, exchange_s = exchange_settling(waves)
     return {
         "steps": len(steps),
         "step_v": worst([abs(r[1]) for r in steps], "max"),
@@ -88,6 +115,8 @@ def figures(waves):
         "jump_v": abs(largest[1]),
         "settle_jump_ns": largest[2] * 1e9,
         "exchange_err_v": exchange_error(waves),
+        "exchange_jump_v": exchange_v,
+        "exchange_settle_ns": exchange_s * 1e9,
     }
 
 

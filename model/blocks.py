@@ -19,7 +19,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure.waves import WaveformError, column, crossings, read_waves  # noqa: E402,F401
-from model.netlist import NetlistError, capacitors, resistors, subckt_lines  # noqa: E402,F401
+from model.netlist import (NetlistError, capacitors, instance_ports, net_load_ff, resistors,  # noqa: E402,F401
+                           subckt_lines, subckts)
 
 DECKS = ROOT / "benches" / "model"
 
@@ -41,6 +42,12 @@ SKEW_EDGES = ("0.5n", "1n", "2n")
 SPACING_START_S = 0.7e-6
 SPACING_CYCLES = 4
 HALF_PERIOD_S = 50e-9
+# the outputs of clkgen and dacdrv that the skew run loads with what the macro puts on them,
+# and the macro's instances of those two, which the run holds itself
+CLOCK_OUTPUTS = ("P1", "P1B", "P2", "P2B", "P1A", "P2A", "P1S", "P1X", "P2S", "P2X",
+                 "P1AS", "P1AX", "P2AS", "P2AX", "STROBE", "RSTA", "RSTB")
+DAC_OUTPUTS = ("R1A_P", "R1A_N", "R1B_P", "R1B_N", "R2A_P", "R2A_N", "R2B_P", "R2B_N")
+DRIVERS = ("xclk", "xdac")
 
 # res2 in the whole macro: steps read after the output common mode has settled
 SETTLE2_STOP = "2.4u"
@@ -835,6 +842,37 @@ def clock_figures(errors):
     return result
 
 
+def phase_loads(netlist_text, macro_text, res2_text):
+    """Capacitance in fF on each output of clkgen and dacdrv in the macro, and res1's part of it.
+
+    res1 comes from the netlist the bench is given (extracted once drawn), res2 from its
+    SPICE level over the schematic cells, and the top level adds its wire estimates. A net
+    that reaches res1 but meets nothing inside it is refused, because a renamed or lost
+    port would otherwise leave that phase unloaded."""
+    cells = subckts("\n".join((netlist_text, res2_text, macro_text)))
+    res1_model, res1_ports = instance_ports(cells, "tulbpsd", "xres1")
+    if res1_model != "res1":
+        raise BlockError(f"xres1 in the macro is a {res1_model}")
+    loads, res1_part = {}, {}
+    for net in CLOCK_OUTPUTS + DAC_OUTPUTS:
+        port = res1_ports.get(net.lower())
+        if port is not None:
+            res1_part[net] = net_load_ff(cells, "res1", port)
+            if res1_part[net] <= 0:
+                raise BlockError(f"res1 in the netlist has nothing on its port {port.upper()} ({net})")
+        loads[net] = net_load_ff(cells, "tulbpsd", net, skip=DRIVERS)
+        if loads[net] <= 0:
+            raise BlockError(f"nothing loads {net} in the macro")
+    missing = [net for net in CLOCK_OUTPUTS if net != "STROBE" and net not in res1_part]
+    if missing:
+        raise BlockError(f"the macro does not take {', '.join(missing)} to res1")
+    return loads, res1_part
+
+
+def load_lines(loads):
+    return "\n".join(f"cload_{net.lower()} {net} 0 {value:.2f}f" for net, value in loads.items())
+
+
 # noise
 
 def noise_totals(path):
@@ -1105,14 +1143,21 @@ class Corner:
         return result
 
     def clock(self):
+        loads, res1_part = phase_loads(self.netlist.read_text(), macro_body(),
+                                       _read(ROOT / "spice" / "res2.spice"))
         errors = {}
         for edge in SKEW_EDGES:
             folder = self.folder / f"clock_skew_{edge}"
             folder.mkdir(exist_ok=True)
-            deck = render("clock_skew.sp", folder, "clock_skew.sp", self.header, self.netlist, EDGE=edge)
+            deck = render("clock_skew.sp", folder, "clock_skew.sp", self.header, self.netlist, EDGE=edge,
+                          PHASE_LOADS=load_lines(loads))
             self.run("clock", deck, TIMEOUT_S["clock"])
             errors[edge] = spacing_errors(read_waves(folder / "clock_skew.txt"))
-        return clock_figures(errors)
+        result = clock_figures(errors)
+        for net in ("P1A", "P2A"):
+            result[f"clock_load_{net.lower()}_ff"] = loads[net]
+            result[f"clock_load_{net.lower()}_res1_ff"] = res1_part[net]
+        return result
 
     def settle2(self):
         deck = self.deck("res2_settling.sp", "res2_settling.sp", MACRO=macro_body(),

@@ -514,6 +514,93 @@ def test_clock_figures_per_edge_and_worst():
     assert result["clock_skew_ps"] == pytest.approx(-9.0)
 
 
+# phase loads
+
+PHASE_PORTS = "P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX DAP DAN DBP DBN RSTA RSTB"
+PHASE_NETS = ("P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX R1A_P R1A_N R1B_P R1B_N "
+              "RSTA RSTB")
+
+
+def phase_texts(ports=PHASE_PORTS, extra=""):
+    """A flat res1 with one nfet W 4 gate and 2 fF of wire on every phase port, a res2 with
+    one pfet W 2 gate on each through a switch cell, and a macro with 60 fF on P1A."""
+    gates = "\n".join(f"Xg{k} a {port} b VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15" for k, port in
+                      enumerate(ports.split()))
+    wires = "\n".join(f"Cw{k} {port} VSS 2e-15" for k, port in enumerate(ports.split()))
+    netlist = (f".subckt res1 INP INN OUTP OUTN VREFP VREFN VCM VCMI IBIAS {ports} VDDA VSS\n"
+               f"{gates}\n{wires}\n{extra}\n.ends\n"
+               ".subckt sw EN VDDA\nXp y EN z VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=2 m=1\n.ends\n"
+               ".subckt comparator INP INN STROBE D DB VDDD VSS\nXs q STROBE r VSS sky130_fd_pr__nfet_01v8 "
+               "w=10 l=0.15\n.ends\n")
+    res2 = (".subckt res2 INP INN OUTP OUTN VREFP VREFN VCM VCMI IBIAS\n+ " + PHASE_PORTS +
+            " VDDA VSS\n" + "\n".join(f"xs{k} {port} VDDA sw" for k, port in enumerate(PHASE_PORTS.split())) +
+            "\n.ends res2\n")
+    macro = (".subckt tulbpsd VDDA VDDD VSS CLK INP INN VREFP VREFN VCM VCMI IBIAS RST DOUT\n"
+             "xclk CLK RST P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX\n"
+             "+ STROBE RSTA RSTB VDDD VSS clkgen\n"
+             "xres1 INP INN U1P U1N VREFP VREFN VCM VCMI IB1\n"
+             "+ P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX\n"
+             "+ R1A_P R1A_N R1B_P R1B_N RSTA RSTB VDDA VSS res1\n"
+             "xres2 U1P U1N W2P W2N VREFP VREFN VCM VCMI IB2\n"
+             "+ P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX\n"
+             "+ R2A_P R2A_N R2B_P R2B_N RSTA RSTB VDDA VSS res2\n"
+             "xcmp W2P W2N STROBE DOUT DB VDDD VSS comparator\n"
+             "xdac DOUT DB P1A P2A R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N VDDD VSS dacdrv\n"
+             "cwp1a P1A VSS 60f\n.ends tulbpsd\n")
+    return netlist, macro, res2
+
+
+def test_phase_loads_add_wire_gates_and_the_top_level():
+    loads, res1 = blocks.phase_loads(*phase_texts())
+    assert res1["P1A"] == pytest.approx(2 + 4 * 0.95)
+    assert loads["P1A"] == pytest.approx(2 + 4 * 0.95 + 2 * 0.70 + 60)
+    assert loads["P2A"] == pytest.approx(2 + 4 * 0.95 + 2 * 0.70)
+    assert loads["R2A_P"] == pytest.approx(2 * 0.70)
+    assert loads["STROBE"] == pytest.approx(10 * 0.95)
+    assert "STROBE" not in res1
+    lines = blocks.load_lines(loads)
+    assert "cload_p1a P1A 0 67.20f" in lines.splitlines()
+
+
+def test_a_longer_gate_adds_the_oxide_over_its_extra_length():
+    netlist, macro, res2 = phase_texts(extra="Xl c P2A d VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3")
+    loads, res1 = blocks.phase_loads(netlist, macro, res2)
+    assert res1["P2A"] == pytest.approx(2 + 4 * 0.95 + 2 * (0.95 + 8.3 * 0.15))
+
+
+def test_a_phase_port_that_meets_nothing_in_res1_fails():
+    netlist, macro, res2 = phase_texts()
+    netlist = netlist.replace(" P2A b VSS", " P2Q b VSS").replace("Cw5 P2A", "Cw5 P2Q")
+    with pytest.raises(BlockError, match="P2A"):
+        blocks.phase_loads(netlist, macro, res2)
+
+
+def test_a_res1_without_a_phase_port_fails():
+    netlist, macro, res2 = phase_texts()
+    netlist = netlist.replace(" P2AX DAP", " DAP", 1)
+    with pytest.raises(NetlistError):
+        blocks.phase_loads(netlist, macro, res2)
+
+
+@pytest.mark.parametrize("extra", ["Xd P1A g s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                                   "Xr P1A n VSS sky130_fd_pr__res_high_po_0p35 l=10",
+                                   "Rr P1A n 1k",
+                                   "Xq a P1A b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.1"])
+def test_a_phase_on_something_without_an_estimate_fails(extra):
+    netlist, macro, res2 = phase_texts(extra=extra)
+    with pytest.raises(NetlistError):
+        blocks.phase_loads(netlist, macro, res2)
+
+
+def test_spice_values_with_scale_factors():
+    from model.netlist import spice_value
+    assert spice_value("80f") == pytest.approx(80e-15)
+    assert spice_value("1.1871e-16") == pytest.approx(1.1871e-16)
+    assert spice_value("2MEG") == pytest.approx(2e6)
+    with pytest.raises(NetlistError):
+        spice_value("f80")
+
+
 # OTA output range
 
 def transfer_curve(positive=1.3, negative=1.1, gain=450.0, span=2.0, step=0.05):

@@ -10,14 +10,25 @@ STEP = 0.05e-9
 VDD = 1.8
 
 
-def phase_signals(time):
+HELD_START = 2.276e-6
+HELD_END = 2.424e-6
+
+
+def phase_signals(time, hold=True):
     # P1 in the first half of each 100 ns cycle, P2 in the second, 1 ns gaps,
-    # advanced phases falling 0.5 ns early
+    # advanced phases falling 0.5 ns early; the P2 phase at 2.276 us held for
+    # three half periods as the bench's clock holds it
     within = (time - 25e-9) % 100e-9
     p1 = (within > 1e-9) & (within < 49e-9)
     p1a = (within > 1e-9) & (within < 48.5e-9)
     p2 = (within > 51e-9) & (within < 99e-9)
     p2a = (within > 51e-9) & (within < 98.5e-9)
+    if hold:
+        held = (time > HELD_START) & (time < HELD_END)
+        p1 = p1 & ~held
+        p1a = p1a & ~held
+        p2 = p2 | held
+        p2a = p2a | (held & (time < HELD_END - 0.5e-9))
     return {name: np.where(value, VDD, 0.0) for name, value in
             (("v(p1)", p1), ("v(p2)", p2), ("v(p1a)", p1a), ("v(p2a)", p2a))}
 
@@ -34,9 +45,9 @@ def settling_output(time, targets, taus):
     return output
 
 
-def step_waves(taus_in_window):
-    time = np.arange(0, 1.8e-6, STEP)
-    count = 36
+def step_waves(taus_in_window, exchange_tau=3e-9, tail=0.0, hold=True):
+    time = np.arange(0, 2.44e-6, STEP)
+    count = 46
     targets = np.zeros(count)
     taus = np.full(count, 1e-9)
     # phases 18 to 22 start inside the step window (900 to 1150 ns): 0.4 V steps
@@ -46,8 +57,13 @@ def step_waves(taus_in_window):
     # a 1.0 V jump at phase 29 (about 1.45 us)
     targets[28], targets[29] = -0.5, 0.5
     taus[29] = 2e-9
-    waves = {"time": time, **phase_signals(time)}
+    # a 1.4 V exchange into the held phase 45, with a slow tail of a share of the jump
+    targets[44], targets[45] = 0.6, -0.8
+    taus[45] = exchange_tau
+    waves = {"time": time, **phase_signals(time, hold)}
     output = settling_output(time, targets, taus)
+    inside = time >= 26e-9 + 50e-9 * 45
+    output[inside] += 1.4 * tail * np.exp(-(time[inside] - 26e-9 - 50e-9 * 45) / 40e-9)
     waves["v(u1p)"] = 0.9 + output / 2
     waves["v(u1n)"] = 0.9 - output / 2
     return waves
@@ -65,6 +81,25 @@ def test_jump_case_is_found():
     figures = step_post.figures(step_waves((2e-9,) * 5))
     assert figures["jump_v"] == pytest.approx(1.0, abs=0.01)
     assert figures["settle_jump_ns"] == pytest.approx(2 * math.log(1000), abs=0.2)
+
+
+def test_exchange_settles_against_its_final_value():
+    figures = step_post.figures(step_waves((2e-9,) * 5, exchange_tau=3e-9))
+    assert figures["exchange_jump_v"] == pytest.approx(1.4, abs=0.01)
+    assert figures["exchange_settle_ns"] == pytest.approx(3 * math.log(1000), abs=0.2)
+
+
+def test_a_slow_tail_past_the_phase_end_is_caught():
+    # 7 mV creeping away with 40 ns: within 1.4 mV of the final value (read 145.5 ns into
+    # the phase) only after about 60 ns, while it would pass at 28 ns against a 48 ns snapshot
+    figures = step_post.figures(step_waves((2e-9,) * 5, exchange_tau=2e-9, tail=0.005))
+    final = 7e-3 * math.exp(-145.5 / 40)
+    assert figures["exchange_settle_ns"] == pytest.approx(40 * math.log(7e-3 / (1.4e-3 + final)), abs=0.5)
+
+
+def test_exchange_without_a_held_phase_fails():
+    with pytest.raises(WaveformError):
+        step_post.figures(step_waves((2e-9,) * 5, hold=False))
 
 
 def test_step_bench_without_phases_fails():

@@ -25,7 +25,7 @@ T {well on TOP, which rises above VDDA. W=4 recharges the larger CB in the 45 ns
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MD L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l11 lab=BOT}
 C {lab_pin.sym} 20 230 0 0 {name=l12 lab=VSS}
-T {W=8 overpowers MA at turn-off, as W=3 does in bootsw, and pulls the larger bottom plate down in the same time} 50 190 0 0 0.2 0.2 {}
+T {W=8 pulls the larger bottom plate down against MA at turn-off, as W=3 does in bootsw} 50 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 200 0 0 {name=l13 lab=ENB}
 C {lab_pin.sym} 20 200 0 0 {name=l14 lab=VSS}
 T {connect across A and GATE while EN high} 500 -420 0 0 0.2 0.2 {}
@@ -35,32 +35,33 @@ C {lab_pin.sym} 520 -270 0 0 {name=l16 lab=GATE}
 C {lab_pin.sym} 480 -300 0 0 {name=l17 lab=SEL}
 C {lab_pin.sym} 520 -300 0 0 {name=l18 lab=TOP}
 T {sets the turn-on time: three times bootsw's W=4 for the line's four gates} 550 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -180 0 0 {name=MA L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -180 0 0 {name=MA L=0.3 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -210 0 0 {name=l19 lab=A}
 C {lab_pin.sym} 520 -150 0 0 {name=l20 lab=BOT}
 C {lab_pin.sym} 480 -180 0 0 {name=l21 lab=GATE}
 C {lab_pin.sym} 520 -180 0 0 {name=l22 lab=VSS}
-T {lifts the larger bottom plate to A at turn-on; gate to body beyond VDDA while on} 550 -190 0 0 0.2 0.2 {}
+T {lifts the larger bottom plate to A at turn-on; gate to body beyond VDDA while on. Weak for the same turn-off reason as in bootsw, which costs about 0.7 ns of turn-on} 550 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 60 0 0 {name=MT L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 30 0 0 {name=l27 lab=SEL}
 C {lab_pin.sym} 520 90 0 0 {name=l28 lab=BOT}
 C {lab_pin.sym} 480 60 0 0 {name=l29 lab=EN}
 C {lab_pin.sym} 520 60 0 0 {name=l30 lab=VSS}
 T {ties SEL to BOT to hold the gate stress on MP at the cap voltage; W=2 for MP's larger gate} 550 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 180 0 0 {name=MU L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 180 0 0 {name=MU L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 150 0 0 {name=l31 lab=VDDA}
 C {lab_pin.sym} 520 210 0 0 {name=l32 lab=SEL}
 C {lab_pin.sym} 480 180 0 0 {name=l33 lab=EN}
 C {lab_pin.sym} 520 180 0 0 {name=l34 lab=VDDA}
+T {W=8 so that SEL rises first, as in bootsw} 550 170 0 0 0.2 0.2 {}
 T {turn off} 1000 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MK L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MK L=0.15 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l35 lab=GATE}
 C {lab_pin.sym} 1020 -270 0 0 {name=l36 lab=BOT}
 C {lab_pin.sym} 980 -300 0 0 {name=l37 lab=SEL}
 C {lab_pin.sym} 1020 -300 0 0 {name=l38 lab=VSS}
-T {discharges the line into BOT; W=3 for the line's four gates} 1050 -310 0 0 0.2 0.2 {}
+T {discharges the line into BOT; W=12 for the line's four gates, so that the line follows BOT down at once} 1050 -310 0 0 0.2 0.2 {}
 T {enable inverter} 1000 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 20 0 0 {name=MIP L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 20 0 0 {name=MIP L=0.3 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -10 0 0 {name=l43 lab=VDDA}
 C {lab_pin.sym} 1020 50 0 0 {name=l44 lab=ENB}
 C {lab_pin.sym} 980 20 0 0 {name=l45 lab=EN}
@@ -70,4 +71,4 @@ C {lab_pin.sym} 1020 110 0 0 {name=l47 lab=ENB}
 C {lab_pin.sym} 1020 170 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 980 140 0 0 {name=l49 lab=EN}
 C {lab_pin.sym} 1020 140 0 0 {name=l50 lab=VSS}
-T {W=4/2 for MD's W=8 gate} 1050 60 0 0 0.2 0.2 {}
+T {MIP weak (W=1, L=0.3) so that MD starts on BOT after SEL is up, as in bootsw} 1050 60 0 0 0.2 0.2 {}

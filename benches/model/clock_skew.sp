@@ -18,31 +18,9 @@ rrst rstv RST 1k
 
 xcg CLK RST P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX STROBE RSTA RSTB VDDC 0 clkgen
 
-* loads: gates driven in the macro (charge of a rail step, ff_hot) plus wire, 50 fF or the macro's estimate
-* switch nfet W4 3.8 fF, OTA nfet W1 0.95 fF, OTA pfet W2 1.4 fF, pswitch input 8.1 fF, bootsw EN 6.9 fF, comparator strobe 10 fF
-* P1, P2: 16 OTA nfets, 4 nswitch, 4 pswitch, 4 bootsw, 80 fF wire
-cp1 P1 0 170f
-cp2 P2 0 170f
-* P1A, P2A: 8 nswitch, 60 fF wire
-cp1a P1A 0 90f
-cp2a P2A 0 90f
-* select phases: 4 bootsw each
-cp1s P1S 0 80f
-cp1x P1X 0 80f
-cp2s P2S 0 80f
-cp2x P2X 0 80f
-* advanced select phases: 4 nswitch each
-cp1as P1AS 0 65f
-cp1ax P1AX 0 65f
-cp2as P2AS 0 65f
-cp2ax P2AX 0 65f
-* P1B, P2B: 16 OTA pfets
-cp1b P1B 0 75f
-cp2b P2B 0 75f
-cst STROBE 0 60f
-* RSTA, RSTB: 8 nswitch and 4 pswitch each
-crsta RSTA 0 115f
-crstb RSTB 0 115f
+* each output loaded with what the macro puts on it: res1 from the netlist given, res2 over
+* its schematic cells, the top level's wire estimates (model/blocks.py writes the lines)
+$PHASE_LOADS
 
 * comparator latch stand-in: known decisions, 0.2 ns edges through 1k, 3 ns after each strobe
 vd dv 0 pwl(
@@ -63,16 +41,6 @@ rd dv D 1k
 rdb dbv DB 1k
 
 xdd D DB P1A P2A R1A_P R1A_N R1B_P R1B_N R2A_P R2A_N R2B_P R2B_N VDDR 0 dacdrv
-
-* reference switch gates: one nswitch and one pswitch each
-cr1ap R1A_P 0 62f
-cr1an R1A_N 0 62f
-cr1bp R1B_P 0 62f
-cr1bn R1B_N 0 62f
-cr2ap R2A_P 0 62f
-cr2an R2A_N 0 62f
-cr2bp R2B_P 0 62f
-cr2bn R2B_N 0 62f
 
 
 .control

@@ -43,23 +43,70 @@ differentially. Any capacitive reference to VDDA divides the class-AB drive from
 at most 0.46, so removing the common-mode gain means reworking the output stage's bias and
 compensation. That is not done yet, and the common-mode gain is printed at every corner.
 
-**Common-mode dip after each strobe.** In a 2.6 us whole-macro run at tt both OTA outputs dip
+**Common-mode dip after each strobe.** In a 2.6 us whole-macro run at tt both OTA outputs dipped
 together 0.5 ns after each strobe rise (u1 from 0.892 to 0.545 V, w2 to 0.65 V), while the VCM
-pin sags 58 mV and the differential does not move. The dip starts when the main phase falls,
-0.34 ns after the strobe rise. Every bootstrapped switch on an OTA output or on VCM turns off
-there, and inside bootsw the inverter turns MD on and pulls the bottom plate to VSS before MK
-has discharged the gate, so MA and MS briefly tie the signal node to VSS. One switch at tt draws
-0.2 pC, and u1 carries two a side. It costs neither settling nor headroom. The advanced edge
-has already opened every top plate, so the charge on Ci, Cs1, Cs2 and Cd2 is frozen before the
-dip, the outputs are back within 20 mV 0.97 ns after the strobe rise, and the next phase's switches
-close 2.42 ns after it, at the end of the non-overlap gap. The end-of-phase output common mode
-(0.892 V) equals the operating point's. The comparator sees a 0.24 V common-mode step on w2
-0.5 ns into its evaluation and still resolves. Driving MD only after the gate has been
-discharged would remove the dip. That is a change in bootsw, which is not made yet.
+pin sagged 58 mV and the differential did not move. The dip started when the main phase fell,
+0.34 ns after the strobe rise, where every bootstrapped switch on an OTA output or on VCM turns
+off. Inside bootsw the enable inverter turned MD on and pulled the bottom plate BOT to VSS
+before MK had discharged GATE, so MA and MS briefly tied the signal node to VSS. It cost neither
+settling nor headroom, because the advanced edge had already opened every top plate, but the
+comparator saw a 0.24 V common-mode step on w2 0.5 ns into its evaluation.
+
+MK discharges GATE into BOT, and its gate SEL rises only to VDDA, so with the signal node A near
+VDDA it has almost no drive until BOT has started to fall (0.25 V of gate drive at 1.3 V and
+ss_cold). Sizes alone therefore cannot put GATE's discharge fully ahead of BOT's at the top of
+the range. We resized four devices and added none, so that res1's device list stays as drawn:
+
+| device | was | now | why |
+|---|---|---|---|
+| MU | W 1 | W 4 | SEL rises first, turning MP off and MK on |
+| MIP | W 2 | W 0.42, L 0.3 | ENB rises slowly, so MD starts on BOT later |
+| MK | W 1 | W 8 | GATE follows BOT down at once |
+| MA | W 2 | W 0.42, L 0.3 | its current while GATE is still high is what A loses |
+
+At A = 0.5 V this puts GATE's discharge ahead of BOT's. At 0.9 V and above BOT still starts
+down 0.04 ns (tt) to 0.13 ns (ss_cold) before GATE is off, and the weak MA then limits the
+charge drawn. Putting GATE's discharge ahead at every level would take a discharge path that
+does not go through BOT (a pull-down from GATE with a cascode at VDDA, two devices more).
+vcmboost copies bootsw's drive and had the same race, so it got the same change (MU 8,
+MIP 1/0.3, MK 12, MA 1/0.3).
+
+The `switch` bench now holds three more bootsw instances as OTA1's output is held in res1
+(1 pF through 1 kohm, A at 0.5, 0.9 and 1.3 V) and prints the largest dip of A below its held
+level at turn-off (`race_dip_mv`, row bootsw_turnoff_dip, at most 20 mV), and the same for a
+vcmboost line with four switches (`vcm_race_dip_mv`, printed only). A weaker hold (10 or
+100 kohm) moves the figure by about 2 mV, because the node's capacitance sets it. All runs are
+`signoff sim` on the schematic, before with the earlier sizes in the same bench:
+
+| figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| race_dip_mv | 98.1 | 15.2 | 124.9 | 16.8 | 92.9 | 14.0 |
+| vcm_race_dip_mv | 174.6 | 38.7 | 197.2 | 41.7 | 170.8 | 40.6 |
+| ron_max_ohm | 89.6 | 91.8 | 88.5 | 92.1 | 87.5 | 89.2 |
+| ron_spread | 1.080 | 1.088 | 1.108 | 1.124 | 1.068 | 1.072 |
+| boost_ratio | 0.925 | 0.905 | 0.934 | 0.912 | 0.912 | 0.892 |
+| ton_ns | 0.159 | 0.660 | 0.229 | 0.926 | 0.124 | 0.515 |
+| toff_ns | 0.218 | 0.287 | 0.335 | 0.472 | 0.169 | 0.207 |
+| vcm_ron_ohm | 88.5 | 89.0 | 87.2 | 88.2 | 86.4 | 86.8 |
+| vcm_boost_ratio | 0.922 | 0.917 | 0.932 | 0.925 | 0.910 | 0.905 |
+| vcm_ton_ns | 0.229 | 0.792 | 0.323 | 1.017 | 0.184 | 0.653 |
+| vcm_toff_ns | 0.258 | 0.322 | 0.346 | 0.516 | 0.222 | 0.242 |
+
+The price is the turn-on, which the weak MA slows by 0.4 to 0.7 ns (the gate reaches 90% of its
+boost later), small against the 40 ns of the settling row. The vcmboost line turns four
+switches off onto one node, so its figure is about four times bootsw's at 0.9 V. In
+`resonator_step` at ss_cold (schematic, the OTA before its pull-up was driven by the
+cross-coupled mirror) u1's common mode now dips at most 0.10 V for about 0.2 ns
+after a phase end, against 0.50 V before, and the settling figures did not move (19.51 and
+19.49 ns for the 0.4 V steps, 19.71 and 19.78 ns for the 1.4 V exchange). Two switches a side
+turn off together on u1, and a dip of 0.10 V against about 20 mV from two bench instances
+suggests that u1's common mode is held more lightly than the bench's 1 pF over that time. The
+drawn res1 still carries the old sizes and must take these.
 
 **Slew at ss_cold.** A 0.7 V step slews at 135 V/us at ss_cold, against 175 V/us for the planned
 1.4 V path-exchange jump in 8 ns. The resonator still settles inside its phase
-(`resonator_step`), so no change was made yet.
+(`resonator_step`), so no change was made yet. The 1.4 V exchange is now run itself (see the
+Resonator entry on it).
 
 ## Switches
 
@@ -80,7 +127,9 @@ devices scaled for four gates. This removes 72 of the macro's transistors. The `
 drives four such switches from one line: on-resistance 88.4, 87.1 and 86.3 ohm at tt, ss_cold
 and ff_hot against bootsw's 84 to 87 ohm at 0.8 to 1.0 V, gate boost 0.92, 0.93 and 0.91 VDDA
 as in bootsw, and turn-on and turn-off 0.07 ns slower. A first line with 880 fF left
-0.91 VDDA at tt; the capacitor was raised to 1060 fF to match bootsw. res1's four reset
+0.91 VDDA at tt; the capacitor was raised to 1060 fF to match bootsw. These edge figures
+predate the turn-off change (see the dip entry under OTA), after which the line turns on in
+0.79 ns and off in 0.32 ns at tt, against bootsw's 0.66 and 0.29 ns. res1's four reset
 switches to VCM stay bootstrapped, because res1 is drawn.
 
 ## Comparator
@@ -131,6 +180,38 @@ plates), to save the bootstrap devices. At ss_cold the NMOS of such a gate is of
 the PMOS is barely on, so the reset did not finish inside its 45 ns idle phase. `resonator_step`
 at ss_cold read 0.24 V where the reset state should give 0.4 V, which is the fixed point of a
 resonator that keeps 60% of its old state. Those switches are now bootstrapped NMOS like the rest.
+
+**The path exchange was judged at 0.8 V, against its phase-end value.** `resonator_step` built a
+0.80 V exchange, while the model's peak states (|u1| up to 0.72 V at -1 dBFS) imply jumps of
+about 1.4 V, and it read each settling time against the value at the phase end, which may still
+be moving. After a third reset the bench now applies the 5 MHz decision pattern -1 -1 +1 +1 -1
+-1 +1 with zero input, which takes path A to +0.6 V and path B to -0.8 V, so B's next use is a
+1.4 V exchange. The clock's low half at 2.275 us is held for three half periods (a source in
+series with the pulse cancels one high time), so that phase runs 147 ns and reaches its final
+value. The settling to 0.1% of the jump is read against the value 2 ns before that phase ends
+(`exchange_settle_ns`, row exchange_settling, at most 40 ns), and the jump itself is printed and
+held to at least 1.35 V (`exchange_jump_v`, row exchange_jump). All runs below are `signoff sim`
+at ss_cold, on the schematic except the last. The rows marked "earlier OTA" ran on a copy of the tree with the
+OTA as it was before its pull-up was driven by the cross-coupled mirror.
+
+| run | exchange_jump_v | exchange_settle_ns | settle_ns | step_v | jump_v | settle_jump_ns | exchange_err_v |
+|---|---|---|---|---|---|---|---|
+| current OTA, earlier bench and bootsw | | | 47.05 | 0.357 | 0.834 | 47.00 | 0.0234 |
+| current OTA, bootsw resized | 1.418 | 56.2 | 47.04 | 0.356 | 0.832 | 46.97 | 0.0488 |
+| earlier OTA, earlier bootsw | 1.396 | 19.71 | 19.51 | 0.399 | 0.798 | 15.46 | 0.0007 |
+| earlier OTA, bootsw resized | 1.397 | 19.78 | 19.49 | 0.399 | 0.798 | 15.58 | 0.0006 |
+| drawn res1 extracted | 1.395 | 26.55 | 23.97 | 0.397 | 0.797 | 19.33 | 0.0023 |
+
+The drawn res1 still holds the earlier OTA and bootsw sizes, so it no longer matches the
+schematics, and its row only shows what the drawn wiring costs (about 7 ns). The exchange's
+figures on the final layout are still to be taken.
+
+With the earlier OTA the 1.4 V exchange settles in 19.8 ns, 20 ns inside the row. With the
+current OTA every settling figure of the bench misses, because the output rings through each
+phase (about 50 mV differential in the 0.4 V step phases, and in the held phase 5 mV
+differential with the common mode swinging 0.79 to 0.95 V over about 50 ns), so the settling
+and path_exchange rows miss as well. exchange_settling stays listed in `signoff/pending` until
+the OTA settles again.
 
 ## Layout
 
@@ -393,6 +474,13 @@ about 140,000 iterations a corner and the resonator step 161,772. The model benc
 took 212 to 230 CPU s a corner, most of it the 5.38 us transfer run (180,397 to 201,408
 iterations), and the whole CI run 14 minutes on 8 cores.
 
+**The resonator step's third case.** The 1.4 V exchange (Resonator) lengthens
+`resonator_step` from 1.8 to 2.44 us. At ss_cold it took 267,731 iterations and 77.7 CPU s on
+the schematic, against 197,207 and 56.9 s for the 1.8 us deck (same OTA, earlier bootsw). With the
+earlier OTA it took 264,468 iterations and 84.0 s, and with the drawn res1 extracted 210,983
+and 101.9 s (single `signoff sim` runs on this host, the CPU from ngspice's log). Three times
+the largest, times 10.5 for the slowest host seen, is 54 minutes, inside the bench's 90.
+
 **Controller in the whole-circuit decks.** With XSPICE devices in a deck, ngspice cuts the
 truncation-error tolerance trtol to 1 for the whole circuit. On 5 us of the modulator at tt
 that took 78% more iterations (181,202 against 101,553). The decks set `xtrtol=7`, ngspice's
@@ -530,6 +618,31 @@ block's by up to 0.5 ps. In the whole macro on transistors the spacing at ff_hot
 with 0.5 ns edges, against -1.5 ps from the skew block, because the block's phase loads are
 equal and the drawn res1's are not. That stays listed (res1_phase_branches in
 `signoff/pending`) until the phases enter res1 at its axis.
+
+**The skew block's phase loads were estimates.** The clock_skew deck loaded clkgen's outputs
+with equal hand estimates (170 fF on P1 and P2, 90 fF on P1A and P2A). The model bench now sums,
+when it runs, what the macro puts on each output of clkgen and dacdrv: every capacitor on the
+net in the res1 netlist that the bench is given (the extracted wiring, couplings to other nets
+included) with the gates on it, res2's gates through its SPICE level and schematic cells, and
+the top level's wire estimates. A gate counts 0.95 fF/um (nfet_01v8) or 0.70 fF/um
+(pfet_01v8) of width at L 0.15 um, the charge of a rail step at ff_hot, and a longer gate adds
+8.3 fF/um² over its extra length. A phase that reaches res1 but meets nothing in it, a missing
+port, or anything else on a phase net (a diffusion, a resistor) stops the bench. With the drawn
+res1 P1A carries 149.1 fF (73.9 fF of it in res1) and P2A 149.8 fF (74.6 fF), and P1 and P2
+232 and 231 fF. The spacing moved by less than 1 ps (ps, worst cycle of each edge time):
+
+| CLK edges | tt, estimates | tt, drawn loads | ff_hot, estimates | ff_hot, drawn loads |
+|---|---|---|---|---|
+| 0.5 ns | -1.51 | -1.11 | -1.49 | -0.76 |
+| 1 ns | +0.86 | +1.03 | -2.95 | -2.56 |
+| 2 ns | +5.63 | +6.44 | -5.97 | -5.57 |
+
+The drawn-load figures are the model bench's (`signoff sim` at tt and ff_hot, res1 extracted as
+drawn now), and the estimate figures come from its rendered decks run again with the earlier
+load lines. The model then reads an image of -68.79 dBc and a peak SNDR of 74.44 dB at tt, and
+-64.86 dBc and 72.69 dB at ff_hot. P1A's and P2A's totals differ by only 0.6 fF, so the loads do
+not explain the whole macro's +12.6 ps at ff_hot. A track's resistance is not in a
+capacitance-only extraction, and res1_phase_branches stays listed in `signoff/pending`.
 
 **res2's settling was copied from res1's.** Measured in the whole macro with a -6 dBFS carrier
 (`res2_settling.sp` in the model bench), res2 leaves 5.1e-5, 2.8e-5 and 1.0e-4 of its step at
