@@ -1,10 +1,60 @@
-# res1: OTA1 with its CMFB, both capacitor paths and their switches
+# res1: OTA1 with its CMFB, both capacitor paths and their switches.
+#
+# Floorplan: one device row, path A's switches on the left, OTA1 in the
+# middle and path B's switches mirrored on the right.  Each path has its own
+# common-centroid capacitor bank above the OTA, bank A left of the cell's
+# axis and bank B its mirror image right of it, with a grounded dummy column
+# on the axis between them.  Top plates (met4) come straight down from the
+# banks to their tracks next to the inner (virtual-ground) switches; the
+# sampling phases that both paths use are drawn symmetric about the axis and
+# labelled there.
 drc off
 snap internal
 
 # start from an empty cell: load would read the last run's res1.mag
 file delete -force res1.mag
 load res1
+
+# ---------------------------------------------------------------------------
+# Device sizes, one entry a schematic device (build/sch/*.spice).  A size
+# change is an edit here: placement follows the generators' sizes.
+#   MOS: {w l nf}, total width w in um split over nf fingers
+#   MIM: {w l}
+#   resistor: {l nx}, body length l in um drawn as a serpentine of nx legs
+# ---------------------------------------------------------------------------
+array set size {
+  ota.MB1   {4 1 1}      ota.MB2   {4 1 1}      ota.MT    {48 1 8}
+  ota.MNB   {5 0.5 1}    ota.MIP   {48 1.5 8}   ota.MIN   {48 1.5 8}
+  ota.MLP   {40 1 8}     ota.MLN   {40 1 8}
+  ota.M6AP  {40 1 8}     ota.M6AN  {40 1 8}
+  ota.M6BP  {75 0.5 15}  ota.M6BN  {75 0.5 15}
+  ota.M7P   {80 0.5 16}  ota.M7N   {80 0.5 16}
+  ota.MNMP  {20 1 4}     ota.MNMN  {20 1 4}
+  ota.MPDP  {10 0.5 2}   ota.MPDN  {10 0.5 2}
+  ota.CMFBN {1 0.15 1}   ota.CMFBP {2 0.15 1}
+  ota.CVB   {10 10}      ota.CCP   {17 17}      ota.CCN   {17 17}
+  ota.CSP   {10 10}      ota.CSN   {10 10}      ota.CR    {7 7}
+  ota.RLP   {720 24}     ota.RLN   {720 24}
+  ota.RZP   {1.4 1}      ota.RZN   {1.4 1}
+  bootsw.MS  {8 0.15 2}  bootsw.MA  {2 0.15 1}  bootsw.MD  {3 0.15 1}
+  bootsw.MT  {1 0.15 1}  bootsw.MK  {1 0.15 1}  bootsw.MIN {1 0.15 1}
+  bootsw.MC  {2 0.15 1}  bootsw.MP  {4 0.15 1}  bootsw.MU  {1 0.15 1}
+  bootsw.MIP {2 0.15 1}  bootsw.CB  {12 12}
+  nswitch.MN {4 0.15 1}
+  pswitch.MP {30 0.15 3} pswitch.MIP {4 0.15 1} pswitch.MIN {2 0.15 1}
+}
+# capacitor-bank unit side (xschem/res1_path.sch's mimbank W = L)
+set unit 7.6
+
+proc sz {key} {
+  global size
+  return $size($key)
+}
+# per-finger width of a MOS entry
+proc fw {key} {
+  lassign [sz $key] w l nf
+  return [expr {double($w) / $nf}]
+}
 
 # geometry in um
 set pitch 0.8
@@ -15,37 +65,42 @@ set mid0 -0.8
 
 # channel tracks, one net a track, nearest the device row first.  The two
 # nets of a pair sit on adjacent tracks between VSS shields (S:), so that
-# every stub, jumper and riser that crosses one of them crosses the other,
-# and both have the same neighbours.  A pair nested inside another would let
-# the outer N net's stubs cross the inner pair while the outer P net's did
-# not.  The lower channel puts the N net nearer the row, to even out the
-# stub lengths between the two channels.  Empty slots (E:) keep the shields
-# a track away from the virtual grounds and outputs.
+# every stub, jumper and riser that crosses one of them crosses the other.
+# Path nets share a track between the paths (P:, C:), because path A's span
+# lies left of the axis and path B's right of it; so do the per-path phases
+# and the decision lines (K:).  Empty slots (E:) keep the shields a track
+# away from the virtual grounds and outputs.
 set upper {
   L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA
-  xota/TAIL xota/CMS xota/VB xota/VBP IBIAS CMC VCM VCMI S:1
+  xota/TAIL xota/VB IBIAS CMC VCM VCMI S:1
   xota/TAP xota/TAN S:10 xota/BAP xota/BAN S:11 xota/TBP xota/TBN S:12
   xota/BBP xota/BBN S:13 xota/ZP xota/ZN S:14 xota/G7P xota/G7N S:15
   xota/D1P xota/D1N S:2
   VREFP VREFN S:16 INP INN S:17 E:1 OUTP OUTN E:2 S:18 E:3 VGP VGN E:4 S:3
-  xpa/TOPP xpa/TOPN S:19 xpb/TOPP xpb/TOPN S:20
-  xpa/CIPL xpa/CINL S:21 xpb/CIPL xpb/CINL S:4
-  xpa/BOTP xpa/BOTN S:22 xpb/BOTP xpb/BOTN S:23
-  xpa/CIPR xpa/CINR S:24 xpb/CIPR xpb/CINR S:5
+  P:TOPP P:TOPN S:21 P:CIPL P:CINL S:22 P:BOTP P:BOTN S:24 P:CIPR P:CINR S:5
 }
 set middle {xota/D1P xota/TAIL xota/D1N}
 set lower {
-  L:GATE L:SEL L:ENB VSS VDDA xota/TAIL IBIAS xota/VB xota/VBP xota/CMS CMC S:6
+  L:GATE L:SEL L:ENB VSS VDDA xota/TAIL IBIAS xota/VB xota/CMS CMC S:6
   xota/ZN xota/ZP S:25 xota/G7N xota/G7P S:26 xota/D1N xota/D1P S:27
   E:5 VGN VGP E:6 S:7
-  P1 P1B P2 P2B P1A P2A P1S P1X P2S P2X P1AS P1AX P2AS P2AX
-  RSTA RSTB DAP DAN DBP DBN
+  P1 P1B P2 P2B P1A P2A S:8
+  K:PDS K:PDX K:PDAS K:PDAX S:9 K:RST K:DP K:DN
 }
 
-set capy [expr {$lo0 - [llength $lower] * $pitch - 8.0}]
+# per-path nets that share one track: path A's lies left of the axis, B's right
+array set shared_key {
+  P1S K:PDS P2S K:PDS P1X K:PDX P2X K:PDX P1AS K:PDAS P2AS K:PDAS
+  P1AX K:PDAX P2AX K:PDAX RSTA K:RST RSTB K:RST DAP K:DP DBP K:DP DAN K:DN DBN K:DN
+}
+# phases that both paths use: drawn symmetric about the axis and labelled on it
+set axis_nets {P1 P1B P2 P2B P1A P2A}
 
 proc track_key {net} {
+  global shared_key
   if {[string match */*/* $net]} {return "L:[lindex [split $net /] end]"}
+  if {[regexp {^xp[ab]/(.*)$} $net -> n]} {return "P:$n"}
+  if {[info exists shared_key($net)]} {return $shared_key($net)}
   return $net
 }
 
@@ -125,7 +180,8 @@ proc shields {xl xr} {
 # the N net of a differential pair, or the P net of an N net
 proc partner {net} {
   foreach {a b} {VGP VGN OUTP OUTN D1P D1N G7P G7N ZP ZN
-      TAP TAN BAP BAN TBP TBN BBP BBN} {
+      TAP TAN BAP BAN TBP TBN BBP BBN TOPP TOPN BOTP BOTN CIPL CINL CIPR CINR
+      INP INN VREFP VREFN} {
     foreach {from to} [list $a $b $b $a] {
       if {[regsub "(^|/)${from}\$" $net "\\1$to" other]} {return $other}
     }
@@ -136,10 +192,22 @@ proc partner {net} {
 # each pair's two tracks are drawn over the same span, so that both sides
 # carry the same length of wire
 proc draw_tracks {} {
-  global taps
+  global taps axis axis_nets
   foreach key [array names taps] {
     set xs [lsort -real $taps($key)]
     set span($key) [list [lindex $xs 0] [lindex $xs end]]
+  }
+  # the phases that both paths use reach equally far either side of the axis
+  set reach 0.0
+  foreach net $axis_nets {
+    if {![info exists span(lo,$net)]} continue
+    lassign $span(lo,$net) x0 x1
+    set reach [expr {max($reach, $axis - $x0, $x1 - $axis)}]
+  }
+  foreach net $axis_nets {
+    if {[info exists span(lo,$net)]} {
+      set span(lo,$net) [list [expr {$axis - $reach}] [expr {$axis + $reach}]]
+    }
   }
   foreach key [array names span] {
     lassign [split $key ,] channel net
@@ -153,15 +221,21 @@ proc draw_tracks {} {
     set y [track_y $channel $net]
     set x0 [expr {$x0 - 0.2}]
     rect m2 $x0 [expr {$y-0.15}] [expr {$x1+0.2}] [expr {$y+0.15}]
-    box values [snapum $x0]um [snapum [expr {$y-0.15}]]um [snapum [expr {$x0+0.3}]]um [snapum [expr {$y+0.15}]]um
+    set xl $x0
+    if {[lsearch -exact $axis_nets $net] >= 0} {set xl [expr {$axis - 0.15}]}
+    box values [snapum $xl]um [snapum [expr {$y-0.15}]]um [snapum [expr {$xl+0.3}]]um [snapum [expr {$y+0.15}]]um
     # Magic refuses "/" in a label, so inner nets take the flat extracted form (xpa_CIPL)
     label [string map {/ _} $net] center metal2
   }
 }
 
-# met1 stub from y0 to a track, with its via
+# met1 stub from y0 to a track, with its via; the x of every stub that
+# reaches the lower channel from the device row is kept
+set row_stubs {}
 proc stub {channel net x y0} {
+  global row_stubs rowy
   set y [track_y $channel $net]
+  if {$channel eq "lo" && $y0 >= $rowy - 20.0} {lappend row_stubs $x}
   if {$y > $y0} {
     rect m1 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y
   } else {
@@ -275,11 +349,31 @@ proc plate_risers {xt xb y4 ytop top bot} {
 # MIM unit with its plates brought up to the upper channel on met3
 proc bootcap {x top bot} {
   global capy risers
-  place sky130_fd_pr__cap_mim_m3_1 $x $capy w 12 l 12
-  set ytop [expr {$capy + 6.2}]
-  set xt [expr {$x - 4.0}]
-  set xb [expr {$x + 3.0}]
-  plate_risers $xt $xb [expr {$capy+5.0}] $ytop $top $bot
+  lassign [sz bootsw.CB] w l
+  place sky130_fd_pr__cap_mim_m3_1 $x $capy w $w l $l
+  set ytop [expr {$capy + $l / 2.0 + 0.2}]
+  set xt [expr {$x - $w / 2.0 + 2.0}]
+  set xb [expr {$x + $w / 2.0 - 3.0}]
+  plate_risers $xt $xb [expr {$ytop - 1.2}] $ytop $top $bot
+}
+
+# the fingers of a table entry as single-finger devices, drain and source
+# alternating so that neighbours share a net; returns the next free x
+proc fingers {kind key x d g s {body VSS} {channel lo}} {
+  lassign [sz $key] w l nf
+  set wf [expr {double($w) / $nf}]
+  set type [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+  if {$key eq "bootsw.MS"} {set type nfet_01v8_lvt}
+  for {set k 0} {$k < $nf} {incr k} {
+    set dd [expr {$k % 2 ? $s : $d}]
+    set ss [expr {$k % 2 ? $d : $s}]
+    if {$kind eq "n"} {
+      set x [nmos $type $wf $l $x $dd $g $ss]
+    } else {
+      set x [pmos $type $wf $l $x $dd $g $ss $body $channel]
+    }
+  }
+  return $x
 }
 
 # bootstrapped switch A-B, enabled by EN; returns the next free x
@@ -291,52 +385,53 @@ proc bootsw {inst x a b en} {
   set enb $inst/ENB
   set x0 $x
 
-  # main switch as two parallel fingers
-  set x [nmos nfet_01v8_lvt 4 0.15 $x $a $gate $b]
-  set x [nmos nfet_01v8_lvt 4 0.15 $x $b $gate $a]
+  # main switch, its fingers as parallel devices
+  set x [fingers n bootsw.MS $x $a $gate $b]
   jumper lo $gate [expr {$x - 0.4}]
-  set x [nmos nfet_01v8 2 0.15 $x $a $gate $bot]
-  set x [nmos nfet_01v8 3 0.15 $x $bot $enb VSS]
+  set x [fingers n bootsw.MA $x $a $gate $bot]
+  set x [fingers n bootsw.MD $x $bot $enb VSS]
   jumper lo $enb [expr {$x - 0.4}]
-  set x [nmos nfet_01v8 1 0.15 $x $sel $en $bot]
-  set x [nmos nfet_01v8 1 0.15 $x $gate $sel $bot]
+  set x [fingers n bootsw.MT $x $sel $en $bot]
+  set x [fingers n bootsw.MK $x $gate $sel $bot]
   jumper lo $sel [expr {$x - 0.4}]
-  set x [nmos nfet_01v8 1 0.15 $x $enb $en VSS]
+  set x [fingers n bootsw.MIN $x $enb $en VSS]
 
   # pmos in the boosted well
   set x [expr {$x + 0.8}]
   set w0 $x
-  set x [pmos pfet_01v8 2 0.15 $x $top $gate VDDA $top up]
-  set x [pmos pfet_01v8 4 0.15 $x $gate $sel $top $top up]
-  nwell_box [expr {$w0 - 0.6}] [expr {$x - 0.2}] 4
+  set x [fingers p bootsw.MC $x $top $gate VDDA $top up]
+  set x [fingers p bootsw.MP $x $gate $sel $top $top up]
+  nwell_box [expr {$w0 - 0.6}] [expr {$x - 0.2}] [expr {max([fw bootsw.MC], [fw bootsw.MP])}]
   set x [expr {$x + 2.2}]
 
   # pmos on VDDA
   set w0 $x
-  set x [pmos pfet_01v8 1 0.15 $x $sel $en VDDA VDDA lo]
-  set x [pmos pfet_01v8 2 0.15 $x $enb $en VDDA VDDA lo]
-  nwell_box [expr {$w0 - 0.6}] [expr {$x - 0.2}] 2
+  set x [fingers p bootsw.MU $x $sel $en VDDA VDDA lo]
+  set x [fingers p bootsw.MIP $x $enb $en VDDA VDDA lo]
+  nwell_box [expr {$w0 - 0.6}] [expr {$x - 0.2}] [expr {max([fw bootsw.MU], [fw bootsw.MIP])}]
+  # the bootstrap capacitor below, centred on the switch, which must be at
+  # least as wide as the capacitor
+  set wc [expr {[lindex [sz bootsw.CB] 0] + 2.0}]
+  if {$x - $x0 < $wc} {set x [expr {$x0 + $wc}]}
   bootcap [expr {($x0 + $x) / 2.0}] $top $bot
   return [expr {$x + 0.8}]
 }
 
 proc nswitch {inst x a b en} {
-  return [nmos nfet_01v8 4 0.15 $x $a $en $b]
+  return [fingers n nswitch.MN $x $a $en $b]
 }
 
 proc pswitch {inst x a b en} {
   set enb $inst/ENB
   set w0 [expr {$x + 0.6}]
   set x [expr {$x + 1.2}]
-  foreach k {1 2 3} {
-    set x [pmos pfet_01v8 10 0.15 $x $b $enb $a VDDA lo]
-  }
-  set x [pmos pfet_01v8 4 0.15 $x $enb $en VDDA VDDA lo]
-  nwell_box $w0 [expr {$x - 0.2}] 10
+  set x [fingers p pswitch.MP $x $b $enb $a VDDA lo]
+  set x [fingers p pswitch.MIP $x $enb $en VDDA VDDA lo]
+  nwell_box $w0 [expr {$x - 0.2}] [expr {max([fw pswitch.MP], [fw pswitch.MIP])}]
   set x [expr {$x + 0.6}]
   jumper lo $enb $x
   set x [expr {$x + 0.6}]
-  return [nmos nfet_01v8 2 0.15 $x $enb $en VSS]
+  return [fingers n pswitch.MIN $x $enb $en VSS]
 }
 
 # one path's switch row: input and reference switches at the far end, the
@@ -378,29 +473,43 @@ proc path_row {p x pda pds pdx pdas pdax ps psa dp dn rst mirror} {
 }
 
 
-# capacitor array: 10 x 10 units in a ring of dummies, 12 um by 9.4 um pitch.
-# Every Ci bank is two half columns, one below the middle row and one above
-# it in the mirrored column, so each bank is point-symmetric about the centre
-# (paths A and B share one centroid) and each N bank is the P bank mirrored
-# left to right.  The Cs banks share the two middle columns, point-symmetric
-# too.  Each unit has its own top-plate stub (met4) and bottom-plate stub
-# (met3) to its bank's lines in the gaps beside it, and no other wire crosses
-# the array.  The right half is drawn as the mirror image of the left, units
-# and lines alike, so that a P bank and its N partner see the same
-# neighbours.
-set unit 7.6
-set colpitch 12.0
-set rowpitch 9.4
+# ---------------------------------------------------------------------------
+# Capacitor banks.  Each path's bank is five unit columns by ten rows:
+#   c0  rows 1-5 Ci P, rows 6-10 Ci N      c3  rows 1-5 Ci N, rows 6-10 Ci P
+#   c1  rows 1-5 Ci N, rows 6-10 Ci P      c4  rows 1-5 Ci P, rows 6-10 Ci N
+#   c2  Cs P in rows 1 4 5 8 9, Cs N in rows 2 3 6 7 10
+# so that Ci P and Ci N share the bank's centroid exactly and Cs P and Cs N
+# lie 0.1 row pitch either side of it (five units can't do better).  Every
+# unit has its own top-plate stub (met4) and bottom-plate stub (met3) to its
+# capacitor's lines in the gaps beside its column; the lines run down into
+# the upper channel.  A dummy ring surrounds the banks, and a dummy column on
+# the cell's axis separates bank A (columns 1-5) from bank B (columns 7-11,
+# the mirror image).  All dummies are shorted and tied to VSS.
+# ---------------------------------------------------------------------------
 
-# column centre, and +1 on the left half or -1 on the mirrored right half
-proc col_x {c} {
-  global ax0 colpitch
-  set extra [expr {($c >= 5 ? 0.8 : 0.0) + ($c >= 6 ? 1.0 : 0.0) + ($c >= 7 ? 0.8 : 0.0)}]
-  return [expr {$ax0 + $c * $colpitch + $extra}]
+# unit geometry from the generator: met3 plate +-e by +-(unit/2 + 0.2), the
+# top contact on the unit's left (unflipped) side, the bottom plate's met4
+# strip on its right
+proc unit_geometry {} {
+  global unit e colpitch rowpitch csgap
+  set e [expr {$unit / 2.0 + 0.93}]
+  set colpitch [expr {2 * $e + 2.54}]
+  set rowpitch [expr {$unit + 1.8}]
+  # the gaps either side of the Cs column hold one line more
+  set csgap 1.0
 }
-proc col_side {c} {expr {$c >= 6 ? -1.0 : 1.0}}
 
-# rectangle between two x values in either order
+proc col_x {k} {
+  global ax0 colpitch csgap
+  set d [expr {abs($k - 6)}]
+  # columns 3 and 9 are the Cs columns
+  set extra [expr {($d <= 2 ? 0.0 : $csgap) + ($d <= 3 ? 0.0 : $csgap)}]
+  set sign [expr {$k < 6 ? -1.0 : 1.0}]
+  return [expr {$ax0 + $sign * ($d * $colpitch + $extra)}]
+}
+# +1 on path A's side (top contact left), -1 on path B's mirrored side
+proc col_side {k} {expr {$k > 6 ? -1.0 : 1.0}}
+
 proc hrect {layer xa ya xb yb} {
   rect $layer [expr {min($xa, $xb)}] $ya [expr {max($xa, $xb)}] $yb
 }
@@ -413,16 +522,23 @@ proc cap_unit {cx cy dir} {
   getcell $cell [expr {$dir > 0 ? "h" : "0"}] child 0 0 parent [snapum $cx]um [snapum $cy]um
 }
 
-# a dummy unit has its plates shorted, and the ring is tied to VSS, so that
-# LVS drops it and no plate floats
-proc dummy_unit {c cy} {
-  set cx [col_x $c]
-  set s [col_side $c]
-  cap_unit $cx $cy [expr {-$s}]
-  hrect m4 [expr {$cx + $s * 2.6}] [expr {$cy-1.0}] [expr {$cx + $s * 4.5}] [expr {$cy+1.0}]
+proc row_y {r} {
+  global ay0 rowpitch
+  return [expr {$ay0 + $r * $rowpitch}]
 }
 
-# a bank's top line (met4) and bottom line (met3) down to their upper-channel tracks
+# a dummy unit has its plates shorted
+proc dummy_unit {k r} {
+  global e
+  set cx [col_x $k]
+  set s [col_side $k]
+  set cy [row_y $r]
+  cap_unit $cx $cy [expr {-$s}]
+  hrect m4 [expr {$cx + $s * ($e - 2.13)}] [expr {$cy-1.0}] [expr {$cx + $s * ($e - 0.23)}] [expr {$cy+1.0}]
+}
+
+# a capacitor's top line (met4) and bottom line (met3) from the bank down to
+# their upper-channel tracks
 proc bank_lines {top bot xt xb ytop} {
   set yt [track_y up $top]
   rect m4 [expr {$xt-0.15}] [expr {$yt-0.2}] [expr {$xt+0.15}] $ytop
@@ -436,107 +552,116 @@ proc bank_lines {top bot xt xb ytop} {
   note up $bot $xb
 }
 
-# bank of units in one column, rows r0..r1, plates to their lines
-proc bank {c r0 r1 top bot far} {
-  global ay0 rowpitch
-  set cx [col_x $c]
-  set s [col_side $c]
-  set xt [expr {$cx - $s * ($far ? 5.7 : 5.0)}]
-  set xb [expr {$cx + $s * ($far ? 5.98 : 5.28)}]
+# Ci half column: units in rows r0..r1 of column k, the upper half's lines
+# (far) further out so that they pass the lower half
+proc ci_half {k r0 r1 top bot far} {
+  global e
+  set cx [col_x $k]
+  set s [col_side $k]
+  set xt [expr {$cx - $s * ($e + ($far ? 0.97 : 0.27))}]
+  set xb [expr {$cx + $s * ($e + ($far ? 1.25 : 0.55))}]
   for {set r $r0} {$r <= $r1} {incr r} {
-    set cy [expr {$ay0 + $r * $rowpitch}]
+    set cy [row_y $r]
     cap_unit $cx $cy [expr {-$s}]
-    hrect m4 [expr {$xt - $s * 0.15}] [expr {$cy-0.3}] [expr {$cx - $s * 3.8}] [expr {$cy+0.3}]
-    hrect m3 [expr {$cx + $s * 4.5}] [expr {$cy-0.3}] [expr {$xb + $s * 0.15}] [expr {$cy+0.3}]
+    hrect m4 [expr {$xt - $s * 0.15}] [expr {$cy-0.3}] [expr {$cx - $s * ($e - 0.93)}] [expr {$cy+0.3}]
+    hrect m3 [expr {$cx + $s * ($e - 0.23)}] [expr {$cy-0.3}] [expr {$xb + $s * 0.15}] [expr {$cy+0.3}]
   }
-  set ytop [expr {$ay0 + $r1 * $rowpitch + 0.3}]
-  bank_lines $top $bot $xt $xb $ytop
+  bank_lines $top $bot $xt $xb [expr {[row_y $r1] + 0.3}]
 }
 
-# Cs bank in one of the two middle columns, on alternate rows.  Path A's
-# units have their top plates towards the outer gap and path B's towards the
-# middle one (B's units are turned over), and every line runs the full
-# height of the array, so that a bank's P and N lines have the same length
-# and the same neighbours.  Half columns gave one side of each path a top
-# line 47 um longer than the other's.  The gaps beside these columns are
-# wider, because each holds a third bottom line, kept 1.34 um from the
-# capacitor edges.
-proc cs_bank {c rows top bot outer} {
-  global ay0 rowpitch
-  set cx [col_x $c]
-  set dir [expr {$outer ? -[col_side $c] : [col_side $c]}]
-  set xt [expr {$cx + $dir * 5.2}]
-  set xb [expr {$cx - $dir * 6.1}]
-  foreach r $rows {
-    set cy [expr {$ay0 + $r * $rowpitch}]
-    cap_unit $cx $cy $dir
-    hrect m4 [expr {$cx + $dir * 3.8}] [expr {$cy-0.3}] [expr {$xt + $dir * 0.15}] [expr {$cy+0.3}]
-    hrect m3 [expr {$cx - $dir * 4.5}] [expr {$cy-0.3}] [expr {$xb - $dir * 0.15}] [expr {$cy+0.3}]
+# Cs column: P units as drawn (top contact towards the bank's outer side), N
+# units turned over, so that P's top line and N's bottom line share one gap
+# and N's top line and P's bottom line the other, every stub the same length
+proc cs_column {k prows nrows p} {
+  global e
+  set cx [col_x $k]
+  set s [col_side $k]
+  set xl [expr {$cx - $s * ($e + 0.6)}]
+  set xr [expr {$cx + $s * ($e + 0.6)}]
+  set bl [expr {$cx - $s * ($e + 1.45)}]
+  set br [expr {$cx + $s * ($e + 1.45)}]
+  foreach r $prows {
+    set cy [row_y $r]
+    cap_unit $cx $cy [expr {-$s}]
+    hrect m4 [expr {$xl - $s * 0.15}] [expr {$cy-0.3}] [expr {$cx - $s * ($e - 0.93)}] [expr {$cy+0.3}]
+    hrect m3 [expr {$cx + $s * ($e - 0.23)}] [expr {$cy-0.3}] [expr {$br + $s * 0.15}] [expr {$cy+0.3}]
   }
-  set ytop [expr {$ay0 + 10 * $rowpitch + 0.3}]
-  bank_lines $top $bot $xt $xb $ytop
+  foreach r $nrows {
+    set cy [row_y $r]
+    cap_unit $cx $cy $s
+    hrect m4 [expr {$xr + $s * 0.15}] [expr {$cy-0.3}] [expr {$cx + $s * ($e - 0.93)}] [expr {$cy+0.3}]
+    hrect m3 [expr {$cx - $s * ($e - 0.23)}] [expr {$cy-0.3}] [expr {$bl - $s * 0.15}] [expr {$cy+0.3}]
+  }
+  set ytop [expr {[row_y 10] + 0.3}]
+  bank_lines $p/TOPP $p/BOTP $xl $br $ytop
+  bank_lines $p/TOPN $p/BOTN $xr $bl $ytop
+}
+
+# one path's bank; kc lists the columns of c0..c4
+proc bank {p kc} {
+  lassign $kc k0 k1 k2 k3 k4
+  foreach {k lo hi} [list $k0 P N $k1 N P $k3 N P $k4 P N] {
+    ci_half $k 1 5 $p/CI${lo}L $p/CI${lo}R 0
+    ci_half $k 6 10 $p/CI${hi}L $p/CI${hi}R 1
+  }
+  cs_column $k2 {1 4 5 8 9} {2 3 6 7 10} $p
 }
 
 proc cap_array {} {
-  global ax0 ay0 rowpitch xa
-  set ytop [expr {$ay0 + 11 * $rowpitch}]
-  set xl [col_x 0]
-  set xr [col_x 11]
-  for {set c 0} {$c <= 11} {incr c} {
-    set cx [col_x $c]
-    foreach r {0 11} {dummy_unit $c [expr {$ay0 + $r * $rowpitch}]}
-
-    # bottom-row dummies drop onto a met2 bar, which the bank lines cross
-    set ybar [expr {$ay0 - 6.0}]
-    rect m3 [expr {$cx-0.15}] [expr {$ybar-0.2}] [expr {$cx+0.15}] [expr {$ay0-3.9}]
+  global e rowpitch unit axis
+  # dummy ring and the axis column
+  for {set k 0} {$k <= 12} {incr k} {
+    foreach r {0 11} {dummy_unit $k $r}
+  }
+  for {set r 1} {$r <= 10} {incr r} {
+    foreach k {0 6 12} {dummy_unit $k $r}
+  }
+  set h [expr {$unit / 2.0 + 0.2}]
+  # side columns joined on their outer edge, the axis column filled, the top row banded
+  foreach k {0 12} {
+    set cx [col_x $k]
+    set s [col_side $k]
+    hrect m3 [expr {$cx - $s * $e}] [expr {[row_y 0] - $h}] [expr {$cx - $s * ($e - 1.7)}] [expr {[row_y 11] + $h}]
+  }
+  set cx [col_x 6]
+  rect m3 [expr {$cx - $e}] [expr {[row_y 0] - $h}] [expr {$cx + $e}] [expr {[row_y 11] + $h}]
+  rect m3 [expr {[col_x 0] - $e}] [expr {[row_y 11] - $h + 1.0}] [expr {[col_x 12] + $e}] [expr {[row_y 11] - $h + 3.0}]
+  # bottom-row dummies drop onto a met2 bar, which the bank lines cross
+  set ybar [expr {[row_y 0] - $h - 2.0}]
+  for {set k 0} {$k <= 12} {incr k} {
+    set cx [col_x $k]
+    rect m3 [expr {$cx-0.15}] [expr {$ybar-0.2}] [expr {$cx+0.15}] [expr {[row_y 0] - $h + 0.1}]
     via2 $cx $ybar
   }
-  rect m2 [expr {$xa+0.1}] [expr {$ybar-0.15}] [expr {$xr+0.2}] [expr {$ybar+0.15}]
+  rect m2 [expr {[col_x 0] - 0.2}] [expr {$ybar-0.15}] [expr {[col_x 12] + 0.2}] [expr {$ybar+0.15}]
+  # and the bar reaches the outermost VSS shield on the axis
+  set ys [track_y up S:5]
+  rect m3 [expr {$axis-0.15}] $ys [expr {$axis+0.15}] $ybar
+  via2 $axis $ys
 
-  # the bar reaches VSS left of the array, clear of the OTA's capacitor lines
-  set yv [track_y up VSS]
-  set xv [expr {$xa + 0.3}]
-  rect m3 [expr {$xv-0.15}] $yv [expr {$xv+0.15}] $ybar
-  via2 $xv $ybar
-  via2 $xv $yv
-  note up VSS $xv
-  for {set r 1} {$r <= 10} {incr r} {
-    foreach c {0 11} {dummy_unit $c [expr {$ay0 + $r * $rowpitch}]}
-  }
-
-  # the side columns and the top row joined on met3
-  foreach c {0 11} {
-    set cx [col_x $c]
-    set s [col_side $c]
-    hrect m3 [expr {$cx - $s * 4.73}] [expr {$ay0-3.9}] [expr {$cx - $s * 3.0}] [expr {$ytop+3.9}]
-  }
-  rect m3 [expr {$xl-4.73}] [expr {$ytop-3.0}] [expr {$xr+4.73}] [expr {$ytop-1.0}]
-  foreach {c p} {1 xpa 2 xpb 3 xpa 4 xpb} {
-    set m [expr {11 - $c}]
-    bank $c 1 5 $p/CIPL $p/CIPR 0
-    bank $m 6 10 $p/CIPL $p/CIPR 1
-    bank $m 1 5 $p/CINL $p/CINR 0
-    bank $c 6 10 $p/CINL $p/CINR 1
-  }
-  cs_bank 5 {1 3 5 7 9} xpa/TOPP xpa/BOTP 1
-  cs_bank 5 {2 4 6 8 10} xpb/TOPP xpb/BOTP 0
-  cs_bank 6 {2 4 6 8 10} xpa/TOPN xpa/BOTN 1
-  cs_bank 6 {1 3 5 7 9} xpb/TOPN xpb/BOTN 0
+  bank xpa {1 2 3 4 5}
+  bank xpb {11 10 9 8 7}
 }
 
-# MIM from its generator, plates brought up to the upper channel on met3;
-# flip mirrors it left to right for the N side
-proc mim {x size top bot {flip 0}} {
+# ---------------------------------------------------------------------------
+# OTA1
+# ---------------------------------------------------------------------------
+
+# MIM from its generator at the left edge x, plates brought up to the upper
+# channel on met3; flip mirrors it left to right for the N side
+proc mim {x key top bot {flip 0}} {
   global capy risers
-  set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+  lassign [sz $key] w l
+  set x [expr {$x + $w / 2.0 + 0.5}]
+  set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
   box values 0 0 0 0
   getcell $cell [expr {$flip ? "h" : "0"}] child 0 0 parent [snapum $x]um [snapum $capy]um
-  set half [expr {$size / 2.0}]
+  set half [expr {$w / 2.0}]
   set sign [expr {$flip ? -1.0 : 1.0}]
-  set ytop [expr {$capy + $half + 0.2}]
+  set ytop [expr {$capy + $l / 2.0 + 0.2}]
   set xt [expr {$x - $sign * 2.0}]
   set xb [expr {$x + $sign * ($half - 2.5)}]
-  plate_risers $xt $xb [expr {$capy+$half-1.0}] $ytop $top $bot
+  plate_risers $xt $xb [expr {$ytop - 1.2}] $ytop $top $bot
   return [expr {$x + $half + 3.5}]
 }
 
@@ -548,11 +673,13 @@ proc res_end {x y net} {
   stub lo $net $x $y
 }
 
-# serpentine from the generator, both ends at its bottom.  The segment
-# lengths are trimmed so that the extracted length equals the schematic's
-# (720 um as 24 x 30.05, 180 um as 6 x 30.59).
-proc snake {x nx seg a b} {
+# serpentine from the generator, both ends at its bottom; each leg is the
+# length over the legs plus 0.05 um, which made the extracted length equal
+# the schematic's
+proc snake {x key a b} {
   global capy
+  lassign [sz $key] len nx
+  set seg [expr {double($len) / $nx + 0.05}]
   set half [expr {($nx - 1) * 0.415}]
   set ry [expr {$capy + 6.0 - $seg / 2.0}]
   place sky130_fd_pr__res_high_po_0p35 [expr {$x + $half + 0.5}] $ry l $seg nx $nx snake 1 guard 0
@@ -564,24 +691,29 @@ proc snake {x nx seg a b} {
 
 # short zero resistor; its lower end turns aside (left when flipped) to
 # clear the upper one
-proc short_res {x a b {flip 0}} {
+proc short_res {x key a b {flip 0}} {
   global capy
+  lassign [sz $key] len nx
   set ry [expr {$capy + 6.2 - 3.0}]
   set cx [expr {$x + 1.6}]
   set side [expr {$flip ? -1.0 : 1.0}]
-  place sky130_fd_pr__res_high_po_0p35 $cx $ry l 1.4 guard 0
-  stub lo $a $cx [expr {$ry + 1.7}]
+  place sky130_fd_pr__res_high_po_0p35 $cx $ry l $len guard 0
+  set hl [expr {$len / 2.0}]
+  stub lo $a $cx [expr {$ry + $hl + 1.0}]
   set xj [expr {$cx + $side * 1.17}]
-  rect m1 [expr {min($cx, $xj) - 0.13}] [expr {$ry-2.75}] [expr {max($cx, $xj) + 0.13}] [expr {$ry-2.4}]
-  rect m1 [expr {$xj-0.13}] [expr {$ry-2.75}] [expr {$xj+0.13}] [expr {$ry+0.0}]
+  rect m1 [expr {min($cx, $xj) - 0.13}] [expr {$ry-$hl-2.05}] [expr {max($cx, $xj) + 0.13}] [expr {$ry-$hl-1.7}]
+  rect m1 [expr {$xj-0.13}] [expr {$ry-$hl-2.05}] [expr {$xj+0.13}] [expr {$ry+0.0}]
   stub lo $b $xj [expr {$ry - 0.2}]
   return [expr {$x + 3.2}]
 }
 
-# multi-finger transistors in a row, each with its tap
+# multi-finger transistors in a row, each with its tap; entries {key d g s}
 proc mosrow {x kind body channel devices} {
   foreach dev $devices {
-    lassign $dev type w l nf d g s
+    lassign $dev key d g s
+    lassign [sz $key] w l nf
+    set type [expr {$kind eq "p" ? "nfet_01v8_lvt" : "pfet_01v8"}]
+    if {$key eq "ota.CMFBN"} {set type nfet_01v8}
     set x [mos $type [expr {double($w) / $nf}] $l $nf $x $d $g $s]
     tap $kind [expr {$x + 0.6}] $body $channel
     set x [expr {$x + 1.2}]
@@ -593,9 +725,9 @@ proc mosrow {x kind body channel devices} {
 # that their gates leave upwards, and their drains and the tail meet the
 # lower halves' on the middle tracks
 proc pair_half {cx y flip d g} {
-  set l 1.5
-  set w 6.0
-  set nf 4
+  lassign [sz ota.MIP] wt l nft
+  set nf [expr {$nft / 2}]
+  set w [expr {double($wt) / $nft}]
   set p [expr {$l + 0.29}]
   set cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w $w l $l nf $nf guard 0 topc 0 botc 1]
   box values 0 0 0 0
@@ -612,14 +744,16 @@ proc pair_half {cx y flip d g} {
   stub [expr {$flip ? "up" : "lo"}] $g $cx $gy
 }
 
-
 # input pair as a common-centroid quad: each device is split in two halves
 # on one diagonal, in a well tied to the tail
 proc input_quad {x} {
-  set p 1.79
-  set hw [expr {2 * $p + 0.145}]
-  set yl -5.2
-  set yu 5.2
+  lassign [sz ota.MIP] wt l nft
+  set nf [expr {$nft / 2}]
+  set w [expr {double($wt) / $nft}]
+  set p [expr {$l + 0.29}]
+  set hw [expr {$nf * $p / 2.0 + 0.145}]
+  set yl [expr {-($w / 2.0 + 2.2)}]
+  set yu [expr {$w / 2.0 + 2.2}]
   set x0 $x
   set c1 [expr {$x + 1.2 + $hw}]
   set c2 [expr {$c1 + 2 * $hw + 1.2}]
@@ -634,7 +768,7 @@ proc input_quad {x} {
     tap n [expr {$tx + $shift}] xota/TAIL up $yu
   }
   set x1 [expr {$c2 + $shift + $hw + 1.4}]
-  rect nwell $x0 [expr {$yl - 3.6}] $x1 [expr {$yu + 3.6}]
+  rect nwell $x0 [expr {$yl - $w / 2.0 - 0.6}] $x1 [expr {$yu + $w / 2.0 + 0.6}]
 
   # risers ordered so that none crosses another middle track
   set x [jumper mid xota/D1N [expr {$x1 + 0.8}]]
@@ -647,28 +781,32 @@ proc input_quad {x} {
 proc ota {x} {
   set o xota
 
-  # first-stage loads, second-stage sinks and the bias sinks
+  # second-stage and first-stage sinks, the pull-up mirrors and the bias sink
   set x [mosrow $x p VSS lo [list \
-      [list nfet_01v8_lvt 5 0.5 1 $o/VB $o/VB VSS] \
-      [list nfet_01v8_lvt 5 0.5 1 $o/VBP $o/VB VSS] \
-      [list nfet_01v8_lvt 40 1 8 $o/D1P $o/CMS VSS] \
-      [list nfet_01v8_lvt 40 1 8 $o/D1N $o/CMS VSS] \
-      [list nfet_01v8_lvt 40 1 8 OUTP $o/D1P VSS] \
-      [list nfet_01v8_lvt 40 1 8 OUTN $o/D1N VSS] \
-      [list nfet_01v8_lvt 60 0.5 12 OUTP CMC VSS] \
-      [list nfet_01v8_lvt 60 0.5 12 OUTN CMC VSS]]]
+      [list ota.MNB $o/VB $o/VB VSS] \
+      [list ota.MNMP $o/G7P $o/D1N VSS] \
+      [list ota.MNMN $o/G7N $o/D1P VSS] \
+      [list ota.MLP $o/D1P $o/CMS VSS] \
+      [list ota.MLN $o/D1N $o/CMS VSS] \
+      [list ota.M6AP OUTP $o/D1P VSS] \
+      [list ota.M6AN OUTN $o/D1N VSS] \
+      [list ota.M6BP OUTP CMC VSS] \
+      [list ota.M6BN OUTN CMC VSS]]]
   set x [expr {$x + 1.0}]
 
-  # bias mirror, tail and the class-AB output pmos in one VDDA well
+  # bias mirror, tail, the pull-up diodes and the class-AB output pmos in one VDDA well
   set w0 $x
   set x [mosrow [expr {$x + 0.6}] n VDDA lo [list \
-      [list pfet_01v8 4 1 1 IBIAS IBIAS VDDA] \
-      [list pfet_01v8 4 1 1 $o/VB IBIAS VDDA] \
-      [list pfet_01v8 5 0.5 1 $o/VBP $o/VBP VDDA] \
-      [list pfet_01v8 48 1 8 $o/TAIL IBIAS VDDA] \
-      [list pfet_01v8 85 0.5 17 OUTP $o/G7P VDDA] \
-      [list pfet_01v8 85 0.5 17 OUTN $o/G7N VDDA]]]
-  nwell_box $w0 [expr {$x - 0.2}] 6
+      [list ota.MB1 IBIAS IBIAS VDDA] \
+      [list ota.MB2 $o/VB IBIAS VDDA] \
+      [list ota.MT $o/TAIL IBIAS VDDA] \
+      [list ota.MPDP $o/G7P $o/G7P VDDA] \
+      [list ota.MPDN $o/G7N $o/G7N VDDA] \
+      [list ota.M7P OUTP $o/G7P VDDA] \
+      [list ota.M7N OUTN $o/G7N VDDA]]]
+  set wmax 0.0
+  foreach k {MB1 MB2 MT MPDP M7P} {set wmax [expr {max($wmax, [fw ota.$k])}]}
+  nwell_box $w0 [expr {$x - 0.2}] $wmax
   set x [expr {$x + 2.2}]
 
   # input pair
@@ -687,45 +825,86 @@ proc ota {x} {
       BP P1 P2 P1B P2B OUTP  BN P1 P2 P1B P2B OUTN} {
     set t $o/T$set
     set b $o/B$set
-    lappend nsw [list nfet_01v8 1 0.15 1 $t $on $out] [list nfet_01v8 1 0.15 1 $t $off VCM] \
-        [list nfet_01v8 1 0.15 1 $b $on CMC] [list nfet_01v8 1 0.15 1 $b $off $o/VB]
-    lappend psw [list pfet_01v8 2 0.15 1 $out $onb $t] [list pfet_01v8 2 0.15 1 VCM $offb $t] \
-        [list pfet_01v8 2 0.15 1 CMC $onb $b] [list pfet_01v8 2 0.15 1 $o/VB $offb $b]
+    lappend nsw [list ota.CMFBN $t $on $out] [list ota.CMFBN $t $off VCM] \
+        [list ota.CMFBN $b $on CMC] [list ota.CMFBN $b $off $o/VB]
+    lappend psw [list ota.CMFBP $out $onb $t] [list ota.CMFBP VCM $offb $t] \
+        [list ota.CMFBP CMC $onb $b] [list ota.CMFBP $o/VB $offb $b]
   }
   set x [mosrow $x p VSS lo $nsw]
   set x [expr {$x + 1.0}]
   set w0 $x
   set x [mosrow [expr {$x + 0.6}] n VDDA lo $psw]
-  nwell_box $w0 [expr {$x - 0.2}] 2
+  nwell_box $w0 [expr {$x - 0.2}] [fw ota.CMFBP]
   return [expr {$x + 1.0}]
 }
 
-# resistors and capacitors of the OTA, below its lower channel; the resistors
-# sit under the amplifier's own devices, clear of the deep phase-gate stubs
-proc ota_passives {x} {
-  set o xota
+# x of the resistor ends that ota_passives draws from x, to keep them
+# clear of the device row's gate stubs
+proc passive_ends {x} {
+  set ends {}
+  foreach {kind key flip} {short ota.RZP 0 snake ota.RLP 0 snake ota.RLN 0 short ota.RZN 1} {
+    if {$flip} {set x [expr {$x + 1.5}]}
+    if {$kind eq "short"} {
+      set cx [expr {$x + 1.6}]
+      lappend ends $cx [expr {$cx + ($flip ? -1.17 : 1.17)}]
+      set x [expr {$x + 3.2}]
+    } else {
+      lassign [sz $key] len nx
+      set half [expr {($nx - 1) * 0.415}]
+      lappend ends [expr {$x + 0.5}] [expr {$x + 2 * $half + 0.5}]
+      set x [expr {$x + 2 * $half + 3.0}]
+    }
+  }
+  set x [expr {$x + 1.0}]
+  set ups {}
+  foreach {key flip} {ota.CR 0 ota.CR 0 ota.CSP 0 ota.CCP 0 ota.CVB 0 ota.CCN 1 ota.CSN 1 ota.CR 1 ota.CR 1} {
+    lassign [sz $key] w l
+    set c [expr {$x + $w / 2.0 + 0.5}]
+    set sign [expr {$flip ? -1.0 : 1.0}]
+    lappend ups [expr {$c - $sign * 2.0}] [expr {$c + $sign * ($w / 2.0 - 2.5)}]
+    set x [expr {$c + $w / 2.0 + 3.5}]
+  }
+  return [list $ends $ups]
+}
 
-  # resistors, P side mirrored about the middle onto the N side
-  set x [short_res $x $o/D1P $o/ZP]
-  set x [snake $x 6 30.59 $o/G7P $o/VBP]
-  set x [snake $x 24 30.05 $o/CMS $o/D1P]
-  set x [snake $x 24 30.05 $o/D1N $o/CMS]
-  set x [snake $x 6 30.59 $o/VBP $o/G7N]
-  set x [short_res $x $o/D1N $o/ZN 1]
+# resistors and capacitors of the OTA, below its lower channel, the P side
+# mirrored onto the N side; drawn after the OTA's row, at the first start
+# that keeps every resistor end 0.6 um from the row's gate stubs and every
+# capacitor riser 0.8 um from the row's met3 jumpers
+proc ota_passives {x} {
+  global row_stubs risers
+  set o xota
+  for {set try 0} {$try < 200} {incr try} {
+    set clear 1
+    lassign [passive_ends $x] ends ups
+    foreach xe $ends {
+      foreach xs $row_stubs {
+        if {abs($xe - $xs) < 0.6} {set clear 0}
+      }
+    }
+    foreach xu $ups {
+      foreach xr $risers {
+        if {abs($xu - $xr) < 0.8} {set clear 0}
+      }
+    }
+    if {$clear} break
+    set x [expr {$x + 0.2}]
+  }
+  set x [short_res $x ota.RZP $o/D1P $o/ZP]
+  set x [snake $x ota.RLP $o/CMS $o/D1P]
+  set x [snake $x ota.RLN $o/D1N $o/CMS]
+  set x [short_res [expr {$x + 1.5}] ota.RZN $o/D1N $o/ZN 1]
   set x [expr {$x + 1.0}]
 
-  # capacitors in the same mirrored order, bias decoupling in the middle
-  set x [mim [expr {$x + 4.0}] 7 $o/TAP $o/BAP]
-  set x [mim [expr {$x + 4.0}] 7 $o/TBP $o/BBP]
-  set x [mim [expr {$x + 5.5}] 10 OUTP CMC]
-  set x [mim [expr {$x + 9.0}] 17 OUTP $o/ZP]
-  set x [mim [expr {$x + 10.5}] 20 $o/D1P $o/G7P]
-  set x [mim [expr {$x + 6.0}] 10 $o/VB VSS]
-  set x [mim [expr {$x + 10.5}] 20 $o/D1N $o/G7N 1]
-  set x [mim [expr {$x + 9.0}] 17 OUTN $o/ZN 1]
-  set x [mim [expr {$x + 5.5}] 10 OUTN CMC 1]
-  set x [mim [expr {$x + 4.0}] 7 $o/TBN $o/BBN 1]
-  set x [mim [expr {$x + 4.0}] 7 $o/TAN $o/BAN 1]
+  set x [mim $x ota.CR $o/TAP $o/BAP]
+  set x [mim $x ota.CR $o/TBP $o/BBP]
+  set x [mim $x ota.CSP OUTP CMC]
+  set x [mim $x ota.CCP OUTP $o/ZP]
+  set x [mim $x ota.CVB $o/VB VSS]
+  set x [mim $x ota.CCN OUTN $o/ZN 1]
+  set x [mim $x ota.CSN OUTN CMC 1]
+  set x [mim $x ota.CR $o/TBN $o/BBN 1]
+  set x [mim $x ota.CR $o/TAN $o/BAN 1]
   return $x
 }
 
@@ -733,24 +912,32 @@ proc ota_passives {x} {
 # CMC and fenced by VSS, so that each P jumper has the same neighbours as its
 # N partner
 proc ota_links {x} {
-  foreach net {IBIAS xota/VB xota/VBP VSS xota/ZP xota/G7P xota/D1P CMC
+  foreach net {IBIAS xota/VB VSS xota/ZP xota/G7P xota/D1P CMC
       xota/D1N xota/G7N xota/ZN VSS} {
     set x [expr {[jumper lo $net $x] + 1.0}]
   }
   return $x
 }
 
+# ---------------------------------------------------------------------------
+# the cell
+# ---------------------------------------------------------------------------
+unit_geometry
+set maxc 0.0
+foreach k {ota.CR ota.CSP ota.CCP ota.CVB bootsw.CB} {set maxc [expr {max($maxc, [lindex [sz $k] 1])}]}
+set capy [expr {$lo0 - [llength $lower] * $pitch - 2.0 - $maxc / 2.0 - 6.0}]
+
 set xa [path_row xpa 0.0 P1A P1S P1X P1AS P1AX P2 P2A DAP DAN RSTA 0]
-set xcap [ota_passives [expr {$xa + 1.0}]]
 set xota [ota [expr {$xa + 1.0}]]
-set xlinks [ota_links [expr {$xcap + 1.0}]]
+set xcap [ota_passives [expr {$xa + 1.0}]]
+set xlinks [ota_links [expr {max($xcap, $xota - 20.0) + 1.0}]]
 set xo [expr {max($xota, $xlinks + 1.0) + 2.0}]
 set xb [path_row xpb $xo P2A P2S P2X P2AS P2AX P1 P1A DBP DBN RSTB 1]
-puts "res1 x: path A to $xa, passives to $xcap, OTA to $xota, jumpers to $xlinks, path B $xo to $xb"
+set axis [expr {($xa + $xo) / 2.0}]
+puts "res1 x: path A to $xa, passives to $xcap, OTA to $xota, jumpers to $xlinks, path B $xo to $xb, axis $axis"
 
-set ax0 [expr {($xa + $xo) / 2.0 - 5.5 * $colpitch - 1.3}]
-puts "res1 x: array from [expr {$ax0 - 6.0}]"
-set ay0 [expr {[track_y up S:5] + 9.2}]
+set ax0 $axis
+set ay0 [expr {[track_y up S:5] + $unit / 2.0 + 3.4}]
 cap_array
 jumper lo VSS -1.0
 jumper lo VDDA -2.0
@@ -772,6 +959,8 @@ foreach {why boxes} [drc listall why] {
   puts "DRC $why: [llength $boxes] at [lrange [lindex $boxes 0] 0 1]"
   incr errors [llength $boxes]
 }
+set bb [box values]
+puts "res1 size: [expr {[lindex $bb 2] - [lindex $bb 0]}] x [expr {[lindex $bb 3] - [lindex $bb 1]}] um"
 writeall force
 gds write res1
 if {$errors > 0} {
