@@ -58,34 +58,41 @@ proc fw {key} {
 
 # geometry in um
 set pitch 0.8
-set rowy 0.0
-set up0 10.0
-set lo0 -10.0
-set mid0 -0.8
 
-# channel tracks, one net a track, nearest the device row first.  The two
-# nets of a pair sit on adjacent tracks between VSS shields (S:), so that
-# every stub, jumper and riser that crosses one of them crosses the other.
-# Path nets share a track between the paths (P:, C:), because path A's span
-# lies left of the axis and path B's right of it; so do the per-path phases
-# and the decision lines (K:).  Empty slots (E:) keep the shields a track
-# away from the virtual grounds and outputs.
-set upper {
-  L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA
-  xota/TAIL xota/VB IBIAS CMC VCM VCMI S:1
-  xota/TAP xota/TAN S:10 xota/BAP xota/BAN S:11 xota/TBP xota/TBN S:12
-  xota/BBP xota/BBN S:13 xota/ZP xota/ZN S:14 xota/G7P xota/G7N S:15
-  xota/D1P xota/D1N S:2
-  VREFP VREFN S:16 INP INN S:17 E:1 OUTP OUTN E:2 S:18 E:3 VGP VGN E:4 S:3
-  P:TOPP P:TOPN S:21 P:CIPL P:CINL S:22 P:BOTP P:BOTN S:24 P:CIPR P:CINR S:5
+# Two device rows, each with a channel of tracks above (up) and below (lo),
+# one net a track, nearest the row first.  The two nets of a pair sit on
+# adjacent tracks between VSS shields (S:), so that every stub, jumper and
+# riser that crosses one of them crosses the other.  Path nets share a track
+# between the paths (P:, K:), because path A's span lies left of the axis and
+# path B's right of it.  Empty slots (E:) keep the shields a track away from
+# the virtual grounds and outputs.
+#
+# Row 1, under the banks: each path's output and reset bootstrapped switches
+# and its top-plate (virtual-ground) switches, and OTA1's input quad on the
+# axis, so that the virtual grounds and top plates stay short.
+set up1 {
+  L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA xota/TAIL
+  E:1 OUTP OUTN E:2 S:1 E:3 VGP VGN E:4 S:2 VCM VCMI S:3
+  P:TOPP P:TOPN S:4 P:CIPL P:CINL S:5 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
 }
-set middle {xota/D1P xota/TAIL xota/D1N}
-set lower {
-  L:GATE L:SEL L:ENB VSS VDDA xota/TAIL IBIAS xota/VB xota/CMS CMC S:6
-  xota/ZN xota/ZP S:25 xota/G7N xota/G7P S:26 xota/D1N xota/D1P S:27
-  E:5 VGN VGP E:6 S:7
-  P1 P1B P2 P2B P1A P2A S:8
-  K:PDS K:PDX K:PDAS K:PDAX S:9 K:RST K:DP K:DN
+set mid1 {xota/D1P xota/TAIL xota/D1N}
+set lo1 {
+  L:GATE L:SEL L:ENB VSS VDDA xota/TAIL VGN VGP S:8
+  P1A P2A S:9 K:PDS K:PDX K:PDAS K:PDAX S:10 K:RST
+}
+# Row 2: each path's input and reference switches, and the rest of OTA1
+# with its CMFB in the middle, its resistors and capacitors below
+set up2 {
+  L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA xota/TAIL xota/VB IBIAS CMC VCM S:11
+  E:5 OUTP OUTN E:6 S:12 xota/D1P xota/D1N S:13
+  xota/G7P xota/G7N S:14 xota/ZP xota/ZN S:15 xota/TAP xota/TAN S:16 xota/BAP xota/BAN S:17
+  xota/TBP xota/TBN S:18 xota/BBP xota/BBN S:19
+  VREFP VREFN S:20 INP INN S:21 P:BOTP P:BOTN S:22
+}
+set lo2 {
+  L:GATE L:SEL L:ENB VSS VDDA xota/TAIL IBIAS xota/VB xota/CMS CMC S:23
+  xota/ZN xota/ZP S:24 xota/G7N xota/G7P S:25 xota/D1N xota/D1P S:26
+  P1 P1B P2 P2B S:27 K:DP K:DN
 }
 
 # per-path nets that share one track: path A's lies left of the axis, B's right
@@ -96,6 +103,26 @@ array set shared_key {
 # phases that both paths use: drawn symmetric about the axis and labelled on it
 set axis_nets {P1 P1B P2 P2B P1A P2A}
 
+# the current row: its device line, its channels' first tracks and names;
+# "up", "lo" and "mid" name the current row's channels
+array set chan {}
+proc set_row {n y} {
+  global rowy chan UP LO MID up1 lo1 mid1 up2 lo2 row_stubs
+  set rowy $y
+  set UP up$n
+  set LO lo$n
+  set MID mid$n
+  set chan(up$n) [list [set up$n] [expr {$y + 10.0}] 1]
+  set chan(lo$n) [list [set lo$n] [expr {$y - 10.0}] -1]
+  if {$n == 1} {set chan(mid1) [list $mid1 [expr {$y - 0.8}] 1]}
+  set row_stubs {}
+}
+proc ch {c} {
+  global UP LO MID
+  switch -- $c {up {return $UP} lo {return $LO} mid {return $MID}}
+  return $c
+}
+
 proc track_key {net} {
   global shared_key
   if {[string match */*/* $net]} {return "L:[lindex [split $net /] end]"}
@@ -105,21 +132,18 @@ proc track_key {net} {
 }
 
 proc track_y {channel net} {
-  global upper lower middle up0 lo0 mid0 pitch
-  set key [track_key $net]
-  if {$channel eq "mid"} {
-    set k [lsearch -exact $middle $key]
-    if {$k < 0} {error "no middle track for $net"}
-    return [expr {$mid0 + $k * $pitch}]
-  }
-  if {$channel eq "up"} {
-    set k [lsearch -exact $upper $key]
-    if {$k < 0} {error "no upper track for $net"}
-    return [expr {$up0 + $k * $pitch}]
-  }
-  set k [lsearch -exact $lower $key]
-  if {$k < 0} {error "no lower track for $net"}
-  return [expr {$lo0 - $k * $pitch}]
+  global chan pitch
+  set channel [ch $channel]
+  lassign $chan($channel) names y0 dir
+  set k [lsearch -exact $names [track_key $net]]
+  if {$k < 0} {error "no $channel track for $net"}
+  return [expr {$y0 + $dir * $k * $pitch}]
+}
+# the first and last track of a channel
+proc channel_ends {channel} {
+  global chan pitch
+  lassign $chan($channel) names y0 dir
+  return [list $y0 [expr {$y0 + $dir * ([llength $names] - 1) * $pitch}]]
 }
 
 proc snapum {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
@@ -151,15 +175,15 @@ proc via3 {x y} {
 array set taps {}
 proc note {channel net x} {
   global taps
-  lappend taps($channel,$net) $x
+  lappend taps([ch $channel],$net) $x
 }
 
 # VSS shields run the full width, held by a met3 spine at each end
 proc shields {xl xr} {
-  global upper lower
+  global chan
   set ys {}
-  foreach channel {up lo} names [list $upper $lower] {
-    foreach name $names {
+  foreach channel {up lo} {
+    foreach name [lindex $chan([ch $channel]) 0] {
       if {![string match S:* $name]} continue
       set y [track_y $channel $name]
       lappend ys $y
@@ -198,15 +222,17 @@ proc draw_tracks {} {
     set span($key) [list [lindex $xs 0] [lindex $xs end]]
   }
   # the phases that both paths use reach equally far either side of the axis
-  set reach 0.0
-  foreach net $axis_nets {
-    if {![info exists span(lo,$net)]} continue
-    lassign $span(lo,$net) x0 x1
-    set reach [expr {max($reach, $axis - $x0, $x1 - $axis)}]
-  }
-  foreach net $axis_nets {
-    if {[info exists span(lo,$net)]} {
-      set span(lo,$net) [list [expr {$axis - $reach}] [expr {$axis + $reach}]]
+  foreach c {lo1 lo2} {
+    set reach 0.0
+    foreach net $axis_nets {
+      if {![info exists span($c,$net)]} continue
+      lassign $span($c,$net) x0 x1
+      set reach [expr {max($reach, $axis - $x0, $x1 - $axis)}]
+    }
+    foreach net $axis_nets {
+      if {[info exists span($c,$net)]} {
+        set span($c,$net) [list [expr {$axis - $reach}] [expr {$axis + $reach}]]
+      }
     }
   }
   foreach key [array names span] {
@@ -265,6 +291,44 @@ proc jumper {from net x} {
   via2 $x $yb
   note $from $net $x
   note up $net $x
+  lappend risers $x
+  return $x
+}
+
+# x ranges that a met3 link between the rows must not cross (the row-1
+# bootstrap capacitors)
+set blocked {}
+proc clear_x {x {dir 1}} {
+  global risers blocked
+  set clear 0
+  while {!$clear} {
+    set clear 1
+    foreach r $risers {
+      if {abs($x - $r) < 0.8} {set x [expr {$x + $dir * 0.4}]; set clear 0; break}
+    }
+    foreach b $blocked {
+      lassign $b b0 b1
+      if {$x > $b0 - 0.5 && $x < $b1 + 0.5} {
+        set x [expr {$dir > 0 ? $b1 + 0.6 : $b0 - 0.6}]
+        set clear 0
+      }
+    }
+  }
+  return $x
+}
+
+# met3 link between a track of one channel and a track of another, at the
+# first clear x from x in direction dir
+proc vlink {ca na cb nb x {dir 1}} {
+  global risers
+  set x [clear_x $x $dir]
+  set ya [track_y $ca $na]
+  set yb [track_y $cb $nb]
+  rect m3 [expr {$x-0.15}] [expr {min($ya, $yb)}] [expr {$x+0.15}] [expr {max($ya, $yb)}]
+  via2 $x $ya
+  via2 $x $yb
+  note $ca $na $x
+  note $cb $nb $x
   lappend risers $x
   return $x
 }
@@ -413,7 +477,11 @@ proc bootsw {inst x a b en} {
   # least as wide as the capacitor
   set wc [expr {[lindex [sz bootsw.CB] 0] + 2.0}]
   if {$x - $x0 < $wc} {set x [expr {$x0 + $wc}]}
-  bootcap [expr {($x0 + $x) / 2.0}] $top $bot
+  set xc [expr {($x0 + $x) / 2.0}]
+  bootcap $xc $top $bot
+  global blocked
+  set hc [expr {[lindex [sz bootsw.CB] 0] / 2.0 + 2.5}]
+  lappend blocked [list [expr {$xc - $hc}] [expr {$xc + $hc}]]
   return [expr {$x + 0.8}]
 }
 
@@ -434,213 +502,214 @@ proc pswitch {inst x a b en} {
   return [fingers n pswitch.MIN $x $enb $en VSS]
 }
 
-# one path's switch row: input and reference switches at the far end, the
-# output and virtual-ground switches next to the OTA to keep those nets short
-proc path_row {p x pda pds pdx pdas pdax ps psa dp dn rst mirror} {
-  set row [list \
-      bootsw xs0 INP $p/BOTP $ps \
-      bootsw xs1 INN $p/BOTN $ps \
-      pswitch xs18 VREFP $p/BOTP $dp \
-      nswitch xs19 VREFN $p/BOTN $dp \
-      nswitch xs20 VREFN $p/BOTP $dn \
-      pswitch xs21 VREFP $p/BOTN $dn \
-      bootsw xs16 VCM $p/CIPR $rst \
-      bootsw xs17 VCM $p/CINR $rst \
-      nswitch xs14 $p/CIPL VCMI $rst \
-      nswitch xs15 $p/CINL VCMI $rst \
-      nswitch xs2 $p/TOPP VCMI $psa \
-      nswitch xs3 $p/TOPN VCMI $psa \
-      bootsw xs7 OUTP $p/CIPR $pds \
-      bootsw xs9 OUTN $p/CINR $pds \
-      bootsw xs11 OUTN $p/CIPR $pdx \
-      bootsw xs13 OUTP $p/CINR $pdx \
-      nswitch xs4 $p/TOPP VGN $pda \
-      nswitch xs5 $p/TOPN VGP $pda \
-      nswitch xs6 $p/CIPL VGN $pdas \
-      nswitch xs8 $p/CINL VGP $pdas \
-      nswitch xs10 $p/CIPL VGP $pdax \
-      nswitch xs12 $p/CINL VGN $pdax]
-  if {$mirror} {
-    set flipped {}
-    foreach {kind n a b en} $row {set flipped [linsert $flipped 0 $kind $n $a $b $en]}
-    set row $flipped
-  }
-  foreach {kind n a b en} $row {
+# one path's switches, by name: kind, A, B and enable; ph holds the path's
+# phases (PDA PDS PDX PDAS PDAX PS PSA DP DN RST)
+proc path_switches {p ph} {
+  array set f $ph
+  return [list \
+      xs0 [list bootsw INP $p/BOTP $f(PS)] \
+      xs1 [list bootsw INN $p/BOTN $f(PS)] \
+      xs2 [list nswitch $p/TOPP VCMI $f(PSA)] \
+      xs3 [list nswitch $p/TOPN VCMI $f(PSA)] \
+      xs4 [list nswitch $p/TOPP VGN $f(PDA)] \
+      xs5 [list nswitch $p/TOPN VGP $f(PDA)] \
+      xs6 [list nswitch $p/CIPL VGN $f(PDAS)] \
+      xs7 [list bootsw OUTP $p/CIPR $f(PDS)] \
+      xs8 [list nswitch $p/CINL VGP $f(PDAS)] \
+      xs9 [list bootsw OUTN $p/CINR $f(PDS)] \
+      xs10 [list nswitch $p/CIPL VGP $f(PDAX)] \
+      xs11 [list bootsw OUTN $p/CIPR $f(PDX)] \
+      xs12 [list nswitch $p/CINL VGN $f(PDAX)] \
+      xs13 [list bootsw OUTP $p/CINR $f(PDX)] \
+      xs14 [list nswitch $p/CIPL VCMI $f(RST)] \
+      xs15 [list nswitch $p/CINL VCMI $f(RST)] \
+      xs16 [list bootsw VCM $p/CIPR $f(RST)] \
+      xs17 [list bootsw VCM $p/CINR $f(RST)] \
+      xs18 [list pswitch VREFP $p/BOTP $f(DP)] \
+      xs19 [list nswitch VREFN $p/BOTN $f(DP)] \
+      xs20 [list nswitch VREFN $p/BOTP $f(DN)] \
+      xs21 [list pswitch VREFP $p/BOTN $f(DN)]]
+}
+set phases(xpa) {PDA P1A PDS P1S PDX P1X PDAS P1AS PDAX P1AX PS P2 PSA P2A DP DAP DN DAN RST RSTA}
+set phases(xpb) {PDA P2A PDS P2S PDX P2X PDAS P2AS PDAX P2AX PS P1 PSA P1A DP DBP DN DBN RST RSTB}
+
+# the named switches of path p in order from x, reversed for path B so that
+# it mirrors path A about the axis; returns the next free x
+proc path_part {p x names mirror} {
+  global phases
+  array set sw [path_switches $p $phases($p)]
+  if {$mirror} {set names [lreverse $names]}
+  foreach n $names {
+    lassign $sw($n) kind a b en
     set x [$kind $p/$n $x $a $b $en]
     set x [expr {$x + 0.6}]
   }
   return $x
 }
-
+# row 1, from the outer end to the axis: reset and output bootstrapped
+# switches, then the top-plate switches next to the input quad
+set row1_names {xs16 xs17 xs7 xs9 xs11 xs13 xs14 xs15 xs2 xs3 xs4 xs5 xs6 xs8 xs10 xs12}
+# row 2, from the outer end to the OTA: input and reference switches
+set row2_names {xs0 xs1 xs18 xs19 xs20 xs21}
 
 # ---------------------------------------------------------------------------
-# Capacitor banks.  Each path's bank is five unit columns by ten rows:
-#   c0  rows 1-5 Ci P, rows 6-10 Ci N      c3  rows 1-5 Ci N, rows 6-10 Ci P
-#   c1  rows 1-5 Ci N, rows 6-10 Ci P      c4  rows 1-5 Ci P, rows 6-10 Ci N
-#   c2  Cs P in rows 1 4 5 8 9, Cs N in rows 2 3 6 7 10
-# so that Ci P and Ci N share the bank's centroid exactly and Cs P and Cs N
-# lie 0.1 row pitch either side of it (five units can't do better).  Every
-# unit has its own top-plate stub (met4) and bottom-plate stub (met3) to its
-# capacitor's lines in the gaps beside its column; the lines run down into
-# the upper channel.  A dummy ring surrounds the banks, and a dummy column on
-# the cell's axis separates bank A (columns 1-5) from bank B (columns 7-11,
-# the mirror image).  All dummies are shorted and tied to VSS.
+# Capacitor banks.  Each path's bank is ten unit columns by five rows, every
+# column a chain of units whose top plates are joined by a met4 strap over
+# the units and whose bottom plates are merged on met3:
+#   columns 0 3 6 9   Ci P (CIPL top, CIPR bottom)
+#   columns 1 2 7 8   Ci N
+#   column 4          Cs P in rows 0-1, Cs N in rows 2-4
+#   column 5          Cs N in rows 0-1, Cs P in rows 2-4
+# Ci P and Ci N share the bank's centroid exactly; Cs P and Cs N lie 0.1
+# column pitch either side of it (five units can do no better).  Each chain
+# leaves from its lowest unit by a met4 line (top) over a met3 line (bottom)
+# in the gap on the column's outer side, down past the dummy row into the
+# upper channel of row 1.  A dummy ring surrounds the banks and a dummy
+# column on the cell's axis separates bank A (left) from bank B, its mirror
+# image; all dummies have their plates shorted and are tied to VSS.
 # ---------------------------------------------------------------------------
 
-# unit geometry from the generator: met3 plate +-e by +-(unit/2 + 0.2), the
-# top contact on the unit's left (unflipped) side, the bottom plate's met4
-# strip on its right
+# unit geometry from the generator: met3 plate +-e by +-h, the top contact
+# from -(e-0.4) to e-1.86 on the unit's unflipped side, the bottom plate's
+# met4 strip at its other edge.  A column's exits lie in the gap on its
+# outer side, 1.14 um from the next dummy's plate (its capacitor keeps
+# 1.34 um from other met3).
 proc unit_geometry {} {
-  global unit e colpitch rowpitch csgap
+  global unit e h rowpitch gap0 gap1
   set e [expr {$unit / 2.0 + 0.93}]
-  set colpitch [expr {2 * $e + 2.54}]
+  set h [expr {$unit / 2.0 + 0.2}]
   set rowpitch [expr {$unit + 1.8}]
-  # the gaps either side of the Cs column hold one line more
-  set csgap 1.0
+  # gap beside a column with one exit, and beside the Cs columns with two
+  set gap0 2.1
+  set gap1 2.8
 }
 
-proc col_x {k} {
-  global ax0 colpitch csgap
-  set d [expr {abs($k - 6)}]
-  # columns 3 and 9 are the Cs columns
-  set extra [expr {($d <= 2 ? 0.0 : $csgap) + ($d <= 3 ? 0.0 : $csgap)}]
-  set sign [expr {$k < 6 ? -1.0 : 1.0}]
-  return [expr {$ax0 + $sign * ($d * $colpitch + $extra)}]
+# local column centre (distance from the axis, outwards) of bank column c;
+# c = 10 is the outer dummy column, c = -1 the axis column
+proc col_d {c} {
+  global e gap0 gap1
+  if {$c < 0} {return 0.0}
+  # column 9 first, then outwards; each step adds the outer gap of the
+  # column it leaves
+  set d [expr {2 * $e + $gap0}]
+  set target [expr {$c == 10 ? -1 : $c}]
+  for {set k 9} {$k > $target} {incr k -1} {
+    set g [expr {($k == 4 || $k == 5) ? $gap1 : $gap0}]
+    set d [expr {$d + 2 * $e + $g}]
+  }
+  return $d
 }
-# +1 on path A's side (top contact left), -1 on path B's mirrored side
-proc col_side {k} {expr {$k > 6 ? -1.0 : 1.0}}
-
-proc hrect {layer xa ya xb yb} {
-  rect $layer [expr {min($xa, $xb)}] $ya [expr {max($xa, $xb)}] $yb
+# x of column c of the bank on side s (-1 bank A, left; +1 bank B)
+proc col_x {c s} {
+  global axis
+  return [expr {$axis + $s * [col_d $c]}]
 }
-
-# unit with its top-plate side towards dir (-1 left, as the generator draws it)
-proc cap_unit {cx cy dir} {
-  global unit
-  set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l $unit]
-  box values 0 0 0 0
-  getcell $cell [expr {$dir > 0 ? "h" : "0"}] child 0 0 parent [snapum $cx]um [snapum $cy]um
-}
-
 proc row_y {r} {
   global ay0 rowpitch
   return [expr {$ay0 + $r * $rowpitch}]
 }
 
+proc hrect {layer xa ya xb yb} {
+  rect $layer [expr {min($xa, $xb)}] $ya [expr {max($xa, $xb)}] $yb
+}
+
+# a unit at column c, row r; o = -s so that the top contact faces outwards
+proc cap_unit {c r s} {
+  global unit
+  set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l $unit]
+  box values 0 0 0 0
+  getcell $cell [expr {$s > 0 ? "h" : "0"}] child 0 0 parent [snapum [col_x $c $s]]um [snapum [row_y $r]]um
+}
+
 # a dummy unit has its plates shorted
-proc dummy_unit {k r} {
+proc dummy_unit {c r s} {
   global e
-  set cx [col_x $k]
-  set s [col_side $k]
+  cap_unit $c $r $s
+  set cx [col_x $c $s]
   set cy [row_y $r]
-  cap_unit $cx $cy [expr {-$s}]
-  hrect m4 [expr {$cx + $s * ($e - 2.13)}] [expr {$cy-1.0}] [expr {$cx + $s * ($e - 0.23)}] [expr {$cy+1.0}]
+  # outward offset o: the generator's -x, turned for bank B
+  set o $s
+  hrect m4 [expr {$cx - $o * ($e - 2.13)}] [expr {$cy-1.0}] [expr {$cx - $o * ($e - 0.23)}] [expr {$cy+1.0}]
 }
 
-# a capacitor's top line (met4) and bottom line (met3) from the bank down to
-# their upper-channel tracks
-proc bank_lines {top bot xt xb ytop} {
-  set yt [track_y up $top]
-  rect m4 [expr {$xt-0.15}] [expr {$yt-0.2}] [expr {$xt+0.15}] $ytop
-  via3 $xt $yt
-  via2 $xt $yt
-  rect m3 [expr {$xt-0.21}] [expr {$yt-0.31}] [expr {$xt+0.21}] [expr {$yt+0.31}]
-  note up $top $xt
-  set yb [track_y up $bot]
-  rect m3 [expr {$xb-0.15}] [expr {$yb-0.2}] [expr {$xb+0.15}] $ytop
-  via2 $xb $yb
-  note up $bot $xb
+# a chain of units in column c, rows r0..r1, leaving by the near (0) or far
+# (1) exit towards its tracks
+proc chain {c r0 r1 s top bot far} {
+  global e h rowpitch
+  set cx [col_x $c $s]
+  # outward direction: away from the axis, where the top contacts face
+  set o [expr {$s}]
+  for {set r $r0} {$r <= $r1} {incr r} {cap_unit $c $r $s}
+  # top strap over the top contacts (centred 0.73 um outwards), bottom plates merged
+  set y0 [row_y $r0]
+  set y1 [row_y $r1]
+  if {$r1 > $r0} {
+    hrect m4 [expr {$cx + $o * 1.73}] $y0 [expr {$cx - $o * 0.27}] $y1
+    for {set r $r0} {$r < $r1} {incr r} {
+      rect m3 [expr {$cx - $e}] [expr {[row_y $r] + $h - 0.1}] [expr {$cx + $e}] [expr {[row_y [expr {$r+1}]] - $h + 0.1}]
+    }
+  }
+  # exits: met3 line with the met4 line on it, in the outer gap
+  set xl [expr {$cx + $o * ($e + ($far ? 2.05 : 1.35))}]
+  hrect m3 [expr {$cx + $o * ($e - 0.1)}] [expr {$y0-0.3}] [expr {$xl + $o * 0.15}] [expr {$y0+0.3}]
+  hrect m4 [expr {$cx + $o * ($e - 0.93)}] [expr {$y0-0.3}] [expr {$xl + $o * 0.15}] [expr {$y0+0.3}]
+  set yt [track_y up1 $top]
+  set yb [track_y up1 $bot]
+  rect m4 [expr {$xl-0.15}] [expr {$yt-0.2}] [expr {$xl+0.15}] [expr {$y0+0.3}]
+  via3 $xl $yt
+  via2 $xl $yt
+  rect m3 [expr {$xl-0.21}] [expr {$yt-0.31}] [expr {$xl+0.21}] [expr {$yt+0.31}]
+  note up1 $top $xl
+  rect m3 [expr {$xl-0.15}] [expr {$yb-0.2}] [expr {$xl+0.15}] [expr {$y0+0.3}]
+  via2 $xl $yb
+  note up1 $bot $xl
 }
 
-# Ci half column: units in rows r0..r1 of column k, the upper half's lines
-# (far) further out so that they pass the lower half
-proc ci_half {k r0 r1 top bot far} {
-  global e
-  set cx [col_x $k]
-  set s [col_side $k]
-  set xt [expr {$cx - $s * ($e + ($far ? 0.97 : 0.27))}]
-  set xb [expr {$cx + $s * ($e + ($far ? 1.25 : 0.55))}]
-  for {set r $r0} {$r <= $r1} {incr r} {
-    set cy [row_y $r]
-    cap_unit $cx $cy [expr {-$s}]
-    hrect m4 [expr {$xt - $s * 0.15}] [expr {$cy-0.3}] [expr {$cx - $s * ($e - 0.93)}] [expr {$cy+0.3}]
-    hrect m3 [expr {$cx + $s * ($e - 0.23)}] [expr {$cy-0.3}] [expr {$xb + $s * 0.15}] [expr {$cy+0.3}]
-  }
-  bank_lines $top $bot $xt $xb [expr {[row_y $r1] + 0.3}]
-}
-
-# Cs column: P units as drawn (top contact towards the bank's outer side), N
-# units turned over, so that P's top line and N's bottom line share one gap
-# and N's top line and P's bottom line the other, every stub the same length
-proc cs_column {k prows nrows p} {
-  global e
-  set cx [col_x $k]
-  set s [col_side $k]
-  set xl [expr {$cx - $s * ($e + 0.6)}]
-  set xr [expr {$cx + $s * ($e + 0.6)}]
-  set bl [expr {$cx - $s * ($e + 1.45)}]
-  set br [expr {$cx + $s * ($e + 1.45)}]
-  foreach r $prows {
-    set cy [row_y $r]
-    cap_unit $cx $cy [expr {-$s}]
-    hrect m4 [expr {$xl - $s * 0.15}] [expr {$cy-0.3}] [expr {$cx - $s * ($e - 0.93)}] [expr {$cy+0.3}]
-    hrect m3 [expr {$cx + $s * ($e - 0.23)}] [expr {$cy-0.3}] [expr {$br + $s * 0.15}] [expr {$cy+0.3}]
-  }
-  foreach r $nrows {
-    set cy [row_y $r]
-    cap_unit $cx $cy $s
-    hrect m4 [expr {$xr + $s * 0.15}] [expr {$cy-0.3}] [expr {$cx + $s * ($e - 0.93)}] [expr {$cy+0.3}]
-    hrect m3 [expr {$cx - $s * ($e - 0.23)}] [expr {$cy-0.3}] [expr {$bl - $s * 0.15}] [expr {$cy+0.3}]
-  }
-  set ytop [expr {[row_y 10] + 0.3}]
-  bank_lines $p/TOPP $p/BOTP $xl $br $ytop
-  bank_lines $p/TOPN $p/BOTN $xr $bl $ytop
-}
-
-# one path's bank; kc lists the columns of c0..c4
-proc bank {p kc} {
-  lassign $kc k0 k1 k2 k3 k4
-  foreach {k lo hi} [list $k0 P N $k1 N P $k3 N P $k4 P N] {
-    ci_half $k 1 5 $p/CI${lo}L $p/CI${lo}R 0
-    ci_half $k 6 10 $p/CI${hi}L $p/CI${hi}R 1
-  }
-  cs_column $k2 {1 4 5 8 9} {2 3 6 7 10} $p
+# one path's bank on side s
+proc bank {p s} {
+  foreach c {0 3 6 9} {chain $c 0 4 $s $p/CIPL $p/CIPR 0}
+  foreach c {1 2 7 8} {chain $c 0 4 $s $p/CINL $p/CINR 0}
+  chain 4 0 1 $s $p/TOPP $p/BOTP 0
+  chain 4 2 4 $s $p/TOPN $p/BOTN 1
+  chain 5 0 1 $s $p/TOPN $p/BOTN 0
+  chain 5 2 4 $s $p/TOPP $p/BOTP 1
 }
 
 proc cap_array {} {
-  global e rowpitch unit axis
-  # dummy ring and the axis column
-  for {set k 0} {$k <= 12} {incr k} {
-    foreach r {0 11} {dummy_unit $k $r}
+  global e h axis
+  # dummy ring (rows -1 and 5, column 10 each side) and the axis column
+  foreach s {-1 1} {
+    for {set c -1} {$c <= 10} {incr c} {
+      if {$c < 0 && $s > 0} continue
+      foreach r {-1 5} {dummy_unit $c $r $s}
+    }
+    for {set r 0} {$r <= 4} {incr r} {
+      dummy_unit 10 $r $s
+      if {$s < 0} {dummy_unit -1 $r $s}
+    }
   }
-  for {set r 1} {$r <= 10} {incr r} {
-    foreach k {0 6 12} {dummy_unit $k $r}
+  # outer and axis columns merged on met3, the top row banded
+  foreach x [list [col_x 10 -1] [col_x -1 -1] [col_x 10 1]] {
+    rect m3 [expr {$x - $e}] [expr {[row_y -1] - $h}] [expr {$x + $e}] [expr {[row_y 5] + $h}]
   }
-  set h [expr {$unit / 2.0 + 0.2}]
-  # side columns joined on their outer edge, the axis column filled, the top row banded
-  foreach k {0 12} {
-    set cx [col_x $k]
-    set s [col_side $k]
-    hrect m3 [expr {$cx - $s * $e}] [expr {[row_y 0] - $h}] [expr {$cx - $s * ($e - 1.7)}] [expr {[row_y 11] + $h}]
+  rect m3 [expr {[col_x 10 -1] - $e}] [expr {[row_y 5] - $h + 1.0}] [expr {[col_x 10 1] + $e}] [expr {[row_y 5] - $h + 3.0}]
+  # bottom-row dummies drop onto a met2 bar, which the exits cross
+  set ybar [expr {[row_y -1] - $h - 1.5}]
+  foreach s {-1 1} {
+    for {set c -1} {$c <= 10} {incr c} {
+      set cx [col_x $c $s]
+      rect m3 [expr {$cx-0.15}] [expr {$ybar-0.2}] [expr {$cx+0.15}] [expr {[row_y -1] - $h + 0.1}]
+      via2 $cx $ybar
+    }
   }
-  set cx [col_x 6]
-  rect m3 [expr {$cx - $e}] [expr {[row_y 0] - $h}] [expr {$cx + $e}] [expr {[row_y 11] + $h}]
-  rect m3 [expr {[col_x 0] - $e}] [expr {[row_y 11] - $h + 1.0}] [expr {[col_x 12] + $e}] [expr {[row_y 11] - $h + 3.0}]
-  # bottom-row dummies drop onto a met2 bar, which the bank lines cross
-  set ybar [expr {[row_y 0] - $h - 2.0}]
-  for {set k 0} {$k <= 12} {incr k} {
-    set cx [col_x $k]
-    rect m3 [expr {$cx-0.15}] [expr {$ybar-0.2}] [expr {$cx+0.15}] [expr {[row_y 0] - $h + 0.1}]
-    via2 $cx $ybar
-  }
-  rect m2 [expr {[col_x 0] - 0.2}] [expr {$ybar-0.15}] [expr {[col_x 12] + 0.2}] [expr {$ybar+0.15}]
-  # and the bar reaches the outermost VSS shield on the axis
-  set ys [track_y up S:5]
+  rect m2 [expr {[col_x 10 -1] - 0.2}] [expr {$ybar-0.15}] [expr {[col_x 10 1] + 0.2}] [expr {$ybar+0.15}]
+  # and the bar reaches the outermost VSS shield of row 1 on the axis
+  set ys [track_y up1 S:7]
   rect m3 [expr {$axis-0.15}] $ys [expr {$axis+0.15}] $ybar
   via2 $axis $ys
 
-  bank xpa {1 2 3 4 5}
-  bank xpb {11 10 9 8 7}
+  bank xpa -1
+  bank xpb 1
 }
 
 # ---------------------------------------------------------------------------
@@ -770,12 +839,25 @@ proc input_quad {x} {
   set x1 [expr {$c2 + $shift + $hw + 1.4}]
   rect nwell $x0 [expr {$yl - $w / 2.0 - 0.6}] $x1 [expr {$yu + $w / 2.0 + 0.6}]
 
-  # risers ordered so that none crosses another middle track
-  set x [jumper mid xota/D1N [expr {$x1 + 0.8}]]
-  set x [jumper mid xota/TAIL [expr {$x + 1.0}]]
-  set x [jumper mid xota/D1P [expr {$x + 1.0}]]
+  # the well taps joined in row 1, the drains and the tail taken down to
+  # the rest of the OTA in row 2, the D1 links mirrored about the tail's
+  set x [jumper mid xota/TAIL [expr {$x1 + 0.8}]]
   set x [jumper lo xota/TAIL [expr {$x + 1.0}]]
+  set x [vlink mid xota/D1P up2 xota/D1P [expr {$x + 1.0}]]
+  set x [vlink mid xota/TAIL up2 xota/TAIL [expr {$x + 1.0}]]
+  set x [vlink mid xota/D1N up2 xota/D1N [expr {$x + 1.0}]]
   return [expr {$x + 0.8}]
+}
+
+# row 1's middle: the input quad with the virtual grounds' jumpers, fenced
+# by VSS jumpers
+proc quad_block {x} {
+  set x [jumper lo VSS [expr {$x + 0.6}]]
+  set x [jumper lo VGN [expr {$x + 1.0}]]
+  set x [input_quad [expr {$x + 0.4}]]
+  set x [jumper lo VGP [expr {$x + 0.4}]]
+  set x [jumper lo VSS [expr {$x + 1.0}]]
+  return [expr {$x + 1.0}]
 }
 
 proc ota {x} {
@@ -809,12 +891,6 @@ proc ota {x} {
   nwell_box $w0 [expr {$x - 0.2}] $wmax
   set x [expr {$x + 2.2}]
 
-  # input pair
-  set x [input_quad $x]
-  set x [jumper lo VSS [expr {$x + 1.0}]]
-  set x [jumper lo VGP [expr {$x + 1.0}]]
-  set x [jumper lo VGN [expr {$x + 1.0}]]
-  set x [jumper lo VSS [expr {$x + 1.0}]]
   set x [expr {$x + 1.4}]
 
   # SC CMFB: output, level, CMC and bias switches of the four capacitor sets
@@ -923,28 +999,95 @@ proc ota_links {x} {
 # the cell
 # ---------------------------------------------------------------------------
 unit_geometry
+
+# draws script in a scratch cell and returns its result, leaving res1 and
+# the wiring state as they were: how wide a part is before it is placed
+proc measure {script} {
+  global taps risers row_stubs blocked
+  set saved [array get taps]
+  set r0 $risers
+  set s0 $row_stubs
+  set b0 $blocked
+  load res1_scratch
+  set result [uplevel #0 $script]
+  load res1
+  cellname delete res1_scratch
+  array unset taps
+  array set taps $saved
+  set risers $r0
+  set row_stubs $s0
+  set blocked $b0
+  return $result
+}
+
+# row 1: path A's part, the quad on the axis, path B's part mirrored
+set_row 1 0.0
+set capy [expr {[lindex [channel_ends lo1] 1] - 2.0 - [lindex [sz bootsw.CB] 1] / 2.0 - 0.2}]
+set capy1 $capy
+set y2 [expr {$capy1 - [lindex [sz bootsw.CB] 1] / 2.0 - 0.2 - 3.0 - 10.0 - ([llength $up2] - 1) * $pitch}]
+# row 2's channels are known before row 1 links down to them
+set_row 2 $y2
+set_row 1 0.0
+set xa1 [path_part xpa 0.0 $row1_names 0]
+set xq [quad_block $xa1]
+set xb1 [path_part xpb $xq $row1_names 1]
+set axis [expr {($xa1 + $xq) / 2.0}]
+
+# row 2 below row 1's bootstrap capacitors: path A's input and reference
+# switches, the OTA, path B's mirrored, placed so that the paths mirror
+# about the same axis
+set_row 2 $y2
 set maxc 0.0
 foreach k {ota.CR ota.CSP ota.CCP ota.CVB bootsw.CB} {set maxc [expr {max($maxc, [lindex [sz $k] 1])}]}
-set capy [expr {$lo0 - [llength $lower] * $pitch - 2.0 - $maxc / 2.0 - 6.0}]
-
-set xa [path_row xpa 0.0 P1A P1S P1X P1AS P1AX P2 P2A DAP DAN RSTA 0]
-set xota [ota [expr {$xa + 1.0}]]
-set xcap [ota_passives [expr {$xa + 1.0}]]
+set capy [expr {[lindex [channel_ends lo2] 1] - 2.0 - $maxc / 2.0 - 0.2}]
+set wpath [measure {path_part xpa 0.0 $row2_names 0}]
+set wota [measure {
+  set_row 2 $y2
+  set xo [ota 1.0]
+  set xc [ota_passives 1.0]
+  set xl [ota_links [expr {max($xc, $xo - 20.0) + 1.0}]]
+  expr {max($xo, $xl + 1.0) + 2.0}
+}]
+set_row 2 $y2
+set xa2 [expr {round(($axis - $wota / 2.0) * 100.0) / 100.0}]
+set x2 [expr {round(($xa2 - $wpath) * 100.0) / 100.0}]
+path_part xpa $x2 $row2_names 0
+set xota [ota [expr {$xa2 + 1.0}]]
+set xcap [ota_passives [expr {$xa2 + 1.0}]]
 set xlinks [ota_links [expr {max($xcap, $xota - 20.0) + 1.0}]]
-set xo [expr {max($xota, $xlinks + 1.0) + 2.0}]
-set xb [path_row xpb $xo P2A P2S P2X P2AS P2AX P1 P1A DBP DBN RSTB 1]
-set axis [expr {($xa + $xo) / 2.0}]
-puts "res1 x: path A to $xa, passives to $xcap, OTA to $xota, jumpers to $xlinks, path B $xo to $xb, axis $axis"
+set xo2 [expr {round((2.0 * $axis - $xa2) * 100.0) / 100.0}]
+set xb2 [path_part xpb $xo2 $row2_names 1]
+puts "res1 x: row 1 0 to $xb1, quad $xa1 to $xq, axis $axis; row 2 $x2 to $xb2, OTA $xa2 to $xo2 (drawn to $xota, passives $xcap, links $xlinks)"
 
-set ax0 $axis
-set ay0 [expr {[track_y up S:5] + $unit / 2.0 + 3.4}]
+# links between the rows: outputs either side of the axis, VCM, each path's
+# bottom plates at the inner end of its row-2 part
+vlink up1 OUTP up2 OUTP [expr {$axis - 1.0}] -1
+vlink up1 OUTN up2 OUTN [expr {$axis + 1.0}] 1
+vlink up1 VCM up2 VCM [expr {$axis + 3.0}] 1
+vlink up1 xpa/BOTP up2 xpa/BOTP [expr {$xa2 - 1.0}] -1
+vlink up1 xpa/BOTN up2 xpa/BOTN [expr {$xa2 - 2.0}] -1
+vlink up1 xpb/BOTP up2 xpb/BOTP [expr {$xo2 + 1.0}] 1
+vlink up1 xpb/BOTN up2 xpb/BOTN [expr {$xo2 + 2.0}] 1
+
+# supplies: each row's channels joined at both ends, and the rows joined there
+set xl [expr {min(0.0, $x2) - 3.0}]
+set xr [expr {max($xb1, $xb2) + 3.0}]
+foreach n {1 2} {
+  set_row $n [expr {$n == 1 ? 0.0 : $y2}]
+  jumper lo VSS [expr {$xl + 2.0}]
+  jumper lo VDDA [expr {$xl + 1.0}]
+  jumper lo VSS [expr {$xr - 2.0}]
+  jumper lo VDDA [expr {$xr - 1.0}]
+  shields $xl $xr
+}
+vlink up1 VSS up2 VSS [expr {$xl + 3.0}] 1
+vlink up1 VDDA up2 VDDA [expr {$xl + 4.0}] 1
+vlink up1 VSS up2 VSS [expr {$xr - 3.0}] -1
+vlink up1 VDDA up2 VDDA [expr {$xr - 4.0}] -1
+
+# the banks above row 1
+set ay0 [expr {[lindex [channel_ends up1] 1] + 3.0 + $h + $rowpitch}]
 cap_array
-jumper lo VSS -1.0
-jumper lo VDDA -2.0
-jumper lo VSS [expr {$xb + 1.0}]
-jumper lo VDDA [expr {$xb + 2.0}]
-
-shields -3.0 [expr {$xb + 3.0}]
 draw_tracks
 
 # Magic's rules on the finished cell; the cell is written either way, and
