@@ -107,8 +107,9 @@ set axis_nets {P1 P1B P2 P2B P1A P2A}
 # "up", "lo" and "mid" name the current row's channels
 array set chan {}
 proc set_row {n y} {
-  global rowy chan UP LO MID up1 lo1 mid1 up2 lo2 row_stubs
+  global rowy chan UP LO MID up1 lo1 mid1 up2 lo2 row_stubs ROWN
   set rowy $y
+  set ROWN $n
   set UP up$n
   set LO lo$n
   set MID mid$n
@@ -274,13 +275,21 @@ proc stub {channel net x y0} {
 # met3 jumper from the lower channel (lo) or a middle track (mid) up to the
 # upper channel, moved right until it clears every capacitor line and riser
 # that rises through the same span
-set risers {}
+# met3 verticals by row: a row's list holds what rises through it
+array set risers {1 {} 2 {}}
+proc row_risers {} {
+  global risers ROWN
+  return $risers($ROWN)
+}
+proc add_riser {args} {
+  global risers ROWN
+  foreach x $args {lappend risers($ROWN) $x}
+}
 proc jumper {from net x} {
-  global risers
   set clear 0
   while {!$clear} {
     set clear 1
-    foreach r $risers {
+    foreach r [row_risers] {
       if {abs($x - $r) < 0.8} {set x [expr {$x + 0.4}]; set clear 0; break}
     }
   }
@@ -291,7 +300,7 @@ proc jumper {from net x} {
   via2 $x $yb
   note $from $net $x
   note up $net $x
-  lappend risers $x
+  add_riser $x
   return $x
 }
 
@@ -303,7 +312,7 @@ proc clear_x {x {dir 1}} {
   set clear 0
   while {!$clear} {
     set clear 1
-    foreach r $risers {
+    foreach r [concat $risers(1) $risers(2)] {
       if {abs($x - $r) < 0.8} {set x [expr {$x + $dir * 0.4}]; set clear 0; break}
     }
     foreach b $blocked {
@@ -329,7 +338,8 @@ proc vlink {ca na cb nb x {dir 1}} {
   via2 $x $yb
   note $ca $na $x
   note $cb $nb $x
-  lappend risers $x
+  lappend risers(1) $x
+  lappend risers(2) $x
   return $x
 }
 
@@ -396,8 +406,7 @@ proc nwell_box {x1 x2 wmax} {
 # a MIM's top plate (met4 from y4) and bottom plate brought up to their
 # upper-channel tracks on met3
 proc plate_risers {xt xb y4 ytop top bot} {
-  global risers
-  lappend risers $xt $xb
+  add_riser $xt $xb
   rect m4 [expr {$xt-0.3}] $y4 [expr {$xt+0.3}] [expr {$ytop+2.2}]
   via3 $xt [expr {$ytop + 2.0}]
   set yu [track_y up $top]
@@ -548,7 +557,7 @@ proc path_part {p x names mirror} {
 }
 # row 1, from the outer end to the axis: reset and output bootstrapped
 # switches, then the top-plate switches next to the input quad
-set row1_names {xs16 xs17 xs7 xs9 xs11 xs13 xs14 xs15 xs2 xs3 xs4 xs5 xs6 xs8 xs10 xs12}
+set row1_names {xs16 xs17 xs7 xs9 xs11 xs13 xs14 xs15 xs6 xs8 xs2 xs3 xs4 xs5 xs10 xs12}
 # row 2, from the outer end to the OTA: input and reference switches
 set row2_names {xs0 xs1 xs18 xs19 xs20 xs21}
 
@@ -843,9 +852,6 @@ proc input_quad {x} {
   # the rest of the OTA in row 2, the D1 links mirrored about the tail's
   set x [jumper mid xota/TAIL [expr {$x1 + 0.8}]]
   set x [jumper lo xota/TAIL [expr {$x + 1.0}]]
-  set x [vlink mid xota/D1P up2 xota/D1P [expr {$x + 1.0}]]
-  set x [vlink mid xota/TAIL up2 xota/TAIL [expr {$x + 1.0}]]
-  set x [vlink mid xota/D1N up2 xota/D1N [expr {$x + 1.0}]]
   return [expr {$x + 0.8}]
 }
 
@@ -854,8 +860,12 @@ proc input_quad {x} {
 proc quad_block {x} {
   set x [jumper lo VSS [expr {$x + 0.6}]]
   set x [jumper lo VGN [expr {$x + 1.0}]]
+  set x [vlink mid xota/D1P up2 xota/D1P [expr {$x + 1.0}]]
+  set x [vlink mid xota/TAIL up2 xota/TAIL [expr {$x + 1.0}]]
   set x [input_quad [expr {$x + 0.4}]]
-  set x [jumper lo VGP [expr {$x + 0.4}]]
+  set x [vlink mid xota/TAIL up2 xota/TAIL [expr {$x + 0.4}]]
+  set x [vlink mid xota/D1N up2 xota/D1N [expr {$x + 1.0}]]
+  set x [jumper lo VGP [expr {$x + 1.0}]]
   set x [jumper lo VSS [expr {$x + 1.0}]]
   return [expr {$x + 1.0}]
 }
@@ -950,7 +960,7 @@ proc passive_ends {x} {
 proc ota_passives {x} {
   global row_stubs risers
   set o xota
-  for {set try 0} {$try < 200} {incr try} {
+  for {set try 0} {$try < 2000} {incr try} {
     set clear 1
     lassign [passive_ends $x] ends ups
     foreach xe $ends {
@@ -959,13 +969,14 @@ proc ota_passives {x} {
       }
     }
     foreach xu $ups {
-      foreach xr $risers {
+      foreach xr [row_risers] {
         if {abs($xu - $xr) < 0.8} {set clear 0}
       }
     }
     if {$clear} break
-    set x [expr {$x + 0.2}]
+    set x [expr {$x + 0.05}]
   }
+  if {!$clear} {error "ota_passives: no clear place"}
   set x [short_res $x ota.RZP $o/D1P $o/ZP]
   set x [snake $x ota.RLP $o/CMS $o/D1P]
   set x [snake $x ota.RLN $o/D1N $o/CMS]
@@ -1005,7 +1016,7 @@ unit_geometry
 proc measure {script} {
   global taps risers row_stubs blocked
   set saved [array get taps]
-  set r0 $risers
+  set r0 [array get risers]
   set s0 $row_stubs
   set b0 $blocked
   load res1_scratch
@@ -1014,7 +1025,7 @@ proc measure {script} {
   cellname delete res1_scratch
   array unset taps
   array set taps $saved
-  set risers $r0
+  array set risers $r0
   set row_stubs $s0
   set blocked $b0
   return $result
@@ -1063,6 +1074,7 @@ puts "res1 x: row 1 0 to $xb1, quad $xa1 to $xq, axis $axis; row 2 $x2 to $xb2, 
 # bottom plates at the inner end of its row-2 part
 vlink up1 OUTP up2 OUTP [expr {$axis - 1.0}] -1
 vlink up1 OUTN up2 OUTN [expr {$axis + 1.0}] 1
+vlink up1 VCM up2 VCM [expr {$axis - 3.0}] -1
 vlink up1 VCM up2 VCM [expr {$axis + 3.0}] 1
 vlink up1 xpa/BOTP up2 xpa/BOTP [expr {$xa2 - 1.0}] -1
 vlink up1 xpa/BOTN up2 xpa/BOTN [expr {$xa2 - 2.0}] -1
@@ -1089,6 +1101,16 @@ vlink up1 VDDA up2 VDDA [expr {$xr - 4.0}] -1
 set ay0 [expr {[lindex [channel_ends up1] 1] + 3.0 + $h + $rowpitch}]
 cap_array
 draw_tracks
+
+# where the shared phases cross the axis, for tools/branch_caps.py
+set f [open res1_axis.txt w]
+puts $f "axis $axis"
+foreach c {lo1 lo2} {
+  foreach net $axis_nets {
+    if {[info exists taps($c,$net)]} {puts $f "$net [track_y $c $net]"}
+  }
+}
+close $f
 
 # Magic's rules on the finished cell; the cell is written either way, and
 # the run fails on any error
