@@ -494,8 +494,30 @@ proc bootsw {inst x a b en} {
   return [expr {$x + 0.8}]
 }
 
+# the switch's B stub jogs 0.8 um aside above the device, so that its two
+# stubs, which carry a virtual ground or a top plate, don't run side by side
 proc nswitch {inst x a b en} {
-  return [fingers n nswitch.MN $x $a $en $b]
+  global rowy
+  lassign [sz nswitch.MN] w l nf
+  if {$nf != 1} {return [fingers n nswitch.MN $x $a $en $b]}
+  set p [expr {$l + 0.29}]
+  set hw [expr {$p / 2.0 + 0.145}]
+  set cx [expr {$x + $hw}]
+  place sky130_fd_pr__nfet_01v8 $cx $rowy w $w l $l nf 1 guard 0 topc 0 botc 1
+  set xa [expr {$cx - $p / 2.0}]
+  set xb [expr {$cx + $p / 2.0}]
+  stub up $a $xa $rowy
+  set yj [expr {$rowy + $w / 2.0 + 0.6}]
+  set xj [expr {$xb + 0.9}]
+  rect m1 [expr {$xb-0.13}] $rowy [expr {$xb+0.13}] [expr {$yj+0.13}]
+  rect m1 [expr {$xb-0.13}] [expr {$yj-0.13}] [expr {$xj+0.13}] [expr {$yj+0.13}]
+  stub up $b $xj $yj
+  set gy [expr {$rowy - $w / 2.0 - 0.13}]
+  rect m1 [expr {$cx-0.145}] [expr {$gy-0.2}] [expr {$cx+0.145}] [expr {$gy+0.115}]
+  stub lo $en $cx $gy
+  set x [expr {$cx + $hw}]
+  tap p [expr {$x + 0.6}] VSS lo
+  return [expr {$x + 2.2}]
 }
 
 proc pswitch {inst x a b en} {
@@ -1043,6 +1065,15 @@ set xa1 [path_part xpa 0.0 $row1_names 0]
 set xq [quad_block $xa1]
 set xb1 [path_part xpb $xq $row1_names 1]
 set axis [expr {($xa1 + $xq) / 2.0}]
+
+# the banks' exits, known now so that the links between the rows keep clear
+# of them
+foreach s {-1 1} {
+  for {set c 0} {$c <= 9} {incr c} {
+    lappend risers(1) [expr {[col_x $c $s] + $s * ($e + 1.35)}]
+    if {$c == 4 || $c == 5} {lappend risers(1) [expr {[col_x $c $s] + $s * ($e + 2.05)}]}
+  }
+}
 
 # row 2 below row 1's bootstrap capacitors: path A's input and reference
 # switches, the OTA, path B's mirrored, placed so that the paths mirror
