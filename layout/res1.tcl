@@ -72,8 +72,8 @@ set pitch 0.8
 # axis, so that the virtual grounds and top plates stay short.
 set up1 {
   L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA xota/TAIL
-  E:1 OUTP OUTN E:2 S:1 E:3 VGP VGN E:4 S:2 VCM VCMI S:3
-  P:TOPP P:TOPN S:4 P:CIPL P:CINL S:5 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
+  E:1 OUTP E:7 OUTN E:2 S:1 E:3 VGP E:8 VGN E:4 S:2 VCM VCMI S:3
+  P:TOPP E:9 P:TOPN S:4 P:CIPL E:10 P:CINL S:5 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
 }
 set mid1 {xota/D1P xota/TAIL xota/D1N}
 set lo1 {
@@ -83,8 +83,9 @@ set lo1 {
 # Row 2: each path's input and reference switches, and the rest of OTA1
 # with its CMFB in the middle, its resistors and capacitors below
 set up2 {
-  L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA xota/TAIL xota/VB IBIAS CMC VCM S:11
-  E:5 OUTP OUTN E:6 S:12 xota/D1P xota/D1N S:13
+  VSS VDDA E:5 OUTP E:11 OUTN E:6 S:12
+  L:GATE L:SEL L:BOT L:TOP L:ENB xota/TAIL xota/VB IBIAS CMC VCM S:11
+  xota/D1P xota/D1N S:13
   xota/G7P xota/G7N S:14 xota/ZP xota/ZN S:15 xota/TAP xota/TAN S:16 xota/BAP xota/BAN S:17
   xota/TBP xota/TBN S:18 xota/BBP xota/BBN S:19
   VREFP VREFN S:20 INP INN S:21 P:BOTP P:BOTN S:22
@@ -357,9 +358,27 @@ proc mos {type w l nf x d g s} {
   set hw [expr {$nf * $p / 2.0 + 0.145}]
   set cx [expr {$x + $hw}]
   place sky130_fd_pr__$type $cx $rowy w $w l $l nf $nf guard 0 topc 0 botc 1
+  # the outputs' drain fingers are joined by a met2 strap just above the
+  # device and rise to their track once, past the device's end, so that they
+  # don't run beside the source stubs
+  set strap [expr {$nf >= 2 && [lsearch -exact {OUTP OUTN} $d] >= 0}]
+  set ys [expr {$rowy + $w / 2.0 + 0.7}]
+  set xs {}
   for {set i 0} {$i <= $nf} {incr i} {
     set sx [expr {$cx + ($i - $nf / 2.0) * $p}]
-    stub up [expr {$i % 2 ? $s : $d}] $sx $rowy
+    if {$strap && $i % 2 == 0} {
+      rect m1 [expr {$sx-0.13}] $rowy [expr {$sx+0.13}] $ys
+      via1 $sx $ys
+      lappend xs $sx
+    } else {
+      stub up [expr {$i % 2 ? $s : $d}] $sx $rowy
+    }
+  }
+  if {$strap} {
+    set xr [expr {$x + 2 * $hw + 0.6}]
+    rect m2 [expr {[lindex $xs 0] - 0.18}] [expr {$ys-0.15}] [expr {$xr + 0.18}] [expr {$ys+0.15}]
+    via1 $xr $ys
+    stub up $d $xr $ys
   }
   set gy [expr {$rowy - $w / 2.0 - 0.13}]
   set fx0 [expr {$cx - ($nf - 1) * $p / 2.0}]
@@ -612,7 +631,7 @@ proc unit_geometry {} {
   set rowpitch [expr {$unit + 1.8}]
   # gap beside a column with one exit, and beside the Cs columns with two
   set gap0 2.1
-  set gap1 2.8
+  set gap1 3.6
 }
 
 # local column centre (distance from the axis, outwards) of bank column c;
@@ -681,7 +700,7 @@ proc chain {c r0 r1 s top bot far} {
     }
   }
   # exits: met3 line with the met4 line on it, in the outer gap
-  set xl [expr {$cx + $o * ($e + ($far ? 2.05 : 1.35))}]
+  set xl [expr {$cx + $o * ($e + ($far ? 2.85 : 1.35))}]
   hrect m3 [expr {$cx + $o * ($e - 0.1)}] [expr {$y0-0.3}] [expr {$xl + $o * 0.15}] [expr {$y0+0.3}]
   hrect m4 [expr {$cx + $o * ($e - 0.93)}] [expr {$y0-0.3}] [expr {$xl + $o * 0.15}] [expr {$y0+0.3}]
   set yt [track_y up1 $top]
@@ -880,7 +899,6 @@ proc input_quad {x} {
 # row 1's middle: the input quad with the virtual grounds' jumpers, fenced
 # by VSS jumpers
 proc quad_block {x} {
-  set x [jumper lo VSS [expr {$x + 0.6}]]
   set x [jumper lo VGN [expr {$x + 1.0}]]
   set x [vlink mid xota/D1P up2 xota/D1P [expr {$x + 1.0}]]
   set x [vlink mid xota/TAIL up2 xota/TAIL [expr {$x + 1.0}]]
@@ -888,61 +906,58 @@ proc quad_block {x} {
   set x [vlink mid xota/TAIL up2 xota/TAIL [expr {$x + 0.4}]]
   set x [vlink mid xota/D1N up2 xota/D1N [expr {$x + 1.0}]]
   set x [jumper lo VGP [expr {$x + 1.0}]]
-  set x [jumper lo VSS [expr {$x + 1.0}]]
   return [expr {$x + 1.0}]
 }
 
 proc ota {x} {
   set o xota
 
-  # second-stage and first-stage sinks, the pull-up mirrors and the bias sink
-  set x [mosrow $x p VSS lo [list \
-      [list ota.MNB $o/VB $o/VB VSS] \
-      [list ota.MNMP $o/G7P $o/D1N VSS] \
-      [list ota.MNMN $o/G7N $o/D1P VSS] \
-      [list ota.MLP $o/D1P $o/CMS VSS] \
-      [list ota.MLN $o/D1N $o/CMS VSS] \
-      [list ota.M6AP OUTP $o/D1P VSS] \
-      [list ota.M6AN OUTN $o/D1N VSS] \
-      [list ota.M6BP OUTP CMC VSS] \
-      [list ota.M6BN OUTN CMC VSS]]]
-  set x [expr {$x + 1.0}]
-
-  # bias mirror, tail, the pull-up diodes and the class-AB output pmos in one VDDA well
-  set w0 $x
-  set x [mosrow [expr {$x + 0.6}] n VDDA lo [list \
-      [list ota.MB1 IBIAS IBIAS VDDA] \
-      [list ota.MB2 $o/VB IBIAS VDDA] \
-      [list ota.MT $o/TAIL IBIAS VDDA] \
-      [list ota.MPDP $o/G7P $o/G7P VDDA] \
-      [list ota.MPDN $o/G7N $o/G7N VDDA] \
-      [list ota.M7P OUTP $o/G7P VDDA] \
-      [list ota.M7N OUTN $o/G7N VDDA]]]
-  set wmax 0.0
-  foreach k {MB1 MB2 MT MPDP M7P} {set wmax [expr {max($wmax, [fw ota.$k])}]}
-  nwell_box $w0 [expr {$x - 0.2}] $wmax
-  set x [expr {$x + 2.2}]
-
-  set x [expr {$x + 1.4}]
-
-  # SC CMFB: output, level, CMC and bias switches of the four capacitor sets
-  set nsw {}
-  set psw {}
+  # SC CMFB switches of the four capacitor sets (output, level, CMC and
+  # bias), the output switches nearest the output stage
+  set nout {}
+  set nrest {}
+  set pout {}
+  set prest {}
   foreach {set on off onb offb out} {
       AP P2 P1 P2B P1B OUTP  AN P2 P1 P2B P1B OUTN
       BP P1 P2 P1B P2B OUTP  BN P1 P2 P1B P2B OUTN} {
     set t $o/T$set
     set b $o/B$set
-    lappend nsw [list ota.CMFBN $t $on $out] [list ota.CMFBN $t $off VCM] \
-        [list ota.CMFBN $b $on CMC] [list ota.CMFBN $b $off $o/VB]
-    lappend psw [list ota.CMFBP $out $onb $t] [list ota.CMFBP VCM $offb $t] \
-        [list ota.CMFBP CMC $onb $b] [list ota.CMFBP $o/VB $offb $b]
+    lappend nout [list ota.CMFBN $t $on $out]
+    lappend nrest [list ota.CMFBN $t $off VCM] [list ota.CMFBN $b $on CMC] [list ota.CMFBN $b $off $o/VB]
+    lappend pout [list ota.CMFBP $out $onb $t]
+    lappend prest [list ota.CMFBP VCM $offb $t] [list ota.CMFBP CMC $onb $b] [list ota.CMFBP $o/VB $offb $b]
   }
-  set x [mosrow $x p VSS lo $nsw]
-  set x [expr {$x + 1.0}]
+
+  # one VDDA well: the CMFB's pmos, the bias mirror, tail, pull-up diodes
+  # and the class-AB output pmos last
   set w0 $x
-  set x [mosrow [expr {$x + 0.6}] n VDDA lo $psw]
-  nwell_box $w0 [expr {$x - 0.2}] [fw ota.CMFBP]
+  set x [mosrow [expr {$x + 0.6}] n VDDA lo [concat $prest [list \
+      [list ota.MB1 IBIAS IBIAS VDDA] \
+      [list ota.MB2 $o/VB IBIAS VDDA] \
+      [list ota.MT $o/TAIL IBIAS VDDA] \
+      [list ota.MPDP $o/G7P $o/G7P VDDA] \
+      [list ota.MPDN $o/G7N $o/G7N VDDA]] $pout]]
+  set x [mosrow $x n VDDA lo [list \
+      [list ota.M7P OUTP $o/G7P VDDA] \
+      [list ota.M7N OUTN $o/G7N VDDA]]]
+  set wmax [fw ota.CMFBP]
+  foreach k {MB1 MB2 MT MPDP M7P} {set wmax [expr {max($wmax, [fw ota.$k])}]}
+  nwell_box $w0 [expr {$x - 0.2}] $wmax
+  set x [expr {$x + 2.2}]
+
+  # second-stage sinks first, then the first-stage loads, the pull-up
+  # mirrors, the bias sink and the CMFB's nmos, output switches first
+  set x [mosrow $x p VSS lo [concat [list \
+      [list ota.M6AP OUTP $o/D1P VSS] \
+      [list ota.M6AN OUTN $o/D1N VSS] \
+      [list ota.M6BP OUTP CMC VSS] \
+      [list ota.M6BN OUTN CMC VSS]] $nout [list \
+      [list ota.MLP $o/D1P $o/CMS VSS] \
+      [list ota.MLN $o/D1N $o/CMS VSS] \
+      [list ota.MNMP $o/G7P $o/D1N VSS] \
+      [list ota.MNMN $o/G7N $o/D1P VSS] \
+      [list ota.MNB $o/VB $o/VB VSS]] $nrest]]
   return [expr {$x + 1.0}]
 }
 
@@ -1071,7 +1086,7 @@ set axis [expr {($xa1 + $xq) / 2.0}]
 foreach s {-1 1} {
   for {set c 0} {$c <= 9} {incr c} {
     lappend risers(1) [expr {[col_x $c $s] + $s * ($e + 1.35)}]
-    if {$c == 4 || $c == 5} {lappend risers(1) [expr {[col_x $c $s] + $s * ($e + 2.05)}]}
+    if {$c == 4 || $c == 5} {lappend risers(1) [expr {[col_x $c $s] + $s * ($e + 2.85)}]}
   }
 }
 
