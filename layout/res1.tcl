@@ -71,8 +71,8 @@ set pitch 0.8
 # and its top-plate (virtual-ground) switches, and OTA1's input quad on the
 # axis, so that the virtual grounds and top plates stay short.
 set up1 {
-  L:GATE L:SEL L:BOT L:TOP L:ENB VSS VDDA xota/TAIL
-  E:1 OUTP E:7 OUTN E:2 S:1 E:3 VGP E:8 VGN E:4 S:2 VCM VCMI S:3
+  VSS VDDA E:1 OUTP E:7 OUTN E:2 S:1 E:3 VGP E:8 VGN E:4 S:2
+  xota/TAIL L:GATE L:SEL L:BOT L:TOP L:ENB VCM VCMI S:3
   P:TOPP E:9 P:TOPN S:4 P:CIPL E:10 P:CINL S:5 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
 }
 set mid1 {xota/D1P xota/TAIL xota/D1N}

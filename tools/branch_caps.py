@@ -6,8 +6,9 @@ symmetric about the cell's axis and writes where each crosses it
 (build/layout/res1_axis.txt).  This tool copies build/layout/*.mag to a scratch
 folder, cuts each of those tracks at the axis in the copy, labels the halves
 NET_A (path A's side, left) and NET_B, extracts the copy with Magic and prints
-each half's wiring capacitance and the gate width it drives.  The product layout
-is never changed.
+each half's wiring capacitance and the gate width it drives, then each line's
+branch in one half against its partner's in the other (P1 in B against P2 in A)
+and the two lines' totals.  The product layout is never changed.
     python3 tools/branch_caps.py [--layout build/layout] [--keep DIR]
 """
 import argparse
@@ -121,6 +122,15 @@ def main():
         diff = 100.0 * (b - a) / a if a else float("inf")
         print(f"{net:6} {a*1e15:7.1f} {b*1e15:7.1f} {diff:7.1f} {gates.get(f'{net}_A', 0.0):10.1f}"
               f" {gates.get(f'{net}_B', 0.0):10.1f}")
+    # the mirror image of a line's branch in one path's half is its partner's
+    # branch in the other half: P1's part in B against P2's part in A
+    print(f"\n{'pair':10} {'X in B fF':>9} {'Y in A fF':>9} {'diff %':>7} {'X total':>8} {'Y total':>8} {'diff %':>7}")
+    for x, y in (("P1A", "P2A"), ("P1", "P2"), ("P1B", "P2B")):
+        if all(f"{n}_{h}" in caps for n in (x, y) for h in "AB"):
+            xb, ya = caps[f"{x}_B"], caps[f"{y}_A"]
+            xt, yt = caps[f"{x}_A"] + xb, caps[f"{y}_A"] + caps[f"{y}_B"]
+            print(f"{x + '/' + y:10} {xb*1e15:9.1f} {ya*1e15:9.1f} {100*(xb-ya)/ya:7.1f}"
+                  f" {xt*1e15:8.1f} {yt*1e15:8.1f} {100*(xt-yt)/yt:7.1f}")
     if not args.keep:
         shutil.rmtree(work)
     sys.exit(1 if failed else 0)
