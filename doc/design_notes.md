@@ -134,44 +134,146 @@ resonator that keeps 60% of its old state. Those switches are now bootstrapped N
 
 ## Layout
 
-**res1 in one row.** res1 is drawn by `layout/res1.tcl` as one device row, path A's switches on
-the left, the OTA in the middle and path B mirrored on the right, with the 100-unit capacitor
-array and its dummy ring above and the bootstrap, compensation and bias capacitors below.
-Every net runs on its own track in a channel above or below the row, so the virtual-ground
-and output tracks are 300 to 500 um long. The cell is 787 x 267 um and passes DRC and LVS
-(`signoff run signoff/res1.toml`).
+**res1 redrawn in two rows with a bank a path.** `layout/res1.tcl` now draws res1 as
+413.6 x 261.2 um (108,000 um^2), against 787 x 267 um for the first one-row drawing
+(`doc/res1_layout.png`). From the top:
+- Two capacitor banks, path A's left of the cell's axis and path B's its mirror image right of
+  it, with a grounded dummy column on the axis between them and a dummy ring around both. Each
+  bank is ten unit columns by five rows. Every column is a chain: the units' top plates are
+  joined by a met4 strap over the units and their bottom plates are merged on met3, so no plate
+  line runs through the array. Columns 0, 3, 6, 9 are Ci P and 1, 2, 7, 8 Ci N (one centroid
+  exactly); column 4 holds Cs P in rows 0-1 and Cs N in rows 2-4, column 5 the other way round,
+  so Cs P and Cs N sit 0.1 column pitch either side of the centroid (five units can't do
+  better). Each chain leaves from its lowest unit by a met4 line stacked on a met3 line in the
+  gap on its outer side, 1.14 um from the next plate, down into row 1's channel. Path A's
+  decision-switched Cs bottom plates are in columns 4 and 5, five columns from path B's units.
+- Row 1: from each end inwards, each path's reset and output bootstrapped switches (xs16, xs17,
+  xs7, xs9, xs11, xs13), then its top-plate switches (xs14, xs15, xs6, xs8, xs2 to xs5, xs10,
+  xs12), and OTA1's input quad on the axis. The virtual grounds thus span about 80 um and the
+  top-plate tracks reach from the bank exits to the switches below them.
+- Row 1's bootstrap capacitors, then row 2: each path's input and reference switches (xs0, xs1,
+  xs18 to xs21) at the ends and the rest of OTA1 in the middle: the CMFB pmos, bias mirror, tail
+  and pull-up diodes, the CMFB output switches and the output stage M7, M6A, M6B clustered about
+  the axis, then the CMFB's nmos, first-stage loads and mirrors. Its resistors, capacitors and
+  row 2's bootstrap capacitors are below.
+Path B's switches are path A's in mirrored order about the same axis in both rows. Each row has
+a channel of tracks above and below, one net a track; path nets share a track between the paths
+(path A's span lies left of the axis, B's right), so no path-A net runs beside a path-B net. The
+decision lines (DAP, DAN, DBP, DBN) and the bottom-plate nets run only in their own path's half,
+in row 2 and in the bank columns 4 and 5. Met3 links join the rows for the outputs (either side
+of the axis), VCM, the quad's drains and tail (mirrored about the axis), each path's bottom
+plates and the supplies. Every port and every net that the benches hold is labelled on its
+tracks in the top cell.
 
-**Wiring far above the estimates.** `tools/net_caps.py` on the extracted netlist gives 127 fF on
-each virtual ground (300 to 306 fF with the Cs1 top and Ci plates that join it in delivery) and
-316 and 321 fF on OUTP and OUTN, against the schematic's 30 and 60 fF. `ota_loop` now carries
-305 fF a virtual ground and 320 fF an output and still reads 63.8 deg of differential margin at
-ff_hot, and `resonator_step` on the extracted res1 settles in 24.0 ns at ss_cold (CI run of
-2026-12-21), against 19.5 ns on the schematic. A folded floorplan with the OTA between short switch columns would cut both. The wiring
-also narrows one project row: after RST is released the OTA input common mode at ss_cold now
-strays 45.6 mV from VCMI (`startup`, CI run), against the row's 50 mV and 14.0 mV at tt.
+**A size is a table entry.** Every device's W, L and nf (MIM W and L, resistor L and legs) sits
+in the `size` table at the top of the script, keyed by cell and device (`ota.M7P`,
+`bootsw.MS`, `nswitch.MN`). The generators' sizes set the placement: each row is drawn left to
+right from the devices' widths, row 2 is measured first in a scratch cell so that its paths
+mirror about row 1's axis, and the OTA's passives are placed at the first offset that clears the
+row's gate stubs and risers. The bank's unit side is `unit` (7.6 um, as in
+`xschem/res1_path.sch`); the script draws DRC-clean and LVS-matched at 9.0 and 10.8 um too
+(a scratch copy with the schematic's mimbank W and L changed: 413.6 x 271.0 um and 413.6 x
+283.5 um, virtual-ground groups 120 and 128 fF, because each unit's top plate carries more
+substrate capacitance).
 
-**Supply rejection lost to the layout.** The specification's row holds the worst of 20 mismatch
-samples to 40 dB on the extracted res1. The schematic gives 45.5, 42.8 and 44.1 dB at tt,
-ss_cold and ff_hot (`supply_ripple`), and the extracted res1 missed it. Three attempts are
-recorded.
-1. VSS shields between track groups and a fixed track order took the nominal figure at tt from
-   44 to 55.5 dB. The worst of 20 samples was 39.7 dB at tt and 38.0 dB at ss_cold.
-2. Averaging P/N coupling pairs in a copy of the extracted netlist located the asymmetry. Path
-   A's Cs1 top-plate lines differed by 47 um and one ran beside path B's CIPR line, groups
-   mirrored about their middle let the outer N net's risers cross the inner pair, and the OTA's
-   met3 jumpers put only one side of each pair beside CMC. Every pair now sits on adjacent
-   tracks between shields, the jumpers are mirrored about CMC and the right half of the
-   capacitor array mirrors the left. The nominal figure at tt rose to 63.2 dB, but the worst of
-   20 samples is 39.5 dB at tt, 38.7 dB at ss_cold and 41.2 dB at ff_hot.
-3. A capacitor from each second-stage PMOS gate to VDDA (see the OTA entry on the output common
-   mode) removed most of the common-mode gain on the schematic but made the worst sample lower
-   (40.3 dB at ss_cold) and cost phase margin.
+**Per-net wiring.** `python3 tools/net_caps.py` on `build/extracted/res1.spice` (after
+`make build/layout/res1.gds` and `signoff extract signoff/res1.toml res1`); "load" leaves out
+coupling inside the group and to each plate's own bottom plate. The drawn budget is 80 fF a
+virtual-ground group and 120 fF an output.
 
-With every P/N coupling pair made equal the worst sample at tt only rises from 39.5 to 40.4 dB,
-and with all wiring halved `res1_ripple` rises from 36.5 to 39.3 dB. Device mismatch in the
-OTA, loaded by the long wiring and driven by the common-mode supply gain, sets the figure now.
-The row stays listed in `signoff/pending` with these figures. A shorter floorplan and an
-output stage without the common-mode supply gain are the next steps.
+| nets | load fF (first drawing) | load fF now | drawn wiring fF | inside kit cells fF |
+|---|---|---|---|---|
+| VGP | 127 | 49.9 | 30.9 | 16.6 |
+| VGN | 127 | 50.6 | 31.1 | 16.6 |
+| OUTP | 316 | 148.9 | 103.4 | 39.9 |
+| OUTN | 321 | 153.6 | 107.4 | 39.9 |
+| VGP + xpa TOPN + CINL | 300-306 | 111.6 | 66.2 | 38.3 |
+| VGP + xpa TOPN + CIPL | 300-306 | 111.4 | 65.9 | 38.3 |
+| VGN + xpa TOPP + CIPL | 300-306 | 113.5 | 67.4 | 38.3 |
+| VGN + xpa TOPP + CINL | 300-306 | 110.2 | 64.2 | 38.3 |
+| VGP + xpb TOPN + CINL | 300-306 | 112.3 | 67.1 | 38.3 |
+| VGP + xpb TOPN + CIPL | 300-306 | 111.4 | 66.0 | 38.3 |
+| VGN + xpb TOPP + CIPL | 300-306 | 113.7 | 68.4 | 38.3 |
+| VGN + xpb TOPP + CINL | 300-306 | 111.5 | 66.5 | 38.3 |
+
+The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
+hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
+the placed generator cells (transistor contacts, and each MIM unit's top plate to substrate,
+0.76 fF a 7.6 um unit); their sum is 2 to 7 fF under the flat figure. Both budgets are still
+missed: the virtual-ground groups by 30 to 34 fF and the outputs by 29 and 34 fF. The kit
+cells alone give 38 and 40 fF, so the drawn wiring would have to fall to about 42 fF a group
+(now 64 to 68) and 80 fF an output (now 103 and 107). What is left: on the outputs, the row-1
+bootstrapped switches' drain stubs (18 fF a side, `OUTP` cut at row 1's switch groups) and
+row 2's output stage; on the groups, the input quad's gate wiring and devices (about 26 fF of
+VGP's 50, `VGP` cut either side of the quad: each path's switch group carries 12 fF) and the
+top-plate tracks from the bank exits. P and N sides agree within 5 fF.
+`benches/ota_loop.sp` now carries 114 fF a virtual ground (cw1gp, cw1gn) and 154 fF an output
+(cw1op, cw1on), the largest of the extracted figures. With these lighter loads the OTA of the
+last commit loses differential phase margin: `signoff sim signoff/tulbpsd.toml ota_loop`
+reads 37.4 deg at tt, 65.8 deg at ff_hot and 16.9 deg at ss_cold, against 55.2 deg at tt and
+25.3 deg at ss_cold with the old 305 and 320 fF (same OTA, run side by side). The smaller
+virtual-ground load raises the feedback factor (0.68 at tt), so the compensation needs retuning
+for the drawn res1.
+
+**Branches of the shared phases.** `python3 tools/branch_caps.py` copies the layout, cuts each
+phase that both paths use at the axis, labels the halves apart, extracts the copy with Magic and
+prints each half's wiring capacitance and gate width:
+
+```
+axis at x = 203.577 um; wiring capacitance of each half (path A left, B right)
+line      A fF    B fF   B-A %  A gate um  B gate um
+P1A        9.1     9.1     0.2        8.0        8.0
+P2A        9.3     9.3     0.2        8.0        8.0
+P1        29.8    83.0   178.9        0.0       18.0
+P1B       55.4    29.0   -47.6       16.0        0.0
+P2        55.5    59.6     7.3       10.0        8.0
+P2B       56.5    28.6   -49.4       16.0        0.0
+
+pair       X in B fF Y in A fF  diff %  X total  Y total  diff %
+P1A/P2A          9.1       9.3    -1.2     18.3     18.5    -1.4
+P1/P2           83.0      55.5    49.6    112.8    115.1    -2.0
+P1B/P2B         29.0      56.5   -48.6     84.5     85.2    -0.8
+```
+P1A and P2A, the advanced phases that open the top-plate switches and so set the sampling
+instants, have equal halves within 0.2%. P1, P2, P1B and P2B can't: P1 drives path B's input
+switches and P2 path A's, and all four drive the CMFB switches, which sit in row 2 right (nmos)
+and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 against P2 115.1 fF,
+2.0%; P1B 84.5 against P2B 85.2 fF).
+
+**Failures met in the redraw, cause and fix.**
+- MiM spacing (capm.11, 220 errors): bank lines ran within 1.34 um of a unit's capacitor, whose
+  edge lies 0.2 um inside its met3 plate on the top-contact side and 1.66 um on the other. Lines
+  are now placed from the generator's offsets, and the exits pass the next dummy at exactly the
+  rule.
+- Met3 spacing at the channel: a top line's via pad sat beside a bottom line that ran on down to
+  a lower track. Bottom-plate tracks are now above (nearer the banks than) top-plate tracks, so
+  a bottom line always stops first.
+- Met1 spacing: a resistor end's stub ran up beside an output-stage gate stub. The passives are
+  placed at the first offset that keeps every resistor end 0.6 um from the row's stubs.
+- LVS: the CMFB's switches came out LVT because the device type followed the tap kind; each
+  entry now names its type.
+- LVS: the tail was shorted to OUTN and then to TAP and TAN by a capacitor riser landing on a
+  met3 link drawn earlier. The passives' search also clears the risers; it then found no place in
+  100 um, because it cleared row 1's risers too, so risers are now kept by row.
+- LVS: 61 dummy units' top plates floated (the shorting strap was drawn on the top-contact side).
+- LVS: path B's plate nets shorted together when widened switches moved a row link onto a bank
+  exit; the exits' x are now known before the links are placed. Drawing the banks first to get
+  them crashed Magic after the scratch-cell measurement, so they are computed instead.
+- Contacts under width after row 2 started on a quarter grid; its start is rounded to 10 nm.
+- Branch mismatch of 2.5 to 2.7% between P1A's halves: the quad's drain and tail links and the
+  VCM link crossed the phase tracks only right of the axis. The links are now mirrored about
+  it, which leaves 0.2%.
+- Wiring steps, group/output in fF: one row 265/320; two rows and chained banks 122/209;
+  split top-plate switch stubs 120/212; pair tracks a slot apart, output tracks next to row 2
+  117/178; output drains strapped on met2 above the device 117/157; Cs gaps wider, no VSS fence
+  at the quad, outputs and virtual grounds nearest row 1 114/154.
+
+**Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC and LVS pass, the planted fault
+`tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is caught
+by LVS, and `res1_ripple` reads 64.3 dB worst of 20 samples (ss_cold, sample 20; 60 values from
+64.3 to 69.4 dB) against the row's 40 dB, so the pending row `res1:spec:supply_rejection` has
+nothing under it and must be removed by the owner of `signoff/pending`; that is the run's only
+failure. The figures printed: res1.area_um2 = 1.08e5.
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
