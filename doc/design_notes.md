@@ -270,10 +270,11 @@ and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 agains
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC and LVS pass, the planted fault
 `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is caught
-by LVS, and `res1_ripple` reads 64.3 dB worst of 20 samples (ss_cold, sample 20; 60 values from
-64.3 to 69.4 dB) against the row's 40 dB, so the pending row `res1:spec:supply_rejection` has
+by LVS, and `res1_ripple` reads 63.4 dB worst of 20 samples (ss_cold, sample 19; 60 values from
+63.4 to 66.9 dB) against the row's 40 dB, so the pending row `res1:spec:supply_rejection` has
 nothing under it and must be removed by the owner of `signoff/pending`; that is the run's only
-failure. The figures printed: res1.area_um2 = 1.08e5.
+failure. The figures printed: res1.area_um2 = 1.082e5, res1.wiring_fF = 5953 (every
+extracted capacitor of the cell, R20), spec.supply_rejection = 63.4 dB.
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
