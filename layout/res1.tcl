@@ -73,11 +73,11 @@ set pitch 0.8
 set up1 {
   VSS VDDA E:1 OUTP E:7 OUTN E:2 S:1 E:3 VGP E:8 VGN E:4 S:2
   xota/TAIL L:GATE L:SEL L:BOT L:TOP L:ENB VCM VCMI S:3
-  P:TOPP E:9 P:TOPN S:4 P:CIPL E:10 P:CINL S:5 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
+  P:TOPP E:9 P:TOPN E:14 E:15 P:CIPL E:10 P:CINL E:16 E:17 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
 }
 set mid1 {xota/D1P xota/TAIL xota/D1N}
 set lo1 {
-  L:GATE L:SEL L:ENB VSS VDDA xota/TAIL VGN VGP S:8
+  VGN E:12 VGP E:13 L:GATE L:SEL L:ENB VSS VDDA xota/TAIL S:8
   P1A P2A S:9 K:PDS K:PDX K:PDAS K:PDAX S:10 K:RST
 }
 # Row 2: each path's input and reference switches, and the rest of OTA1
@@ -352,7 +352,7 @@ proc place {type x y args} {
 }
 
 # one transistor at x; drains and sources go up, gates down
-proc mos {type w l nf x d g s} {
+proc mos {type w l nf x d g s {jog 0}} {
   global rowy
   set p [expr {$l + 0.29}]
   set hw [expr {$nf * $p / 2.0 + 0.145}]
@@ -370,6 +370,13 @@ proc mos {type w l nf x d g s} {
       rect m1 [expr {$sx-0.13}] $rowy [expr {$sx+0.13}] $ys
       via1 $sx $ys
       lappend xs $sx
+    } elseif {$jog && $nf == 1 && $i == 1} {
+      # the right stub steps 0.9 um aside above the device, away from the left one
+      set yj [expr {$rowy + $w / 2.0 + 0.6}]
+      set xj [expr {$sx + 0.9}]
+      rect m1 [expr {$sx-0.13}] $rowy [expr {$sx+0.13}] [expr {$yj+0.13}]
+      rect m1 [expr {$sx-0.13}] [expr {$yj-0.13}] [expr {$xj+0.13}] [expr {$yj+0.13}]
+      stub up $s $xj $yj
     } else {
       stub up [expr {$i % 2 ? $s : $d}] $sx $rowy
     }
@@ -405,8 +412,8 @@ proc tap {kind x net channel {y ""}} {
 }
 
 # nmos followed by its substrate tap; returns the next free x
-proc nmos {type w l x d g s} {
-  set x [mos $type $w $l 1 $x $d $g $s]
+proc nmos {type w l x d g s {jog 0}} {
+  set x [mos $type $w $l 1 $x $d $g $s $jog]
   tap p [expr {$x + 0.6}] VSS lo
   return [expr {$x + 1.2}]
 }
@@ -451,7 +458,7 @@ proc bootcap {x top bot} {
 
 # the fingers of a table entry as single-finger devices, drain and source
 # alternating so that neighbours share a net; returns the next free x
-proc fingers {kind key x d g s {body VSS} {channel lo}} {
+proc fingers {kind key x d g s {body VSS} {channel lo} {jog 0}} {
   lassign [sz $key] w l nf
   set wf [expr {double($w) / $nf}]
   set type [expr {$kind eq "n" ? "nfet_01v8" : "pfet_01v8"}]
@@ -460,7 +467,7 @@ proc fingers {kind key x d g s {body VSS} {channel lo}} {
     set dd [expr {$k % 2 ? $s : $d}]
     set ss [expr {$k % 2 ? $d : $s}]
     if {$kind eq "n"} {
-      set x [nmos $type $wf $l $x $dd $g $ss]
+      set x [nmos $type $wf $l $x $dd $g $ss [expr {$jog && $k % 2 == 0}]]
     } else {
       set x [pmos $type $wf $l $x $dd $g $ss $body $channel]
     }
@@ -478,9 +485,11 @@ proc bootsw {inst x a b en} {
   set x0 $x
 
   # main switch, its fingers as parallel devices
-  set x [fingers n bootsw.MS $x $a $gate $b]
+  # the switched terminal A (an output, VCM or the input) keeps its stubs
+  # apart from B's and BOT's, which step aside over the taps
+  set x [fingers n bootsw.MS $x $a $gate $b VSS lo 1]
   jumper lo $gate [expr {$x - 0.4}]
-  set x [fingers n bootsw.MA $x $a $gate $bot]
+  set x [fingers n bootsw.MA $x $a $gate $bot VSS lo 1]
   set x [fingers n bootsw.MD $x $bot $enb VSS]
   jumper lo $enb [expr {$x - 0.4}]
   set x [fingers n bootsw.MT $x $sel $en $bot]
@@ -1118,10 +1127,10 @@ puts "res1 x: row 1 0 to $xb1, quad $xa1 to $xq, axis $axis; row 2 $x2 to $xb2, 
 
 # links between the rows: outputs either side of the axis, VCM, each path's
 # bottom plates at the inner end of its row-2 part
-vlink up1 OUTP up2 OUTP [expr {$axis - 1.0}] -1
-vlink up1 OUTN up2 OUTN [expr {$axis + 1.0}] 1
-vlink up1 VCM up2 VCM [expr {$axis - 3.0}] -1
-vlink up1 VCM up2 VCM [expr {$axis + 3.0}] 1
+vlink up1 OUTP up2 OUTP [expr {$axis - 2.0}] -1
+vlink up1 OUTN up2 OUTN [expr {$axis + 2.0}] 1
+vlink up1 VCM up2 VCM [expr {$axis - 5.0}] -1
+vlink up1 VCM up2 VCM [expr {$axis + 5.0}] 1
 vlink up1 xpa/BOTP up2 xpa/BOTP [expr {$xa2 - 1.0}] -1
 vlink up1 xpa/BOTN up2 xpa/BOTN [expr {$xa2 - 2.0}] -1
 vlink up1 xpb/BOTP up2 xpb/BOTP [expr {$xo2 + 1.0}] 1
