@@ -135,7 +135,7 @@ resonator that keeps 60% of its old state. Those switches are now bootstrapped N
 ## Layout
 
 **res1 redrawn in two rows with a bank a path.** `layout/res1.tcl` now draws res1 as
-413.6 x 261.2 um (108,000 um^2), against 787 x 267 um for the first one-row drawing
+413.6 x 264.4 um (109,300 um^2), against 787 x 267 um for the first one-row drawing
 (`doc/res1_layout.png`). From the top:
 - Two capacitor banks, path A's left of the cell's axis and path B's its mirror image right of
   it, with a grounded dummy column on the axis between them and a dummy ring around both. Each
@@ -183,34 +183,36 @@ virtual-ground group and 120 fF an output.
 
 | nets | load fF (first drawing) | load fF now | drawn wiring fF | inside kit cells fF |
 |---|---|---|---|---|
-| VGP | 127 | 49.9 | 30.9 | 16.6 |
-| VGN | 127 | 50.6 | 31.1 | 16.6 |
-| OUTP | 316 | 148.9 | 103.4 | 39.9 |
-| OUTN | 321 | 153.6 | 107.4 | 39.9 |
-| VGP + xpa TOPN + CINL | 300-306 | 111.6 | 66.2 | 38.3 |
-| VGP + xpa TOPN + CIPL | 300-306 | 111.4 | 65.9 | 38.3 |
-| VGN + xpa TOPP + CIPL | 300-306 | 113.5 | 67.4 | 38.3 |
-| VGN + xpa TOPP + CINL | 300-306 | 110.2 | 64.2 | 38.3 |
-| VGP + xpb TOPN + CINL | 300-306 | 112.3 | 67.1 | 38.3 |
-| VGP + xpb TOPN + CIPL | 300-306 | 111.4 | 66.0 | 38.3 |
-| VGN + xpb TOPP + CIPL | 300-306 | 113.7 | 68.4 | 38.3 |
-| VGN + xpb TOPP + CINL | 300-306 | 111.5 | 66.5 | 38.3 |
+| VGP | 127 | 47.8 | 28.6 | 16.6 |
+| VGN | 127 | 48.3 | 29.0 | 16.6 |
+| OUTP | 316 | 142.6 | 96.7 | 39.9 |
+| OUTN | 321 | 148.1 | 101.8 | 39.9 |
+| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 59.4 | 38.3 |
+| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 56.1 | 38.3 |
+| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 61.8 | 38.3 |
+| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 59.4 | 38.3 |
+| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 60.6 | 38.3 |
+| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 56.8 | 38.3 |
+| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 63.2 | 38.3 |
+| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 61.6 | 38.3 |
 
 The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
 the placed generator cells (transistor contacts, and each MIM unit's top plate to substrate,
-0.76 fF a 7.6 um unit); their sum is 2 to 7 fF under the flat figure. Both budgets are still
-missed: the virtual-ground groups by 30 to 34 fF and the outputs by 29 and 34 fF. The kit
+0.76 fF a 7.6 um unit); their sum is 3 to 8 fF under the flat figure. Both budgets are still
+missed: the virtual-ground groups by 22 to 28 fF and the outputs by 23 and 28 fF. The kit
 cells alone give 38 and 40 fF, so the drawn wiring would have to fall to about 42 fF a group
-(now 64 to 68) and 80 fF an output (now 103 and 107). What is left: on the outputs, the row-1
-bootstrapped switches' drain stubs (18 fF a side, `OUTP` cut at row 1's switch groups) and
-row 2's output stage; on the groups, the input quad's gate wiring and devices (about 26 fF of
-VGP's 50, `VGP` cut either side of the quad: each path's switch group carries 12 fF) and the
+(now 56 to 63) and 80 fF an output (now 97 and 102). What is left: on the outputs, row 1's
+track from each path's output switches to the axis (`OUTP` cut at row 1's switch groups: 27
+and 22 fF a side with the switches, 136 fF in the middle with row 2, the link and the parallel
+CCP and CSP plates) and row 2's output stage; on the groups, the input quad's gate wiring and devices (about 26 fF of
+VGP's 50 before the last two steps, `VGP` cut either side of the quad: each path's switch
+group carried 12 fF) and the
 top-plate tracks from the bank exits. P and N sides agree within 5 fF.
-`benches/ota_loop.sp` now carries 114 fF a virtual ground (cw1gp, cw1gn) and 154 fF an output
+`benches/ota_loop.sp` now carries 109 fF a virtual ground (cw1gp, cw1gn) and 149 fF an output
 (cw1op, cw1on), the largest of the extracted figures. With these lighter loads the OTA of the
 last commit loses differential phase margin: `signoff sim signoff/tulbpsd.toml ota_loop`
-reads 37.4 deg at tt, 65.8 deg at ff_hot and 16.9 deg at ss_cold, against 55.2 deg at tt and
+reads 37.0 deg at tt, 65.8 deg at ff_hot and 16.7 deg at ss_cold, against 55.2 deg at tt and
 25.3 deg at ss_cold with the old 305 and 320 fF (same OTA, run side by side). The smaller
 virtual-ground load raises the feedback factor (0.68 at tt), so the compensation needs retuning
 for the drawn res1.
@@ -222,15 +224,15 @@ prints each half's wiring capacitance and gate width:
 ```
 axis at x = 203.577 um; wiring capacitance of each half (path A left, B right)
 line      A fF    B fF   B-A %  A gate um  B gate um
-P1A        9.1     9.1     0.2        8.0        8.0
-P2A        9.3     9.3     0.2        8.0        8.0
+P1A        9.5     9.6     0.2        8.0        8.0
+P2A        9.7     9.7     0.2        8.0        8.0
 P1        29.8    83.0   178.9        0.0       18.0
 P1B       55.4    29.0   -47.6       16.0        0.0
 P2        55.5    59.6     7.3       10.0        8.0
 P2B       56.5    28.6   -49.4       16.0        0.0
 
 pair       X in B fF Y in A fF  diff %  X total  Y total  diff %
-P1A/P2A          9.1       9.3    -1.2     18.3     18.5    -1.4
+P1A/P2A          9.6       9.7    -1.1     19.1     19.4    -1.3
 P1/P2           83.0      55.5    49.6    112.8    115.1    -2.0
 P1B/P2B         29.0      56.5   -48.6     84.5     85.2    -0.8
 ```
@@ -266,7 +268,9 @@ and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 agains
 - Wiring steps, group/output in fF: one row 265/320; two rows and chained banks 122/209;
   split top-plate switch stubs 120/212; pair tracks a slot apart, output tracks next to row 2
   117/178; output drains strapped on met2 above the device 117/157; Cs gaps wider, no VSS fence
-  at the quad, outputs and virtual grounds nearest row 1 114/154.
+  at the quad, outputs and virtual grounds nearest row 1 114/154; the bootstrapped switches'
+  B and BOT stubs stepped aside from A, virtual grounds first in row 1's lower channel, top-plate
+  tracks a slot from every neighbour instead of beside a shield 108/148.
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC and LVS pass, the planted fault
 `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is caught
