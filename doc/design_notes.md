@@ -172,9 +172,9 @@ right from the devices' widths, row 2 is measured first in a scratch cell so tha
 mirror about row 1's axis, and the OTA's passives are placed at the first offset that clears the
 row's gate stubs and risers. The bank's unit side is `unit` (7.6 um, as in
 `xschem/res1_path.sch`); the script draws DRC-clean and LVS-matched at 9.0 and 10.8 um too
-(a scratch copy with the schematic's mimbank W and L changed: 413.6 x 271.0 um and 413.6 x
-283.5 um, virtual-ground groups 120 and 128 fF, because each unit's top plate carries more
-substrate capacitance).
+(a scratch copy with the schematic's mimbank W and L changed: 413.6 x 274.2 um and 413.6 x
+286.8 um, virtual-ground groups 107 to 114 fF and 113 to 121 fF against 102 to 108 fF at
+7.6 um, because each unit's top plate carries more substrate capacitance; outputs unchanged).
 
 **Per-net wiring.** `python3 tools/net_caps.py` on `build/extracted/res1.spice` (after
 `make build/layout/res1.gds` and `signoff extract signoff/res1.toml res1`); "load" leaves out
@@ -274,11 +274,12 @@ and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 agains
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC and LVS pass, the planted fault
 `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is caught
-by LVS, and `res1_ripple` reads 63.4 dB worst of 20 samples (ss_cold, sample 19; 60 values from
-63.4 to 66.9 dB) against the row's 40 dB, so the pending row `res1:spec:supply_rejection` has
+by LVS, and `res1_ripple` reads 61.5 dB worst of 20 samples (ff_hot, sample 5; 60 values from
+61.5 to 64.4 dB) against the row's 40 dB, so the pending row `res1:spec:supply_rejection` has
 nothing under it and must be removed by the owner of `signoff/pending`; that is the run's only
-failure. The figures printed: res1.area_um2 = 1.082e5, res1.wiring_fF = 5953 (every
-extracted capacitor of the cell, R20), spec.supply_rejection = 63.4 dB.
+failure. The figures printed: res1.area_um2 = 1.095e5, res1.wiring_fF = 5936 (every
+extracted capacitor of the cell, R20), spec.supply_rejection = 61.5 dB. The first run on
+the two-row layout, before the last wiring steps, read 63.4 dB (ss_cold).
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
