@@ -245,8 +245,8 @@ and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 agains
 **Failures met in the redraw, cause and fix.**
 - MiM spacing (capm.11, 220 errors): bank lines ran within 1.34 um of a unit's capacitor, whose
   edge lies 0.2 um inside its met3 plate on the top-contact side and 1.66 um on the other. Lines
-  are now placed from the generator's offsets, and the exits pass the next dummy at exactly the
-  rule.
+  are now placed from the generator's offsets, and the exits pass the next dummy 0.01 um over
+  the rule.
 - Met3 spacing at the channel: a top line's via pad sat beside a bottom line that ran on down to
   a lower track. Bottom-plate tracks are now above (nearer the banks than) top-plate tracks, so
   a bottom line always stops first.
@@ -274,7 +274,7 @@ and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 agains
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC and LVS pass, the planted fault
 `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is caught
-by LVS, and `res1_ripple` reads 61.5 dB worst of 20 samples (ff_hot, sample 5; 60 values from
+by LVS, and `res1_ripple` (this layout with the OTA of the last commit) reads 61.5 dB worst of 20 samples (ff_hot, sample 5; 60 values from
 61.5 to 64.4 dB) against the row's 40 dB, so the pending row `res1:spec:supply_rejection` has
 nothing under it and must be removed by the owner of `signoff/pending`; that is the run's only
 failure. The figures printed: res1.area_um2 = 1.095e5, res1.wiring_fF = 5936 (every
