@@ -36,10 +36,10 @@ array set size {
   ota.CSP   {10 10}      ota.CSN   {10 10}      ota.CR    {7 7}
   ota.RLP   {720 24}     ota.RLN   {720 24}
   ota.RZP   {1.4 1}      ota.RZN   {1.4 1}
-  bootsw.MS  {8 0.15 2}  bootsw.MA  {2 0.15 1}  bootsw.MD  {3 0.15 1}
-  bootsw.MT  {1 0.15 1}  bootsw.MK  {1 0.15 1}  bootsw.MIN {1 0.15 1}
-  bootsw.MC  {2 0.15 1}  bootsw.MP  {4 0.15 1}  bootsw.MU  {1 0.15 1}
-  bootsw.MIP {2 0.15 1}  bootsw.CB  {12 12}
+  bootsw.MS  {8 0.15 2}  bootsw.MA  {0.42 0.3 1} bootsw.MD {3 0.15 1}
+  bootsw.MT  {1 0.15 1}  bootsw.MK  {8 0.15 2}  bootsw.MIN {1 0.15 1}
+  bootsw.MC  {2 0.15 1}  bootsw.MP  {4 0.15 1}  bootsw.MU  {4 0.15 1}
+  bootsw.MIP {0.42 0.3 1} bootsw.CB {12 12}
   nswitch.MN {4 0.15 1}
   pswitch.MP {30 0.15 3} pswitch.MIP {4 0.15 1} pswitch.MIN {2 0.15 1}
 }
@@ -371,8 +371,9 @@ proc mos {type w l nf x d g s {jog 0}} {
       via1 $sx $ys
       lappend xs $sx
     } elseif {$jog && $nf == 1 && $i == 1} {
-      # the right stub steps 0.9 um aside above the device, away from the left one
-      set yj [expr {$rowy + $w / 2.0 + 0.6}]
+      # the right stub steps 0.9 um aside above the device, away from the
+      # left one; a narrow device's contact pads reach past its width
+      set yj [expr {$rowy + max($w / 2.0, 0.4) + 0.6}]
       set xj [expr {$sx + 0.9}]
       rect m1 [expr {$sx-0.13}] $rowy [expr {$sx+0.13}] [expr {$yj+0.13}]
       rect m1 [expr {$sx-0.13}] [expr {$yj-0.13}] [expr {$xj+0.13}] [expr {$yj+0.13}]
