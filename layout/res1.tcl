@@ -107,9 +107,13 @@ set axis_nets {P1 P1B P2 P2B P1A P2A}
 # the current row: its device line, its channels' first tracks and names;
 # "up", "lo" and "mid" name the current row's channels
 array set chan {}
+# Each row's devices sit this far above the middle of its channels, so that
+# the stubs up to the plates, virtual grounds and outputs are short and the
+# gate stubs take the length.  Row 1's input quad keeps its own place.
+array set row_lift {1 6.5 2 5.5}
 proc set_row {n y} {
-  global rowy chan UP LO MID up1 lo1 mid1 up2 lo2 row_stubs ROWN
-  set rowy $y
+  global rowy chan UP LO MID up1 lo1 mid1 up2 lo2 row_stubs ROWN row_lift
+  set rowy [expr {$y + $row_lift($n)}]
   set ROWN $n
   set UP up$n
   set LO lo$n
@@ -608,7 +612,7 @@ proc path_part {p x names mirror} {
 }
 # row 1, from the outer end to the axis: reset and output bootstrapped
 # switches, then the top-plate switches next to the input quad
-set row1_names {xs16 xs17 xs7 xs9 xs11 xs13 xs14 xs15 xs6 xs8 xs2 xs3 xs4 xs5 xs10 xs12}
+set row1_names {xs16 xs17 xs7 xs9 xs11 xs13 xs14 xs15 xs2 xs3 xs6 xs8 xs4 xs5 xs10 xs12}
 # row 2, from the outer end to the OTA: input and reference switches
 set row2_names {xs0 xs1 xs18 xs19 xs20 xs21}
 
