@@ -994,7 +994,7 @@ proc passive_ends {x} {
   }
   set x [expr {$x + 1.0}]
   set ups {}
-  foreach {key flip} {ota.CR 0 ota.CR 0 ota.CSP 0 ota.CCP 0 ota.CVB 0 ota.CCN 1 ota.CSN 1 ota.CR 1 ota.CR 1} {
+  foreach {key flip} {ota.CR 0 ota.CR 0 ota.CVB 0 ota.CR 1 ota.CR 1} {
     lassign [sz $key] w l
     set c [expr {$x + $w / 2.0 + 0.5}]
     set sign [expr {$flip ? -1.0 : 1.0}]
@@ -1036,11 +1036,7 @@ proc ota_passives {x} {
 
   set x [mim $x ota.CR $o/TAP $o/BAP]
   set x [mim $x ota.CR $o/TBP $o/BBP]
-  set x [mim $x ota.CSP OUTP CMC]
-  set x [mim $x ota.CCP OUTP $o/ZP]
   set x [mim $x ota.CVB $o/VB VSS]
-  set x [mim $x ota.CCN OUTN $o/ZN 1]
-  set x [mim $x ota.CSN OUTN CMC 1]
   set x [mim $x ota.CR $o/TBN $o/BBN 1]
   set x [mim $x ota.CR $o/TAN $o/BAN 1]
   return $x
@@ -1055,6 +1051,58 @@ proc ota_links {x} {
     set x [expr {[jumper lo $net $x] + 1.0}]
   }
   return $x
+}
+
+# The output's capacitors (Miller and CMFB sense) sit between the rows
+# beside the input quad, where the output links pass, instead of among the
+# OTA's passives: their top plates join the link by a met4 strap above them,
+# and only the bottom plates go down to row 2's tracks.
+set gap_caps {{ota.CSP CMC} {ota.CCP xota/ZP}}
+proc gap_height {} {
+  global gap_caps
+  set l 0.0
+  foreach entry $gap_caps {set l [expr {max($l, [lindex [sz [lindex $entry 0]] 1])}]}
+  return $l
+}
+
+# one side's output capacitors from the edge xe outwards (dir -1 left of
+# the axis, +1 right), top plates facing the axis and strapped at ys to the
+# output link at xlink
+proc output_caps {xe dir ys out xlink suffix} {
+  global gap_caps blocked risers
+  set ytop [expr {$ys - 1.0}]
+  set x $xe
+  set xfar $xlink
+  foreach entry $gap_caps {
+    lassign $entry key bot
+    set key [string range $key 0 end-1]$suffix
+    set bot [regsub {P$} $bot $suffix]
+    lassign [sz $key] w l
+    set half [expr {$w / 2.0 + 0.93}]
+    set xc [expr {$x + $dir * $half}]
+    foreach b $blocked {
+      lassign $b b0 b1
+      if {$xc + $half > $b0 - 1.0 && $xc - $half < $b1 + 1.0} {error "output_caps: $key over a bootstrap capacitor"}
+    }
+    set capy [expr {$ytop - 0.2 - $l / 2.0}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    box values 0 0 0 0
+    getcell $cell [expr {$dir < 0 ? "h" : "0"}] child 0 0 parent [snapum $xc]um [snapum $capy]um
+    set xt [expr {$xc - $dir * 2.0}]
+    rect m4 [expr {$xt-0.3}] [expr {$ytop-1.2}] [expr {$xt+0.3}] [expr {$ys+0.15}]
+    if {abs($xt - $xlink) > abs($xfar - $xlink)} {set xfar $xt}
+    # bottom plate straight down to its track, clear of row 2's risers
+    set xb [clear_x [expr {$xc + $dir * ($w / 2.0 - 2.5)}] [expr {-$dir}]]
+    if {abs($xb - $xc) > $w / 2.0} {error "output_caps: no clear riser under $key"}
+    set yb [track_y up2 $bot]
+    rect m3 [expr {$xb-0.15}] $yb [expr {$xb+0.15}] [expr {$capy - $l / 2.0 + 0.3}]
+    via2 $xb $yb
+    note up2 $bot $xb
+    lappend risers(2) $xb
+    set x [expr {$xc + $dir * ($half + 2.5)}]
+  }
+  hrect m4 [expr {$xfar + $dir * 0.3}] [expr {$ys-0.15}] $xlink [expr {$ys+0.15}]
+  via3 $xlink $ys
 }
 
 # ---------------------------------------------------------------------------
@@ -1086,7 +1134,10 @@ proc measure {script} {
 set_row 1 0.0
 set capy [expr {[lindex [channel_ends lo1] 1] - 2.0 - [lindex [sz bootsw.CB] 1] / 2.0 - 0.2}]
 set capy1 $capy
-set y2 [expr {$capy1 - [lindex [sz bootsw.CB] 1] / 2.0 - 0.2 - 3.0 - 10.0 - ([llength $up2] - 1) * $pitch}]
+# the output capacitors' strap 2 um under row 1's lower channel
+set ygap [expr {[lindex [channel_ends lo1] 1] - 2.0}]
+set ylow [expr {min($capy1 - [lindex [sz bootsw.CB] 1] / 2.0, $ygap - 1.0 - [gap_height]) - 0.2}]
+set y2 [expr {$ylow - 3.0 - 10.0 - ([llength $up2] - 1) * $pitch}]
 # row 2's channels are known before row 1 links down to them
 set_row 2 $y2
 set_row 1 0.0
@@ -1109,7 +1160,7 @@ foreach s {-1 1} {
 # about the same axis
 set_row 2 $y2
 set maxc 0.0
-foreach k {ota.CR ota.CSP ota.CCP ota.CVB bootsw.CB} {set maxc [expr {max($maxc, [lindex [sz $k] 1])}]}
+foreach k {ota.CR ota.CVB bootsw.CB} {set maxc [expr {max($maxc, [lindex [sz $k] 1])}]}
 set capy [expr {[lindex [channel_ends lo2] 1] - 2.0 - $maxc / 2.0 - 0.2}]
 set wpath [measure {path_part xpa 0.0 $row2_names 0}]
 set wota [measure {
@@ -1132,14 +1183,18 @@ puts "res1 x: row 1 0 to $xb1, quad $xa1 to $xq, axis $axis; row 2 $x2 to $xb2, 
 
 # links between the rows: outputs either side of the axis, VCM, each path's
 # bottom plates at the inner end of its row-2 part
-vlink up1 OUTP up2 OUTP [expr {$axis - 2.0}] -1
-vlink up1 OUTN up2 OUTN [expr {$axis + 2.0}] 1
+set xop [vlink up1 OUTP up2 OUTP [expr {$axis - 2.0}] -1]
+set xon [vlink up1 OUTN up2 OUTN [expr {$axis + 2.0}] 1]
 vlink up1 VCM up2 VCM [expr {$axis - 5.0}] -1
 vlink up1 VCM up2 VCM [expr {$axis + 5.0}] 1
 vlink up1 xpa/BOTP up2 xpa/BOTP [expr {$xa2 - 1.0}] -1
 vlink up1 xpa/BOTN up2 xpa/BOTN [expr {$xa2 - 2.0}] -1
 vlink up1 xpb/BOTP up2 xpb/BOTP [expr {$xo2 + 1.0}] 1
 vlink up1 xpb/BOTN up2 xpb/BOTN [expr {$xo2 + 2.0}] 1
+
+# the output capacitors between the rows, mirrored about the axis
+output_caps [expr {$xa1 - 1.5}] -1 $ygap OUTP $xop P
+output_caps [expr {2.0 * $axis - $xa1 + 1.5}] 1 $ygap OUTN $xon N
 
 # supplies: each row's channels joined at both ends, and the rows joined there
 set xl [expr {min(0.0, $x2) - 3.0}]
