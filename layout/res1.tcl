@@ -71,7 +71,7 @@ set pitch 0.8
 # and its top-plate (virtual-ground) switches, and OTA1's input quad on the
 # axis, so that the virtual grounds and top plates stay short.
 set up1 {
-  VSS VDDA E:1 OUTP E:7 OUTN E:2 S:1 E:3 VGP E:8 VGN E:4 S:2
+  OUTP E:7 OUTN E:2 VSS VDDA S:1 E:3 VGP E:8 VGN E:4 S:2
   xota/TAIL L:GATE L:SEL L:BOT L:TOP L:ENB VCM VCMI S:3
   P:TOPP E:9 P:TOPN E:14 E:15 P:CIPL E:10 P:CINL E:16 E:17 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
 }
