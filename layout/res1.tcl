@@ -71,8 +71,9 @@ set pitch 0.8
 # and its top-plate (virtual-ground) switches, and OTA1's input quad on the
 # axis, so that the virtual grounds and top plates stay short.
 set up1 {
-  OUTP E:7 OUTN E:2 VSS VDDA S:1 E:3 VGP E:8 VGN E:4 S:2
-  xota/TAIL L:GATE L:SEL L:BOT L:TOP L:ENB VCM VCMI S:3
+  OUTP E:7 OUTN E:2 VSS VDDA S:1
+  E:3|L:GATE VGP|L:SEL E:8|L:BOT VGN|L:TOP E:4|L:ENB S:2
+  xota/TAIL VCM VCMI S:3
   P:TOPP E:9 P:TOPN E:14 E:15 P:CIPL E:10 P:CINL E:16 E:17 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
 }
 set mid1 {xota/D1P xota/TAIL xota/D1N}
@@ -141,8 +142,13 @@ proc track_y {channel net} {
   global chan pitch
   set channel [ch $channel]
   lassign $chan($channel) names y0 dir
-  set k [lsearch -exact $names [track_key $net]]
-  if {$k < 0} {error "no $channel track for $net"}
+  set key [track_key $net]
+  set k 0
+  foreach name $names {
+    if {[lsearch -exact [split $name |] $key] >= 0} break
+    incr k
+  }
+  if {$k == [llength $names]} {error "no $channel track for $net"}
   return [expr {$y0 + $dir * $k * $pitch}]
 }
 # the first and last track of a channel
