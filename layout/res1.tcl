@@ -74,7 +74,7 @@ set up1 {
   OUTP E:7 OUTN E:2 VSS VDDA S:1
   E:3|L:GATE VGP|L:SEL E:8|L:BOT VGN|L:TOP E:4|L:ENB S:2
   xota/TAIL VCM VCMI S:3
-  P:TOPP E:9 P:TOPN E:14 E:15 P:CIPL E:10 P:CINL E:16 E:17 P:CIPR P:CINR S:6 P:BOTP P:BOTN S:7
+  E:9 P:TOPP P:BOTP E:14 E:15 P:TOPN P:BOTN E:10 P:CIPL P:CIPR E:16 E:17 P:CINL P:CINR S:7
 }
 set mid1 {xota/D1P xota/TAIL xota/D1N}
 set lo1 {
@@ -728,7 +728,7 @@ proc chain {c r0 r1 s top bot far} {
   rect m4 [expr {$xl-0.15}] [expr {$yt-0.2}] [expr {$xl+0.15}] [expr {$y0+0.3}]
   via3 $xl $yt
   via2 $xl $yt
-  rect m3 [expr {$xl-0.21}] [expr {$yt-0.31}] [expr {$xl+0.21}] [expr {$yt+0.31}]
+  rect m3 [expr {$xl-0.21}] [expr {$yt-0.29}] [expr {$xl+0.21}] [expr {$yt+0.29}]
   note up1 $top $xl
   rect m3 [expr {$xl-0.15}] [expr {$yb-0.2}] [expr {$xl+0.15}] [expr {$y0+0.3}]
   via2 $xl $yb
