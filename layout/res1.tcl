@@ -253,8 +253,19 @@ proc draw_tracks {} {
     set other [partner $net]
     if {$other ne "" && [info exists span($channel,$other)]} {
       lassign $span($channel,$other) o0 o1
-      set x0 [expr {min($x0, $o0)}]
-      set x1 [expr {max($x1, $o1)}]
+      # a pair on opposite sides of the axis keeps its sides, each track
+      # taking its partner's mirror image too, when that is the shorter
+      set m0 [expr {min($x0, 2 * $axis - $o1)}]
+      set m1 [expr {max($x1, 2 * $axis - $o0)}]
+      set u0 [expr {min($x0, $o0)}]
+      set u1 [expr {max($x1, $o1)}]
+      if {($x1 < $o0 || $o1 < $x0) && $m1 - $m0 < $u1 - $u0} {
+        set x0 $m0
+        set x1 $m1
+      } else {
+        set x0 $u0
+        set x1 $u1
+      }
     }
     set y [track_y $channel $net]
     set x0 [expr {$x0 - 0.2}]
@@ -919,13 +930,13 @@ proc input_quad {x} {
 # row 1's middle: the input quad with the virtual grounds' jumpers, fenced
 # by VSS jumpers
 proc quad_block {x} {
-  set x [jumper lo VGN [expr {$x + 1.0}]]
+  set x [jumper lo VGP [expr {$x + 1.0}]]
   set x [vlink mid xota/D1P up2 xota/D1P [expr {$x + 1.0}]]
   set x [vlink mid xota/TAIL up2 xota/TAIL [expr {$x + 1.0}]]
   set x [input_quad [expr {$x + 0.4}]]
   set x [vlink mid xota/TAIL up2 xota/TAIL [expr {$x + 0.4}]]
   set x [vlink mid xota/D1N up2 xota/D1N [expr {$x + 1.0}]]
-  set x [jumper lo VGP [expr {$x + 1.0}]]
+  set x [jumper lo VGN [expr {$x + 1.0}]]
   return [expr {$x + 1.0}]
 }
 
