@@ -1,13 +1,11 @@
 # res1: OTA1 with its CMFB, both capacitor paths and their switches.
 #
-# Floorplan: one device row, path A's switches on the left, OTA1 in the
-# middle and path B's switches mirrored on the right.  Each path has its own
-# common-centroid capacitor bank above the OTA, bank A left of the cell's
-# axis and bank B its mirror image right of it, with a grounded dummy column
-# on the axis between them.  Top plates (met4) come straight down from the
-# banks to their tracks next to the inner (virtual-ground) switches; the
-# sampling phases that both paths use are drawn symmetric about the axis and
-# labelled there.
+# Two device rows under a common-centroid capacitor bank a path, bank A left
+# of the cell's axis and bank B its mirror image right of it, with a grounded
+# dummy column on the axis.  Row 1 holds each path's output and top-plate
+# switches with OTA1's input quad on the axis, row 2 each path's input and
+# reference switches with the rest of OTA1.  The sampling phases that both
+# paths use are drawn symmetric about the axis and labelled there.
 drc off
 snap internal
 
@@ -65,7 +63,9 @@ set pitch 0.8
 # riser that crosses one of them crosses the other.  Path nets share a track
 # between the paths (P:, K:), because path A's span lies left of the axis and
 # path B's right of it.  Empty slots (E:) keep the shields a track away from
-# the virtual grounds and outputs.
+# the virtual grounds and outputs.  Names joined by | share one track; they
+# are nets whose spans never meet (the virtual grounds in the middle, the
+# bootstrapped switches' own nets at the ends).
 #
 # Row 1, under the banks: each path's output and reset bootstrapped switches
 # and its top-plate (virtual-ground) switches, and OTA1's input quad on the

@@ -215,9 +215,9 @@ the OTA settles again.
 
 ## Layout
 
-**res1 redrawn in two rows with a bank a path.** `layout/res1.tcl` now draws res1 as
-413.6 x 264.4 um (109,300 um^2), against 787 x 267 um for the first one-row drawing
-(`doc/res1_layout.png`). From the top:
+**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 440.3 x 261.3 um
+(115,200 um^2), against 787 x 267 um for the first one-row drawing (`doc/res1_layout.png`).
+From the top:
 - Two capacitor banks, path A's left of the cell's axis and path B's its mirror image right of
   it, with a grounded dummy column on the axis between them and a dummy ring around both. Each
   bank is ten unit columns by five rows. Every column is a chain: the units' top plates are
@@ -229,99 +229,114 @@ the OTA settles again.
   gap on its outer side, 1.14 um from the next plate, down into row 1's channel. Path A's
   decision-switched Cs bottom plates are in columns 4 and 5, five columns from path B's units.
 - Row 1: from each end inwards, each path's reset and output bootstrapped switches (xs16, xs17,
-  xs7, xs9, xs11, xs13), then its top-plate switches (xs14, xs15, xs6, xs8, xs2 to xs5, xs10,
-  xs12), and OTA1's input quad on the axis. The virtual grounds thus span about 80 um and the
-  top-plate tracks reach from the bank exits to the switches below them.
-- Row 1's bootstrap capacitors, then row 2: each path's input and reference switches (xs0, xs1,
+  xs7, xs9, xs11, xs13), then its top-plate switches with the ones on a virtual ground nearest
+  the axis (xs14, xs15, xs2, xs3, xs6, xs8, xs4, xs5, xs10, xs12), and OTA1's input quad on the
+  axis. The switches sit 6.5 um above the quad, just under the channel, so that their stubs up
+  to the outputs, virtual grounds and plates are short and their gate stubs take the length.
+- Between the rows: row 1's bootstrap capacitors under their switches and, beside the quad where
+  the output links pass, the output stage's Miller and CMFB sense capacitors (CCP and CSP left
+  of the axis, CCN and CSN mirrored right). Their top plates join the output link by a met4
+  strap above them, and only their bottom plates (ZP, ZN, CMC) go down to row 2's tracks.
+- Row 2, its devices raised 5.5 um in the same way: each path's input and reference switches (xs0, xs1,
   xs18 to xs21) at the ends and the rest of OTA1 in the middle: the CMFB pmos, bias mirror, tail
   and pull-up diodes, the CMFB output switches and the output stage M7, M6A, M6B clustered about
-  the axis, then the CMFB's nmos, first-stage loads and mirrors. Its resistors, capacitors and
-  row 2's bootstrap capacitors are below.
+  the axis, then the CMFB's nmos, first-stage loads and mirrors. Its resistors, the CR and CVB
+  capacitors and row 2's bootstrap capacitors are below.
+
 Path B's switches are path A's in mirrored order about the same axis in both rows. Each row has
 a channel of tracks above and below, one net a track; path nets share a track between the paths
-(path A's span lies left of the axis, B's right), so no path-A net runs beside a path-B net. The
-decision lines (DAP, DAN, DBP, DBN) and the bottom-plate nets run only in their own path's half,
-in row 2 and in the bank columns 4 and 5. Met3 links join the rows for the outputs (either side
-of the axis), VCM, the quad's drains and tail (mirrored about the axis), each path's bottom
-plates and the supplies. Every port and every net that the benches hold is labelled on its
-tracks in the top cell.
+(path A's span lies left of the axis, B's right), so no path-A net runs beside a path-B net. A
+slot can also hold a bootstrapped switch's local net where it is empty beside the virtual
+grounds, because those tracks only span the middle and the local nets only the ends. The outputs
+are the first tracks of both upper channels (OUTP nearest in row 1 and OUTN in row 2, which
+balances the pair to 0.4 fF), and each capacitor chain's bottom-plate track lies right above
+its top-plate track, so that the bare met4 below the stacked exit is one pitch long. The
+decision lines (DAP, DAN, DBP, DBN) run only in their own path's half, in row 2, and the
+bottom-plate lines only in their own path's bank columns and channel span. Met3 links join the
+rows for the outputs (either side of the axis), VCM, the quad's drains and tail (mirrored
+about the axis), each path's bottom plates and the supplies. Every port and every net that the
+benches hold is labelled on its tracks in the top cell.
 
 **A size is a table entry.** Every device's W, L and nf (MIM W and L, resistor L and legs) sits
 in the `size` table at the top of the script, keyed by cell and device (`ota.M7P`,
-`bootsw.MS`, `nswitch.MN`). The generators' sizes set the placement: each row is drawn left to
-right from the devices' widths, row 2 is measured first in a scratch cell so that its paths
-mirror about row 1's axis, and the OTA's passives are placed at the first offset that clears the
-row's gate stubs and risers. The bank's unit side is `unit` (7.6 um, as in
-`xschem/res1_path.sch`); the script draws DRC-clean and LVS-matched at 9.0 and 10.8 um too
-(a scratch copy with the schematic's mimbank W and L changed: 413.6 x 274.2 um and 413.6 x
-286.8 um, virtual-ground groups 107 to 114 fF and 113 to 121 fF against 102 to 108 fF at
-7.6 um, because each unit's top plate carries more substrate capacitance; outputs unchanged).
+`bootsw.MS`, `nswitch.MN`). The bootstrapped switch carries MU 4/0.15, MK 8/0.15 (two
+fingers), and MA and MIP 0.42/0.3. The generators' sizes set the placement: each row is drawn
+left to right from the devices' widths, row 2 is measured first in a scratch cell so that its
+paths mirror about row 1's axis, and the OTA's passives are placed at the first offset that
+clears the row's gate stubs and risers. The bank's unit side is `unit` (7.6 um, as in
+`xschem/res1_path.sch`); the script draws DRC-clean and LVS-matched at 9.0 and 10.8 um too (a
+scratch copy with the schematic's mimbank W and L changed, `make build/layout/res1.gds` and
+`signoff extract`): 440.3 x 271.1 um and 440.3 x 283.7 um, virtual-ground groups 88.6 to 94.5
+fF and 94.2 to 100.4 fF against 84.3 to 89.9 fF at 7.6 um, because each unit's top plate
+carries more substrate capacitance; outputs unchanged.
 
 **Per-net wiring.** `python3 tools/net_caps.py` on `build/extracted/res1.spice` (after
 `make build/layout/res1.gds` and `signoff extract signoff/res1.toml res1`); "load" leaves out
 coupling inside the group and to each plate's own bottom plate. The drawn budget is 80 fF a
 virtual-ground group and 120 fF an output.
 
-| nets | load fF (first drawing) | load fF now | drawn wiring fF | inside kit cells fF |
-|---|---|---|---|---|
-| VGP | 127 | 47.8 | 28.6 | 16.6 |
-| VGN | 127 | 48.3 | 29.0 | 16.6 |
-| OUTP | 316 | 142.6 | 96.7 | 39.9 |
-| OUTN | 321 | 148.1 | 101.8 | 39.9 |
-| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 59.4 | 38.3 |
-| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 56.1 | 38.3 |
-| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 61.8 | 38.3 |
-| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 59.4 | 38.3 |
-| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 60.6 | 38.3 |
-| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 56.8 | 38.3 |
-| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 63.2 | 38.3 |
-| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 61.6 | 38.3 |
+| nets | load fF, first drawing | load fF, 413.6 um redraw | load fF now | drawn wiring fF | inside kit cells fF |
+|---|---|---|---|---|---|
+| VGP | 127 | 47.8 | 39.6 | 21.9 | 16.6 |
+| VGN | 127 | 48.3 | 40.7 | 21.0 | 16.6 |
+| OUTP | 316 | 142.6 | 116.3 | 67.7 | 38.2 |
+| OUTN | 321 | 148.1 | 115.9 | 70.9 | 38.2 |
+| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 87.7 | 36.7 | 38.3 |
+| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 84.3 | 33.2 | 38.3 |
+| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 89.8 | 36.9 | 38.3 |
+| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 87.0 | 34.2 | 38.3 |
+| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 88.3 | 37.0 | 38.3 |
+| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 84.3 | 33.0 | 38.3 |
+| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 89.9 | 37.0 | 38.3 |
+| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 87.4 | 34.4 | 38.3 |
 
 The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
 the placed generator cells (transistor contacts, and each MIM unit's top plate to substrate,
-0.76 fF a 7.6 um unit); their sum is 3 to 8 fF under the flat figure. Both budgets are still
-missed: the virtual-ground groups by 22 to 28 fF and the outputs by 23 and 28 fF. The kit
-cells alone give 38 and 40 fF, so the drawn wiring would have to fall to about 42 fF a group
-(now 56 to 63) and 80 fF an output (now 97 and 102). What is left: on the outputs, row 1's
-track from each path's output switches to the axis (`OUTP` cut at row 1's switch groups: 27
-and 22 fF a side with the switches, 136 fF in the middle with row 2, the link and the parallel
-CCP and CSP plates) and row 2's output stage; on the groups, the input quad's gate wiring and devices (about 26 fF of
-VGP's 50 before the last two steps, `VGP` cut either side of the quad: each path's switch
-group carried 12 fF) and the
-top-plate tracks from the bank exits. P and N sides agree within 5 fF.
-`benches/ota_loop.sp` now carries 109 fF a virtual ground (cw1gp, cw1gn) and 149 fF an output
-(cw1op, cw1on), the largest of the extracted figures. With these lighter loads the OTA of the
-last commit loses differential phase margin: `signoff sim signoff/tulbpsd.toml ota_loop`
-reads 37.0 deg at tt, 65.8 deg at ff_hot and 16.7 deg at ss_cold, against 55.2 deg at tt and
-25.3 deg at ss_cold with the old 305 and 320 fF (same OTA, run side by side). The smaller
-virtual-ground load raises the feedback factor (0.68 at tt), so the compensation needs retuning
-for the drawn res1.
+0.76 fF a 7.6 um unit). Their sum is 1 to 3 fF under the flat figure for the virtual grounds,
+7 and 10 fF for the outputs and 13 fF for the groups, so the split is a guide and the flat
+figure is the one held against the budget. The outputs now meet theirs (116.3 and 115.9 fF). The
+virtual-ground groups still miss it by 4.3 to 9.9 fF: the kit cells give 38.3 fF of each, and
+what is left of the drawing is the Ci top-plate track (about 107 um, set by the exits of
+columns 0 to 9), the stubs from the top-plate switches up through row 1's channel to the plate
+tracks (about 21 um each, three on a Ci plate and two on a Cs plate), the virtual-ground track
+over the ten top-plate switches and the quad, and the quad's gate wiring. The virtual grounds
+and the outputs agree within 1.1 fF P to N, the plate nets within 2.1 fF. The stacked tracks
+add 1.3 fF of coupling to each Cs1 half and 6.7 fF to each Ci1 half (top to own bottom plate,
+34.1 to 35.5 fF and 130.5 to 137.3 fF on path A's P side), 0.23% and 0.28% of the capacitors,
+so k1 moves by about 0.05%, the same in both paths.
+`benches/ota_loop.sp` now carries 90 fF a virtual ground (cw1gp, cw1gn) and 117 fF an output
+(cw1op, cw1on), the largest of the flat figures. With the OTA of this branch,
+`signoff sim signoff/tulbpsd.toml ota_loop` reads a differential phase margin of 35.8 deg at tt,
+15.9 deg at ss_cold and 65.9 deg at ff_hot (against 37.0, 16.7 and 65.8 deg with 109 and
+149 fF), so the compensation still needs retuning for the drawn res1.
 
 **Branches of the shared phases.** `python3 tools/branch_caps.py` copies the layout, cuts each
 phase that both paths use at the axis, labels the halves apart, extracts the copy with Magic and
 prints each half's wiring capacitance and gate width:
 
 ```
-axis at x = 203.577 um; wiring capacitance of each half (path A left, B right)
+axis at x = 216.957 um; wiring capacitance of each half (path A left, B right)
 line      A fF    B fF   B-A %  A gate um  B gate um
-P1A        9.5     9.6     0.2        8.0        8.0
-P2A        9.7     9.7     0.2        8.0        8.0
-P1        29.8    83.0   178.9        0.0       18.0
-P1B       55.4    29.0   -47.6       16.0        0.0
-P2        55.5    59.6     7.3       10.0        8.0
-P2B       56.5    28.6   -49.4       16.0        0.0
+P1A       12.0    12.0     0.2        8.0        8.0
+P2A       12.1    12.1     0.2        8.0        8.0
+P1        28.6    91.7   220.8        0.0       20.8
+P1B       58.8    28.0   -52.3       16.0        0.0
+P2        59.6    62.5     4.9       12.8        8.0
+P2B       60.0    27.6   -53.9       16.0        0.0
 
 pair       X in B fF Y in A fF  diff %  X total  Y total  diff %
-P1A/P2A          9.6       9.7    -1.1     19.1     19.4    -1.3
-P1/P2           83.0      55.5    49.6    112.8    115.1    -2.0
-P1B/P2B         29.0      56.5   -48.6     84.5     85.2    -0.8
+P1A/P2A         12.0      12.1    -1.0     23.9     24.2    -1.2
+P1/P2           91.7      59.6    53.9    120.3    122.1    -1.5
+P1B/P2B         28.0      60.0   -53.2     86.8     87.6    -0.9
 ```
 P1A and P2A, the advanced phases that open the top-plate switches and so set the sampling
-instants, have equal halves within 0.2%. P1, P2, P1B and P2B can't: P1 drives path B's input
-switches and P2 path A's, and all four drive the CMFB switches, which sit in row 2 right (nmos)
-and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 against P2 115.1 fF,
-2.0%; P1B 84.5 against P2B 85.2 fF).
+instants, have equal halves within 0.2%. They carry 2.5 fF more a half than in the 413.6 um
+redraw (9.5 and 9.7 fF), because row 1's gate stubs are longer under the raised switches. P1,
+P2, P1B and P2B can't have equal halves: P1 drives path B's input switches and P2 path A's, and
+all four drive the CMFB switches, which sit in row 2 right (nmos) and left (pmos) of the axis.
+Their mirror images agree in total (P1 120.3 against P2 122.1 fF, 1.5%; P1B 86.8 against P2B
+87.6 fF).
 
 **Failures met in the redraw, cause and fix.**
 - MiM spacing (capm.11, 220 errors): bank lines ran within 1.34 um of a unit's capacitor, whose
@@ -329,8 +344,14 @@ and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 agains
   are now placed from the generator's offsets, and the exits pass the next dummy 0.01 um over
   the rule.
 - Met3 spacing at the channel: a top line's via pad sat beside a bottom line that ran on down to
-  a lower track. Bottom-plate tracks are now above (nearer the banks than) top-plate tracks, so
-  a bottom line always stops first.
+  a lower track. Bottom-plate tracks are above (nearer the banks than) top-plate tracks, so a
+  bottom line always stops first.
+- Met3 spacing (96 errors) once each bottom-plate track sat one pitch above its top-plate
+  track: the top line's met3 pad (0.62 um tall) came 0.29 um from the bottom line's end. The pad
+  is now 0.58 um tall, which still meets the met3 area rule.
+- Met1 spacing (112 errors) after the bootstrapped switch's resize: the jog of a 0.42 um
+  device's stepped stub sat 0.08 um from the device's own contact pad, which reaches past its
+  width. The jog now clears at least 0.4 um of half-width.
 - Met1 spacing: a resistor end's stub ran up beside an output-stage gate stub. The passives are
   placed at the first offset that keeps every resistor end 0.6 um from the row's stubs.
 - LVS: the CMFB's switches came out LVT because the device type followed the tap kind; each
@@ -346,21 +367,40 @@ and left (pmos) of the axis. Their mirror images agree in total (P1 112.8 agains
 - Branch mismatch of 2.5 to 2.7% between P1A's halves: the quad's drain and tail links and the
   VCM link crossed the phase tracks only right of the axis. The links are now mirrored about
   it, which leaves 0.2%.
-- Wiring steps, group/output in fF: one row 265/320; two rows and chained banks 122/209;
-  split top-plate switch stubs 120/212; pair tracks a slot apart, output tracks next to row 2
-  117/178; output drains strapped on met2 above the device 117/157; Cs gaps wider, no VSS fence
-  at the quad, outputs and virtual grounds nearest row 1 114/154; the bootstrapped switches'
-  B and BOT stubs stepped aside from A, virtual grounds first in row 1's lower channel, top-plate
-  tracks a slot from every neighbour instead of beside a shield 108/148.
 
-**Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC and LVS pass, the planted fault
-`tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is caught
-by LVS, and `res1_ripple` (this layout with the OTA of the last commit) reads 61.5 dB worst of 20 samples (ff_hot, sample 5; 60 values from
-61.5 to 64.4 dB) against the row's 40 dB, so the pending row `res1:spec:supply_rejection` has
-nothing under it and must be removed by the owner of `signoff/pending`; that is the run's only
-failure. The figures printed: res1.area_um2 = 1.095e5, res1.wiring_fF = 5936 (every
-extracted capacitor of the cell, R20), spec.supply_rejection = 61.5 dB. The first run on
-the two-row layout, before the last wiring steps, read 63.4 dB (ss_cold).
+**Wiring steps.** Largest group and largest output in fF, each from `tools/net_caps.py` on a
+fresh build and `signoff extract`:
+
+| step | group | output |
+|---|---|---|
+| one row | 265 | 320 |
+| two rows and chained banks | 122 | 209 |
+| split top-plate switch stubs | 120 | 212 |
+| pair tracks a slot apart, output tracks next to row 2 | 117 | 178 |
+| output drains strapped on met2 above the device | 117 | 157 |
+| Cs gaps wider, no VSS fence at the quad, outputs and virtual grounds nearest row 1 | 114 | 154 |
+| stepped B and BOT stubs, virtual grounds first in row 1's lower channel, top-plate tracks a slot from every neighbour | 108 | 148 |
+| bootstrapped switch resized (MU, MK, MA, MIP) | 108.3 | 148.5 |
+| switch rows raised 6.5 um (row 1) and 5.5 um (row 2), virtual-ground switches next to the quad | 101.1 | 135.9 |
+| output capacitors between the rows beside the quad | 101.2 | 123.6 |
+| outputs first in both upper channels, OUTN nearest in row 2 | 100.2 | 116.4 |
+| local bootstrap nets in the empty slots beside the virtual grounds | 98.4 | 116.4 |
+| each bottom-plate track one pitch above its top-plate track | 91.6 | 116.4 |
+| virtual-ground jumpers beside their lower quad halves, mirrored pair tracks kept apart | 89.9 | 116.3 |
+
+Tried and left out, same runs: the plate tracks below VCM, VCMI and the tail (89.8, no gain,
+because VCMI's stubs then cross the plate tracks); no empty slot under TOPP (91.0); Cs gaps of
+5.1 um (89.7); the quad's lower gates taken to their jumpers on met2 without the lower-channel
+tracks (89.7, and VGP and VGN 1.8 fF apart).
+
+**Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC, LVS and PEX pass, the planted
+fault `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is
+caught by LVS, and `res1_ripple` (this layout with the OTA of this branch) reads 64.9 dB worst of
+20 samples (ff_hot, sample 1; 60 values from 64.9 to 67.5 dB) against the row's 40 dB. The
+pending row `res1:spec:supply_rejection` therefore has nothing under it and must be removed by
+the owner of `signoff/pending`; that is the run's only failure. The figures printed:
+res1.area_um2 = 1.152e5, res1.wiring_fF = 5786 (every extracted capacitor of the cell, R20),
+spec.supply_rejection = 64.9 dB. The run on the 413.6 um redraw read 61.5 dB (ff_hot).
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
