@@ -237,11 +237,11 @@ From the top:
   the output links pass, the output stage's Miller and CMFB sense capacitors (CCP and CSP left
   of the axis, CCN and CSN mirrored right). Their top plates join the output link by a met4
   strap above them, and only their bottom plates (ZP, ZN, CMC) go down to row 2's tracks.
-- Row 2, its devices raised 5.5 um in the same way: each path's input and reference switches (xs0, xs1,
-  xs18 to xs21) at the ends and the rest of OTA1 in the middle: the CMFB pmos, bias mirror, tail
-  and pull-up diodes, the CMFB output switches and the output stage M7, M6A, M6B clustered about
-  the axis, then the CMFB's nmos, first-stage loads and mirrors. Its resistors, the CR and CVB
-  capacitors and row 2's bootstrap capacitors are below.
+- Row 2, its devices raised 5.5 um in the same way: each path's input and reference switches
+  (xs0, xs1, xs18 to xs21) at the ends and the rest of OTA1 in the middle: the CMFB pmos, bias
+  mirror, tail and pull-up diodes, the CMFB output switches and the output stage M7, M6A, M6B
+  clustered about the axis, then the CMFB's nmos, first-stage loads and mirrors. Its resistors,
+  the CR and CVB capacitors and row 2's bootstrap capacitors are below.
 
 Path B's switches are path A's in mirrored order about the same axis in both rows. Each row has
 a channel of tracks above and below, one net a track; path nets share a track between the paths
