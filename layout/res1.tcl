@@ -72,7 +72,7 @@ set pitch 0.8
 # axis, so that the virtual grounds and top plates stay short.
 set up1 {
   OUTP E:7 OUTN E:2 S:1
-  E:3|L:GATE VGP|L:SEL E:8|L:BOT VGN|L:TOP E:4|L:ENB S:2
+  E:3|L:GATE VGP|L:SEL E:8|L:BOT VGN|L:TOP E:4|L:ENB
   VSS VDDA xota/TAIL VCM VCMI
   E:9 P:TOPP P:BOTP E:14 E:15 P:TOPN P:BOTN E:10 P:CIPL P:CIPR E:16 E:17 P:CINL P:CINR S:7
 }
