@@ -112,6 +112,10 @@ array set chan {}
 # the stubs up to the plates, virtual grounds and outputs are short and the
 # gate stubs take the length.  Row 1's input quad keeps its own place.
 array set row_lift {1 6.5 2 5.5}
+# Row 1's top-plate switches sit higher still, under the output tracks,
+# which carry no via there, so that their stubs to the virtual grounds and
+# plates are shorter again.
+set nswitch_lift 5.0
 proc set_row {n y} {
   global rowy chan UP LO MID up1 lo1 mid1 up2 lo2 row_stubs ROWN row_lift
   set rowy [expr {$y + $row_lift($n)}]
@@ -547,26 +551,27 @@ proc bootsw {inst x a b en} {
 # the switch's B stub jogs 0.8 um aside above the device, so that its two
 # stubs, which carry a virtual ground or a top plate, don't run side by side
 proc nswitch {inst x a b en} {
-  global rowy
+  global rowy ROWN nswitch_lift
+  set y [expr {$rowy + ($ROWN == 1 ? $nswitch_lift : 0.0)}]
   lassign [sz nswitch.MN] w l nf
   if {$nf != 1} {return [fingers n nswitch.MN $x $a $en $b]}
   set p [expr {$l + 0.29}]
   set hw [expr {$p / 2.0 + 0.145}]
   set cx [expr {$x + $hw}]
-  place sky130_fd_pr__nfet_01v8 $cx $rowy w $w l $l nf 1 guard 0 topc 0 botc 1
+  place sky130_fd_pr__nfet_01v8 $cx $y w $w l $l nf 1 guard 0 topc 0 botc 1
   set xa [expr {$cx - $p / 2.0}]
   set xb [expr {$cx + $p / 2.0}]
-  stub up $a $xa $rowy
-  set yj [expr {$rowy + $w / 2.0 + 0.6}]
+  stub up $a $xa $y
+  set yj [expr {$y + $w / 2.0 + 0.6}]
   set xj [expr {$xb + 0.9}]
-  rect m1 [expr {$xb-0.13}] $rowy [expr {$xb+0.13}] [expr {$yj+0.13}]
+  rect m1 [expr {$xb-0.13}] $y [expr {$xb+0.13}] [expr {$yj+0.13}]
   rect m1 [expr {$xb-0.13}] [expr {$yj-0.13}] [expr {$xj+0.13}] [expr {$yj+0.13}]
   stub up $b $xj $yj
-  set gy [expr {$rowy - $w / 2.0 - 0.13}]
+  set gy [expr {$y - $w / 2.0 - 0.13}]
   rect m1 [expr {$cx-0.145}] [expr {$gy-0.2}] [expr {$cx+0.145}] [expr {$gy+0.115}]
   stub lo $en $cx $gy
   set x [expr {$cx + $hw}]
-  tap p [expr {$x + 0.6}] VSS lo
+  tap p [expr {$x + 0.6}] VSS lo $y
   return [expr {$x + 2.2}]
 }
 
