@@ -667,7 +667,7 @@ proc unit_geometry {} {
   set rowpitch [expr {$unit + 1.8}]
   # gap beside a column with one exit, and beside the Cs columns with two
   set gap0 2.1
-  set gap1 3.6
+  set gap1 5.1
 }
 
 # local column centre (distance from the axis, outwards) of bank column c;
