@@ -215,8 +215,8 @@ the OTA settles again.
 
 ## Layout
 
-**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 440.3 x 261.3 um
-(115,200 um^2), against 787 x 267 um for the first one-row drawing (`doc/res1_layout.png`).
+**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 440.3 x 259.7 um
+(114,500 um^2), against 787 x 267 um for the first one-row drawing (`doc/res1_layout.png`).
 From the top:
 - Two capacitor banks, path A's left of the cell's axis and path B's its mirror image right of
   it, with a grounded dummy column on the axis between them and a dummy ring around both. Each
@@ -231,8 +231,10 @@ From the top:
 - Row 1: from each end inwards, each path's reset and output bootstrapped switches (xs16, xs17,
   xs7, xs9, xs11, xs13), then its top-plate switches with the ones on a virtual ground nearest
   the axis (xs14, xs15, xs2, xs3, xs6, xs8, xs4, xs5, xs10, xs12), and OTA1's input quad on the
-  axis. The switches sit 6.5 um above the quad, just under the channel, so that their stubs up
-  to the outputs, virtual grounds and plates are short and their gate stubs take the length.
+  axis. The bootstrapped switches sit 6.5 um above the quad, just under the channel, and the
+  top-plate switches 5 um higher again, under the output tracks, which carry no via there. So
+  the stubs up to the outputs, virtual grounds and plates are short and the gate stubs take the
+  length.
 - Between the rows: row 1's bootstrap capacitors under their switches and, beside the quad where
   the output links pass, the output stage's Miller and CMFB sense capacitors (CCP and CSP left
   of the axis, CCN and CSN mirrored right). Their top plates join the output link by a met4
@@ -249,8 +251,11 @@ a channel of tracks above and below, one net a track; path nets share a track be
 slot can also hold a bootstrapped switch's local net where it is empty beside the virtual
 grounds, because those tracks only span the middle and the local nets only the ends. The outputs
 are the first tracks of both upper channels (OUTP nearest in row 1 and OUTN in row 2, which
-balances the pair to 0.4 fF), and each capacitor chain's bottom-plate track lies right above
-its top-plate track, so that the bare met4 below the stacked exit is one pitch long. The
+balances the pair to 0.1 fF). Row 1's supply tracks lie above the virtual grounds, which they
+never cross, and the full-width VSS track is the shield there. Each capacitor chain's
+bottom-plate track lies right above its top-plate track, so that the bare met4 below the stacked
+exit is one pitch long, and the Cs columns' gaps are 5.1 um so that the two exits in each stay
+apart. The
 decision lines (DAP, DAN, DBP, DBN) run only in their own path's half, in row 2, and the
 bottom-plate lines only in their own path's bank columns and channel span. Met3 links join the
 rows for the outputs (either side of the axis), VCM, the quad's drains and tail (mirrored
@@ -266,8 +271,8 @@ paths mirror about row 1's axis, and the OTA's passives are placed at the first 
 clears the row's gate stubs and risers. The bank's unit side is `unit` (7.6 um, as in
 `xschem/res1_path.sch`); the script draws DRC-clean and LVS-matched at 9.0 and 10.8 um too (a
 scratch copy with the schematic's mimbank W and L changed, `make build/layout/res1.gds` and
-`signoff extract`): 440.3 x 271.1 um and 440.3 x 283.7 um, virtual-ground groups 88.6 to 94.5
-fF and 94.2 to 100.4 fF against 84.3 to 89.9 fF at 7.6 um, because each unit's top plate
+`signoff extract`): 440.3 x 269.5 um and 440.3 x 282.1 um, virtual-ground groups 81.3 to 86.5
+fF and 87.0 to 92.4 fF against 76.9 to 82.1 fF at 7.6 um, because each unit's top plate
 carries more substrate capacitance; outputs unchanged.
 
 **Per-net wiring.** `python3 tools/net_caps.py` on `build/extracted/res1.spice` (after
@@ -277,38 +282,40 @@ virtual-ground group and 120 fF an output.
 
 | nets | load fF, first drawing | load fF, 413.6 um redraw | load fF now | drawn wiring fF | inside kit cells fF |
 |---|---|---|---|---|---|
-| VGP | 127 | 47.8 | 39.6 | 21.9 | 16.6 |
-| VGN | 127 | 48.3 | 40.7 | 21.0 | 16.6 |
-| OUTP | 316 | 142.6 | 116.3 | 67.7 | 38.2 |
-| OUTN | 321 | 148.1 | 115.9 | 70.9 | 38.2 |
-| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 87.7 | 36.7 | 38.3 |
-| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 84.3 | 33.2 | 38.3 |
-| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 89.8 | 36.9 | 38.3 |
-| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 87.0 | 34.2 | 38.3 |
-| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 88.3 | 37.0 | 38.3 |
-| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 84.3 | 33.0 | 38.3 |
-| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 89.9 | 37.0 | 38.3 |
-| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 87.4 | 34.4 | 38.3 |
+| VGP | 127 | 47.8 | 34.6 | 18.2 | 16.6 |
+| VGN | 127 | 48.3 | 35.7 | 18.5 | 16.6 |
+| OUTP | 316 | 142.6 | 116.9 | 68.4 | 38.2 |
+| OUTN | 321 | 148.1 | 116.8 | 72.0 | 38.2 |
+| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.2 | 31.1 | 38.3 |
+| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 76.9 | 28.7 | 38.3 |
+| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 81.7 | 30.9 | 38.3 |
+| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 79.2 | 28.5 | 38.3 |
+| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.8 | 31.5 | 38.3 |
+| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 77.1 | 28.7 | 38.3 |
+| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 82.1 | 31.1 | 38.3 |
+| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.7 | 28.9 | 38.3 |
 
 The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
 the placed generator cells (transistor contacts, and each MIM unit's top plate to substrate,
-0.76 fF a 7.6 um unit). Their sum is 1 to 3 fF under the flat figure for the virtual grounds,
-7 and 10 fF for the outputs and 13 fF for the groups, so the split is a guide and the flat
-figure is the one held against the budget. The outputs now meet theirs (116.3 and 115.9 fF). The
-virtual-ground groups still miss it by 4.3 to 9.9 fF: the kit cells give 38.3 fF of each, and
-what is left of the drawing is the Ci top-plate track (about 107 um, set by the exits of
-columns 0 to 9), the stubs from the top-plate switches up through row 1's channel to the plate
-tracks (about 21 um each, three on a Ci plate and two on a Cs plate), the virtual-ground track
-over the ten top-plate switches and the quad, and the quad's gate wiring. The virtual grounds
-and the outputs agree within 1.1 fF P to N, the plate nets within 2.1 fF. The stacked tracks
-add 1.3 fF of coupling to each Cs1 half and 6.7 fF to each Ci1 half (top to own bottom plate,
-34.1 to 35.5 fF and 130.5 to 137.3 fF on path A's P side), 0.23% and 0.28% of the capacitors,
-so k1 moves by about 0.05%, the same in both paths.
-`benches/ota_loop.sp` now carries 90 fF a virtual ground (cw1gp, cw1gn) and 117 fF an output
+0.76 fF a 7.6 um unit). Their sum is within 0.6 fF of the flat figure for the virtual grounds,
+but 7 and 10 fF under it for the outputs and 10 to 13 fF under it for the groups, so the split
+is a guide and the flat figure is the one held against the budget. The outputs meet theirs
+(116.9 and 116.8 fF), and so do six of the eight groups (76.9 to 79.8 fF). The two groups
+VGN + TOPP + CIPL miss it by 1.7 fF (path A) and 2.1 fF (path B). The kit cells give 38.3 fF of
+each group, and what is left of the drawing is the Ci top-plate track (about 110 um, set by the
+exits of columns 0 to 9), the stubs from the top-plate switches up through row 1's channel to
+the plate tracks, the virtual-ground track over the ten top-plate switches and the quad, the
+quad's gate wiring, and the coupling between the two Cs top plates (TOPP to TOPN, 4.5 fF) and
+from the Cs bottom plate BOTN to CIPL (2.2 fF), which the two missing groups carry and the
+other groups don't. The virtual grounds and the outputs agree within 1.1 fF P to N, the plate
+nets within 1.4 fF. The stacked tracks add 0.8 fF of coupling to each Cs1 half and 7.0 fF to
+each Ci1 half (top to own bottom plate, 34.1 to 34.9 fF and 130.5 to 137.5 fF on the P side),
+0.13% and 0.29% of the capacitors, so k1 falls by 0.16%, the same in both paths.
+`benches/ota_loop.sp` now carries 83 fF a virtual ground (cw1gp, cw1gn) and 117 fF an output
 (cw1op, cw1on), the largest of the flat figures. With the OTA of this branch,
-`signoff sim signoff/tulbpsd.toml ota_loop` reads a differential phase margin of 35.8 deg at tt,
-15.9 deg at ss_cold and 65.9 deg at ff_hot (against 37.0, 16.7 and 65.8 deg with 109 and
+`signoff sim signoff/tulbpsd.toml ota_loop` reads a differential phase margin of 35.1 deg at tt,
+15.5 deg at ss_cold and 65.7 deg at ff_hot (against 37.0, 16.7 and 65.8 deg with 109 and
 149 fF), so the compensation still needs retuning for the drawn res1.
 
 **Branches of the shared phases.** `python3 tools/branch_caps.py` copies the layout, cuts each
@@ -318,20 +325,20 @@ prints each half's wiring capacitance and gate width:
 ```
 axis at x = 216.957 um; wiring capacitance of each half (path A left, B right)
 line      A fF    B fF   B-A %  A gate um  B gate um
-P1A       12.0    12.0     0.2        8.0        8.0
-P2A       12.1    12.1     0.2        8.0        8.0
+P1A       13.0    13.0     0.2        8.0        8.0
+P2A       13.2    13.2     0.2        8.0        8.0
 P1        28.6    91.7   220.8        0.0       20.8
 P1B       58.8    28.0   -52.3       16.0        0.0
 P2        59.6    62.5     4.9       12.8        8.0
 P2B       60.0    27.6   -53.9       16.0        0.0
 
 pair       X in B fF Y in A fF  diff %  X total  Y total  diff %
-P1A/P2A         12.0      12.1    -1.0     23.9     24.2    -1.2
+P1A/P2A         13.0      13.2    -0.9     26.1     26.3    -1.1
 P1/P2           91.7      59.6    53.9    120.3    122.1    -1.5
 P1B/P2B         28.0      60.0   -53.2     86.8     87.6    -0.9
 ```
 P1A and P2A, the advanced phases that open the top-plate switches and so set the sampling
-instants, have equal halves within 0.2%. They carry 2.5 fF more a half than in the 413.6 um
+instants, have equal halves within 0.2%. They carry 3.5 fF more a half than in the 413.6 um
 redraw (9.5 and 9.7 fF), because row 1's gate stubs are longer under the raised switches. P1,
 P2, P1B and P2B can't have equal halves: P1 drives path B's input switches and P2 path A's, and
 all four drive the CMFB switches, which sit in row 2 right (nmos) and left (pmos) of the axis.
@@ -387,20 +394,37 @@ fresh build and `signoff extract`:
 | local bootstrap nets in the empty slots beside the virtual grounds | 98.4 | 116.4 |
 | each bottom-plate track one pitch above its top-plate track | 91.6 | 116.4 |
 | virtual-ground jumpers beside their lower quad halves, mirrored pair tracks kept apart | 89.9 | 116.3 |
+| row 1's supply tracks above the virtual grounds | 88.1 | 116.3 |
+| no shield between the fixed levels (tail, VCM, VCMI) and the plate tracks | 87.3 | 116.3 |
+| VSS track as the shield above the virtual grounds | 86.7 | 116.3 |
+| top-plate switches raised 5 um more, under the output tracks | 82.3 | 116.9 |
+| Cs column gaps 5.1 um | 82.1 | 116.9 |
 
-Tried and left out, same runs: the plate tracks below VCM, VCMI and the tail (89.8, no gain,
-because VCMI's stubs then cross the plate tracks); no empty slot under TOPP (91.0); Cs gaps of
-5.1 um (89.7); the quad's lower gates taken to their jumpers on met2 without the lower-channel
-tracks (89.7, and VGP and VGN 1.8 fF apart).
+Tried and left out, same runs, each against the step before it:
+- The plate tracks below VCM, VCMI and the tail: 89.8 against 89.9, because VCMI's stubs then
+  cross the plate tracks.
+- No empty slot under TOPP: 91.0 against 89.9.
+- The quad's lower gates taken to their jumpers on met2 without lower-channel tracks: 89.7
+  against 89.9, with VGP and VGN 1.8 fF apart.
+- Row 1's supply tracks at the top of its channel: 88.8 against 88.1, because their stubs in
+  the bootstrapped switches then cross the plate tracks.
+- No shield between the outputs and the virtual grounds: 85.7 against 87.3, but VGP to OUTN
+  rose to 2.4 fF against 1.2 fF for VGN to OUTP, so the shield stays.
+- One empty slot fewer under TOPN and CINL: 86.1 against 86.7, with CIPL to CINR at 3.6 fF
+  against 2.5 fF, left out for the P to N balance.
+- The Ci tracks below the Cs tracks: 82.6 against 82.3. An extra slot under CIPL: 82.2 against
+  82.1.
+- TOPP below the Ci tracks and TOPN above them: 80.8 at worst, six groups under 80 fF, but the Ci
+  bottom plates CIPR and CINR 6.0 fF apart (0.2 fF as drawn), so it is left out.
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC, LVS and PEX pass, the planted
 fault `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is
-caught by LVS, and `res1_ripple` (this layout with the OTA of this branch) reads 64.9 dB worst of
-20 samples (ff_hot, sample 1; 60 values from 64.9 to 67.5 dB) against the row's 40 dB. The
-pending row `res1:spec:supply_rejection` therefore has nothing under it and must be removed by
-the owner of `signoff/pending`; that is the run's only failure. The figures printed:
-res1.area_um2 = 1.152e5, res1.wiring_fF = 5786 (every extracted capacitor of the cell, R20),
-spec.supply_rejection = 64.9 dB. The run on the 413.6 um redraw read 61.5 dB (ff_hot).
+caught by LVS, and `res1_ripple` (this layout with the OTA of this branch) reads 66.5 dB worst of
+20 samples (tt, sample 8; 60 values from 66.5 to 70.5 dB) against the row's 40 dB. The pending
+row `res1:spec:supply_rejection` therefore has nothing under it and must be removed by the owner
+of `signoff/pending`; that is the run's only failure. The figures printed: res1.area_um2 =
+1.145e5, res1.wiring_fF = 5713 (every extracted capacitor of the cell, R20),
+spec.supply_rejection = 66.5 dB. The run on the 413.6 um redraw read 61.5 dB (ff_hot).
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
