@@ -744,6 +744,8 @@ proc chain {c r0 r1 s top bot far} {
   rect m4 [expr {$xl-0.15}] [expr {$yt-0.2}] [expr {$xl+0.15}] [expr {$y0+0.3}]
   via3 $xl $yt
   via2 $xl $yt
+  # 0.58 um tall, which meets the met3 area rule and clears the bottom
+  # line's end one pitch above
   rect m3 [expr {$xl-0.21}] [expr {$yt-0.29}] [expr {$xl+0.21}] [expr {$yt+0.29}]
   note up1 $top $xl
   rect m3 [expr {$xl-0.15}] [expr {$yb-0.2}] [expr {$xl+0.15}] [expr {$y0+0.3}]
@@ -1090,7 +1092,7 @@ proc gap_height {} {
 # one side's output capacitors from the edge xe outwards (dir -1 left of
 # the axis, +1 right), top plates facing the axis and strapped at ys to the
 # output link at xlink
-proc output_caps {xe dir ys out xlink suffix} {
+proc output_caps {xe dir ys xlink suffix} {
   global gap_caps blocked risers
   set ytop [expr {$ys - 1.0}]
   set x $xe
@@ -1215,8 +1217,8 @@ vlink up1 xpb/BOTP up2 xpb/BOTP [expr {$xo2 + 1.0}] 1
 vlink up1 xpb/BOTN up2 xpb/BOTN [expr {$xo2 + 2.0}] 1
 
 # the output capacitors between the rows, mirrored about the axis
-output_caps [expr {$xa1 - 1.5}] -1 $ygap OUTP $xop P
-output_caps [expr {2.0 * $axis - $xa1 + 1.5}] 1 $ygap OUTN $xon N
+output_caps [expr {$xa1 - 1.5}] -1 $ygap $xop P
+output_caps [expr {2.0 * $axis - $xa1 + 1.5}] 1 $ygap $xon N
 
 # supplies: each row's channels joined at both ends, and the rows joined there
 set xl [expr {min(0.0, $x2) - 3.0}]
