@@ -82,8 +82,8 @@ vc1 g1 c1 dc 0 ac 0
 ic1 0 c1 dc 0 ac 0
 * res1 wiring as extracted from its layout (tools/net_caps.py): each virtual ground with the
 * Cs1 top and Ci plates that join it in delivery, and each output
-cw1gp v1p 0 83f
-cw1gn v1n 0 83f
+cw1gp v1p 0 81f
+cw1gn v1n 0 81f
 cw1op u1p 0 117f
 cw1on u1n 0 117f
 * top-level u1 wires
