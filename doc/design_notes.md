@@ -255,7 +255,8 @@ balances the pair to 0.1 fF). Row 1's supply tracks lie above the virtual ground
 never cross, and the full-width VSS track is the shield there. Each capacitor chain's
 bottom-plate track lies right above its top-plate track, so that the bare met4 below the stacked
 exit is one pitch long, and the Cs columns' gaps are 5.1 um so that the two exits in each stay
-apart. The
+apart. TOPN's pair of tracks lies below TOPP's, so that the Cs bottom plate beside CIPL's track
+is BOTP, which joins CIPL's group in delivery as its own plate. The
 decision lines (DAP, DAN, DBP, DBN) run only in their own path's half, in row 2, and the
 bottom-plate lines only in their own path's bank columns and channel span. Met3 links join the
 rows for the outputs (either side of the axis), VCM, the quad's drains and tail (mirrored
@@ -271,8 +272,8 @@ paths mirror about row 1's axis, and the OTA's passives are placed at the first 
 clears the row's gate stubs and risers. The bank's unit side is `unit` (7.6 um, as in
 `xschem/res1_path.sch`); the script draws DRC-clean and LVS-matched at 9.0 and 10.8 um too (a
 scratch copy with the schematic's mimbank W and L changed, `make build/layout/res1.gds` and
-`signoff extract`): 440.3 x 269.5 um and 440.3 x 282.1 um, virtual-ground groups 81.3 to 86.5
-fF and 87.0 to 92.4 fF against 76.9 to 82.1 fF at 7.6 um, because each unit's top plate
+`signoff extract`): 440.3 x 269.5 um and 440.3 x 282.1 um, virtual-ground groups 83.2 to 84.7
+fF and 88.7 to 90.5 fF against 78.7 to 80.3 fF at 7.6 um, because each unit's top plate
 carries more substrate capacitance; outputs unchanged.
 
 **Per-net wiring.** `python3 tools/net_caps.py` on `build/extracted/res1.spice` (after
@@ -286,36 +287,41 @@ virtual-ground group and 120 fF an output.
 | VGN | 127 | 48.3 | 35.7 | 18.5 | 16.6 |
 | OUTP | 316 | 142.6 | 116.9 | 68.4 | 38.2 |
 | OUTN | 321 | 148.1 | 116.8 | 72.0 | 38.2 |
-| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.2 | 31.1 | 38.3 |
-| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 76.9 | 28.7 | 38.3 |
-| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 81.7 | 30.9 | 38.3 |
-| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 79.2 | 28.5 | 38.3 |
-| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.8 | 31.5 | 38.3 |
-| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 77.1 | 28.7 | 38.3 |
-| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 82.1 | 31.1 | 38.3 |
-| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.7 | 28.9 | 38.3 |
+| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.2 | 29.3 | 38.3 |
+| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 80.0 | 29.8 | 38.3 |
+| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.7 | 29.7 | 38.3 |
+| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 79.1 | 30.3 | 38.3 |
+| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.8 | 29.3 | 38.3 |
+| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.3 | 29.7 | 38.3 |
+| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.9 | 29.8 | 38.3 |
+| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.6 | 30.6 | 38.3 |
 
 The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
 the placed generator cells (transistor contacts, and each MIM unit's top plate to substrate,
 0.76 fF a 7.6 um unit). Their sum is within 0.6 fF of the flat figure for the virtual grounds,
-but 7 and 10 fF under it for the outputs and 10 to 13 fF under it for the groups, so the split
+but 7 and 10 fF under it for the outputs and 11 to 12 fF under it for the groups, so the split
 is a guide and the flat figure is the one held against the budget. The outputs meet theirs
-(116.9 and 116.8 fF), and so do six of the eight groups (76.9 to 79.8 fF). The two groups
-VGN + TOPP + CIPL miss it by 1.7 fF (path A) and 2.1 fF (path B). The kit cells give 38.3 fF of
-each group, and what is left of the drawing is the Ci top-plate track (about 110 um, set by the
-exits of columns 0 to 9), the stubs from the top-plate switches up through row 1's channel to
-the plate tracks, the virtual-ground track over the ten top-plate switches and the quad, the
-quad's gate wiring, and the coupling between the two Cs top plates (TOPP to TOPN, 4.5 fF) and
-from the Cs bottom plate BOTN to CIPL (2.2 fF), which the two missing groups carry and the
-other groups don't. The virtual grounds and the outputs agree within 1.1 fF P to N, the plate
-nets within 1.4 fF. The stacked tracks add 0.8 fF of coupling to each Cs1 half and 7.0 fF to
-each Ci1 half (top to own bottom plate, 34.1 to 34.9 fF and 130.5 to 137.5 fF on the P side),
-0.13% and 0.29% of the capacitors, so k1 falls by 0.16%, the same in both paths.
-`benches/ota_loop.sp` now carries 83 fF a virtual ground (cw1gp, cw1gn) and 117 fF an output
-(cw1op, cw1on), the largest of the flat figures. With the OTA of this branch,
-`signoff sim signoff/tulbpsd.toml ota_loop` reads a differential phase margin of 35.1 deg at tt,
-15.5 deg at ss_cold and 65.7 deg at ff_hot (against 37.0, 16.7 and 65.8 deg with 109 and
+(116.9 and 116.8 fF), and seven of the eight groups meet 80 fF (78.7 to 80.0 fF). The group
+VGP + xpb TOPN + CIPL misses it by 0.3 fF (80.3 fF), and its path A mirror image sits at
+80.0 fF. The kit cells give 38.3 fF of each group, and what is left of the drawing is the Ci
+top-plate track (about 110 um, set by the exits of columns 0 to 9), the stubs from the
+top-plate switches up through row 1's channel to the plate tracks, the virtual-ground track over
+the ten top-plate switches and the quad, the quad's gate wiring, and the coupling between the
+two Cs top plates (TOPP to TOPN, 4.5 fF, most of it in the Cs columns' exits and the adjacent
+top-plate switches) and from BOTP to CIPL (2.1 fF), which the groups with TOPN and CIPL carry.
+Path B's groups read 0.3 to 0.6 fF above path A's mirror images. The virtual grounds and the
+outputs agree within 1.1 fF P to N, the plate nets within 1.9 fF. The stacked tracks add 0.6 and
+1.6 fF of coupling to the Cs1 halves and 7.0 fF to each Ci1 half (top to own bottom plate, 34.1
+to 34.7 fF on TOPP, 32.7 to 34.3 fF on TOPN and 130.5 to 137.5 fF on CIPL), 0.1 to 0.3% of
+each capacitor, so k1 falls by 0.03 to 0.19%, the same in both paths. The stacked order also
+costs a decision-switched coupling into CIPL that no longer cancels: BOTP gives it 2.2 fF and
+BOTN 0.8 fF (0.75 and 0.73 fF in the 413.6 um redraw), so 1.4 fF, about 0.2% of the P half of
+Cs1, moves with each decision, the same in both paths. CINL sees 0.1 fF from each.
+`benches/ota_loop.sp` now carries 81 fF a virtual ground (cw1gp, cw1gn) and 117 fF an output
+(cw1op, cw1on), the largest of the flat figures rounded up. With the OTA of this branch,
+`signoff sim signoff/tulbpsd.toml ota_loop` reads a differential phase margin of 34.9 deg at tt,
+15.4 deg at ss_cold and 65.7 deg at ff_hot (against 37.0, 16.7 and 65.8 deg with 109 and
 149 fF), so the compensation still needs retuning for the drawn res1.
 
 **Branches of the shared phases.** `python3 tools/branch_caps.py` copies the layout, cuts each
@@ -399,6 +405,7 @@ fresh build and `signoff extract`:
 | VSS track as the shield above the virtual grounds | 86.7 | 116.3 |
 | top-plate switches raised 5 um more, under the output tracks | 82.3 | 116.9 |
 | Cs column gaps 5.1 um | 82.1 | 116.9 |
+| TOPN's chain tracks below TOPP's | 80.3 | 116.9 |
 
 Tried and left out, same runs, each against the step before it:
 - The plate tracks below VCM, VCMI and the tail: 89.8 against 89.9, because VCMI's stubs then
@@ -416,15 +423,22 @@ Tried and left out, same runs, each against the step before it:
   82.1.
 - TOPP below the Ci tracks and TOPN above them: 80.8 at worst, six groups under 80 fF, but the Ci
   bottom plates CIPR and CINR 6.0 fF apart (0.2 fF as drawn), so it is left out.
+- From the last step, an extra slot under CIPL: 80.4 against 80.3. Cs gaps of 6.0 um: 80.6. The
+  bottom-plate links to row 2 under the Cs columns instead of at the OTA's edge: 80.2, but the
+  link then runs over a bootstrapped switch and BOTP and BOTN differ by 1.9 fF of coupling to
+  its gate, so it is left out.
+- The Ci tracks below both Cs pairs (TOPN and BOTN, then TOPP and BOTP at the top): BOTP and BOTN
+  give CIPL 0.77 and 0.76 fF again, but the groups read 77.7 to 82.7 fF and CIPR and CINR are
+  5.9 fF apart, so the order with BOTP beside CIPL is kept.
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC, LVS and PEX pass, the planted
 fault `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is
-caught by LVS, and `res1_ripple` (this layout with the OTA of this branch) reads 66.5 dB worst of
-20 samples (tt, sample 8; 60 values from 66.5 to 70.5 dB) against the row's 40 dB. The pending
-row `res1:spec:supply_rejection` therefore has nothing under it and must be removed by the owner
-of `signoff/pending`; that is the run's only failure. The figures printed: res1.area_um2 =
-1.145e5, res1.wiring_fF = 5713 (every extracted capacitor of the cell, R20),
-spec.supply_rejection = 66.5 dB. The run on the 413.6 um redraw read 61.5 dB (ff_hot).
+caught by LVS, and `res1_ripple` (this layout with the OTA of this branch) reads 67.4 dB worst of
+20 samples (ss_cold, sample 9; 60 values from 67.4 to 72.2 dB) against the row's 40 dB. The
+pending row `res1:spec:supply_rejection` therefore has nothing under it and must be removed by
+the owner of `signoff/pending`; that is the run's only failure. The figures printed:
+res1.area_um2 = 1.145e5, res1.wiring_fF = 5713 (every extracted capacitor of the cell, R20),
+spec.supply_rejection = 67.4 dB. The run on the 413.6 um redraw read 61.5 dB (ff_hot).
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
