@@ -256,9 +256,9 @@ never cross, and the full-width VSS track is the shield there. Each capacitor ch
 bottom-plate track lies right above its top-plate track, so that the bare met4 below the stacked
 exit is one pitch long, and the Cs columns' gaps are 5.1 um so that the two exits in each stay
 apart. TOPN's pair of tracks lies below TOPP's, so that the Cs bottom plate beside CIPL's track
-is BOTP, which joins CIPL's group in delivery as its own plate. The
-decision lines (DAP, DAN, DBP, DBN) run only in their own path's half, in row 2, and the
-bottom-plate lines only in their own path's bank columns and channel span. Met3 links join the
+is BOTP, whose coupling to CIPL is no load in the straight group VGN + TOPP + CIPL. The decision
+lines (DAP, DAN, DBP, DBN) run only in their own path's half, in row 2, and the bottom-plate
+lines only in their own path's bank columns and channel span. Met3 links join the
 rows for the outputs (either side of the axis), VCM, the quad's drains and tail (mirrored
 about the axis), each path's bottom plates and the supplies. Every port and every net that the
 benches hold is labelled on its tracks in the top cell.
@@ -308,8 +308,8 @@ VGP + xpb TOPN + CIPL misses it by 0.3 fF (80.3 fF), and its path A mirror image
 top-plate track (about 110 um, set by the exits of columns 0 to 9), the stubs from the
 top-plate switches up through row 1's channel to the plate tracks, the virtual-ground track over
 the ten top-plate switches and the quad, the quad's gate wiring, and the coupling between the
-two Cs top plates (TOPP to TOPN, 4.5 fF, most of it in the Cs columns' exits and the adjacent
-top-plate switches) and from BOTP to CIPL (2.1 fF), which the groups with TOPN and CIPL carry.
+two Cs top plates (TOPP to TOPN, 4.5 fF, against 6.0 fF in the 413.6 um redraw) and from BOTP
+to CIPL (2.2 fF), which the groups with TOPN and CIPL carry.
 Path B's groups read 0.3 to 0.6 fF above path A's mirror images. The virtual grounds and the
 outputs agree within 1.1 fF P to N, the plate nets within 1.9 fF. The stacked tracks add 0.6 and
 1.6 fF of coupling to the Cs1 halves and 7.0 fF to each Ci1 half (top to own bottom plate, 34.1
