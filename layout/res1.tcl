@@ -115,7 +115,7 @@ array set row_lift {1 6.5 2 5.5}
 # Row 1's top-plate switches sit higher still, under the output tracks,
 # which carry no via there, so that their stubs to the virtual grounds and
 # plates are shorter again.
-set nswitch_lift 5.0
+set nswitch_lift 5.2
 proc set_row {n y} {
   global rowy chan UP LO MID up1 lo1 mid1 up2 lo2 row_stubs ROWN row_lift
   set rowy [expr {$y + $row_lift($n)}]
