@@ -232,7 +232,7 @@ From the top:
   xs7, xs9, xs11, xs13), then its top-plate switches with the ones on a virtual ground nearest
   the axis (xs14, xs15, xs2, xs3, xs6, xs8, xs4, xs5, xs10, xs12), and OTA1's input quad on the
   axis. The bootstrapped switches sit 6.5 um above the quad, just under the channel, and the
-  top-plate switches 5 um higher again, under the output tracks, which carry no via there. So
+  top-plate switches 5.2 um higher again, under the output tracks, which carry no via there. So
   the stubs up to the outputs, virtual grounds and plates are short and the gate stubs take the
   length.
 - Between the rows: row 1's bootstrap capacitors under their switches and, beside the quad where
@@ -272,8 +272,8 @@ paths mirror about row 1's axis, and the OTA's passives are placed at the first 
 clears the row's gate stubs and risers. The bank's unit side is `unit` (7.6 um, as in
 `xschem/res1_path.sch`); the script draws DRC-clean and LVS-matched at 9.0 and 10.8 um too (a
 scratch copy with the schematic's mimbank W and L changed, `make build/layout/res1.gds` and
-`signoff extract`): 440.3 x 269.5 um and 440.3 x 282.1 um, virtual-ground groups 83.2 to 84.7
-fF and 88.7 to 90.5 fF against 78.7 to 80.3 fF at 7.6 um, because each unit's top plate
+`signoff extract`): 440.3 x 269.5 um and 440.3 x 282.1 um, virtual-ground groups 83.0 to 84.5
+fF and 88.5 to 90.3 fF against 78.5 to 80.1 fF at 7.6 um, because each unit's top plate
 carries more substrate capacitance; outputs unchanged.
 
 **Per-net wiring.** `python3 tools/net_caps.py` on `build/extracted/res1.spice` (after
@@ -283,18 +283,18 @@ virtual-ground group and 120 fF an output.
 
 | nets | load fF, first drawing | load fF, 413.6 um redraw | load fF now | drawn wiring fF | inside kit cells fF |
 |---|---|---|---|---|---|
-| VGP | 127 | 47.8 | 34.6 | 18.2 | 16.6 |
-| VGN | 127 | 48.3 | 35.7 | 18.5 | 16.6 |
-| OUTP | 316 | 142.6 | 116.9 | 68.4 | 38.2 |
+| VGP | 127 | 47.8 | 34.5 | 18.1 | 16.6 |
+| VGN | 127 | 48.3 | 35.6 | 18.4 | 16.6 |
+| OUTP | 316 | 142.6 | 116.8 | 68.3 | 38.2 |
 | OUTN | 321 | 148.1 | 116.8 | 72.0 | 38.2 |
-| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.2 | 29.3 | 38.3 |
-| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 80.0 | 29.8 | 38.3 |
-| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.7 | 29.7 | 38.3 |
-| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 79.1 | 30.3 | 38.3 |
-| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.8 | 29.3 | 38.3 |
-| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.3 | 29.7 | 38.3 |
-| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.9 | 29.8 | 38.3 |
-| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.6 | 30.6 | 38.3 |
+| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 29.1 | 38.3 |
+| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 29.6 | 38.3 |
+| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 29.5 | 38.3 |
+| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 78.9 | 30.1 | 38.3 |
+| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.6 | 29.1 | 38.3 |
+| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.1 | 29.5 | 38.3 |
+| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.7 | 29.6 | 38.3 |
+| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.5 | 30.4 | 38.3 |
 
 The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
@@ -302,15 +302,15 @@ the placed generator cells (transistor contacts, and each MIM unit's top plate t
 0.76 fF a 7.6 um unit). Their sum is within 0.6 fF of the flat figure for the virtual grounds,
 but 7 and 10 fF under it for the outputs and 11 to 12 fF under it for the groups, so the split
 is a guide and the flat figure is the one held against the budget. The outputs meet theirs
-(116.9 and 116.8 fF), and seven of the eight groups meet 80 fF (78.7 to 80.0 fF). The group
-VGP + xpb TOPN + CIPL misses it by 0.3 fF (80.3 fF), and its path A mirror image sits at
-80.0 fF. The kit cells give 38.3 fF of each group, and what is left of the drawing is the Ci
+(116.8 fF each), and seven of the eight groups meet 80 fF (78.5 to 79.8 fF). The group
+VGP + xpb TOPN + CIPL misses it by 0.1 fF (80.1 fF), and its path A mirror image reads
+79.8 fF. The kit cells give 38.3 fF of each group, and what is left of the drawing is the Ci
 top-plate track (about 110 um, set by the exits of columns 0 to 9), the stubs from the
 top-plate switches up through row 1's channel to the plate tracks, the virtual-ground track over
 the ten top-plate switches and the quad, the quad's gate wiring, and the coupling between the
 two Cs top plates (TOPP to TOPN, 4.5 fF, against 6.0 fF in the 413.6 um redraw) and from BOTP
 to CIPL (2.2 fF), which the groups with TOPN and CIPL carry.
-Path B's groups read 0.3 to 0.6 fF above path A's mirror images. The virtual grounds and the
+Path B's groups read 0.2 to 0.6 fF above path A's mirror images. The virtual grounds and the
 outputs agree within 1.1 fF P to N, the plate nets within 1.9 fF. The stacked tracks add 0.6 and
 1.6 fF of coupling to the Cs1 halves and 7.0 fF to each Ci1 half (top to own bottom plate, 34.1
 to 34.7 fF on TOPP, 32.7 to 34.3 fF on TOPN and 130.5 to 137.5 fF on CIPL), 0.1 to 0.3% of
@@ -319,7 +319,8 @@ costs a decision-switched coupling into CIPL that no longer cancels: BOTP gives 
 BOTN 0.8 fF (0.75 and 0.73 fF in the 413.6 um redraw), so 1.4 fF, about 0.2% of the P half of
 Cs1, moves with each decision, the same in both paths. CINL sees 0.1 fF from each.
 `benches/ota_loop.sp` now carries 81 fF a virtual ground (cw1gp, cw1gn) and 117 fF an output
-(cw1op, cw1on), the largest of the flat figures rounded up. With the OTA of this branch,
+(cw1op, cw1on), the largest of the flat figures rounded up (run with 80.3 and 116.9 fF, before
+the last 0.2 um of lift). With the OTA of this branch,
 `signoff sim signoff/tulbpsd.toml ota_loop` reads a differential phase margin of 34.9 deg at tt,
 15.4 deg at ss_cold and 65.7 deg at ff_hot (against 37.0, 16.7 and 65.8 deg with 109 and
 149 fF), so the compensation still needs retuning for the drawn res1.
@@ -331,7 +332,7 @@ prints each half's wiring capacitance and gate width:
 ```
 axis at x = 216.957 um; wiring capacitance of each half (path A left, B right)
 line      A fF    B fF   B-A %  A gate um  B gate um
-P1A       13.0    13.0     0.2        8.0        8.0
+P1A       13.1    13.1     0.2        8.0        8.0
 P2A       13.2    13.2     0.2        8.0        8.0
 P1        28.6    91.7   220.8        0.0       20.8
 P1B       58.8    28.0   -52.3       16.0        0.0
@@ -339,12 +340,12 @@ P2        59.6    62.5     4.9       12.8        8.0
 P2B       60.0    27.6   -53.9       16.0        0.0
 
 pair       X in B fF Y in A fF  diff %  X total  Y total  diff %
-P1A/P2A         13.0      13.2    -0.9     26.1     26.3    -1.1
+P1A/P2A         13.1      13.2    -0.9     26.2     26.4    -1.1
 P1/P2           91.7      59.6    53.9    120.3    122.1    -1.5
 P1B/P2B         28.0      60.0   -53.2     86.8     87.6    -0.9
 ```
 P1A and P2A, the advanced phases that open the top-plate switches and so set the sampling
-instants, have equal halves within 0.2%. They carry 3.5 fF more a half than in the 413.6 um
+instants, have equal halves within 0.2%. They carry 3.5 to 3.6 fF more a half than in the 413.6 um
 redraw (9.5 and 9.7 fF), because row 1's gate stubs are longer under the raised switches. P1,
 P2, P1B and P2B can't have equal halves: P1 drives path B's input switches and P2 path A's, and
 all four drive the CMFB switches, which sit in row 2 right (nmos) and left (pmos) of the axis.
@@ -406,6 +407,7 @@ fresh build and `signoff extract`:
 | top-plate switches raised 5 um more, under the output tracks | 82.3 | 116.9 |
 | Cs column gaps 5.1 um | 82.1 | 116.9 |
 | TOPN's chain tracks below TOPP's | 80.3 | 116.9 |
+| top-plate switches 0.2 um higher (5.2 um above the bootstrapped ones) | 80.1 | 116.8 |
 
 Tried and left out, same runs, each against the step before it:
 - The plate tracks below VCM, VCMI and the tail: 89.8 against 89.9, because VCMI's stubs then
@@ -423,7 +425,7 @@ Tried and left out, same runs, each against the step before it:
   82.1.
 - TOPP below the Ci tracks and TOPN above them: 80.8 at worst, six groups under 80 fF, but the Ci
   bottom plates CIPR and CINR 6.0 fF apart (0.2 fF as drawn), so it is left out.
-- From the last step, an extra slot under CIPL: 80.4 against 80.3. Cs gaps of 6.0 um: 80.6. The
+- From the step with TOPN's tracks below TOPP's, an extra slot under CIPL: 80.4 against 80.3. Cs gaps of 6.0 um: 80.6. The
   bottom-plate links to row 2 under the Cs columns instead of at the OTA's edge: 80.2, but the
   link then runs over a bootstrapped switch and BOTP and BOTN differ by 1.9 fF of coupling to
   its gate, so it is left out.
@@ -434,7 +436,7 @@ Tried and left out, same runs, each against the step before it:
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC, LVS and PEX pass, the planted
 fault `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is
 caught by LVS, and `res1_ripple` (this layout with the OTA of this branch) reads 67.4 dB worst of
-20 samples (ss_cold, sample 9; 60 values from 67.4 to 72.2 dB) against the row's 40 dB. The
+20 samples (ff_hot, sample 17; 60 values from 67.4 to 73.3 dB) against the row's 40 dB. The
 pending row `res1:spec:supply_rejection` therefore has nothing under it and must be removed by
 the owner of `signoff/pending`; that is the run's only failure. The figures printed:
 res1.area_um2 = 1.145e5, res1.wiring_fF = 5713 (every extracted capacitor of the cell, R20),
