@@ -425,10 +425,10 @@ Tried and left out, same runs, each against the step before it:
   82.1.
 - TOPP below the Ci tracks and TOPN above them: 80.8 at worst, six groups under 80 fF, but the Ci
   bottom plates CIPR and CINR 6.0 fF apart (0.2 fF as drawn), so it is left out.
-- From the step with TOPN's tracks below TOPP's, an extra slot under CIPL: 80.4 against 80.3. Cs gaps of 6.0 um: 80.6. The
-  bottom-plate links to row 2 under the Cs columns instead of at the OTA's edge: 80.2, but the
-  link then runs over a bootstrapped switch and BOTP and BOTN differ by 1.9 fF of coupling to
-  its gate, so it is left out.
+- From the step with TOPN's tracks below TOPP's, an extra slot under CIPL: 80.4 against 80.3.
+  Cs gaps of 6.0 um: 80.6. The bottom-plate links to row 2 under the Cs columns instead of at
+  the OTA's edge: 80.2, but the link then runs over a bootstrapped switch and BOTP and BOTN
+  differ by 1.9 fF of coupling to its gate, so it is left out.
 - The Ci tracks below both Cs pairs (TOPN and BOTN, then TOPP and BOTP at the top): BOTP and BOTN
   give CIPL 0.77 and 0.76 fF again, but the groups read 77.7 to 82.7 fF and CIPR and CINR are
   5.9 fF apart, so the order with BOTP beside CIPL is kept.
