@@ -369,6 +369,26 @@ let pt2 = 180/pi*cph(t2)
 let pt3 = 180/pi*cph(t3)
 let pc1 = 180/pi*cph(tc1)
 let pc2 = 180/pi*cph(tc2)
+
+* Each loop's phase counts from its lowest frequency, taken into -180..180 deg, where the
+* loop must show negative feedback with gain. The margin is 180 deg less the largest phase
+* excursion, lag or lead, wherever the loop still has a gain of one or more, and a loop
+* whose phase passes 180 deg either way with a gain above 0.5 gets no margin printed.
+* 180 plus the phase at the first crossover is not enough: with the cross-coupled pull-up
+* mirrors and 800 kohm CM sense resistors the CM loop's phase rose through +180 deg near
+* 25 MHz with a gain of 0.9 to 1.1 (the first stage's common mode, no longer held by its
+* loads there, fed the output back positively through the Miller capacitors). That formula
+* read 250 to 273 deg while the output common mode rang at 23 MHz at tt and grew at ss_cold.
+let loops_ok = 1
+foreach n t1 t2 t3 c1 c2
+  let ph = p$n
+  let mag = m$n
+  let ph = ph - 360*floor(ph[0]/360 + 0.5)
+  let past = vecmax(mag*(abs(ph) ge 180))
+  let loops_ok = loops_ok and (abs(ph[0]) lt 90) and (mag[0] gt 1) and (past lt 0.5)
+  let room$n = vecmin(180 - abs(ph) + 1e6*(mag lt 1))
+  let p$n = ph
+end
 meas ac fc1 when mt1=1 fall=1
 meas ac fc2 when mt2=1 fall=1
 meas ac fc3 when mt3=1 fall=1
@@ -385,11 +405,11 @@ meas ac a01 find ma1 at=1k
 meas ac a02 find ma2 at=1k
 meas ac beta1 find mb1 at=5meg
 meas ac beta2 find mb2 at=5meg
-let pm1 = 180 + ph1
-let pm2 = 180 + ph2
-let pm3 = 180 + ph3
-let pmc1 = 180 + phc1
-let pmc2 = 180 + phc2
+let pm1 = min(180 - abs(ph1), roomt1)
+let pm2 = min(180 - abs(ph2), roomt2)
+let pm3 = min(180 - abs(ph3), roomt3)
+let pmc1 = min(180 - abs(phc1), roomc1)
+let pmc2 = min(180 - abs(phc2), roomc2)
 let pm_dm = min(pm1, pm2)
 let pm_cm = min(pmc1, pmc2)
 let ugf = 1e-6*min(fu1, fu2)
@@ -400,7 +420,9 @@ let gain2 = 20*log10(a02)
 let gain = min(gain1, gain2)
 let fcm1 = 1e-6*fcc1
 let fcm2 = 1e-6*fcc2
-if $op_ok
+set loops_ok = $&loops_ok
+echo "loops_ok = $loops_ok"
+if $op_ok and $loops_ok
   echo "pm_dm_deg = $&pm_dm"
   echo "pm_cm_deg = $&pm_cm"
   echo "pm_rst_deg = $&pm3"

@@ -107,8 +107,10 @@ let cm2 = abs(0.5*(v(w2p) + v(w2n)))/ripple
 let rej = -20*log10(dm1)
 let cm1_db = 20*log10(cm1)
 let cm2_db = 20*log10(cm2)
+let cm_db = max(cm1_db, cm2_db)
 if $op_ok
   echo "rejection_db = $&rej"
+  echo "cm_gain_db = $&cm_db"
   echo "cm_gain_ota1_db = $&cm1_db"
   echo "cm_gain_ota2_db = $&cm2_db"
 end
