@@ -1058,8 +1058,11 @@ class Corner:
     def noise(self):
         topp, botp = bank_nets()[("b", "cs", "p")]
         topn, botn = bank_nets()[("b", "cs", "n")]
+        cipl, cipr = bank_nets()[("a", "ci", "p")]
+        cinl, cinr = bank_nets()[("a", "ci", "n")]
         deck = self.deck("res1_noise.sp", "res1_noise.sp", TOPP=f"xres1.{topp}", BOTP=f"xres1.{botp}",
-                         TOPN=f"xres1.{topn}", BOTN=f"xres1.{botn}")
+                         TOPN=f"xres1.{topn}", BOTN=f"xres1.{botn}", CIPL=f"xres1.{cipl}",
+                         CIPR=f"xres1.{cipr}", CINL=f"xres1.{cinl}", CINR=f"xres1.{cinr}")
         log = self.run("noise", deck, TIMEOUT_S["noise"]).log
         check = figures(log, ["op_ok", "op_vg_err_mv", "op_ocm_err_mv", "op_boot_min_v"], "res1_noise")
         if check["op_ok"] != 1:

@@ -37,7 +37,7 @@ C {lab_pin.sym} -180 -1170 0 0 {name=l10 lab=VB}
 C {lab_pin.sym} -220 -1200 0 0 {name=l11 lab=IBIAS}
 C {lab_pin.sym} -180 -1200 0 0 {name=l12 lab=VDDA}
 T {10 uA into the CMFB replica} -150 -1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1200 0 0 {name=MNB L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -1200 0 0 {name=MNB L=1 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -1230 0 0 {name=l13 lab=VB}
 C {lab_pin.sym} 220 -1170 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 180 -1200 0 0 {name=l15 lab=VB}
@@ -48,106 +48,106 @@ C {lab_pin.sym} 1400 -1230 0 0 {name=l25 lab=VB}
 C {lab_pin.sym} 1400 -1170 0 0 {name=l26 lab=VSS}
 T {reservoir for the refresh charge} 1450 -1210 0 0 0.2 0.2 {}
 T {input stage} -1000 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -900 0 0 {name=MIP L=1.5 W=48 nf=8 mult=1 ad=6.96 pd=50.32 as=8.7 ps=62.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -900 0 0 {name=MIP L=1 W=64 nf=8 mult=1 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -980 -930 0 0 {name=l27 lab=TAIL}
 C {lab_pin.sym} -980 -870 0 0 {name=l28 lab=D1P}
 C {lab_pin.sym} -1020 -900 0 0 {name=l29 lab=INP}
 C {lab_pin.sym} -980 -900 0 0 {name=l30 lab=TAIL}
 T {LVT pair with its n-well on TAIL, so the tail keeps 0.2 V at ss_cold with inputs at 0.35 V} -950 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -900 0 0 {name=MIN L=1.5 W=48 nf=8 mult=1 ad=6.96 pd=50.32 as=8.7 ps=62.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -900 0 0 {name=MIN L=1 W=64 nf=8 mult=1 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -930 0 0 {name=l31 lab=TAIL}
 C {lab_pin.sym} -580 -870 0 0 {name=l32 lab=D1N}
 C {lab_pin.sym} -620 -900 0 0 {name=l33 lab=INN}
 C {lab_pin.sym} -580 -900 0 0 {name=l34 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -900 0 0 {name=MLP L=1 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -900 0 0 {name=MLP L=1 W=10 nf=8 mult=1 ad=1.45 pd=12.32 as=1.8125 ps=15.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -930 0 0 {name=l35 lab=D1P}
 C {lab_pin.sym} -180 -870 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} -220 -900 0 0 {name=l37 lab=CMS}
 C {lab_pin.sym} -180 -900 0 0 {name=l38 lab=VSS}
 T {loads, CM diode through RLP and RLN} -150 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -900 0 0 {name=MLN L=1 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -900 0 0 {name=MLN L=1 W=10 nf=8 mult=1 ad=1.45 pd=12.32 as=1.8125 ps=15.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -930 0 0 {name=l39 lab=D1N}
 C {lab_pin.sym} 220 -870 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} 180 -900 0 0 {name=l41 lab=CMS}
 C {lab_pin.sym} 220 -900 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -900 0 0 {name=RLP L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -900 0 0 {name=RLP L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -930 0 0 {name=l43 lab=D1P}
 C {lab_pin.sym} 600 -870 0 0 {name=l44 lab=CMS}
 C {lab_pin.sym} 580 -900 0 0 {name=l45 lab=VSS}
-T {first-stage CM sense, 20 kohm, so the loads hold D1 common mode past the CM crossover} 650 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -900 0 0 {name=RLN L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {first-stage CM sense, 50 kohm, so the loads hold the D1 common mode past the CM crossover} 650 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -900 0 0 {name=RLN L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -930 0 0 {name=l46 lab=D1N}
 C {lab_pin.sym} 1000 -870 0 0 {name=l47 lab=CMS}
 C {lab_pin.sym} 980 -900 0 0 {name=l48 lab=VSS}
 T {class-AB output stage} -1000 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -600 0 0 {name=M6AP L=1 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -600 0 0 {name=M6AP L=1 W=30 nf=24 mult=1 ad=4.35 pd=36.96 as=4.7125 ps=40.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -980 -630 0 0 {name=l49 lab=OUTP}
 C {lab_pin.sym} -980 -570 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} -1020 -600 0 0 {name=l51 lab=D1P}
 C {lab_pin.sym} -980 -600 0 0 {name=l52 lab=VSS}
 T {pull-down, 3x mirror of MLP} -950 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -600 0 0 {name=M6BP L=0.5 W=25 nf=5 mult=1 ad=4.35 pd=31.74 as=4.35 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -600 0 0 {name=M6BP L=1 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -630 0 0 {name=l53 lab=OUTP}
 C {lab_pin.sym} -580 -570 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} -620 -600 0 0 {name=l55 lab=CMG}
 C {lab_pin.sym} -580 -600 0 0 {name=l56 lab=VSS}
 T {CMFB sink, 42 uA at CMG = VB, CMG joined to CMC one level up} -550 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -600 0 0 {name=M7P L=0.5 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -600 0 0 {name=M7P L=0.75 W=120 nf=16 mult=1 ad=17.4 pd=124.64 as=19.575 ps=140.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -630 0 0 {name=l57 lab=VDDA}
 C {lab_pin.sym} -180 -570 0 0 {name=l58 lab=OUTP}
 C {lab_pin.sym} -220 -600 0 0 {name=l59 lab=G7P}
 C {lab_pin.sym} -180 -600 0 0 {name=l60 lab=VDDA}
 T {pull-up, 200 uA, 2x mirror of MPDP, so its gate-source voltage is held against VDDA} -150 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -600 0 0 {name=MNMP L=1 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -600 0 0 {name=MNMP L=1 W=20 nf=16 mult=1 ad=2.9 pd=24.64 as=3.2625 ps=27.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 0 {name=l61 lab=G7P}
 C {lab_pin.sym} 220 -570 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 180 -600 0 0 {name=l63 lab=D1N}
 C {lab_pin.sym} 220 -600 0 0 {name=l64 lab=VSS}
 T {twice MLN from the other side: the pull-up is driven across, so the differential drive adds} 250 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MPDP L=0.5 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MPDP L=0.75 W=60 nf=8 mult=1 ad=8.7 pd=62.32 as=10.875 ps=77.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 0 {name=l65 lab=VDDA}
 C {lab_pin.sym} 620 -570 0 0 {name=l233 lab=G7P}
 C {lab_pin.sym} 580 -600 0 0 {name=l234 lab=G7P}
 C {lab_pin.sym} 620 -600 0 0 {name=l235 lab=VDDA}
 T {diode referenced to VDDA} 650 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CCP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CCP model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 0 {name=l66 lab=OUTP}
 C {lab_pin.sym} 1000 -570 0 0 {name=l67 lab=ZP}
-T {Miller, 0.58 pF} 1050 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -600 0 0 {name=RZP L=1.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {Miller, 1.0 pF} 1050 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -600 0 0 {name=RZP L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -630 0 0 {name=l68 lab=ZP}
 C {lab_pin.sym} 1400 -570 0 0 {name=l69 lab=D1P}
 C {lab_pin.sym} 1380 -600 0 0 {name=l70 lab=VSS}
-T {2.1 kohm nulling resistor} 1450 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=M6AN L=1 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {1.5 kohm nulling resistor} 1450 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=M6AN L=1 W=30 nf=24 mult=1 ad=4.35 pd=36.96 as=4.7125 ps=40.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -980 -330 0 0 {name=l71 lab=OUTN}
 C {lab_pin.sym} -980 -270 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} -1020 -300 0 0 {name=l73 lab=D1N}
 C {lab_pin.sym} -980 -300 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=M6BN L=0.5 W=25 nf=5 mult=1 ad=4.35 pd=31.74 as=4.35 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -300 0 0 {name=M6BN L=1 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 0 {name=l75 lab=OUTN}
 C {lab_pin.sym} -580 -270 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} -620 -300 0 0 {name=l77 lab=CMG}
 C {lab_pin.sym} -580 -300 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M7N L=0.5 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M7N L=0.75 W=120 nf=16 mult=1 ad=17.4 pd=124.64 as=19.575 ps=140.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -330 0 0 {name=l79 lab=VDDA}
 C {lab_pin.sym} -180 -270 0 0 {name=l80 lab=OUTN}
 C {lab_pin.sym} -220 -300 0 0 {name=l81 lab=G7N}
 C {lab_pin.sym} -180 -300 0 0 {name=l82 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=MNMN L=1 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=MNMN L=1 W=20 nf=16 mult=1 ad=2.9 pd=24.64 as=3.2625 ps=27.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l83 lab=G7N}
 C {lab_pin.sym} 220 -270 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 180 -300 0 0 {name=l85 lab=D1P}
 C {lab_pin.sym} 220 -300 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPDN L=0.5 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MPDN L=0.75 W=60 nf=8 mult=1 ad=8.7 pd=62.32 as=10.875 ps=77.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l87 lab=VDDA}
 C {lab_pin.sym} 620 -270 0 0 {name=l236 lab=G7N}
 C {lab_pin.sym} 580 -300 0 0 {name=l237 lab=G7N}
 C {lab_pin.sym} 620 -300 0 0 {name=l238 lab=VDDA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CCN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CCN model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l88 lab=OUTN}
 C {lab_pin.sym} 1000 -270 0 0 {name=l89 lab=ZN}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -300 0 0 {name=RZN L=1.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -300 0 0 {name=RZN L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -330 0 0 {name=l90 lab=ZN}
 C {lab_pin.sym} 1400 -270 0 0 {name=l91 lab=D1N}
 C {lab_pin.sym} 1380 -300 0 0 {name=l92 lab=VSS}

@@ -108,9 +108,12 @@ cwu1n u1n 0 40f
 * charge on path B's Cs1 (P side minus N side), as a voltage across the plates
 bsample sample 0 v = (v($TOPP) - v($BOTP)) - (v($TOPN) - v($BOTN))
 
-* path A's Ci (OUTP to VGN and OUTN to VGP while straight), whose charge is frozen when the
-* advanced phase opens its virtual-ground side
-bstate state 0 v = v(u1p) - v(u1n) + v(xres1.vgp) - v(xres1.vgn)
+* Charge on path A's Ci (straight: CIPR on OUTP, CIPL on VGN), frozen when the advanced phase
+* opens its virtual-ground side. It is read across the plates themselves: read from OUTP to
+* VGN it also took the noise voltage of the switches between them, flat to 10 GHz, which
+* never charges Ci (the earlier OTA read 229 uV that way at tt on the schematic, 109 uV
+* across the plates).
+bstate state 0 v = (v($CIPR) - v($CIPL)) - (v($CINR) - v($CINL))
 
 .control
 set num_threads=1
