@@ -15,33 +15,81 @@ M6B, and a switched-capacitor CMFB does not divide the replica's error by loop g
 output common mode was off by the replica ratio error. The ratios now come from finger counts,
 and the output common mode is within 18 mV of VCM at every corner (`ota_loop`).
 
-**Common-mode phase margin 45 deg at ss_cold.** With the CMFB sink carrying 30% of the output
-current the CM loop was too slow against the differential one. M6B now carries 120 of 170 uA,
-giving 61 deg at ss_cold (`ota_loop`), at the cost of DC gain.
+**Common-mode phase margin 45 deg at ss_cold.** In the first output stage, with the CMFB sink
+carrying 30% of the output current, the CM loop was too slow against the differential one.
+M6B then carried 120 of 170 uA (61 deg at ss_cold, `ota_loop`). The entries below replace
+that stage.
 
-**DC gain below the 60 dB target.** `ota_loop` reads 55.1 dB at ss_cold, 52.8 dB at tt and
-46.5 dB at ff_hot. The pair's output conductance (about 0.15 V above saturation), the AC-coupled
-gate bias of the pull-up M7 (undriven below about 1 MHz) and M6B's output conductance set it.
-This is a design target, not a limit of the specification. Its effect on the loop is now in
-the loop model (see Finite OTA gain below).
+**DC gain below the 60 dB target.** The first output stage read 55.1 dB at ss_cold, 52.8 dB at
+tt and 46.5 dB at ff_hot, set by the pair's output conductance, the AC-coupled pull-up gate
+(undriven below about 1 MHz) and M6B's output conductance. The present OTA reads 64.2, 60.1
+and 48.4 dB (`ota_loop`, schematic). This is a design target, not a limit of the
+specification. Its effect on the loop is in the loop model (see Finite OTA gain below).
 
-**Output common mode follows VDDA.** At 5 MHz the output common mode of both OTAs moves with
-VDDA at +2.1 dB (tt), +4.0 dB (ss_cold) and +1.7 dB (ff_hot) on the schematic, 1.59 V/V at
-ss_cold (`supply_ripple`, `cm_gain_ota1_db`). The second stage's PMOS gates are AC-coupled
-through CLSP/CLSN to the first stage, which is referenced to VSS, so supply ripple lands on
-their gate-source voltage, and the common-mode loop (8 to 10 MHz crossover) takes out only a
-little of it at 5 MHz. With 50 mV of ripple at ss_cold the output moves +-80 mV. At the bottom
-of the swing M6 keeps about 0.47 V against its 0.07 V saturation voltage, and M7 keeps about
-0.2 V above its 0.13 V at 1.25 V output, so the headroom it costs is small. Its real cost is
-the differential rejection, because every P/N mismatch turns this common-mode ripple into a
-differential one. We tried 0.8 pF from each PMOS gate to VDDA, alone and with RZ lengthened
-from 1.4 to 2.4 um. The common-mode gain fell to -0.4 dB at ss_cold, but the differential
-margin fell to 52.8 deg at ff_hot (56.5 deg with the longer RZ), OTA1's unity-gain frequency
-fell from 106 to 91 MHz, and the worst of 20 mismatch samples got worse (40.3, 42.5 and
-43.1 dB at ss_cold, tt and ff_hot), because the added capacitors' own mismatch couples VDDA in
-differentially. Any capacitive reference to VDDA divides the class-AB drive from about 0.73 to
-at most 0.46, so removing the common-mode gain means reworking the output stage's bias and
-compensation. That is not done yet, and the common-mode gain is printed at every corner.
+**Output common mode followed VDDA.** The first output stage drove each pull-up M7 through a
+0.8 pF level-shift capacitor from the VSS-referenced first stage, so at 5 MHz M7's gate-source
+voltage carried the VDDA ripple. The output common mode followed VDDA at +1.7 to +4.0 dB on
+the schematic (+3.4 to +5.1 dB with the extracted res1), and every P/N mismatch turned it into
+differential ripple (39.5 dB worst of 20 samples on the extracted res1). A capacitor from each
+M7 gate to VDDA cut the CM gain to -0.4 dB but cost margin and added its own mismatch. Each M7
+is now a mirror of a PMOS diode referenced to VDDA (MPDP, MPDN), fed by an NMOS (MNMP, MNMN)
+whose gate is the other side's first-stage output, so the differential drive of the pull-up
+and the pull-down adds. The output common mode now moves with VDDA at -21.9, -16.1 and
+-23.3 dB (tt, ss_cold, ff_hot; worst of 20 mismatch samples -21.5, -15.1 and -23.0 dB), and
+the worst of 20 samples of the differential rejection is 71.3, 65.0 and 60.2 dB
+(`supply_ripple`, schematic, row `ota_supply_cm_gain` and `supply_rejection`), and 70.2, 68.0
+and 57.7 dB with res1 alone (`res1_ripple`).
+
+**Common-mode loop rang with the cross-coupled pull-up.** The first sizing of that stage (M6A
+1x of the load, M6B 150 uA, M7 8x of MPD, 800 kohm CM sense) printed a CM margin of 250 to
+273 deg, and a 20 uA common-mode current kick in the `ota_loop` network rang at 23 MHz, decaying
+at tt and ff_hot and growing at ss_cold. At 1 kHz the broken loop had a gain of 45 and a phase
+of -6 deg, so the phase did not start at another multiple of 360 deg. Between 3 and 35 MHz the
+phase rose by about 215 deg while the gain fell to 1, which no stable minimum-phase loop does.
+The pull-up path sees the first stage's common mode through MNM, with 8 times MNM's
+transconductance against M6A's once, so a rise of D1's common mode raises the output. Above
+about 1 MHz the loads no longer hold D1's common mode (800 kohm against the load gates), and
+the Miller capacitors feed the output's common mode back to D1 positively. The broken loop then
+has right-half-plane poles, and 180 plus the crossover phase means nothing. `ota_loop` now
+takes each loop's phase from its lowest frequency, requires negative feedback with gain there,
+reads the margin as 180 deg less the largest phase excursion wherever the gain is at least 1,
+and prints no margin if the phase passes 180 deg either way with a gain above 0.5. The old
+sizing then read -40 to -55 deg at tt. The stage was rebalanced: M6A is 3x the load (150 uA),
+M6B carries 42 uA, so the net common-mode transconductance from D1 to the output is small, and
+the CM sense resistors RLP and RLN are 50 kohm, so the loads hold D1's common mode past the CM
+crossover. The CM margin is now 71.5, 88.9 and 68.7 deg (worse of both OTAs; tt, ss_cold,
+ff_hot), and the same kick decays within 100 ns at every corner (a transient of the `ota_loop`
+network, run by hand). The lower CM sense resistance costs first-stage gain, which the longer
+pull-up and sink below win back.
+
+**Thermal noise of OTA1.** With the cross-coupled pull-up the res1 noise estimate got worse,
+-69.9 dBFS at tt (`res1_noise` block deck, schematic, read as before from OUTP to VGN), because
+the 8x mirror multiplies MNM's and MPD's noise by 8 at the output. The contributions (.noise
+per device) also showed that the old reading of Ci's charge took the noise voltage of the Ci
+switches to 10 GHz, which never charges Ci (see Thermal noise in the model part), and the block
+now reads across Ci's plates. By that reading, at tt on the schematic:
+
+| attempt | change | in-band noise, tt |
+|---|---|---|
+| earlier OTA (level-shift capacitors), for reference | | -82.0 dBFS |
+| 0 | cross-coupled pull-up, 8x mirror, as first sized | -73.2 dBFS (outer reading -69.9) |
+| 1 | M6A 3x, M6B 42 uA, mirror 2x (MNM twice the load) | -79.0 dBFS |
+| 2 | pair W 64 um, L 1 um (was 48/1.5), Miller 0.88 pF, loads W 20 um | -81.1 dBFS |
+| 3 | loads W 10 um (strong inversion), M7 and MPD L 0.75 um, M6B L 1 um, Miller 1.0 pF, RZ L 0.5 um, RL 50 kohm | -84.1 dBFS |
+
+Attempt 3 reads -84.1, -86.6 and -82.2 dBFS at tt, ss_cold and ff_hot (plate reading; the
+old outer reading gives -75.9 dBFS at tt, about the earlier OTA's -75.8). At tt the loads make
+28% of the noise power on Ci, the pair 14%, RZ 11%, MNM 11%, M6A 10%, the Ci switches 7% and M7
+7%. What did not help: 1.5 times the tail current (-79.7 dBFS, because the loop's bandwidth
+and with it the output stage's noise grew), a pair of 96/1.5 um (-78.8 dBFS, its capacitance
+lowers the feedback factor), and loads of L 2 um at the same W/L (-80.8 dBFS). A 1.15 pF
+Miller capacitor with RZ at 0.7 um gave -82.15 dBFS at ff_hot but settled in 32.1 ns at
+ss_cold; 1.0 pF with RZ at 0.5 um settles in 26.7 ns. A bigger Cs1 and Ci1 unit (10.8 um) would
+take the sampling noise (104 uV at tt, 121 uV at ff_hot) down by 3 dB, which moves the total by
+about 0.1 dB now, so the unit stays 7.6 um. The model bench can't run on the schematic res1
+(its capacitor and transfer blocks need the extracted names), so these figures come from the
+`res1_noise` deck run by hand with the schematic's net names and the model's own arithmetic
+(k1 = 0.2495).
 
 **Common-mode dip after each strobe.** In a 2.6 us whole-macro run at tt both OTA outputs dip
 together 0.5 ns after each strobe rise (u1 from 0.892 to 0.545 V, w2 to 0.65 V), while the VCM
@@ -57,9 +105,13 @@ close 2.42 ns after it, at the end of the non-overlap gap. The end-of-phase outp
 0.5 ns into its evaluation and still resolves. Driving MD only after the gate has been
 discharged would remove the dip. That is a change in bootsw, which is not made yet.
 
-**Slew at ss_cold.** A 0.7 V step slews at 135 V/us at ss_cold, against 175 V/us for the planned
-1.4 V path-exchange jump in 8 ns. The resonator still settles inside its phase
-(`resonator_step`), so no change was made yet.
+**Slew at ss_cold.** A 0.7 V step slewed at 135 V/us at ss_cold with the earlier OTA, against
+175 V/us for the planned 1.4 V path-exchange jump in 8 ns. The present OTA's tail (about
+100 uA at ss_cold) over the 1.0 pF Miller capacitor allows 100 V/us a side, 200 V/us
+differential. `resonator_step` at ss_cold (schematic) settles the 0.4 V step in 26.7 ns and
+its 0.8 V jump in 26.8 ns. A copy of that deck run by hand with the references at 1.6 and
+0.2 V, so that its decision burst builds states of +-0.7 V, makes a 1.40 V jump, which settles
+to 0.1% in 33.4 ns, inside the phase. The bench itself still presets 0.8 V.
 
 ## Switches
 
@@ -194,9 +246,13 @@ because the sampling capacitors refresh the input common mode to VCMI in the rea
 **Common-mode loop broken in place.** The CMFB loop is local to the OTA (output, CSP/CSN, CMC,
 the M6B gates, output), so the ota cell now brings the M6B gates out as their own port CMG,
 which res1 and res2 join to CMC. `ota_loop` breaks the loop there with a Tian probe while the SC
-CMFB capacitors stay in place, and reads 63.1 deg at ss_cold with crossovers of 7.7 to 10.4 MHz
-across the corners. The earlier figure scaled a CMC-to-output gain by a DC ratio and had no
-defined meaning.
+CMFB capacitors stay in place. With the earlier OTA it read 63.1 deg at ss_cold with crossovers
+of 7.7 to 10.4 MHz. The earlier figure scaled a CMC-to-output gain by a DC ratio and had no
+defined meaning. Every loop's margin is now read from its phase counted from 1 kHz, over all
+frequencies where its gain is at least 1, and no margin is printed unless the loop shows
+negative feedback at 1 kHz and stays below a gain of 0.5 wherever its phase passes 180 deg
+(see the OTA part, common-mode loop rang). With the present OTA the crossovers are 18.9 to
+55.4 MHz.
 
 ## Measurement
 
@@ -433,17 +489,22 @@ phase is higher than the DC gain. The model bench uses the formula, which is the
 one, and prints the fit beside it.
 
 **Thermal noise is 9 to 11 dB over the plan.** res1's .noise (an estimate: ngspice has no
-periodic noise analysis) held in its integrating phase with noiseless keepers gives 197 uV rms
-of noise frozen on Ci1 at tt and 97 uV across the sampling Cs1 (0.68 of 2kT/C, because the
-plates' parasitics share it). Referred to the input through k1 that is 0.80 mV a sample and
--77.0 dBFS in band at tt, -78.4 at ss_cold and -75.6 at ff_hot, against the plan's -87 dBFS.
-The noise at u1 itself is larger (369 uV, -71.6 dBFS referred the same way), but only the
-state frozen on Ci1 stays in the loop. u1's own wideband noise is sampled by res2, whose input
-is divided by res1's gain in band, so the model takes the Ci1 figure. OTA1's noise dominates,
-and its six res_high_po resistors do make noise (91 uV at u1 at tt). The model's peak SNDR is
-still over the 70 dB row at every corner but under the 76 dB stretch row at ff_hot. Lowering it
-means a quieter OTA1 or larger res1 capacitors, and the row thermal_noise_budget in
-`signoff/pending` holds it.
+periodic noise analysis) held in its integrating phase with noiseless keepers gave 197 uV rms
+on Ci1 at tt with the extracted res1 and 97 uV across the sampling Cs1 (0.68 of 2kT/C, because
+the plates' parasitics share it). Referred to the input through k1 that was 0.80 mV a sample
+and -77.0 dBFS in band at tt, -78.4 at ss_cold and -75.6 at ff_hot, against the plan's
+-87 dBFS. The noise at u1 itself is larger, but only the state frozen on Ci1 stays in the loop;
+u1's own wideband noise is sampled by res2, whose input is divided by res1's gain in band.
+
+That Ci1 figure was read from OUTP to VGN, outside the Ci switches, so it also held the
+switches' own noise voltage, flat to 10 GHz, which never charges Ci. The block now reads
+across Ci's plates. With the earlier OTA on the schematic at tt this gives 109 uV against
+229 uV read outside, and -82.0 dBFS. The present OTA gives 84, 62 and 106 uV on Ci1 and
+-84.1, -86.6 and -82.2 dBFS at tt, ss_cold and ff_hot (schematic; attempts in the OTA part).
+Its four res_high_po resistors make noise (RZ 28 uV and RL 7 uV on Ci1 at tt). The remaining
+gap to the plan's -87 dBFS is OTA1's loads, pair and output stage, and 104 to 121 uV of
+sampling noise on Cs1. The drawn res1 still holds the earlier OTA, so CI's model bench, which
+needs the extracted res1, reads that one.
 
 **The transfer run could not tell a path from a direction.** The first res1 transfer run held
 its decisions between two changes, so each path had seven uses and one decision change (path
