@@ -53,8 +53,10 @@ the Miller capacitors feed the output's common mode back to D1 positively. The b
 has right-half-plane poles, and 180 plus the crossover phase means nothing. `ota_loop` now
 takes each loop's phase from its lowest frequency, requires negative feedback with gain there,
 reads the margin as 180 deg less the largest phase excursion wherever the gain is at least 1,
-and prints no margin if the phase passes 180 deg either way with a gain above 0.5. The old
-sizing then read -40 to -55 deg at tt. The stage was rebalanced: M6A is 3x the load (150 uA),
+and prints no margin if the phase passes 180 deg either way with a gain above 0.5. Without
+that last rule the first sizing read -40 to -55 deg at tt but +106 deg at ss_cold, where the
+loop's gain peaked at 0.95 to 0.98 near 180 deg and the kick grew; with it that sizing gets no
+margin at any corner. The stage was rebalanced: M6A is 3x the load (150 uA),
 M6B carries 42 uA, so the net common-mode transconductance from D1 to the output is small, and
 the CM sense resistors RLP and RLN are 50 kohm, so the loads hold D1's common mode past the CM
 crossover. The CM margin is now 71.5, 88.9 and 68.7 deg (worse of both OTAs; tt, ss_cold,
