@@ -24,18 +24,18 @@ load res1
 # ---------------------------------------------------------------------------
 array set size {
   ota.MB1   {4 1 1}      ota.MB2   {4 1 1}      ota.MT    {48 1 8}
-  ota.MNB   {5 0.5 1}    ota.MIP   {48 1.5 8}   ota.MIN   {48 1.5 8}
-  ota.MLP   {40 1 8}     ota.MLN   {40 1 8}
-  ota.M6AP  {40 1 8}     ota.M6AN  {40 1 8}
-  ota.M6BP  {75 0.5 15}  ota.M6BN  {75 0.5 15}
-  ota.M7P   {80 0.5 16}  ota.M7N   {80 0.5 16}
-  ota.MNMP  {20 1 4}     ota.MNMN  {20 1 4}
-  ota.MPDP  {10 0.5 2}   ota.MPDN  {10 0.5 2}
+  ota.MNB   {12 1 1}    ota.MIP   {64 1 8}     ota.MIN   {64 1 8}
+  ota.MLP   {10 1 8}     ota.MLN   {10 1 8}
+  ota.M6AP  {30 1 24}    ota.M6AN  {30 1 24}
+  ota.M6BP  {50 1 5}     ota.M6BN  {50 1 5}
+  ota.M7P   {120 0.75 16} ota.M7N  {120 0.75 16}
+  ota.MNMP  {20 1 16}    ota.MNMN  {20 1 16}
+  ota.MPDP  {60 0.75 8}  ota.MPDN  {60 0.75 8}
   ota.CMFBN {1 0.15 1}   ota.CMFBP {2 0.15 1}
-  ota.CVB   {10 10}      ota.CCP   {17 17}      ota.CCN   {17 17}
+  ota.CVB   {10 10}      ota.CCP   {22.5 22.5}  ota.CCN   {22.5 22.5}
   ota.CSP   {10 10}      ota.CSN   {10 10}      ota.CR    {7 7}
-  ota.RLP   {720 24}     ota.RLN   {720 24}
-  ota.RZP   {1.4 1}      ota.RZN   {1.4 1}
+  ota.RLP   {50 2}       ota.RLN   {50 2}
+  ota.RZP   {0.55 1}     ota.RZN   {0.55 1}
   bootsw.MS  {8 0.15 2}  bootsw.MA  {2 0.15 1}  bootsw.MD  {3 0.15 1}
   bootsw.MT  {1 0.15 1}  bootsw.MK  {1 0.15 1}  bootsw.MIN {1 0.15 1}
   bootsw.MC  {2 0.15 1}  bootsw.MP  {4 0.15 1}  bootsw.MU  {1 0.15 1}

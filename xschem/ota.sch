@@ -114,11 +114,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CCP model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1000 -630 0 0 {name=l66 lab=OUTP}
 C {lab_pin.sym} 1000 -570 0 0 {name=l67 lab=ZP}
 T {Miller, 1.0 pF} 1050 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -600 0 0 {name=RZP L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -600 0 0 {name=RZP L=0.55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -630 0 0 {name=l68 lab=ZP}
 C {lab_pin.sym} 1400 -570 0 0 {name=l69 lab=D1P}
 C {lab_pin.sym} 1380 -600 0 0 {name=l70 lab=VSS}
-T {1.5 kohm nulling resistor} 1450 -610 0 0 0.2 0.2 {}
+T {1.6 kohm nulling resistor, the shortest body that draws clean} 1450 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -300 0 0 {name=M6AN L=1 W=30 nf=24 mult=1 ad=4.35 pd=36.96 as=4.7125 ps=40.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -980 -330 0 0 {name=l71 lab=OUTN}
 C {lab_pin.sym} -980 -270 0 0 {name=l72 lab=VSS}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 620 -300 0 0 {name=l238 lab=VDDA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CCN model=cap_mim_m3_1 W=22.5 L=22.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l88 lab=OUTN}
 C {lab_pin.sym} 1000 -270 0 0 {name=l89 lab=ZN}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -300 0 0 {name=RZN L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 -300 0 0 {name=RZN L=0.55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -330 0 0 {name=l90 lab=ZN}
 C {lab_pin.sym} 1400 -270 0 0 {name=l91 lab=D1N}
 C {lab_pin.sym} 1380 -300 0 0 {name=l92 lab=VSS}
