@@ -110,9 +110,9 @@ bsample sample 0 v = (v($TOPP) - v($BOTP)) - (v($TOPN) - v($BOTN))
 
 * Charge on path A's Ci (straight: CIPR on OUTP, CIPL on VGN), frozen when the advanced phase
 * opens its virtual-ground side. It is read across the plates themselves: read from OUTP to
-* VGN it also took the noise voltage of the switches between them, flat to 10 GHz, which
-* never charges Ci (the earlier OTA read 229 uV that way at tt on the schematic, 109 uV
-* across the plates).
+* VGN it also took the noise voltage across the switches in series with Ci, flat to 10 GHz,
+* of which Ci only sees what its RC corner passes (the earlier OTA read 229 uV that way at tt
+* on the schematic, 109 uV across the plates).
 bstate state 0 v = (v($CIPR) - v($CIPL)) - (v($CINR) - v($CINL))
 
 .control
