@@ -36,10 +36,10 @@ array set size {
   ota.CSP   {10 10}      ota.CSN   {10 10}      ota.CR    {7 7}
   ota.RLP   {50 2}       ota.RLN   {50 2}
   ota.RZP   {0.55 1}     ota.RZN   {0.55 1}
-  bootsw.MS  {8 0.15 2}  bootsw.MA  {2 0.15 1}  bootsw.MD  {3 0.15 1}
-  bootsw.MT  {1 0.15 1}  bootsw.MK  {1 0.15 1}  bootsw.MIN {1 0.15 1}
-  bootsw.MC  {2 0.15 1}  bootsw.MP  {4 0.15 1}  bootsw.MU  {1 0.15 1}
-  bootsw.MIP {2 0.15 1}  bootsw.CB  {12 12}
+  bootsw.MS  {8 0.15 2}  bootsw.MA  {0.42 0.3 1} bootsw.MD {3 0.15 1}
+  bootsw.MT  {1 0.15 1}  bootsw.MK  {8 0.15 1}  bootsw.MIN {1 0.15 1}
+  bootsw.MC  {2 0.15 1}  bootsw.MP  {4 0.15 1}  bootsw.MU  {4 0.15 1}
+  bootsw.MIP {0.42 0.3 1} bootsw.CB {12 12}
   nswitch.MN {4 0.15 1}
   pswitch.MP {30 0.15 3} pswitch.MIP {4 0.15 1} pswitch.MIN {2 0.15 1}
 }
@@ -115,7 +115,11 @@ proc set_row {n y} {
   set LO lo$n
   set MID mid$n
   set chan(up$n) [list [set up$n] [expr {$y + 10.0}] 1]
-  set chan(lo$n) [list [set lo$n] [expr {$y - 10.0}] -1]
+  set gap 10.0
+  # row 1's lower channel keeps its first track's vias below the input
+  # quad's lower gate strips, which otherwise land on a drain finger
+  if {$n == 1} {set gap [expr {max(10.0, [fw ota.MIP] + 3.0)}]}
+  set chan(lo$n) [list [set lo$n] [expr {$y - $gap}] -1]
   if {$n == 1} {set chan(mid1) [list $mid1 [expr {$y - 0.8}] 1]}
   set row_stubs {}
 }
@@ -371,8 +375,9 @@ proc mos {type w l nf x d g s {jog 0}} {
       via1 $sx $ys
       lappend xs $sx
     } elseif {$jog && $nf == 1 && $i == 1} {
-      # the right stub steps 0.9 um aside above the device, away from the left one
-      set yj [expr {$rowy + $w / 2.0 + 0.6}]
+      # the right stub steps 0.9 um aside above the device, away from the
+      # left one, and above the next tap's met1 on a narrow device
+      set yj [expr {$rowy + max($w / 2.0, 0.5) + 0.6}]
       set xj [expr {$sx + 0.9}]
       rect m1 [expr {$sx-0.13}] $rowy [expr {$sx+0.13}] [expr {$yj+0.13}]
       rect m1 [expr {$sx-0.13}] [expr {$yj-0.13}] [expr {$xj+0.13}] [expr {$yj+0.13}]
@@ -801,13 +806,13 @@ proc res_end {x y net} {
   stub lo $net $x $y
 }
 
-# serpentine from the generator, both ends at its bottom; each leg is the
-# length over the legs plus 0.05 um, which made the extracted length equal
-# the schematic's
+# serpentine from the generator, both ends at its bottom.  Magic extracts
+# nx (leg + 0.13) - 4.29 um from nx legs, so the leg is set from that to
+# give the schematic's length.
 proc snake {x key a b} {
   global capy
   lassign [sz $key] len nx
-  set seg [expr {double($len) / $nx + 0.05}]
+  set seg [snapum [expr {($len + 4.29) / $nx - 0.13}]]
   set half [expr {($nx - 1) * 0.415}]
   set ry [expr {$capy + 6.0 - $seg / 2.0}]
   place sky130_fd_pr__res_high_po_0p35 [expr {$x + $half + 0.5}] $ry l $seg nx $nx snake 1 guard 0
@@ -842,9 +847,16 @@ proc mosrow {x kind body channel devices} {
     lassign [sz $key] w l nf
     set type [expr {$kind eq "p" ? "nfet_01v8_lvt" : "pfet_01v8"}]
     if {$key eq "ota.CMFBN"} {set type nfet_01v8}
-    set x [mos $type [expr {double($w) / $nf}] $l $nf $x $d $g $s]
-    tap $kind [expr {$x + 0.6}] $body $channel
-    set x [expr {$x + 1.2}]
+    # a long device is drawn as equal parts, each followed by its tap, so
+    # that no diffusion lies more than 15 um from a tap (LU.2)
+    set parts 1
+    set len [expr {$nf * ($l + 0.29)}]
+    while {$len / $parts > 14.0 || $nf % $parts} {incr parts}
+    for {set k 0} {$k < $parts} {incr k} {
+      set x [mos $type [expr {double($w) / $nf}] $l [expr {$nf / $parts}] $x $d $g $s]
+      tap $kind [expr {$x + 0.6}] $body $channel
+      set x [expr {$x + 1.2}]
+    }
   }
   return $x
 }
