@@ -1,11 +1,4 @@
-# res1: OTA1 with its CMFB, both capacitor paths and their switches.
-#
-# Two device rows under a common-centroid capacitor bank a path, bank A left
-# of the cell's axis and bank B its mirror image right of it, with a grounded
-# dummy column on the axis.  Row 1 holds each path's output and top-plate
-# switches with OTA1's input quad on the axis, row 2 each path's input and
-# reference switches with the rest of OTA1.  The sampling phases that both
-# paths use are drawn symmetric about the axis and labelled there.
+# res1: OTA1 with its CMFB, both capacitor paths and their switches
 drc off
 snap internal
 
@@ -22,18 +15,18 @@ load res1
 # ---------------------------------------------------------------------------
 array set size {
   ota.MB1   {4 1 1}      ota.MB2   {4 1 1}      ota.MT    {48 1 8}
-  ota.MNB   {5 0.5 1}    ota.MIP   {48 1.5 8}   ota.MIN   {48 1.5 8}
-  ota.MLP   {40 1 8}     ota.MLN   {40 1 8}
-  ota.M6AP  {40 1 8}     ota.M6AN  {40 1 8}
-  ota.M6BP  {75 0.5 15}  ota.M6BN  {75 0.5 15}
-  ota.M7P   {80 0.5 16}  ota.M7N   {80 0.5 16}
-  ota.MNMP  {20 1 4}     ota.MNMN  {20 1 4}
-  ota.MPDP  {10 0.5 2}   ota.MPDN  {10 0.5 2}
+  ota.MNB   {12 1 1}     ota.MIP   {64 1 8}     ota.MIN   {64 1 8}
+  ota.MLP   {10 1 8}     ota.MLN   {10 1 8}
+  ota.M6AP  {30 1 24}    ota.M6AN  {30 1 24}
+  ota.M6BP  {50 1 5}     ota.M6BN  {50 1 5}
+  ota.M7P   {120 0.75 16} ota.M7N  {120 0.75 16}
+  ota.MNMP  {20 1 16}    ota.MNMN  {20 1 16}
+  ota.MPDP  {60 0.75 8}  ota.MPDN  {60 0.75 8}
   ota.CMFBN {1 0.15 1}   ota.CMFBP {2 0.15 1}
-  ota.CVB   {10 10}      ota.CCP   {17 17}      ota.CCN   {17 17}
+  ota.CVB   {10 10}      ota.CCP   {22.5 22.5}  ota.CCN   {22.5 22.5}
   ota.CSP   {10 10}      ota.CSN   {10 10}      ota.CR    {7 7}
-  ota.RLP   {720 24}     ota.RLN   {720 24}
-  ota.RZP   {1.4 1}      ota.RZN   {1.4 1}
+  ota.RLP   {50 2}       ota.RLN   {50 2}
+  ota.RZP   {0.55 1}     ota.RZN   {0.55 1}
   bootsw.MS  {8 0.15 2}  bootsw.MA  {0.42 0.3 1} bootsw.MD {3 0.15 1}
   bootsw.MT  {1 0.15 1}  bootsw.MK  {8 0.15 2}  bootsw.MIN {1 0.15 1}
   bootsw.MC  {2 0.15 1}  bootsw.MP  {4 0.15 1}  bootsw.MU  {4 0.15 1}
@@ -124,7 +117,11 @@ proc set_row {n y} {
   set LO lo$n
   set MID mid$n
   set chan(up$n) [list [set up$n] [expr {$y + 10.0}] 1]
-  set chan(lo$n) [list [set lo$n] [expr {$y - 10.0}] -1]
+  set gap 10.0
+  # row 1's lower channel starts below the input quad's lower gate strips,
+  # which would otherwise meet the first track's vias
+  if {$n == 1} {set gap [expr {max(10.0, [fw ota.MIP] + 3.0)}]}
+  set chan(lo$n) [list [set lo$n] [expr {$y - $gap}] -1]
   if {$n == 1} {set chan(mid1) [list $mid1 [expr {$y - 0.8}] 1]}
   set row_stubs {}
 }
@@ -387,7 +384,9 @@ proc mos {type w l nf x d g s {jog 0}} {
   # device and rise to their track once, past the device's end, so that they
   # don't run beside the source stubs
   set strap [expr {$nf >= 2 && [lsearch -exact {OUTP OUTN} $d] >= 0}]
-  set ys [expr {$rowy + $w / 2.0 + 0.7}]
+  # on wide fingers the strap runs across the fingers, below the channel's
+  # first track
+  set ys [expr {min($rowy + $w / 2.0 + 0.7, [lindex [channel_ends [ch up]] 0] - 0.5)}]
   set xs {}
   for {set i 0} {$i <= $nf} {incr i} {
     set sx [expr {$cx + ($i - $nf / 2.0) * $p}]
@@ -626,6 +625,11 @@ proc path_part {p x names mirror} {
   array set sw [path_switches $p $phases($p)]
   if {$mirror} {set names [lreverse $names]}
   foreach n $names {
+    if {$n eq "gap"} {
+      global row1_gap
+      set x [expr {$x + $row1_gap}]
+      continue
+    }
     lassign $sw($n) kind a b en
     set x [$kind $p/$n $x $a $b $en]
     set x [expr {$x + 0.6}]
@@ -634,7 +638,11 @@ proc path_part {p x names mirror} {
 }
 # row 1, from the outer end to the axis: reset and output bootstrapped
 # switches, then the top-plate switches next to the input quad
-set row1_names {xs16 xs17 xs7 xs9 xs11 xs13 xs14 xs15 xs2 xs3 xs6 xs8 xs4 xs5 xs10 xs12}
+set row1_names {xs16 xs17 xs7 xs9 xs11 xs13 gap xs14 xs15 xs2 xs3 xs6 xs8 xs4 xs5 xs10 xs12}
+# The output capacitors between the rows lie under the top-plate switches,
+# and the 22.5 um Miller capacitor needs this much more room beside the
+# last bootstrap capacitor.
+set row1_gap 1.6
 # row 2, from the outer end to the OTA: input and reference switches
 set row2_names {xs0 xs1 xs18 xs19 xs20 xs21}
 
@@ -830,13 +838,13 @@ proc res_end {x y net} {
   stub lo $net $x $y
 }
 
-# serpentine from the generator, both ends at its bottom; each leg is the
-# length over the legs plus 0.05 um, which made the extracted length equal
-# the schematic's
+# serpentine from the generator, both ends at its bottom.  Magic extracts
+# nx (leg + 0.13) - 4.29 um from nx legs, so the leg is set from that to
+# give the schematic's length.
 proc snake {x key a b} {
   global capy
   lassign [sz $key] len nx
-  set seg [expr {double($len) / $nx + 0.05}]
+  set seg [snapum [expr {($len + 4.29) / $nx - 0.13}]]
   set half [expr {($nx - 1) * 0.415}]
   set ry [expr {$capy + 6.0 - $seg / 2.0}]
   place sky130_fd_pr__res_high_po_0p35 [expr {$x + $half + 0.5}] $ry l $seg nx $nx snake 1 guard 0
@@ -871,9 +879,16 @@ proc mosrow {x kind body channel devices} {
     lassign [sz $key] w l nf
     set type [expr {$kind eq "p" ? "nfet_01v8_lvt" : "pfet_01v8"}]
     if {$key eq "ota.CMFBN"} {set type nfet_01v8}
-    set x [mos $type [expr {double($w) / $nf}] $l $nf $x $d $g $s]
-    tap $kind [expr {$x + 0.6}] $body $channel
-    set x [expr {$x + 1.2}]
+    # a long device is drawn in equal parts, each followed by its tap, so
+    # that no diffusion lies more than 15 um from a tap (LU.2)
+    set parts 1
+    set len [expr {$nf * ($l + 0.29)}]
+    while {$len / $parts > 14.0 || $nf % $parts} {incr parts}
+    for {set k 0} {$k < $parts} {incr k} {
+      set x [mos $type [expr {double($w) / $nf}] $l [expr {$nf / $parts}] $x $d $g $s]
+      tap $kind [expr {$x + 0.6}] $body $channel
+      set x [expr {$x + 1.2}]
+    }
   }
   return $x
 }
