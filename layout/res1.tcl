@@ -872,18 +872,25 @@ proc short_res {x key a b {flip 0}} {
   return [expr {$x + 3.2}]
 }
 
-# multi-finger transistors in a row, each with its tap; entries {key d g s}
-proc mosrow {x kind body channel devices} {
+# multi-finger transistors in a row, each with its tap; entries {key d g s};
+# left is 1 when a tap already stands just left of x
+proc mosrow {x kind body channel devices {left 0}} {
   foreach dev $devices {
     lassign $dev key d g s
     lassign [sz $key] w l nf
     set type [expr {$kind eq "p" ? "nfet_01v8_lvt" : "pfet_01v8"}]
     if {$key eq "ota.CMFBN"} {set type nfet_01v8}
-    # a long device is drawn in equal parts, each followed by its tap, so
-    # that no diffusion lies more than 15 um from a tap (LU.2)
-    set parts 1
+    # A long device is drawn in equal parts between taps, so that no
+    # diffusion lies more than 15 um from a tap (LU.2).  The row's first
+    # device takes a tap on its left too when it is long.
     set len [expr {$nf * ($l + 0.29)}]
-    while {$len / $parts > 14.0 || $nf % $parts} {incr parts}
+    if {!$left && $len > 14.0} {
+      tap $kind [expr {$x + 0.6}] $body $channel
+      set x [expr {$x + 1.2}]
+    }
+    set left 1
+    set parts 1
+    while {$len / $parts > 26.0 || $nf % $parts} {incr parts}
     for {set k 0} {$k < $parts} {incr k} {
       set x [mos $type [expr {double($w) / $nf}] $l [expr {$nf / $parts}] $x $d $g $s]
       tap $kind [expr {$x + 0.6}] $body $channel
@@ -993,7 +1000,7 @@ proc ota {x} {
       [list ota.MPDN $o/G7N $o/G7N VDDA]] $pout]]
   set x [mosrow $x n VDDA lo [list \
       [list ota.M7P OUTP $o/G7P VDDA] \
-      [list ota.M7N OUTN $o/G7N VDDA]]]
+      [list ota.M7N OUTN $o/G7N VDDA]] 1]
   set wmax [fw ota.CMFBP]
   foreach k {MB1 MB2 MT MPDP M7P} {set wmax [expr {max($wmax, [fw ota.$k])}]}
   nwell_box $w0 [expr {$x - 0.2}] $wmax
