@@ -269,8 +269,9 @@ the OTA settles again.
 
 ## Layout
 
-**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 440.3 x 259.7 um
-(114,500 um^2), against 787 x 267 um for the first one-row drawing (`doc/res1_layout.png`).
+**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 480.0 x 263.1 um
+(126,400 um^2) with the retuned OTA1, against 440.3 x 259.7 um with the OTA it was first drawn
+for and 787 x 267 um for the first one-row drawing (`doc/res1_layout.png`).
 From the top:
 - Two capacitor banks, path A's left of the cell's axis and path B's its mirror image right of
   it, with a grounded dummy column on the axis between them and a dummy ring around both. Each
@@ -285,7 +286,8 @@ From the top:
 - Row 1: from each end inwards, each path's reset and output bootstrapped switches (xs16, xs17,
   xs7, xs9, xs11, xs13), then its top-plate switches with the ones on a virtual ground nearest
   the axis (xs14, xs15, xs2, xs3, xs6, xs8, xs4, xs5, xs10, xs12), and OTA1's input quad on the
-  axis. The bootstrapped switches sit 6.5 um above the quad, just under the channel, and the
+  axis. A 1.6 um gap between the bootstrapped and the top-plate switches leaves room below for
+  the 22.5 um Miller capacitor. The bootstrapped switches sit 6.5 um above the quad, just under the channel, and the
   top-plate switches 5.2 um higher again, under the output tracks, which carry no via there. So
   the stubs up to the outputs, virtual grounds and plates are short and the gate stubs take the
   length.
@@ -296,8 +298,12 @@ From the top:
 - Row 2, its devices raised 5.5 um in the same way: each path's input and reference switches
   (xs0, xs1, xs18 to xs21) at the ends and the rest of OTA1 in the middle: the CMFB pmos, bias
   mirror, tail and pull-up diodes, the CMFB output switches and the output stage M7, M6A, M6B
-  clustered about the axis, then the CMFB's nmos, first-stage loads and mirrors. Its resistors,
-  the CR and CVB capacitors and row 2's bootstrap capacitors are below.
+  clustered about the axis, then the CMFB's nmos, first-stage loads and mirrors. A device longer
+  than 14 um is drawn in equal parts with a tap between them, and the row's first device takes a
+  tap on its left too, so M6A is two parts of 12 fingers and nothing is more than 15 um from a
+  tap (LU.2). Each output device's drain fingers are joined by a met2 strap 0.5 um below the
+  first track of row 2's channel, across the fingers where they are taller than that. Its
+  resistors, the CR and CVB capacitors and row 2's bootstrap capacitors are below.
 
 Path B's switches are path A's in mirrored order about the same axis in both rows. Each row has
 a channel of tracks above and below, one net a track; path nets share a track between the paths
@@ -319,92 +325,88 @@ benches hold is labelled on its tracks in the top cell.
 
 **A size is a table entry.** Every device's W, L and nf (MIM W and L, resistor L and legs) sits
 in the `size` table at the top of the script, keyed by cell and device (`ota.M7P`,
-`bootsw.MS`, `nswitch.MN`). The bootstrapped switch carries MU 4/0.15, MK 8/0.15 (two
-fingers), and MA and MIP 0.42/0.3. The generators' sizes set the placement: each row is drawn
-left to right from the devices' widths, row 2 is measured first in a scratch cell so that its
-paths mirror about row 1's axis, and the OTA's passives are placed at the first offset that
-clears the row's gate stubs and risers. The bank's unit side is `unit` (7.6 um, as in
-`xschem/res1_path.sch`); the script draws DRC-clean and LVS-matched at 9.0 and 10.8 um too (a
-scratch copy with the schematic's mimbank W and L changed, `make build/layout/res1.gds` and
-`signoff extract`): 440.3 x 269.5 um and 440.3 x 282.1 um, virtual-ground groups 83.0 to 84.5
-fF and 88.5 to 90.3 fF against 78.5 to 80.1 fF at 7.6 um, because each unit's top plate
-carries more substrate capacitance; outputs unchanged.
+`bootsw.MS`, `nswitch.MN`). The OTA entries follow the retuned schematic: MNB 12/1, MIP and MIN
+64/1 in 8 fingers, MLP and MLN 10/1 in 8, M6A 30/1 in 24, M6B 50/1 in 5, M7 120/0.75 in 16, MNM
+20/1 in 16, MPD 60/0.75 in 8, CC 22.5 x 22.5 um, RL 50 um and RZ 0.55 um. The bootstrapped
+switch carries MU 4/0.15, MK 8/0.15 (two fingers), and MA and MIP 0.42/0.3. The generators'
+sizes set the placement: each row is drawn left to right from the devices' widths, row 2 is
+measured first in a scratch cell so that its paths mirror about row 1's axis, and the OTA's
+passives are placed at the first offset that clears the row's gate stubs and risers. The
+bank's unit side is `unit` (7.6 um, as in `xschem/res1_path.sch`). With `unit` set to 9.0 and
+10.8 um in a copy of the script under `build/unit_check`, Magic draws the cell with no DRC error
+(480.0 x 272.9 um and 480.0 x 285.5 um). LVS and extraction at those sides need the
+schematic's mimbank changed too and were not run with the retuned OTA.
 
-**Per-net wiring.** `python3 tools/net_caps.py` on `build/extracted/res1.spice` (after
-`make build/layout/res1.gds` and `signoff extract signoff/res1.toml res1`); "load" leaves out
-coupling inside the group and to each plate's own bottom plate. The drawn budget is 80 fF a
-virtual-ground group and 120 fF an output.
+**Per-net wiring.** `python3 tools/net_caps.py build/signoff/res1/netlists/res1.spice`, the
+netlist that `signoff run signoff/res1.toml` extracts; "load" leaves out coupling inside the
+group and to each plate's own bottom plate. The drawn budget is 80 fF a virtual-ground group and
+120 fF an output.
 
-| nets | load fF, first drawing | load fF, 413.6 um redraw | load fF now | drawn wiring fF | inside kit cells fF |
-|---|---|---|---|---|---|
-| VGP | 127 | 47.8 | 34.5 | 18.1 | 16.6 |
-| VGN | 127 | 48.3 | 35.6 | 18.4 | 16.6 |
-| OUTP | 316 | 142.6 | 116.8 | 68.3 | 38.2 |
-| OUTN | 321 | 148.1 | 116.8 | 72.0 | 38.2 |
-| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 29.1 | 38.3 |
-| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 29.6 | 38.3 |
-| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 29.5 | 38.3 |
-| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 78.9 | 30.1 | 38.3 |
-| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.6 | 29.1 | 38.3 |
-| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.1 | 29.5 | 38.3 |
-| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.7 | 29.6 | 38.3 |
-| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.5 | 30.4 | 38.3 |
+| nets | load fF, first drawing | load fF, 413.6 um redraw | load fF, 440.3 um, old OTA | load fF now | drawn wiring fF | inside kit cells fF |
+|---|---|---|---|---|---|---|
+| VGP | 127 | 47.8 | 34.5 | 33.5 | 17.1 | 16.1 |
+| VGN | 127 | 48.3 | 35.6 | 34.6 | 18.2 | 16.1 |
+| OUTP | 316 | 142.6 | 116.8 | 126.0 | 75.6 | 38.9 |
+| OUTN | 321 | 148.1 | 116.8 | 123.8 | 77.4 | 38.9 |
+| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 78.2 | 29.1 | 37.8 |
+| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 79.2 | 28.6 | 37.8 |
+| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 77.1 | 26.5 | 37.8 |
+| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 78.9 | 78.1 | 28.9 | 37.8 |
+| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.6 | 78.9 | 29.6 | 37.8 |
+| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.1 | 79.5 | 28.8 | 37.8 |
+| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.7 | 77.4 | 26.6 | 37.8 |
+| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.5 | 78.7 | 29.4 | 37.8 |
 
 The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
 the placed generator cells (transistor contacts, and each MIM unit's top plate to substrate,
-0.76 fF a 7.6 um unit). Their sum is within 0.6 fF of the flat figure for the virtual grounds,
-but 7 and 10 fF under it for the outputs and 11 to 12 fF under it for the groups, so the split
-is a guide and the flat figure is the one held against the budget. The outputs meet theirs
-(116.8 fF each), and seven of the eight groups meet 80 fF (78.5 to 79.8 fF). The group
-VGP + xpb TOPN + CIPL misses it by 0.1 fF (80.1 fF), and its path A mirror image reads
-79.8 fF. The kit cells give 38.3 fF of each group, and what is left of the drawing is the Ci
-top-plate track (about 110 um, set by the exits of columns 0 to 9), the stubs from the
-top-plate switches up through row 1's channel to the plate tracks, the virtual-ground track over
-the ten top-plate switches and the quad, the quad's gate wiring, and the coupling between the
-two Cs top plates (TOPP to TOPN, 4.5 fF, against 6.0 fF in the 413.6 um redraw) and from BOTP
-to CIPL (2.2 fF), which the groups with TOPN and CIPL carry.
-Path B's groups read 0.2 to 0.6 fF above path A's mirror images. The virtual grounds and the
-outputs agree within 1.1 fF P to N, the plate nets within 1.9 fF. The stacked tracks add 0.6 and
-1.6 fF of coupling to the Cs1 halves and 7.0 fF to each Ci1 half (top to own bottom plate, 34.1
-to 34.7 fF on TOPP, 32.7 to 34.3 fF on TOPN and 130.5 to 137.5 fF on CIPL), 0.1 to 0.3% of
-each capacitor, so k1 falls by 0.03 to 0.19%, the same in both paths. The stacked order also
-costs a decision-switched coupling into CIPL that no longer cancels: BOTP gives it 2.2 fF and
-BOTN 0.8 fF (0.75 and 0.73 fF in the 413.6 um redraw), so 1.4 fF, about 0.2% of the P half of
-Cs1, moves with each decision, the same in both paths. CINL sees 0.1 fF from each.
-`benches/ota_loop.sp` now carries 81 fF a virtual ground (cw1gp, cw1gn) and 117 fF an output
-(cw1op, cw1on), the largest of the flat figures rounded up (run with 80.3 and 116.9 fF, before
-the last 0.2 um of lift). With the OTA of this branch,
-`signoff sim signoff/tulbpsd.toml ota_loop` reads a differential phase margin of 34.9 deg at tt,
-15.4 deg at ss_cold and 65.7 deg at ff_hot (against 37.0, 16.7 and 65.8 deg with 109 and
-149 fF), so the compensation still needs retuning for the drawn res1.
+0.76 fF a 7.6 um unit). Their sum is within 0.3 fF of the flat figure for the virtual grounds,
+but 7.5 and 11.5 fF under it for the outputs and 11 to 13 fF under it for the groups, so the
+split is a guide and the flat figure is the one held against the budget.
+
+Every group meets 80 fF (77.1 to 79.5 fF), 0.6 to 1.4 fF under the figures with the old OTA,
+and VGP and VGN read 1.0 fF lower each. The outputs miss 120 fF by 6.0 and
+3.8 fF (126.0 and 123.8 fF, against 116.8 fF with the old OTA). The kit cells give only 0.7 fF
+more. The rest is drawn wiring: row 2's output tracks span the longer output stage (M7 and M6A
+now 16 and 24 fingers, M6B's fingers 10 um tall), and OUTP to OUTN rose from 17.5 to 20.8 fF.
+OUTP reads 2.2 fF above OUTN. The virtual grounds agree within 1.1 fF P to N, path A's plate
+nets within 0.2 fF, and path B's within 0.9 fF (Ci) and 1.7 fF (BOTP against BOTN).
+The stacked tracks give each Cs1 half 34.3 to 34.7 fF of coupling to its own bottom plate and
+each Ci1 half 137.5 to 140.0 fF, as before. BOTP gives CIPL 2.8 fF and BOTN 0.8 fF, so 2.0 fF,
+about 0.3% of the P half of Cs1, moves with each decision, the same in both paths; CINL sees
+0.1 fF from each. The two Cs top plates couple by 4.6 fF.
+
+`benches/ota_loop.sp` now carries 80 fF a virtual ground (cw1gp, cw1gn) and 126 fF an output
+(cw1op, cw1on), the worst group and the worse output rounded up. With those loads
+`signoff sim signoff/tulbpsd.toml ota_loop` (schematic OTA of this branch) reads a differential
+phase margin of 90.0 deg at tt, 91.4 deg at ss_cold and 85.8 deg at ff_hot, and a
+common-mode margin of 71.8, 89.2 and 69.1 deg, against 55 deg.
 
 **Branches of the shared phases.** `python3 tools/branch_caps.py` copies the layout, cuts each
 phase that both paths use at the axis, labels the halves apart, extracts the copy with Magic and
 prints each half's wiring capacitance and gate width:
 
 ```
-axis at x = 216.957 um; wiring capacitance of each half (path A left, B right)
+axis at x = 216.432 um; wiring capacitance of each half (path A left, B right)
 line      A fF    B fF   B-A %  A gate um  B gate um
-P1A       13.1    13.1     0.2        8.0        8.0
-P2A       13.2    13.2     0.2        8.0        8.0
-P1        28.6    91.7   220.8        0.0       20.8
-P1B       58.8    28.0   -52.3       16.0        0.0
-P2        59.6    62.5     4.9       12.8        8.0
-P2B       60.0    27.6   -53.9       16.0        0.0
+P1A       13.0    13.0     0.1        8.0        8.0
+P2A       13.1    13.1     0.2        8.0        8.0
+P1        35.3    97.1   175.2        0.0       20.8
+P1B       66.1    33.5   -49.3       16.0        0.0
+P2        66.3    67.5     1.9       12.8        8.0
+P2B       67.6    33.0   -51.1       16.0        0.0
 
 pair       X in B fF Y in A fF  diff %  X total  Y total  diff %
-P1A/P2A         13.1      13.2    -0.9     26.2     26.4    -1.1
-P1/P2           91.7      59.6    53.9    120.3    122.1    -1.5
-P1B/P2B         28.0      60.0   -53.2     86.8     87.6    -0.9
+P1A/P2A         13.0      13.1    -0.9     26.0     26.3    -1.1
+P1/P2           97.1      66.3    46.5    132.4    133.8    -1.1
+P1B/P2B         33.5      67.6   -50.5     99.6    100.6    -1.0
 ```
 P1A and P2A, the advanced phases that open the top-plate switches and so set the sampling
-instants, have equal halves within 0.2%. They carry 3.5 to 3.6 fF more a half than in the 413.6 um
-redraw (9.5 and 9.7 fF), because row 1's gate stubs are longer under the raised switches. P1,
-P2, P1B and P2B can't have equal halves: P1 drives path B's input switches and P2 path A's, and
-all four drive the CMFB switches, which sit in row 2 right (nmos) and left (pmos) of the axis.
-Their mirror images agree in total (P1 120.3 against P2 122.1 fF, 1.5%; P1B 86.8 against P2B
-87.6 fF).
+instants, have equal halves within 0.2%. P1, P2, P1B and P2B can't have equal halves: P1 drives
+path B's input switches and P2 path A's, and all four drive the CMFB switches, which sit in row 2
+right (nmos) and left (pmos) of the axis. Their mirror images agree in total within 1.1% (P1
+132.4 against P2 133.8 fF). Each half carries 5.0 to 7.6 fF more than with the old OTA, because
+the wider OTA row stretches row 2's lower channel.
 
 **Failures met in the redraw, cause and fix.**
 - MiM spacing (capm.11, 220 errors): bank lines ran within 1.34 um of a unit's capacitor, whose
@@ -436,8 +438,33 @@ Their mirror images agree in total (P1 120.3 against P2 122.1 fF, 1.5%; P1B 86.8
   VCM link crossed the phase tracks only right of the axis. The links are now mirrored about
   it, which leaves 0.2%.
 
+**Failures met with the retuned OTA, cause and fix.**
+- LVS against the retuned schematic: every resized OTA device differed, because the size table
+  still held the old OTA. The table now holds the schematic's sizes.
+- Three faults that an earlier version of the script met with the same sizes were fixed before
+  the first build here, so these runs never showed them. The quad's lower gate strips, at
+  10.3 um below row 1's line with 8 um fingers, land on the vias of the lower channel's first
+  track and shorted D1P to VGP, so that channel now starts 3 um more than a finger's width
+  below the line (11 um). M6A's 24 fingers are 31 um of diffusion, more than 15 um from a tap
+  (LU.2), so long devices are split between taps. Magic extracts a serpentine of nx legs as
+  nx (leg + 0.13) - 4.29 um, so RL's two legs are drawn 27.02 um long to give 50 um.
+- The script stopped with CCN over a bootstrap capacitor: the 22.5 um Miller capacitor came
+  within 1.2 um of row 1's last bootstrap capacitor on path B's side. A 1.6 um gap between
+  each path's bootstrapped and top-plate switches makes room.
+- Met2 spacing (met2.2, 40 errors): an output device's drain strap lay half a finger plus
+  0.7 um above the row, which put M6B's (10 um fingers) 0.10 um from row 2's OUTP track and
+  M7P's (7.5 um fingers) on OUTN's track. The strap now lies at most 0.5 um below the channel's
+  first track, across the fingers where they are taller.
+- Magic crashed at the DRC check once, after `build/layout` had been written by the script of
+  the old OTA. It ran clean once the old `.mag` files there were removed.
+- The first split kept each part within 14 um of the tap on its right, which put M6A in three
+  parts and M7 and MNM in two, and the outputs at 128.8 and 126.0 fF. A tap now stands on both
+  sides of every part (the row's first device takes one on its left), so parts reach 26 um: M6A
+  is two parts, M7 and MNM one, row 2 is 7.7 um shorter and the outputs read 126.0 and 123.8 fF.
+
 **Wiring steps.** Largest group and largest output in fF, each from `tools/net_caps.py` on a
-fresh build and `signoff extract`:
+fresh build and its extraction (`signoff extract`, and `signoff run signoff/res1.toml --only
+pex` from the retuned OTA on):
 
 | step | group | output |
 |---|---|---|
@@ -462,6 +489,8 @@ fresh build and `signoff extract`:
 | Cs column gaps 5.1 um | 82.1 | 116.9 |
 | TOPN's chain tracks below TOPP's | 80.3 | 116.9 |
 | top-plate switches 0.2 um higher (5.2 um above the bootstrapped ones) | 80.1 | 116.8 |
+| retuned OTA sizes, long devices split with a tap on one side | 79.5 | 128.8 |
+| long devices split with taps on both sides | 79.5 | 126.0 |
 
 Tried and left out, same runs, each against the step before it:
 - The plate tracks below VCM, VCMI and the tail: 89.8 against 89.9, because VCMI's stubs then
@@ -486,15 +515,19 @@ Tried and left out, same runs, each against the step before it:
 - The Ci tracks below both Cs pairs (TOPN and BOTN, then TOPP and BOTP at the top): BOTP and BOTN
   give CIPL 0.77 and 0.76 fF again, but the groups read 77.7 to 82.7 fF and CIPR and CINR are
   5.9 fF apart, so the order with BOTP beside CIPL is kept.
+- With the retuned OTA and one-sided splits, an extra empty slot between the outputs in both
+  upper channels: outputs 127.4 and 124.2 against 128.8 and 126.0, but the worst group rose to
+  80.4. The same slot in row 2's channel alone: 129.0 and 125.3.
 
-**Sign-off of res1 alone.** `signoff run signoff/res1.toml`: DRC, LVS and PEX pass, the planted
-fault `tests/faults/res1_quad_gate.patch` (one half of the quad's N device on the VGP track) is
-caught by LVS, and `res1_ripple` (this layout with the OTA of this branch) reads 67.4 dB worst of
-20 samples (ff_hot, sample 17; 60 values from 67.4 to 73.3 dB) against the row's 40 dB. The
-pending row `res1:spec:supply_rejection` therefore has nothing under it and must be removed by
-the owner of `signoff/pending`; that is the run's only failure. The figures printed:
-res1.area_um2 = 1.145e5, res1.wiring_fF = 5713 (every extracted capacitor of the cell, R20),
-spec.supply_rejection = 67.4 dB. The run on the 413.6 um redraw read 61.5 dB (ff_hot).
+**Sign-off of res1 alone.** `signoff run signoff/res1.toml` on this layout with the retuned OTA:
+DRC, LVS and PEX pass, the planted fault `tests/faults/res1_quad_gate.patch` (one half of the
+quad's N device on the VGP track) is caught by LVS, and `res1_ripple` reads 59.1 dB worst of 20
+samples (ff_hot, sample 7; 60 values from 59.1 to 81.7 dB) against the row's 40 dB. The pending
+row `res1:spec:supply_rejection` has nothing under it, which is the run's only failure; that row
+is removed from `signoff/pending` separately. The figures printed: res1.area_um2 = 1.264e5,
+res1.wiring_fF = 6231 (every extracted capacitor of the cell, R20), spec.supply_rejection =
+59.1 dB. The run with the old OTA read 67.4 dB, and the first run with the retuned OTA (one-sided
+splits) 60.5 dB.
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
