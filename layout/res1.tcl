@@ -621,12 +621,11 @@ set phases(xpb) {PDA P2A PDS P2S PDX P2X PDAS P2AS PDAX P2AX PS P1 PSA P1A DP DB
 # the named switches of path p in order from x, reversed for path B so that
 # it mirrors path A about the axis; returns the next free x
 proc path_part {p x names mirror} {
-  global phases
+  global phases row1_gap
   array set sw [path_switches $p $phases($p)]
   if {$mirror} {set names [lreverse $names]}
   foreach n $names {
     if {$n eq "gap"} {
-      global row1_gap
       set x [expr {$x + $row1_gap}]
       continue
     }

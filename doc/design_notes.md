@@ -518,6 +518,10 @@ Tried and left out, same runs, each against the step before it:
 - With the retuned OTA and one-sided splits, an extra empty slot between the outputs in both
   upper channels: outputs 127.4 and 124.2 against 128.8 and 126.0, but the worst group rose to
   80.4. The same slot in row 2's channel alone: 129.0 and 125.3.
+- From the step with taps on both sides, each output's M6A and M6B side by side (M6AN, M6BN,
+  M6BP, M6AP): outputs 125.9 and 123.3 against 126.0 and 123.8, with OUTP to OUTN down only
+  0.35 fF, so its coupling lies in the long tracks and not between neighbouring devices. Left
+  out for the P to N balance (2.6 against 2.2 fF).
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml` on this layout with the retuned OTA:
 DRC, LVS and PEX pass, the planted fault `tests/faults/res1_quad_gate.patch` (one half of the
