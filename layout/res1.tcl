@@ -988,30 +988,31 @@ proc ota {x} {
     lappend prest [list ota.CMFBP VCM $offb $t] [list ota.CMFBP CMC $onb $b] [list ota.CMFBP $o/VB $offb $b]
   }
 
-  # one VDDA well: the CMFB's pmos, the bias mirror, tail, pull-up diodes
-  # and the class-AB output pmos last
+  # One VDDA well: the CMFB's pmos, the bias mirror, tail and pull-up
+  # diodes, then M7P and M7N with the CMFB's output switches between them.
+  # Keeping each output's devices apart saves 3 fF of OUTP to OUTN coupling.
   set w0 $x
   set x [mosrow [expr {$x + 0.6}] n VDDA lo [concat $prest [list \
       [list ota.MB1 IBIAS IBIAS VDDA] \
       [list ota.MB2 $o/VB IBIAS VDDA] \
       [list ota.MT $o/TAIL IBIAS VDDA] \
       [list ota.MPDP $o/G7P $o/G7P VDDA] \
-      [list ota.MPDN $o/G7N $o/G7N VDDA]] $pout]]
-  set x [mosrow $x n VDDA lo [list \
-      [list ota.M7P OUTP $o/G7P VDDA] \
-      [list ota.M7N OUTN $o/G7N VDDA]] 1]
+      [list ota.MPDN $o/G7N $o/G7N VDDA]]]]
+  set x [mosrow $x n VDDA lo [concat \
+      [list [list ota.M7P OUTP $o/G7P VDDA]] $pout \
+      [list [list ota.M7N OUTN $o/G7N VDDA]]] 1]
   set wmax [fw ota.CMFBP]
   foreach k {MB1 MB2 MT MPDP M7P} {set wmax [expr {max($wmax, [fw ota.$k])}]}
   nwell_box $w0 [expr {$x - 0.2}] $wmax
   set x [expr {$x + 2.2}]
 
-  # second-stage sinks first, then the first-stage loads, the pull-up
-  # mirrors, the bias sink and the CMFB's nmos, output switches first
+  # second-stage sinks about the CMFB's output switches, then the
+  # first-stage loads, the pull-up mirrors, the bias sink and the CMFB's nmos
   set x [mosrow $x p VSS lo [concat [list \
       [list ota.M6AP OUTP $o/D1P VSS] \
+      [list ota.M6BP OUTP CMC VSS]] $nout [list \
+      [list ota.M6BN OUTN CMC VSS] \
       [list ota.M6AN OUTN $o/D1N VSS] \
-      [list ota.M6BP OUTP CMC VSS] \
-      [list ota.M6BN OUTN CMC VSS]] $nout [list \
       [list ota.MLP $o/D1P $o/CMS VSS] \
       [list ota.MLN $o/D1N $o/CMS VSS] \
       [list ota.MNMP $o/G7P $o/D1N VSS] \
