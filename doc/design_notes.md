@@ -297,8 +297,10 @@ From the top:
   strap above them, and only their bottom plates (ZP, ZN, CMC) go down to row 2's tracks.
 - Row 2, its devices raised 5.5 um in the same way: each path's input and reference switches
   (xs0, xs1, xs18 to xs21) at the ends and the rest of OTA1 in the middle: the CMFB pmos, bias
-  mirror, tail and pull-up diodes, the CMFB output switches and the output stage M7, M6A, M6B
-  clustered about the axis, then the CMFB's nmos, first-stage loads and mirrors. A device longer
+  mirror, tail and pull-up diodes, then the output stage clustered about the axis (M7P, the
+  CMFB's output pmos, M7N, then M6AP, M6BP, the CMFB's output nmos, M6BN, M6AN), then the
+  CMFB's nmos, first-stage loads and mirrors. Each output's devices are kept apart this way,
+  because side by side they added 3 fF of OUTP to OUTN coupling. A device longer
   than 14 um is drawn in equal parts with a tap between them, and the row's first device takes a
   tap on its left too, so M6A is two parts of 12 fingers and nothing is more than 15 um from a
   tap (LU.2). Each output device's drain fingers are joined by a met2 strap 0.5 um below the
@@ -346,8 +348,8 @@ group and to each plate's own bottom plate. The drawn budget is 80 fF a virtual-
 |---|---|---|---|---|---|---|
 | VGP | 127 | 47.8 | 34.5 | 33.5 | 17.1 | 16.1 |
 | VGN | 127 | 48.3 | 35.6 | 34.6 | 18.2 | 16.1 |
-| OUTP | 316 | 142.6 | 116.8 | 126.0 | 75.6 | 38.9 |
-| OUTN | 321 | 148.1 | 116.8 | 123.8 | 77.4 | 38.9 |
+| OUTP | 316 | 142.6 | 116.8 | 121.8 | 71.1 | 38.9 |
+| OUTN | 321 | 148.1 | 116.8 | 120.5 | 74.4 | 38.9 |
 | VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 78.2 | 29.1 | 37.8 |
 | VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 79.2 | 28.6 | 37.8 |
 | VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 77.1 | 26.5 | 37.8 |
@@ -361,22 +363,24 @@ The last two columns come from `python3 tools/wiring_split.py`, which extracts a
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
 the placed generator cells (transistor contacts, and each MIM unit's top plate to substrate,
 0.76 fF a 7.6 um unit). Their sum is within 0.3 fF of the flat figure for the virtual grounds,
-but 7.5 and 11.5 fF under it for the outputs and 11 to 13 fF under it for the groups, so the
+but 7.3 and 11.8 fF under it for the outputs and 11 to 13 fF under it for the groups, so the
 split is a guide and the flat figure is the one held against the budget.
 
 Every group meets 80 fF (77.1 to 79.5 fF), 0.6 to 1.4 fF under the figures with the old OTA,
-and VGP and VGN read 1.0 fF lower each. The outputs miss 120 fF by 6.0 and
-3.8 fF (126.0 and 123.8 fF, against 116.8 fF with the old OTA). The kit cells give only 0.7 fF
+and VGP and VGN read 1.0 fF lower each. The outputs miss 120 fF by 1.8 and
+0.5 fF (121.8 and 120.5 fF, against 116.8 fF with the old OTA). The kit cells give only 0.7 fF
 more. The rest is drawn wiring: row 2's output tracks span the longer output stage (M7 and M6A
-now 16 and 24 fingers, M6B's fingers 10 um tall), and OUTP to OUTN rose from 17.5 to 20.8 fF.
-OUTP reads 2.2 fF above OUTN. The virtual grounds agree within 1.1 fF P to N, path A's plate
-nets within 0.2 fF, and path B's within 0.9 fF (Ci) and 1.7 fF (BOTP against BOTN).
+now 16 and 24 fingers, M6B's fingers 10 um tall), and about 420 um of track an output (297 um in
+row 1, 121 um in row 2) is set by where the switches and the output stage sit, not by the
+routing between them. OUTP to OUTN is 17.8 fF (17.5 fF with the old OTA), and OUTP reads 1.3 fF
+above OUTN. The virtual grounds agree within 1.1 fF P to N, path A's plate nets within 0.2 fF,
+and path B's within 0.9 fF (Ci) and 1.8 fF (BOTP against BOTN).
 The stacked tracks give each Cs1 half 34.3 to 34.7 fF of coupling to its own bottom plate and
-each Ci1 half 137.5 to 140.0 fF, as before. BOTP gives CIPL 2.8 fF and BOTN 0.8 fF, so 2.0 fF,
-about 0.3% of the P half of Cs1, moves with each decision, the same in both paths; CINL sees
-0.1 fF from each. The two Cs top plates couple by 4.6 fF.
+each Ci1 half 137.5 to 140.0 fF. BOTP gives CIPL 2.8 fF and BOTN 0.8 fF, so 2.0 fF, about 0.3%
+of the P half of Cs1, moves with each decision, the same in both paths. CINL sees 0.1 fF from
+each. The two Cs top plates couple by 4.6 fF.
 
-`benches/ota_loop.sp` now carries 80 fF a virtual ground (cw1gp, cw1gn) and 126 fF an output
+`benches/ota_loop.sp` now carries 80 fF a virtual ground (cw1gp, cw1gn) and 122 fF an output
 (cw1op, cw1on), the worst group and the worse output rounded up. With those loads
 `signoff sim signoff/tulbpsd.toml ota_loop` (schematic OTA of this branch) reads a differential
 phase margin of 90.0 deg at tt, 91.4 deg at ss_cold and 85.8 deg at ff_hot, and a
@@ -392,14 +396,14 @@ line      A fF    B fF   B-A %  A gate um  B gate um
 P1A       13.0    13.0     0.1        8.0        8.0
 P2A       13.1    13.1     0.2        8.0        8.0
 P1        35.3    97.1   175.2        0.0       20.8
-P1B       66.1    33.5   -49.3       16.0        0.0
+P1B       66.4    33.5   -49.6       16.0        0.0
 P2        66.3    67.5     1.9       12.8        8.0
-P2B       67.6    33.0   -51.1       16.0        0.0
+P2B       67.3    33.0   -50.9       16.0        0.0
 
 pair       X in B fF Y in A fF  diff %  X total  Y total  diff %
 P1A/P2A         13.0      13.1    -0.9     26.0     26.3    -1.1
 P1/P2           97.1      66.3    46.5    132.4    133.8    -1.1
-P1B/P2B         33.5      67.6   -50.5     99.6    100.6    -1.0
+P1B/P2B         33.5      67.3   -50.3     99.9    100.4    -0.4
 ```
 P1A and P2A, the advanced phases that open the top-plate switches and so set the sampling
 instants, have equal halves within 0.2%. P1, P2, P1B and P2B can't have equal halves: P1 drives
@@ -491,6 +495,7 @@ pex` from the retuned OTA on):
 | top-plate switches 0.2 um higher (5.2 um above the bootstrapped ones) | 80.1 | 116.8 |
 | retuned OTA sizes, long devices split with a tap on one side | 79.5 | 128.8 |
 | long devices split with taps on both sides | 79.5 | 126.0 |
+| each output's devices apart in row 2 (M7P, CMFB pmos, M7N; M6AP, M6BP, CMFB nmos, M6BN, M6AN) | 79.5 | 121.8 |
 
 Tried and left out, same runs, each against the step before it:
 - The plate tracks below VCM, VCMI and the tail: 89.8 against 89.9, because VCMI's stubs then
@@ -519,19 +524,22 @@ Tried and left out, same runs, each against the step before it:
   upper channels: outputs 127.4 and 124.2 against 128.8 and 126.0, but the worst group rose to
   80.4. The same slot in row 2's channel alone: 129.0 and 125.3.
 - From the step with taps on both sides, each output's M6A and M6B side by side (M6AN, M6BN,
-  M6BP, M6AP): outputs 125.9 and 123.3 against 126.0 and 123.8, with OUTP to OUTN down only
-  0.35 fF, so its coupling lies in the long tracks and not between neighbouring devices. Left
-  out for the P to N balance (2.6 against 2.2 fF).
+  M6BP, M6AP): outputs 125.9 and 123.3 against 126.0 and 123.8, OUTP to OUTN down only
+  0.35 fF. Left out for the P to N balance (2.6 against 2.2 fF), and superseded by the next
+  step, which also moves M7P away from M7N.
+- From the last step, the P-row order turned round (M6AN, M6BN, CMFB nmos, M6BP, M6AP), so that
+  M7N and M6AN face each other across the well gap: 122.2 and 120.3 against 121.8 and 120.5.
+  The CMFB's output switches in P, P, N, N order: 121.7 and 120.5. Both left out.
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml` on this layout with the retuned OTA:
 DRC, LVS and PEX pass, the planted fault `tests/faults/res1_quad_gate.patch` (one half of the
-quad's N device on the VGP track) is caught by LVS, and `res1_ripple` reads 59.1 dB worst of 20
-samples (ff_hot, sample 7; 60 values from 59.1 to 81.7 dB) against the row's 40 dB. The pending
+quad's N device on the VGP track) is caught by LVS, and `res1_ripple` reads 61.9 dB worst of 20
+samples (ff_hot, sample 12; 60 values from 61.9 to 83.0 dB) against the row's 40 dB. The pending
 row `res1:spec:supply_rejection` has nothing under it, which is the run's only failure; that row
 is removed from `signoff/pending` separately. The figures printed: res1.area_um2 = 1.264e5,
 res1.wiring_fF = 6231 (every extracted capacitor of the cell, R20), spec.supply_rejection =
-59.1 dB. The run with the old OTA read 67.4 dB, and the first run with the retuned OTA (one-sided
-splits) 60.5 dB.
+61.9 dB. The run with the old OTA read 67.4 dB, and the runs with the retuned OTA before the
+output stage was reordered 60.5 dB (one-sided splits) and 59.1 dB (two-sided).
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
