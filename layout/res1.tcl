@@ -77,7 +77,7 @@ set lo1 {
 # Row 2: each path's input and reference switches, and the rest of OTA1
 # with its CMFB in the middle, its resistors and capacitors below
 set up2 {
-  OUTN E:11 OUTP E:6 VSS VDDA S:12
+  OUTN E:11 OUTP E:6 E:20 VSS VDDA S:12
   L:GATE L:SEL L:BOT L:TOP L:ENB xota/TAIL xota/VB IBIAS CMC VCM S:11
   xota/D1P xota/D1N S:13
   xota/G7P xota/G7N S:14 xota/ZP xota/ZN S:15 xota/TAP xota/TAN S:16 xota/BAP xota/BAN S:17
