@@ -269,8 +269,8 @@ the OTA settles again.
 
 ## Layout
 
-**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 480.0 x 263.1 um
-(126,400 um^2) with the retuned OTA1, against 440.3 x 259.7 um with the OTA it was first drawn
+**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 480.0 x 263.9 um
+(126,800 um^2) with the retuned OTA1, against 440.3 x 259.7 um with the OTA it was first drawn
 for and 787 x 267 um for the first one-row drawing (`doc/res1_layout.png`).
 From the top:
 - Two capacitor banks, path A's left of the cell's axis and path B's its mirror image right of
@@ -336,7 +336,7 @@ measured first in a scratch cell so that its paths mirror about row 1's axis, an
 passives are placed at the first offset that clears the row's gate stubs and risers. The
 bank's unit side is `unit` (7.6 um, as in `xschem/res1_path.sch`). With `unit` set to 9.0 and
 10.8 um in a copy of the script under `build/unit_check`, Magic draws the cell with no DRC error
-(480.0 x 272.9 um and 480.0 x 285.5 um). LVS and extraction at those sides need the
+(480.0 x 273.7 um and 480.0 x 286.3 um). LVS and extraction at those sides need the
 schematic's mimbank changed too and were not run with the retuned OTA.
 
 **Per-net wiring.** `python3 tools/net_caps.py build/signoff/res1/netlists/res1.spice`, the
@@ -346,33 +346,33 @@ group and to each plate's own bottom plate. The drawn budget is 80 fF a virtual-
 
 | nets | load fF, first drawing | load fF, 413.6 um redraw | load fF, 440.3 um, old OTA | load fF now | drawn wiring fF | inside kit cells fF |
 |---|---|---|---|---|---|---|
-| VGP | 127 | 47.8 | 34.5 | 33.5 | 17.1 | 16.1 |
-| VGN | 127 | 48.3 | 35.6 | 34.6 | 18.2 | 16.1 |
-| OUTP | 316 | 142.6 | 116.8 | 121.8 | 71.1 | 38.9 |
-| OUTN | 321 | 148.1 | 116.8 | 120.5 | 74.4 | 38.9 |
-| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 78.2 | 29.1 | 37.8 |
-| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 79.2 | 28.6 | 37.8 |
-| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 77.1 | 26.5 | 37.8 |
-| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 78.9 | 78.1 | 28.9 | 37.8 |
-| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.6 | 78.9 | 29.6 | 37.8 |
-| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.1 | 79.5 | 28.8 | 37.8 |
-| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.7 | 77.4 | 26.6 | 37.8 |
-| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.5 | 78.7 | 29.4 | 37.8 |
+| VGP | 127 | 47.8 | 34.5 | 33.5 | 17.3 | 16.1 |
+| VGN | 127 | 48.3 | 35.6 | 34.6 | 18.4 | 16.1 |
+| OUTP | 316 | 142.6 | 116.8 | 121.2 | 70.6 | 38.9 |
+| OUTN | 321 | 148.1 | 116.8 | 120.6 | 74.7 | 38.9 |
+| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 78.2 | 29.0 | 37.8 |
+| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 79.2 | 28.7 | 37.8 |
+| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 77.1 | 27.2 | 37.8 |
+| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 78.9 | 78.1 | 29.4 | 37.8 |
+| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.6 | 78.9 | 29.7 | 37.8 |
+| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.1 | 79.5 | 28.9 | 37.8 |
+| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.7 | 77.4 | 27.3 | 37.8 |
+| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.5 | 78.7 | 30.1 | 37.8 |
 
 The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
 the placed generator cells (transistor contacts, and each MIM unit's top plate to substrate,
-0.76 fF a 7.6 um unit). Their sum is within 0.3 fF of the flat figure for the virtual grounds,
-but 7.3 and 11.8 fF under it for the outputs and 11 to 13 fF under it for the groups, so the
+0.76 fF a 7.6 um unit). Their sum is within 0.1 fF of the flat figure for the virtual grounds,
+but 7.0 and 11.7 fF under it for the outputs and 11 to 13 fF under it for the groups, so the
 split is a guide and the flat figure is the one held against the budget.
 
 Every group meets 80 fF (77.1 to 79.5 fF), 0.6 to 1.4 fF under the figures with the old OTA,
-and VGP and VGN read 1.0 fF lower each. The outputs miss 120 fF by 1.8 and
-0.5 fF (121.8 and 120.5 fF, against 116.8 fF with the old OTA). The kit cells give only 0.7 fF
+and VGP and VGN read 1.0 fF lower each. The outputs miss 120 fF by 1.2 and
+0.6 fF (121.2 and 120.6 fF, against 116.8 fF with the old OTA). The kit cells give only 0.7 fF
 more. The rest is drawn wiring: row 2's output tracks span the longer output stage (M7 and M6A
 now 16 and 24 fingers, M6B's fingers 10 um tall), and about 420 um of track an output (297 um in
 row 1, 121 um in row 2) is set by where the switches and the output stage sit, not by the
-routing between them. OUTP to OUTN is 17.8 fF (17.5 fF with the old OTA), and OUTP reads 1.3 fF
+routing between them. OUTP to OUTN is 17.8 fF (17.5 fF with the old OTA), and OUTP reads 0.6 fF
 above OUTN. The virtual grounds agree within 1.1 fF P to N, path A's plate nets within 0.2 fF,
 and path B's within 0.9 fF (Ci) and 1.8 fF (BOTP against BOTN).
 The stacked tracks give each Cs1 half 34.3 to 34.7 fF of coupling to its own bottom plate and
@@ -496,6 +496,7 @@ pex` from the retuned OTA on):
 | retuned OTA sizes, long devices split with a tap on one side | 79.5 | 128.8 |
 | long devices split with taps on both sides | 79.5 | 126.0 |
 | each output's devices apart in row 2 (M7P, CMFB pmos, M7N; M6AP, M6BP, CMFB nmos, M6BN, M6AN) | 79.5 | 121.8 |
+| an empty slot between OUTP and VSS in row 2's channel | 79.5 | 121.2 |
 
 Tried and left out, same runs, each against the step before it:
 - The plate tracks below VCM, VCMI and the tail: 89.8 against 89.9, because VCMI's stubs then
@@ -527,19 +528,20 @@ Tried and left out, same runs, each against the step before it:
   M6BP, M6AP): outputs 125.9 and 123.3 against 126.0 and 123.8, OUTP to OUTN down only
   0.35 fF. Left out for the P to N balance (2.6 against 2.2 fF), and superseded by the next
   step, which also moves M7P away from M7N.
-- From the last step, the P-row order turned round (M6AN, M6BN, CMFB nmos, M6BP, M6AP), so that
+- From the step before the last, the P-row order turned round (M6AN, M6BN, CMFB nmos, M6BP, M6AP), so that
   M7N and M6AN face each other across the well gap: 122.2 and 120.3 against 121.8 and 120.5.
   The CMFB's output switches in P, P, N, N order: 121.7 and 120.5. Both left out.
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml` on this layout with the retuned OTA:
 DRC, LVS and PEX pass, the planted fault `tests/faults/res1_quad_gate.patch` (one half of the
-quad's N device on the VGP track) is caught by LVS, and `res1_ripple` reads 61.9 dB worst of 20
-samples (ff_hot, sample 12; 60 values from 61.9 to 83.0 dB) against the row's 40 dB. The pending
+quad's N device on the VGP track) is caught by LVS, and `res1_ripple` reads 60.0 dB worst of 20
+samples (ff_hot, sample 6; 60 values from 60.0 to 82.4 dB) against the row's 40 dB. The pending
 row `res1:spec:supply_rejection` has nothing under it, which is the run's only failure; that row
-is removed from `signoff/pending` separately. The figures printed: res1.area_um2 = 1.264e5,
-res1.wiring_fF = 6231 (every extracted capacitor of the cell, R20), spec.supply_rejection =
-61.9 dB. The run with the old OTA read 67.4 dB, and the runs with the retuned OTA before the
-output stage was reordered 60.5 dB (one-sided splits) and 59.1 dB (two-sided).
+is removed from `signoff/pending` separately. The figures printed: res1.area_um2 = 1.268e5,
+res1.wiring_fF = 6251 (every extracted capacitor of the cell, R20), spec.supply_rejection =
+60.0 dB. The run with the old OTA read 67.4 dB. With the retuned OTA the earlier steps read
+60.5 dB (one-sided splits), 59.1 dB (two-sided) and 61.9 dB (output stage reordered), so the
+figure moves by a few dB from one drawing to the next and stays 20 dB clear of the row.
 
 **Comparator.** `layout/comparator.tcl` draws the input pair as a common-centroid quad and the
 right half as the mirror of the left with each net swapped for its partner. The first version
