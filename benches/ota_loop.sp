@@ -84,8 +84,8 @@ ic1 0 c1 dc 0 ac 0
 * Cs1 top and Ci plates that join it in delivery, and each output
 cw1gp v1p 0 80f
 cw1gn v1n 0 80f
-cw1op u1p 0 122f
-cw1on u1n 0 122f
+cw1op u1p 0 121f
+cw1on u1n 0 121f
 * top-level u1 wires
 cwu1p u1p 0 40f
 cwu1n u1n 0 40f

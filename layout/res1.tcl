@@ -384,9 +384,9 @@ proc mos {type w l nf x d g s {jog 0}} {
   # device and rise to their track once, past the device's end, so that they
   # don't run beside the source stubs
   set strap [expr {$nf >= 2 && [lsearch -exact {OUTP OUTN} $d] >= 0}]
-  # on wide fingers the strap runs across the fingers, below the channel's
-  # first track
-  set ys [expr {min($rowy + $w / 2.0 + 0.7, [lindex [channel_ends [ch up]] 0] - 0.5)}]
+  # On wide fingers the strap runs across the fingers, 1.2 um below the
+  # channel's first track (OUTN), to keep OUTP's straps off that track.
+  set ys [expr {min($rowy + $w / 2.0 + 0.7, [lindex [channel_ends [ch up]] 0] - 1.2)}]
   set xs {}
   for {set i 0} {$i <= $nf} {incr i} {
     set sx [expr {$cx + ($i - $nf / 2.0) * $p}]

@@ -303,8 +303,8 @@ From the top:
   because side by side they added 3 fF of OUTP to OUTN coupling. A device longer
   than 14 um is drawn in equal parts with a tap between them, and the row's first device takes a
   tap on its left too, so M6A is two parts of 12 fingers and nothing is more than 15 um from a
-  tap (LU.2). Each output device's drain fingers are joined by a met2 strap 0.5 um below the
-  first track of row 2's channel, across the fingers where they are taller than that. Its
+  tap (LU.2). Each output device's drain fingers are joined by a met2 strap at least 1.2 um
+  below the first track of row 2's channel (OUTN), across the fingers where they are taller. Its
   resistors, the CR and CVB capacitors and row 2's bootstrap capacitors are below.
 
 Path B's switches are path A's in mirrored order about the same axis in both rows. Each row has
@@ -348,8 +348,8 @@ group and to each plate's own bottom plate. The drawn budget is 80 fF a virtual-
 |---|---|---|---|---|---|---|
 | VGP | 127 | 47.8 | 34.5 | 33.5 | 17.3 | 16.1 |
 | VGN | 127 | 48.3 | 35.6 | 34.6 | 18.4 | 16.1 |
-| OUTP | 316 | 142.6 | 116.8 | 121.2 | 70.6 | 38.9 |
-| OUTN | 321 | 148.1 | 116.8 | 120.6 | 74.7 | 38.9 |
+| OUTP | 316 | 142.6 | 116.8 | 120.6 | 70.1 | 38.9 |
+| OUTN | 321 | 148.1 | 116.8 | 120.4 | 74.6 | 38.9 |
 | VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 78.2 | 29.0 | 37.8 |
 | VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 79.2 | 28.7 | 37.8 |
 | VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 77.1 | 27.2 | 37.8 |
@@ -367,12 +367,12 @@ but 7.0 and 11.7 fF under it for the outputs and 11 to 13 fF under it for the gr
 split is a guide and the flat figure is the one held against the budget.
 
 Every group meets 80 fF (77.1 to 79.5 fF), 0.6 to 1.4 fF under the figures with the old OTA,
-and VGP and VGN read 1.0 fF lower each. The outputs miss 120 fF by 1.2 and
-0.6 fF (121.2 and 120.6 fF, against 116.8 fF with the old OTA). The kit cells give only 0.7 fF
+and VGP and VGN read 1.0 fF lower each. The outputs miss 120 fF by 0.6 and
+0.4 fF (120.6 and 120.4 fF, against 116.8 fF with the old OTA). The kit cells give only 0.7 fF
 more. The rest is drawn wiring: row 2's output tracks span the longer output stage (M7 and M6A
 now 16 and 24 fingers, M6B's fingers 10 um tall), and about 420 um of track an output (297 um in
 row 1, 121 um in row 2) is set by where the switches and the output stage sit, not by the
-routing between them. OUTP to OUTN is 17.8 fF (17.5 fF with the old OTA), and OUTP reads 0.6 fF
+routing between them. OUTP to OUTN is 17.4 fF (17.5 fF with the old OTA), and OUTP reads 0.2 fF
 above OUTN. The virtual grounds agree within 1.1 fF P to N, path A's plate nets within 0.2 fF,
 and path B's within 0.9 fF (Ci) and 1.8 fF (BOTP against BOTN).
 The stacked tracks give each Cs1 half 34.3 to 34.7 fF of coupling to its own bottom plate and
@@ -380,7 +380,7 @@ each Ci1 half 137.5 to 140.0 fF. BOTP gives CIPL 2.8 fF and BOTN 0.8 fF, so 2.0 
 of the P half of Cs1, moves with each decision, the same in both paths. CINL sees 0.1 fF from
 each. The two Cs top plates couple by 4.6 fF.
 
-`benches/ota_loop.sp` now carries 80 fF a virtual ground (cw1gp, cw1gn) and 122 fF an output
+`benches/ota_loop.sp` now carries 80 fF a virtual ground (cw1gp, cw1gn) and 121 fF an output
 (cw1op, cw1on), the worst group and the worse output rounded up. With those loads
 `signoff sim signoff/tulbpsd.toml ota_loop` (schematic OTA of this branch) reads a differential
 phase margin of 90.0 deg at tt, 91.4 deg at ss_cold and 85.8 deg at ff_hot, and a
@@ -457,8 +457,9 @@ the wider OTA row stretches row 2's lower channel.
   each path's bootstrapped and top-plate switches makes room.
 - Met2 spacing (met2.2, 40 errors): an output device's drain strap lay half a finger plus
   0.7 um above the row, which put M6B's (10 um fingers) 0.10 um from row 2's OUTP track and
-  M7P's (7.5 um fingers) on OUTN's track. The strap now lies at most 0.5 um below the channel's
-  first track, across the fingers where they are taller.
+  M7P's (7.5 um fingers) on OUTN's track. The strap now lies at least 1.2 um below the
+  channel's first track, across the fingers where they are taller (0.5 um at first, which left
+  OUTP's straps 0.2 um from the OUTN track).
 - Magic crashed at the DRC check once, after `build/layout` had been written by the script of
   the old OTA. It ran clean once the old `.mag` files there were removed.
 - The first split kept each part within 14 um of the tap on its right, which put M6A in three
@@ -497,6 +498,7 @@ pex` from the retuned OTA on):
 | long devices split with taps on both sides | 79.5 | 126.0 |
 | each output's devices apart in row 2 (M7P, CMFB pmos, M7N; M6AP, M6BP, CMFB nmos, M6BN, M6AN) | 79.5 | 121.8 |
 | an empty slot between OUTP and VSS in row 2's channel | 79.5 | 121.2 |
+| output drain straps 1.2 um below row 2's first track (OUTN), not 0.5 um | 79.5 | 120.6 |
 
 Tried and left out, same runs, each against the step before it:
 - The plate tracks below VCM, VCMI and the tail: 89.8 against 89.9, because VCMI's stubs then
@@ -528,9 +530,12 @@ Tried and left out, same runs, each against the step before it:
   M6BP, M6AP): outputs 125.9 and 123.3 against 126.0 and 123.8, OUTP to OUTN down only
   0.35 fF. Left out for the P to N balance (2.6 against 2.2 fF), and superseded by the next
   step, which also moves M7P away from M7N.
-- From the step before the last, the P-row order turned round (M6AN, M6BN, CMFB nmos, M6BP, M6AP), so that
+- From the step with each output's devices apart, the P-row order turned round (M6AN, M6BN, CMFB nmos, M6BP, M6AP), so that
   M7N and M6AN face each other across the well gap: 122.2 and 120.3 against 121.8 and 120.5.
   The CMFB's output switches in P, P, N, N order: 121.7 and 120.5. Both left out.
+- From the step with the extra slot in row 2, no empty slot between OUTN and row 1's shield S:1:
+  OUTN 127.4 against 120.6, with the groups 0.8 fF lower. From the last step, the straps 2.0 um
+  below the track: 120.6 and 120.6.
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml` on this layout with the retuned OTA:
 DRC, LVS and PEX pass, the planted fault `tests/faults/res1_quad_gate.patch` (one half of the
