@@ -287,10 +287,10 @@ From the top:
   xs7, xs9, xs11, xs13), then its top-plate switches with the ones on a virtual ground nearest
   the axis (xs14, xs15, xs2, xs3, xs6, xs8, xs4, xs5, xs10, xs12), and OTA1's input quad on the
   axis. A 1.6 um gap between the bootstrapped and the top-plate switches leaves room below for
-  the 22.5 um Miller capacitor. The bootstrapped switches sit 6.5 um above the quad, just under the channel, and the
-  top-plate switches 5.2 um higher again, under the output tracks, which carry no via there. So
-  the stubs up to the outputs, virtual grounds and plates are short and the gate stubs take the
-  length.
+  the 22.5 um Miller capacitor. The bootstrapped switches sit 6.5 um above the quad, just under
+  the channel, and the top-plate switches 5.2 um higher again, under the output tracks, which
+  carry no via there. So the stubs up to the outputs, virtual grounds and plates are short and
+  the gate stubs take the length.
 - Between the rows: row 1's bootstrap capacitors under their switches and, beside the quad where
   the output links pass, the output stage's Miller and CMFB sense capacitors (CCP and CSP left
   of the axis, CCN and CSN mirrored right). Their top plates join the output link by a met4
@@ -300,10 +300,9 @@ From the top:
   mirror, tail and pull-up diodes, then the output stage clustered about the axis (M7P, the
   CMFB's output pmos, M7N, then M6AP, M6BP, the CMFB's output nmos, M6BN, M6AN), then the
   CMFB's nmos, first-stage loads and mirrors. Each output's devices are kept apart this way,
-  because side by side they added 3 fF of OUTP to OUTN coupling. A device longer
-  than 14 um is drawn in equal parts with a tap between them, and the row's first device takes a
-  tap on its left too, so M6A is two parts of 12 fingers and nothing is more than 15 um from a
-  tap (LU.2). Each output device's drain fingers are joined by a met2 strap at least 1.2 um
+  because side by side they added 3 fF of OUTP to OUTN coupling. A device longer than 14 um is
+  drawn in equal parts with a tap between them, and the row's first device takes a tap on its
+  left too, so M6A is two parts of 12 fingers and nothing is more than 15 um from a tap (LU.2). Each output device's drain fingers are joined by a met2 strap at least 1.2 um
   below the first track of row 2's channel (OUTN), across the fingers where they are taller. Its
   resistors, the CR and CVB capacitors and row 2's bootstrap capacitors are below.
 
@@ -313,7 +312,7 @@ a channel of tracks above and below, one net a track; path nets share a track be
 slot can also hold a bootstrapped switch's local net where it is empty beside the virtual
 grounds, because those tracks only span the middle and the local nets only the ends. The outputs
 are the first tracks of both upper channels (OUTP nearest in row 1 and OUTN in row 2, which
-balances the pair to 0.1 fF). Row 1's supply tracks lie above the virtual grounds, which they
+balances the pair to 0.2 fF). Row 1's supply tracks lie above the virtual grounds, which they
 never cross, and the full-width VSS track is the shield there. Each capacitor chain's
 bottom-plate track lies right above its top-plate track, so that the bare met4 below the stacked
 exit is one pitch long, and the Cs columns' gaps are 5.1 um so that the two exits in each stay
