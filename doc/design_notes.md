@@ -535,7 +535,9 @@ Tried and left out, same runs, each against the step before it:
 - From the step with the extra slot in row 2, no empty slot between OUTN and row 1's shield S:1:
   OUTN 127.4 against 120.6, with the groups 0.8 fF lower. From the last step, the straps 2.0 um
   below the track: 120.6 and 120.6. The output links between the rows 1 um either side of the
-  axis instead of 2 um: 121.3 and 121.0; 3 um: 121.0 and 120.8.
+  axis instead of 2 um: 121.3 and 121.0; 3 um: 121.0 and 120.8. A second empty slot between
+  OUTP and VSS in row 2's channel: 120.5 and 120.5; with one more between OUTN and OUTP too:
+  120.6 and 119.9. Each costs 0.8 um of height for at most 0.1 fF on the worse output.
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml` on this layout with the retuned OTA:
 DRC, LVS and PEX pass, the planted fault `tests/faults/res1_quad_gate.patch` (one half of the
