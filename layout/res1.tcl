@@ -270,7 +270,9 @@ proc draw_tracks {} {
     }
     set y [track_y $channel $net]
     set x0 [expr {$x0 - 0.2}]
-    rect m2 $x0 [expr {$y-0.15}] [expr {$x1+0.2}] [expr {$y+0.15}]
+    # the outputs run at 0.2 um to keep within their wiring budget
+    set hw [expr {[lsearch -exact {OUTP OUTN} $net] >= 0 ? 0.1 : 0.15}]
+    rect m2 $x0 [expr {$y-$hw}] [expr {$x1+0.2}] [expr {$y+$hw}]
     set xl $x0
     if {[lsearch -exact $axis_nets $net] >= 0} {set xl [expr {$axis - 0.15}]}
     box values [snapum $xl]um [snapum [expr {$y-0.15}]]um [snapum [expr {$xl+0.3}]]um [snapum [expr {$y+0.15}]]um

@@ -6,6 +6,7 @@ import collections
 import sys
 
 ESTIMATE_FF = {"virtual ground": 30.0, "output": 60.0}
+BUDGET_FF = {"virtual ground": 80.0, "output": 120.0}
 
 
 def groups():
@@ -100,13 +101,14 @@ def main():
     if not caps:
         sys.exit(f"no wiring capacitors in {args.netlist}")
     known = {net for pair in caps for net in pair}
-    print(f"{'nets':28} {'load fF':>8} {'estimate fF':>12} {'to own plates fF':>17}")
+    print(f"{'nets':28} {'load fF':>8} {'estimate fF':>12} {'budget fF':>10} {'to own plates fF':>17}")
     for name, kind, nets, parallel in groups():
         missing = [net for net in nets if net not in known]
         if missing:
             sys.exit(f"{' '.join(missing)} not in {args.netlist}")
         load, plate = totals(caps, nets, parallel)
-        print(f"{name:28} {load:8.1f} {ESTIMATE_FF[kind]:12.0f} {plate:17.1f}")
+        over = "  over budget" if load > BUDGET_FF[kind] else ""
+        print(f"{name:28} {load:8.1f} {ESTIMATE_FF[kind]:12.0f} {BUDGET_FF[kind]:10.0f} {plate:17.1f}{over}")
     pair_table(caps)
 
 
