@@ -90,6 +90,35 @@ def coupling_figures(vvp, parameters, measured, ratios, folder):
     return figures
 
 
+FIT_NOISE_DRAWS = 40
+FIT_NOISE_SEED = 7
+
+
+def fit_noise_image(vvp, parameters, record, folder, draws=FIT_NOISE_DRAWS, seed=FIT_NOISE_SEED):
+    """The image of res1's fit noise alone: matched paths, each path's terms moved by a draw
+    from its own fit's covariance about zero. Returns the median and the 90th percentile.
+
+    A fitted path difference is taken as real by the image row, so a coupling image near
+    these figures says that the transfer run cannot tell it from zero."""
+    fits = json.loads(Path(record).read_text())
+    generator = np.random.default_rng(seed)
+    base = model_run.matched(parameters)
+    found = []
+    for draw in range(draws):
+        values = dict(base)
+        for path in "ab":
+            fit = fits[path]
+            index = {name: row for row, name in enumerate(fit["terms"])}
+            delta = generator.multivariate_normal(np.zeros(len(index)), np.array(fit["covariance"]))
+            values[f"k1_{path}"] += delta[index["k1"]]
+            values[f"dac1_{path}"] += delta[index["dac"]] - delta[index["k1"]]
+            for name in ("ahead", "behind", "other", "prior", "turn", "carry", "drift"):
+                values[f"{name}1_{path}"] += delta[index[name]]
+            values[f"offset1_{path}"] += delta[index["offset"]] / fit["values"]["k1"]
+        found.append(model_run.image_dbc(vvp, values, folder))
+    return float(np.median(found)), float(np.percentile(found, 90))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     header = os.environ.get("SIGNOFF_HEADER")
@@ -143,6 +172,9 @@ def main():
     coupling = coupling_figures(vvp, parameters, measured, ratios, records)
     for name, value in coupling.items():
         print(f"{name} = {value:.4f}")
+    median, high = fit_noise_image(vvp, parameters, folder / "res1_transfer_fit.json", records)
+    print(f"image_fit_noise_median_dbc = {median:.2f}")
+    print(f"image_fit_noise_p90_dbc = {high:.2f}")
 
     for name in ("leak1", "leak2", "settle1", "settle2", "noise_v", "offset_v", "hysteresis_v",
                  "clip1_v", "clip2_v"):

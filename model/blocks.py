@@ -64,10 +64,11 @@ UNIT_UM = 7.6
 
 # wall-clock limits of one run, at least three times its largest CPU in the clean-clone CI
 # run of 2026-12-21 times 10.5, the ratio of the slowest host's modulator CPU (2,781 s) to
-# that run's (264 s). The transfer run takes 201,408 iterations at ss_cold (89 s in that run).
+# that run's (264 s). The transfer run takes 407,823 iterations at ss_cold with 96 uses a path,
+# about 180 s on that run's host, where 201,408 iterations took 89 s.
 TIMEOUT_S = {
     "ota": 120,
-    "transfer": 3200,
+    "transfer": 6000,
     "noise": 150,
     "caps": 30,
     "comparator_nominal": 240,
@@ -305,7 +306,9 @@ PIPELINE_PHASES = 3
 # follows about 1 ns later
 DECISION_DELAY_S = 1.5e-9
 DECISION_EDGE_S = 0.2e-9
-INPUT_LEVELS_V = (-0.4, 0.0, 0.4)
+# five levels over the full scale, because the input-weighted terms' standard errors fall with the
+# input's spread and the loop's input reaches 0.71 V at -1 dBFS
+INPUT_LEVELS_V = (-0.8, -0.4, 0.0, 0.4, 0.8)
 INPUT_COMMON_V = 0.9
 INPUT_EDGE_S = 0.5e-9
 RELEASE_S = 200e-9
@@ -313,7 +316,7 @@ RELEASE_EDGE_S = 0.5e-9
 # the fit takes uses that end after this; the first few after RST fit worse, while the
 # slow node that the drift term stands for recovers from the reset
 FIT_FROM_S = 600e-9
-TRANSFER_USES = 48
+TRANSFER_USES = 96
 TRANSFER_SEED = 1
 STATE_BOUND_V = 0.4
 
@@ -695,7 +698,7 @@ def settling_fraction(time, output, start, end, before, tail=0.4, guard=1e-9):
     return abs(remaining) / abs(step), tau
 
 
-def transfer_figures(waves, pattern=None, warm_up=FIT_FROM_S):
+def transfer_figures(waves, pattern=None, warm_up=FIT_FROM_S, record=None):
     uses = {path: path_uses(waves, path) for path in ("a", "b")}
     mark_other(uses["a"], uses["b"])
     mark_other(uses["b"], uses["a"])
@@ -708,6 +711,10 @@ def transfer_figures(waves, pattern=None, warm_up=FIT_FROM_S):
 
     # each path's terms
     fits = fit_paths(uses, warm_up)
+    if record is not None:
+        Path(record).write_text(json.dumps({path: {"terms": TERMS, "values": fit.values,
+                                                   "covariance": fit.covariance.tolist()}
+                                            for path, fit in fits.items()}, indent=1))
     results = {}
     steps = {}
     for path, fit in fits.items():
@@ -1075,7 +1082,8 @@ class Corner:
         iterations = re.search(r"^Transient iterations\s*=\s*(\d+)\s*$", log, re.M)
         if not iterations:
             raise BlockError("res1_transfer: no transient iteration count in the log")
-        results = transfer_figures(read_waves(self.folder / "res1_transfer.txt"), pattern)
+        results = transfer_figures(read_waves(self.folder / "res1_transfer.txt"), pattern,
+                                   record=self.folder / "res1_transfer_fit.json")
         results["transfer_iterations"] = float(iterations.group(1))
         return results
 

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -307,6 +308,19 @@ def test_transfer_figures_from_waveforms():
                                                           + 2 * figures["coupling_se_pct"])
     assert 0 < figures["settle1"] < 1e-3
     assert all(isinstance(value, float) for value in figures.values())
+
+
+def test_transfer_record_holds_each_path_covariance(tmp_path):
+    pattern = blocks.transfer_pattern()
+    record = tmp_path / "fit.json"
+    figures = blocks.transfer_figures(synthetic_transfer(pattern), pattern, record=record)
+    fits = json.loads(record.read_text())
+    for path in "ab":
+        covariance = np.array(fits[path]["covariance"])
+        assert covariance.shape == (len(blocks.TERMS), len(blocks.TERMS))
+        k1 = blocks.TERMS.index("k1")
+        assert math.sqrt(covariance[k1, k1]) == pytest.approx(figures[f"k1_{path}_se"])
+        assert fits[path]["values"]["k1"] == pytest.approx(figures[f"k1_{path}"])
 
 
 def test_path_uses_read_the_inputs_around_each_phase():

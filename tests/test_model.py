@@ -139,6 +139,23 @@ def test_coupling_only_keeps_the_fitted_terms_on_matched_capacitors():
     assert kept["skew_s"] == 0.0
 
 
+
+def test_fit_noise_image_grows_with_the_fit_covariance(vvp, tmp_path):
+    from model import bench, blocks
+    terms = list(blocks.TERMS)
+
+    def image(sigma):
+        covariance = np.diag(np.full(len(terms), 1e-16))
+        covariance[terms.index("other"), terms.index("other")] = sigma ** 2
+        record = tmp_path / f"fit_{sigma}.json"
+        record.write_text(json.dumps({path: {"terms": terms, "values": {"k1": 0.25},
+                                             "covariance": covariance.tolist()} for path in "ab"}))
+        return bench.fit_noise_image(vvp, nominal(), record, tmp_path, draws=5)
+
+    quiet, loud = image(1e-7), image(3e-3)
+    assert loud[0] > quiet[0] + 15
+    assert loud[1] >= loud[0]
+
 def test_with_mismatch_adds_to_the_paths_difference():
     values = model_run.with_mismatch(dict(model_run.NOMINAL, k1_a=0.249, k1_b=0.251), 0.002, 3e-12)
     assert values["k1_a"] == pytest.approx(0.249 * 1.001)

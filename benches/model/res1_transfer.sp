@@ -18,7 +18,7 @@ xgen clk rst p1 p1b p2 p2b p1a p2a p1s p1x p2s p2x p1as p1ax p2as p2ax
 + strobe rsta rstb vddd 0 clkgen
 xdac d db p1a p2a r1a_p r1a_n r1b_p r1b_n r2a_p r2a_n r2b_p r2b_n vddd 0 dacdrv
 
-* The input steps between three levels in the middle of each phase, and the decisions change
+* The input steps between five levels in the middle of each phase, and the decisions change
 * 1.5 ns after a CLK edge as the comparator's would. Both sequences are made by model/blocks.py
 * (transfer_pattern) when the deck is written. RST is released at $RELEASE, in P2.
 vinp inpv 0 pwl($INPUT_P)

@@ -753,6 +753,100 @@ stretch row. The first drawn res1 interleaves the two paths' units about one cen
 each path's decision-switched Cs1 plates beside the other path's held units, which is where a
 redrawn array with a bank a path has to take this.
 
+**The redesigned res1 fits with twice the residual.** With OTA1's cross-coupled pull-up, the
+resized bootstrapped switches and a bank a path, the paths' large opposite terms are gone (at
+ff_hot behind1_diff 0.388 to -0.021% and other1_diff -0.326 to -0.001% of a DAC step), but the
+rms misfit a use grew from 0.045 and 0.024 mV to 0.090 and 0.083 mV at ff_hot (0.076 and
+0.069 mV at tt, 0.071 and 0.068 mV at ss_cold), and every standard error grew with it. The
+model bench with 48 uses a path (`signoff sim` at each corner, res1 extracted as drawn now)
+then read:
+
+| corner | coupling_image_pct | coupling_se_pct | coupling_bound_pct | image_coupling_dbc | image_dbc |
+|---|---|---|---|---|---|
+| tt | 0.0235 | 0.0139 | 0.0513 | -66.7 | -65.12 |
+| ss_cold | 0.0213 | 0.0140 | 0.0493 | -68.9 | -73.52 |
+| ff_hot | 0.0230 | 0.0159 | 0.0547 | -65.5 | -64.07 |
+
+We looked for the misfit's cause in the ff_hot run's residuals and found none that a term can
+take. The residual does not fall after RST (no trend over 0.6 to 5.4 us), and the output moves by at
+most 7 uV over the last 4 ns of a phase, so neither a slow recovery nor incomplete settling
+leaves it. The output common mode at the read instant varies by only
+0.22 mV rms and shows only clock harmonics, and the residual does not follow it (correlation
+0.07). One more column at a time left the residual within 10% of where it was: states,
+decisions and inputs of the eight phases before, a memory resonating at 5 MHz, squares and cubes
+of the states and inputs, the step from the other path's state, and every product of two of
+these. A product that took 24% of the sum of squares with 48 uses took 5% with 96, which is what
+a column of noise does. The same deck with reltol 1e-4 (369,351 iterations against 189,698) gave
+0.090 and 0.082 mV, so the misfit is the circuit's and not the solver's, and five input levels
+instead of three left it at 0.089 and 0.084 mV, so it does not depend on the level. To the fit it
+is therefore noise, and the standard errors can only come down with more information a term.
+
+The transfer run now steps the input between five levels over the full scale (-0.8, -0.4, 0,
++0.4 and +0.8 V) and gives each path 96 uses (18 to 23 changes each way, and the other path's
+latest decision different from the path's own previous one in 43 and 50 uses). The wider input
+divides the standard errors of the input-weighted terms (k1, ahead, behind, and the DAC weight
+beyond k1) by 1.3 to 1.8, because they are read against the input's spread, and the loop's own
+input reaches 0.71 V at -1 dBFS. The two changes alone, each at ff_hot on the same block run:
+
+| transfer run at ff_hot | rms misfit, mV | coupling_se_pct | coupling_bound_pct | iterations | CPU s |
+|---|---|---|---|---|---|
+| three levels, 48 uses (before) | 0.090, 0.083 | 0.0159 | 0.0547 | 189,698 | 70 |
+| three levels, 48 uses, reltol 1e-4 | 0.090, 0.082 | 0.0159 | 0.0557 | 369,351 | 115 |
+| five levels, 48 uses | 0.089, 0.084 | 0.0099 | 0.0286 | 190,446 | 63 |
+| three levels, 96 uses | 0.092, 0.087 | 0.0111 | 0.0336 | 353,002 | 115 |
+| five levels, 96 uses (now) | 0.096, 0.083 | 0.0069 | 0.0183 | 354,577 | 114 |
+
+The model bench with the new run (`signoff sim` at each corner) reads:
+
+| corner | rms misfit, mV | coupling_image_pct | coupling_se_pct | coupling_bound_pct | image_coupling_dbc | image_dbc | transfer iterations |
+|---|---|---|---|---|---|---|---|
+| tt | 0.084, 0.071 | 0.0024 | 0.0059 | 0.0141 | -78.0 | -82.00 | 364,730 |
+| ss_cold | 0.084, 0.064 | 0.0041 | 0.0058 | 0.0158 | -81.6 | -71.84 | 407,823 |
+| ff_hot | 0.096, 0.083 | 0.0044 | 0.0069 | 0.0183 | -73.9 | -77.64 | 354,577 |
+
+The run is 10.18 us long, twice the 5.38 us of before, and takes 119, 128 and 114 CPU s at tt,
+ss_cold and ff_hot on a host where the bench took 165, 176 and 178 CPU s before and 230, 236
+and 224 s now (93, 100 and 102 s of wall time before, 141, 152 and 139 s now, because the
+transfer run runs beside the short blocks). The transfer run's time-out is 6,000 s, three times
+10.5 times the 180 s that its 407,823 iterations would take on the CI run's host (89 s for
+201,408), and the bench keeps its 150 minutes. The next drawn res1 must be judged again with
+the same run, because the bound now passes by only 8 to 30%.
+
+**Fit noise moves the image row.** The image row adds each path's fitted terms to three sigma of
+capacitor mismatch and the clock's skew as if every fitted difference were real. We split the
+row by running the model on each run's own plusargs with one contribution at a time (matched
+paths otherwise, `model_run.image_dbc` and `image_either_sign`), and compared the fitted terms'
+image with the image of fit noise alone, that is, with each path's terms moved by a draw from
+its own fit's covariance about zero (40 draws). The bench now prints the latter as
+image_fit_noise_median_dbc and image_fit_noise_p90_dbc. In dBc:
+
+| run | every fitted difference | 3 sigma mismatch | skew | 3 sigma and skew | image row | fit noise alone, median and 90% |
+|---|---|---|---|---|---|---|
+| tt, 48 uses | -66.8 | -87.8 | -80.0 (+5.67 ps) | -78.6 | -65.12 | -73.4, -68.2 |
+| ss_cold, 48 uses | -68.9 | -89.4 | -76.5 (-9.44 ps) | -75.6 | -73.52 | -73.3, -68.1 |
+| ff_hot, 48 uses | -65.8 | -87.0 | -79.9 (-5.85 ps) | -79.6 | -64.07 | -71.4, -66.5 |
+| tt, 96 uses | -78.0 | -88.9 | -80.6 (+5.67 ps) | -77.3 | -82.00 | -79.5, -73.8 |
+| ss_cold, 96 uses | -79.6 | -90.5 | -77.7 (-9.44 ps) | -75.5 | -71.84 | -79.3, -73.9 |
+| ff_hot, 96 uses | -75.6 | -86.0 | -82.7 (-5.85 ps) | -79.0 | -77.64 | -77.7, -72.9 |
+
+With 48 uses the fitted terms set the row at tt and ff_hot, and at ss_cold the skew's image
+cancelled part of theirs (-68.9 dBc alone, -73.5 dBc together). At every corner they lay inside
+what fit noise alone gives, so the model turned fit noise into image. The differences that
+carried it were within one or two standard errors of zero. At tt and ff_hot the largest single
+one was the carried share of the other path's state (carry1), which alone gave -69.1 and -66.9
+dBc (at ff_hot carry1 read 0.00062 and 0.00036, each +-0.00013). The coupling rows' first-order
+estimate covers only the terms that act like a DAC weight, which leaves carry, drift and offset
+out and is why image_coupling_dbc read 1.5 to 4.2 dB worse than image_coupling_first_order_dbc.
+With 96 uses the fitted terms' image lies within 2.1 dB of the fit noise's median at every
+corner, so it is still fit noise, only smaller. Against mismatch and skew alone it now takes 4.7
+dB off the row at tt and adds 3.6 dB at ss_cold and 1.3 dB at ff_hot, depending on how its phase
+falls against the skew's. What the res1 paths really add to the image cannot be told from zero
+at this level, and the skew sets the rest (clock_spacing and res1_phase_branches). The Model
+section says that the model takes every term with its standard error and does not say how a
+difference within it is to be weighed, so the row is still computed as before. The comparison
+with the transistor image runs (`make image-compare`) has not been rerun with the redesigned
+res1.
+
 **A numpy float read as zero.** The bench read -76.4 dBc for the coupling terms alone while the
 same plusargs file gave -66.7 dBc by hand. numpy 2 prints a float as `np.float64(x)`, which
 the model's `%f` reads as zero. `model_run.run` now writes plain floats, and a test guards it.
