@@ -847,6 +847,27 @@ difference within it is to be weighed, so the row is still computed as before. T
 with the transistor image runs (`make image-compare`) has not been rerun with the redesigned
 res1.
 
+**The rows' pass depends on the pattern.** Two more transfer runs at ff_hot on the same block run
+draw the pattern with seeds 2 and 3 in place of 1 (96 uses, five levels, 356,259 and 355,568
+iterations). Their image figures come from the model on seed 1's plusargs with res1's terms
+replaced (`bench.res1_terms`, `worst_image`, `fit_noise_image`):
+
+| seed | rms misfit, mV | coupling_image_pct | coupling_se_pct | coupling_bound_pct | image_coupling_dbc | image_dbc | fit noise alone, median and 90% |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.096, 0.083 | 0.0044 | 0.0069 | 0.0183 | -73.9 | -77.64 | -77.7, -72.9 |
+| 2 | 0.104, 0.103 | 0.0139 | 0.0092 | 0.0323 | -68.0 | -67.15 | -75.4, -69.0 |
+| 3 | 0.086, 0.095 | 0.0065 | 0.0072 | 0.0209 | -83.6 | -76.14 | -77.0, -71.2 |
+
+The terms' path differences change sign from seed to seed (behind1_diff -0.036, -0.014 and
++0.002%, other1_diff +0.012, +0.019 and -0.004% of a DAC step), which a real difference would
+not do. coupling_se meets its row with every seed, but coupling_bound is met only with seed 1,
+and the image row spans 10 dB on one circuit. With no real difference the bound reads about 3.3
+standard errors on average and 4.2 in one pattern of ten. A pass in nine patterns of ten needs a
+standard error near 0.005%, about 250 uses a path and a million iterations at ss_cold, whose
+time-out (three times 10.5 times some 460 s on the CI run's host) would not fit the bench's 150
+minutes. The bench keeps seed 1, so its pass of coupling_bound and image_stretch at the three
+corners is partly the pattern's luck and gives no margin.
+
 **A numpy float read as zero.** The bench read -76.4 dBc for the coupling terms alone while the
 same plusargs file gave -66.7 dBc by hand. numpy 2 prints a float as `np.float64(x)`, which
 the model's `%f` reads as zero. `model_run.run` now writes plain floats, and a test guards it.
