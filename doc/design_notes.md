@@ -774,8 +774,8 @@ leaves it. The output common mode at the read instant varies by only
 0.22 mV rms and shows only clock harmonics, and the residual does not follow it (correlation
 0.07). One more column at a time left the residual within 10% of where it was: states,
 decisions and inputs of the eight phases before, a memory resonating at 5 MHz, squares and cubes
-of the states and inputs, the step from the other path's state, and every product of two of
-these. A product that took 24% of the sum of squares with 48 uses took 5% with 96, which is what
+of the states and inputs, the step from the other path's state, every product of two of these,
+and the signs and magnitudes of the states and of the step, as a hysteresis would give. A product that took 24% of the sum of squares with 48 uses took 5% with 96, which is what
 a column of noise does. The same deck with reltol 1e-4 (369,351 iterations against 189,698) gave
 0.090 and 0.082 mV, so the misfit is the circuit's and not the solver's, and five input levels
 instead of three left it at 0.089 and 0.084 mV, so it does not depend on the level. To the fit it
