@@ -781,6 +781,16 @@ a column of noise does. The same deck with reltol 1e-4 (369,351 iterations again
 instead of three left it at 0.089 and 0.084 mV, so it does not depend on the level. To the fit it
 is therefore noise, and the standard errors can only come down with more information a term.
 
+The residual is not random, though. For one pattern it has the same shape at every corner: with
+the pattern of seed 1 and 96 uses the residuals at tt and ss_cold correlate at +0.92 and +0.91
+(paths A and B), those at tt and ff_hot at -0.99 and those at ss_cold and ff_hot at -0.92, and
+the pattern of seed 2 gives +0.89 and +0.94, -0.99 and -0.99, -0.91 and -0.94. It is therefore
+a response to the pattern that none of the columns above describes, and its sign at ff_hot is
+opposite to that at tt and ss_cold. Its largest values fall on uses with a large charge (x at
+-0.8 or -0.4 V with v = +1), but with both signs, and slow one-pole averages of the decisions,
+inputs, squared inputs and states (poles 0.8 to 0.995 a phase) do not take it either. We have
+not found its cause.
+
 The transfer run now steps the input between five levels over the full scale (-0.8, -0.4, 0,
 +0.4 and +0.8 V) and gives each path 96 uses (18 to 23 changes each way, and the other path's
 latest decision different from the path's own previous one in 43 and 50 uses). The wider input
@@ -847,21 +857,25 @@ difference within it is to be weighed, so the row is still computed as before. T
 with the transistor image runs (`make image-compare`) has not been rerun with the redesigned
 res1.
 
-**The rows' pass depends on the pattern.** Two more transfer runs at ff_hot on the same block run
-draw the pattern with seeds 2 and 3 in place of 1 (96 uses, five levels, 356,259 and 355,568
-iterations). Their image figures come from the model on seed 1's plusargs with res1's terms
-replaced (`bench.res1_terms`, `worst_image`, `fit_noise_image`):
+**The rows' pass depends on the pattern.** More transfer runs on the same block runs draw the
+pattern with seeds 2 and 3 in place of 1 (96 uses, five levels, 356,259 and 355,568 iterations
+at ff_hot, 364,996 at tt and 406,681 at ss_cold for seed 2). Their image figures come from the
+model on the corner's seed-1 plusargs with res1's terms replaced (`bench.res1_terms`,
+`worst_image`, `fit_noise_image`):
 
-| seed | rms misfit, mV | coupling_image_pct | coupling_se_pct | coupling_bound_pct | image_coupling_dbc | image_dbc | fit noise alone, median and 90% |
+| corner, seed | rms misfit, mV | coupling_image_pct | coupling_se_pct | coupling_bound_pct | image_coupling_dbc | image_dbc | fit noise alone, median and 90% |
 |---|---|---|---|---|---|---|---|
-| 1 | 0.096, 0.083 | 0.0044 | 0.0069 | 0.0183 | -73.9 | -77.64 | -77.7, -72.9 |
-| 2 | 0.104, 0.103 | 0.0139 | 0.0092 | 0.0323 | -68.0 | -67.15 | -75.4, -69.0 |
-| 3 | 0.086, 0.095 | 0.0065 | 0.0072 | 0.0209 | -83.6 | -76.14 | -77.0, -71.2 |
+| ff_hot, 1 | 0.096, 0.083 | 0.0044 | 0.0069 | 0.0183 | -73.9 | -77.64 | -77.7, -72.9 |
+| ff_hot, 2 | 0.104, 0.103 | 0.0139 | 0.0092 | 0.0323 | -68.0 | -67.15 | -75.4, -69.0 |
+| ff_hot, 3 | 0.086, 0.095 | 0.0065 | 0.0072 | 0.0209 | -83.6 | -76.14 | -77.0, -71.2 |
+| tt, 2 | 0.086, 0.086 | 0.0113 | 0.0077 | 0.0267 | -67.9 | -67.24 | -76.8, -71.4 |
+| ss_cold, 2 | 0.088, 0.082 | 0.0090 | 0.0080 | 0.0250 | -70.8 | -70.22 | -76.5, -71.3 |
 
 The terms' path differences change sign from seed to seed (behind1_diff -0.036, -0.014 and
 +0.002%, other1_diff +0.012, +0.019 and -0.004% of a DAC step), which a real difference would
-not do. coupling_se meets its row with every seed, but coupling_bound is met only with seed 1,
-and the image row spans 10 dB on one circuit. With no real difference the bound reads about 3.3
+not do. Because one pattern gives one error shape at every corner, seed 2 reads a large
+difference at all three. coupling_se meets its row in every run, but coupling_bound is met only
+with seed 1, and the image row spans 10 dB on one circuit (-67.2 to -77.6 dBc at ff_hot). With no real difference the bound reads about 3.3
 standard errors on average and 4.2 in one pattern of ten. A pass in nine patterns of ten needs a
 standard error near 0.005%, about 250 uses a path and a million iterations at ss_cold, whose
 time-out (three times 10.5 times some 460 s on the CI run's host) would not fit the bench's 150
