@@ -788,8 +788,10 @@ the pattern of seed 2 gives +0.89 and +0.94, -0.99 and -0.99, -0.91 and -0.94. I
 a response to the pattern that none of the columns above describes, and its sign at ff_hot is
 opposite to that at tt and ss_cold. Its largest values fall on uses with a large charge (x at
 -0.8 or -0.4 V with v = +1), but with both signs, and slow one-pole averages of the decisions,
-inputs, squared inputs and states (poles 0.8 to 0.995 a phase) do not take it either. We have
-not found its cause.
+inputs, squared inputs and states (poles 0.8 to 0.995 a phase) do not take it either. The
+output common mode swings over 50 to 80 mV within a phase, and its highest and lowest values in
+the phase as two more columns take at most 12% of the residual (path B at tt). We have not found
+its cause.
 
 The transfer run now steps the input between five levels over the full scale (-0.8, -0.4, 0,
 +0.4 and +0.8 V) and gives each path 96 uses (18 to 23 changes each way, and the other path's
