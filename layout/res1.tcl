@@ -62,12 +62,15 @@ set pitch 0.8
 #
 # Row 1, under the banks: each path's output and reset bootstrapped switches
 # and its top-plate (virtual-ground) switches, and OTA1's input quad on the
-# axis, so that the virtual grounds and top plates stay short.
+# axis, so that the virtual grounds and top plates stay short.  S:28 keeps
+# BOTP, which swings with the input and the decision, off CIPL: CIPL joins
+# VGN in straight uses and VGP in exchanged ones, so a coupling that BOTN
+# does not match becomes an error whose sign follows the exchange.
 set up1 {
   OUTP E:7 OUTN E:2 S:1
   E:3|L:GATE VGP|L:SEL E:8|L:BOT VGN|L:TOP E:4|L:ENB
   VSS VDDA xota/TAIL VCM VCMI
-  E:9 P:TOPN P:BOTN E:14 E:15 P:TOPP P:BOTP E:10 P:CIPL P:CIPR E:16 E:17 P:CINL P:CINR S:7
+  E:9 P:TOPN P:BOTN E:14 E:15 P:TOPP P:BOTP S:28 E:29 E:30 P:CIPL P:CIPR E:16 P:CINL P:CINR S:7
 }
 set mid1 {xota/D1P xota/TAIL xota/D1N}
 set lo1 {
@@ -270,8 +273,10 @@ proc draw_tracks {} {
     }
     set y [track_y $channel $net]
     set x0 [expr {$x0 - 0.2}]
-    # the outputs run at 0.2 um to keep within their wiring budget
-    set hw [expr {[lsearch -exact {OUTP OUTN} $net] >= 0 ? 0.1 : 0.15}]
+    # the outputs, virtual grounds and capacitor plates run at met2's minimum width to keep
+    # within their wiring budget
+    set narrow [regexp {^(OUTP|OUTN|VGP|VGN)$|/(TOP|CI)[PN][LR]?$} $net]
+    set hw [expr {$narrow ? 0.07 : 0.15}]
     rect m2 $x0 [expr {$y-$hw}] [expr {$x1+0.2}] [expr {$y+$hw}]
     set xl $x0
     if {[lsearch -exact $axis_nets $net] >= 0} {set xl [expr {$axis - 0.15}]}
