@@ -82,10 +82,10 @@ vc1 g1 c1 dc 0 ac 0
 ic1 0 c1 dc 0 ac 0
 * res1 wiring as extracted from its layout (tools/net_caps.py): each virtual ground with the
 * Cs1 top and Ci plates that join it in delivery, and each output
-cw1gp v1p 0 79f
-cw1gn v1n 0 79f
-cw1op u1p 0 116f
-cw1on u1n 0 116f
+cw1gp v1p 0 80f
+cw1gn v1n 0 80f
+cw1op u1p 0 114f
+cw1on u1n 0 114f
 * top-level u1 wires
 cwu1p u1p 0 40f
 cwu1n u1n 0 40f

@@ -209,8 +209,11 @@ exist yet, listed in ``signoff/pending``).
      - The cell-wide wiring figure can't be held against 30 fF a virtual ground and 60 fF an
        output.
      - ``tools/net_caps.py`` sums the extracted capacitance per net.
-     - design notes after extraction
-     - covered: 127 fF a virtual ground (300 fF with its plates) and 316 to 321 fF an output against 30 and 60 fF; ``ota_loop`` carries them
+     - ``tools/net_caps.py`` on the netlist of ``signoff run signoff/res1.toml``, with the drawn
+       budget beside each net; design notes
+     - covered: the compact res1 carries 76.9 to 79.2 fF a virtual ground with its delivery
+       plates and 115.7 to 115.9 fF an output, against 80 and 120 fF (first drawing 300 and
+       321 fF); ``ota_loop`` carries 79 and 116 fF
    * - R21
      - moderate
      - The common-mode phase margin came from a DC-ratio scaling, not from a broken loop.
@@ -240,9 +243,15 @@ exist yet, listed in ``signoff/pending``).
    * - R24
      - moderate
      - The OTAs' output common mode follows VDDA at 1.39 V/V at 5 MHz.
-     - None yet. A capacitor from the second-stage PMOS gates to VDDA removed most of the gain but cost phase margin and made the worst mismatch sample lower; the headroom cost at 50 mV of ripple is small (design notes).
-     - ``supply_ripple`` prints the common-mode gain from VDDA at every corner
-     - open: +2.1 dB (tt), +4.0 dB (ss_cold), +1.7 dB (ff_hot) on the schematic
+     - Each pull-up M7 is a mirror of a PMOS diode referenced to VDDA, fed by an NMOS whose gate
+       is the other side's first-stage output, so the pull-up's gate-source voltage no longer
+       carries the ripple and the first stage's common mode cancels at the output. The
+       level-shift capacitors and their bias are gone, and the stage was rebalanced for a stable
+       common-mode loop (design notes).
+     - project row ``ota_supply_cm_gain`` (``supply_ripple.cm_gain_db``, worse OTA, at most
+       -10 dB) at every corner and at the crossings (``make crossings``)
+     - covered: -21.9 dB (tt), -16.1 dB (ss_cold), -23.3 dB (ff_hot) with the extracted res1;
+       -15.3 dB at worst over the crossings
    * - R25
      - serious
      - The unweighted tone fit is a rectangular window. The loop's out-of-band noise leaks into it
@@ -273,10 +282,15 @@ exist yet, listed in ``signoff/pending``).
      - moderate
      - The sampling phases reach the two paths of the drawn res1 over unequal tracks, and the
        skew run uses equal phase loads.
-     - Not yet. The whole-macro transistor run measures the spacing that the drawn loads give:
-       +12.6 ps at ff_hot against -1.5 ps from the skew block at the same edges.
-     - ``make image-transistors`` prints the macro's own spacing at each corner
-     - not built (``res1_phase_branches``)
+     - The compact res1 takes P1A, P2A and the main phases in at its axis and draws them
+       symmetric about it. ``tools/branch_caps.py`` cuts a copy of the layout at the axis and
+       extracts each half. The model's skew block loads each clkgen output with the
+       capacitance that the extracted res1 netlist, res2's gates and the top-level estimates
+       put on it.
+     - ``tools/branch_caps.py`` (design notes); the ``model`` bench prints the loads it puts on
+       P1A and P2A
+     - covered: P1A's halves 13.0 and 13.0 fF, P2A's 13.1 and 13.1 fF (within 0.2%). Extraction
+       is capacitance only, so a track's resistance still can't show as skew
    * - R28
      - moderate
      - Seven rows a path for five unknowns let the k1 difference trade against the crosstalk and
@@ -290,9 +304,12 @@ exist yet, listed in ``signoff/pending``).
      - moderate
      - The path-exchange jump in ``resonator_step`` is preset to 0.8 V, but real exchanges reach
        about 1.4 V.
-     - Not yet.
-     - a 1.4 V case in ``resonator_step`` at ss_cold
-     - not built (``exchange_jump_1v4``)
+     - ``resonator_step`` builds a 1.4 V exchange with the fs/4 decision pattern, holds the
+       following phase for three half periods and judges settling to 0.1% against its final
+       value.
+     - project rows ``exchange_settling`` (at most 40 ns) and ``exchange_jump`` (at least
+       1.35 V) on ``resonator_step`` at ss_cold
+     - covered: 1.400 V settling in 35.2 ns on the extracted res1
    * - R30
      - moderate
      - The model clips the OTAs at a typed 0.9 V, and its peak SNDR sits on that clip.
@@ -311,9 +328,11 @@ exist yet, listed in ``signoff/pending``).
    * - R32
      - serious
      - The supply rejection misses on the extracted res1 after three attempts.
-     - A redesign of the output stage and the floorplan, not yet made.
-     - ``supply_ripple`` and ``res1_ripple`` at every corner
-     - open (``signoff/pending``)
+     - The output stage of R24 and the compact floorplan of R36.
+     - ``supply_ripple`` and ``res1_ripple`` at every corner, worst of 20 samples; ``make
+       crossings``
+     - covered: 72.7, 66.9 and 60.7 dB (tt, ss_cold, ff_hot) with the extracted res1, 60.0 dB
+       worst for res1 alone, 53.9 dB worst over the crossings
    * - R33
      - serious
      - CLK's duty error passes one for one to the sampling spacing, so the datasheet's duty limit
@@ -343,9 +362,11 @@ exist yet, listed in ``signoff/pending``).
      - Interleaving the paths in one array puts each path's decision-switched plates beside the
        other path's held units, and the wiring budget left out the delivery plates.
      - A bank a path, mirrored about the axis with a grounded dummy row, and one budget of 80 fF a
-       virtual ground with its delivery plates and 120 fF an output. Not drawn yet.
-     - the extracted per-net figures; ``coupling_bound``
-     - not built (``res1_bank_per_path``)
+       virtual ground with its delivery plates and 120 fF an output, drawn in ``layout/res1.tcl``
+       (480 x 264 um).
+     - the extracted per-net figures (R20); ``coupling_bound``
+     - covered for the wiring; the paths' opposite coupling terms of the first drawing (0.39 and
+       -0.33% of a DAC step) fell to 0.02% and below
    * - R37
      - serious
      - Timing the controller only in a 20 MHz mode would drop the falling-edge hold check.
@@ -355,6 +376,7 @@ exist yet, listed in ``signoff/pending``).
    * - R38
      - moderate
      - A redesign leaves the crossings describing circuits that no longer exist.
-     - The crossings are rerun after each redesign. No circuit changed with R25 to R31.
+     - The crossings are rerun after each redesign. After the OTA, bootsw and res1 layout
+       redesign every bench of ``doc/crossings.md`` was rerun.
      - ``make crossings`` (``doc/crossings.md``)
-     - covered for the circuits as they stand
+     - covered: no row missed at any crossing

@@ -18,31 +18,36 @@ A missed row is kept here as it was seen.
 
 | bench | corner | row | result |
 |---|---|---|---|
-| ota_loop | ss_lv_cold | dm_phase_margin | met on the schematic: 64.6143 deg (at least 55) at ss_lv_cold |
-| ota_loop | ss_lv_cold | cm_phase_margin | met on the schematic: 62.241 deg (at least 55) at ss_lv_cold |
-| ota_loop | ss_lv_cold | tail_headroom | met on the schematic: 0.19343 V (at least 0.1) at ss_lv_cold |
-| ota_loop | ss_lv_cold | reset_phase_margin | met on the schematic: 64.6143 deg (at least 55) at ss_lv_cold |
-| ota_loop | ff_lv_hot | dm_phase_margin | met on the schematic: 67.0759 deg (at least 55) at ff_lv_hot |
-| ota_loop | ff_lv_hot | cm_phase_margin | met on the schematic: 77.5544 deg (at least 55) at ff_lv_hot |
-| ota_loop | ff_lv_hot | tail_headroom | met on the schematic: 0.440598 V (at least 0.1) at ff_lv_hot |
-| ota_loop | ff_lv_hot | reset_phase_margin | met on the schematic: 67.0759 deg (at least 55) at ff_lv_hot |
-| ota_loop | ff_hv_cold | dm_phase_margin | met on the schematic: 69.557 deg (at least 55) at ff_hv_cold |
-| ota_loop | ff_hv_cold | cm_phase_margin | met on the schematic: 83.0502 deg (at least 55) at ff_hv_cold |
-| ota_loop | ff_hv_cold | tail_headroom | met on the schematic: 0.68931 V (at least 0.1) at ff_hv_cold |
-| ota_loop | ff_hv_cold | reset_phase_margin | met on the schematic: 69.557 deg (at least 55) at ff_hv_cold |
-| ota_loop | ss_low_rc | dm_phase_margin | met on the schematic: 59.2564 deg (at least 55) at ss_low_rc |
-| ota_loop | ss_low_rc | cm_phase_margin | met on the schematic: 61.1698 deg (at least 55) at ss_low_rc |
-| ota_loop | ss_low_rc | tail_headroom | met on the schematic: 0.19343 V (at least 0.1) at ss_low_rc |
-| ota_loop | ss_low_rc | reset_phase_margin | met on the schematic: 59.2564 deg (at least 55) at ss_low_rc |
-| ota_loop | ff_high_rc | dm_phase_margin | met on the schematic: 73.6017 deg (at least 55) at ff_high_rc |
-| ota_loop | ff_high_rc | cm_phase_margin | met on the schematic: 84.0889 deg (at least 55) at ff_high_rc |
-| ota_loop | ff_high_rc | tail_headroom | met on the schematic: 0.790006 V (at least 0.1) at ff_high_rc |
-| ota_loop | ff_high_rc | reset_phase_margin | met on the schematic: 73.6017 deg (at least 55) at ff_high_rc |
-| supply_ripple | ss_lv_cold | supply_rejection | missed on the schematic: 39.4251 dB (at least 40) at ss_lv_cold sample 7; 20 values from 39.425 to 62.124, 2 outside |
-| supply_ripple | ff_lv_hot | supply_rejection | met on the schematic: 40.8153 dB (at least 40) at ff_lv_hot sample 7; 20 values from 40.815 to 62.062 |
-| supply_ripple | ff_hv_cold | supply_rejection | missed on the schematic: 38.6423 dB (at least 40) at ff_hv_cold sample 8; 20 values from 38.642 to 68.702, 2 outside |
-| supply_ripple | ss_low_rc | supply_rejection | met on the schematic: 40.1877 dB (at least 40) at ss_low_rc sample 8; 20 values from 40.188 to 65.93 |
-| supply_ripple | ff_high_rc | supply_rejection | missed on the schematic: 39.6745 dB (at least 40) at ff_high_rc sample 8; 20 values from 39.675 to 70.488, 2 outside |
+| ota_loop | ss_lv_cold | dm_phase_margin | met on the schematic: 90.9493 deg (at least 55) at ss_lv_cold |
+| ota_loop | ss_lv_cold | cm_phase_margin | met on the schematic: 89.5947 deg (at least 55) at ss_lv_cold |
+| ota_loop | ss_lv_cold | tail_headroom | met on the schematic: 0.249742 V (at least 0.1) at ss_lv_cold |
+| ota_loop | ss_lv_cold | reset_phase_margin | met on the schematic: 90.9492 deg (at least 55) at ss_lv_cold |
+| ota_loop | ff_lv_hot | dm_phase_margin | met on the schematic: 88.4692 deg (at least 55) at ff_lv_hot |
+| ota_loop | ff_lv_hot | cm_phase_margin | met on the schematic: 76.1955 deg (at least 55) at ff_lv_hot |
+| ota_loop | ff_lv_hot | tail_headroom | met on the schematic: 0.508656 V (at least 0.1) at ff_lv_hot |
+| ota_loop | ff_lv_hot | reset_phase_margin | met on the schematic: 88.4692 deg (at least 55) at ff_lv_hot |
+| ota_loop | ff_hv_cold | dm_phase_margin | met on the schematic: 91.5008 deg (at least 55) at ff_hv_cold |
+| ota_loop | ff_hv_cold | cm_phase_margin | met on the schematic: 67.0378 deg (at least 55) at ff_hv_cold |
+| ota_loop | ff_hv_cold | tail_headroom | met on the schematic: 0.758833 V (at least 0.1) at ff_hv_cold |
+| ota_loop | ff_hv_cold | reset_phase_margin | met on the schematic: 91.5008 deg (at least 55) at ff_hv_cold |
+| ota_loop | ss_low_rc | dm_phase_margin | met on the schematic: 85.2084 deg (at least 55) at ss_low_rc |
+| ota_loop | ss_low_rc | cm_phase_margin | met on the schematic: 89.6742 deg (at least 55) at ss_low_rc |
+| ota_loop | ss_low_rc | tail_headroom | met on the schematic: 0.249742 V (at least 0.1) at ss_low_rc |
+| ota_loop | ss_low_rc | reset_phase_margin | met on the schematic: 85.2083 deg (at least 55) at ss_low_rc |
+| ota_loop | ff_high_rc | dm_phase_margin | met on the schematic: 92.2632 deg (at least 55) at ff_high_rc |
+| ota_loop | ff_high_rc | cm_phase_margin | met on the schematic: 68.009 deg (at least 55) at ff_high_rc |
+| ota_loop | ff_high_rc | tail_headroom | met on the schematic: 0.858324 V (at least 0.1) at ff_high_rc |
+| ota_loop | ff_high_rc | reset_phase_margin | met on the schematic: 92.2632 deg (at least 55) at ff_high_rc |
+| supply_ripple | ss_lv_cold | supply_rejection | met on the schematic: 64.609 dB (at least 40) at ss_lv_cold sample 14; 20 values from 64.609 to 73.007 |
+| supply_ripple | ss_lv_cold | ota_supply_cm_gain | met on the schematic: -15.7332 dB (at most -10) at ss_lv_cold |
+| supply_ripple | ff_lv_hot | supply_rejection | met on the schematic: 53.9023 dB (at least 40) at ff_lv_hot sample 14; 20 values from 53.902 to 76.641 |
+| supply_ripple | ff_lv_hot | ota_supply_cm_gain | met on the schematic: -19.7213 dB (at most -10) at ff_lv_hot |
+| supply_ripple | ff_hv_cold | supply_rejection | met on the schematic: 71.8922 dB (at least 40) at ff_hv_cold sample 14; 20 values from 71.892 to 85.122 |
+| supply_ripple | ff_hv_cold | ota_supply_cm_gain | met on the schematic: -22.8977 dB (at most -10) at ff_hv_cold |
+| supply_ripple | ss_low_rc | supply_rejection | met on the schematic: 63.3425 dB (at least 40) at ss_low_rc sample 14; 20 values from 63.343 to 71.501 |
+| supply_ripple | ss_low_rc | ota_supply_cm_gain | met on the schematic: -15.2794 dB (at most -10) at ss_low_rc |
+| supply_ripple | ff_high_rc | supply_rejection | met on the schematic: 58.3086 dB (at least 40) at ff_high_rc sample 14; 20 values from 58.309 to 82.558 |
+| supply_ripple | ff_high_rc | ota_supply_cm_gain | met on the schematic: -24.0491 dB (at most -10) at ff_high_rc |
 | comparator | ss_lv_cold | comparator | met: 1.55891 ns (at most 4) at ss_lv_cold |
 | comparator | ss_lv_cold | comparator_offset | met: 2.902514 mV (at most 5) at ss_lv_cold, sigma of 12 samples |
 | comparator | ff_lv_hot | comparator | met: 0.9719 ns (at most 4) at ff_lv_hot |
@@ -53,11 +58,16 @@ A missed row is kept here as it was seen.
 | comparator | ss_low_rc | comparator_offset | met: 2.902514 mV (at most 5) at ss_low_rc, sigma of 12 samples |
 | comparator | ff_high_rc | comparator | met: 0.8042 ns (at most 4) at ff_high_rc |
 | comparator | ff_high_rc | comparator_offset | met: 3.025281 mV (at most 5) at ff_high_rc, sigma of 12 samples |
-| switch | ss_lv_cold | switch_spread | met on the schematic: 1.1132 (at most 2) at ss_lv_cold |
-| switch | ff_lv_hot | switch_spread | met on the schematic: 1.08992 (at most 2) at ff_lv_hot |
-| switch | ff_hv_cold | switch_spread | met on the schematic: 1.04647 (at most 2) at ff_hv_cold |
-| switch | ss_low_rc | switch_spread | met on the schematic: 1.12042 (at most 2) at ss_low_rc |
-| switch | ff_high_rc | switch_spread | met on the schematic: 1.06317 (at most 2) at ff_high_rc |
+| switch | ss_lv_cold | switch_spread | met on the schematic: 1.13257 (at most 2) at ss_lv_cold |
+| switch | ss_lv_cold | bootsw_turnoff_dip | met on the schematic: 16.537 mV (at most 20) at ss_lv_cold |
+| switch | ff_lv_hot | switch_spread | met on the schematic: 1.09932 (at most 2) at ff_lv_hot |
+| switch | ff_lv_hot | bootsw_turnoff_dip | met on the schematic: 15.003 mV (at most 20) at ff_lv_hot |
+| switch | ff_hv_cold | switch_spread | met on the schematic: 1.04978 (at most 2) at ff_hv_cold |
+| switch | ff_hv_cold | bootsw_turnoff_dip | met on the schematic: 14.17 mV (at most 20) at ff_hv_cold |
+| switch | ss_low_rc | switch_spread | met on the schematic: 1.14388 (at most 2) at ss_low_rc |
+| switch | ss_low_rc | bootsw_turnoff_dip | met on the schematic: 16.234 mV (at most 20) at ss_low_rc |
+| switch | ff_high_rc | switch_spread | met on the schematic: 1.06637 (at most 2) at ff_high_rc |
+| switch | ff_high_rc | bootsw_turnoff_dip | met on the schematic: 14.469 mV (at most 20) at ff_high_rc |
 | clkgen | ss_lv_cold | clock_spacing | met on the schematic: 9 ps (at most 20) at ss_lv_cold |
 | clkgen | ss_lv_cold | dac_order | met on the schematic: 0 (at most 0) at ss_lv_cold |
 | clkgen | ff_lv_hot | clock_spacing | met on the schematic: 6.5 ps (at most 20) at ff_lv_hot |
@@ -69,4 +79,4 @@ A missed row is kept here as it was seen.
 | clkgen | ff_high_rc | clock_spacing | met on the schematic: 5 ps (at most 20) at ff_high_rc |
 | clkgen | ff_high_rc | dac_order | met on the schematic: 0 (at most 0) at ff_high_rc |
 
-Rows missed or runs failed: 3.
+Rows missed or runs failed: 0.
