@@ -350,18 +350,18 @@ group and to each plate's own bottom plate. The drawn budget is 80 fF a virtual-
 
 | nets | load fF, first drawing | load fF, 413.6 um redraw | load fF, 440.3 um, old OTA | load fF now | drawn wiring fF | inside kit cells fF |
 |---|---|---|---|---|---|---|
-| VGP | 127 | 47.8 | 34.5 | 33.3 | 17.1 | 16.1 |
-| VGN | 127 | 48.3 | 35.6 | 34.4 | 18.2 | 16.1 |
-| OUTP | 316 | 142.6 | 116.8 | 115.9 | 65.5 | 38.9 |
-| OUTN | 321 | 148.1 | 116.8 | 115.7 | 70.0 | 38.9 |
-| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 78.0 | 28.8 | 37.8 |
-| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 78.9 | 28.4 | 37.8 |
-| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 76.9 | 26.9 | 37.8 |
-| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 78.9 | 77.8 | 29.1 | 37.8 |
-| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.6 | 78.6 | 29.4 | 37.8 |
-| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.1 | 79.2 | 28.6 | 37.8 |
-| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.7 | 77.1 | 27.0 | 37.8 |
-| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.5 | 78.5 | 29.8 | 37.8 |
+| VGP | 127 | 47.8 | 34.5 | 32.3 | 16.1 | 16.1 |
+| VGN | 127 | 48.3 | 35.6 | 33.4 | 17.2 | 16.1 |
+| OUTP | 316 | 142.6 | 116.8 | 113.1 | 62.8 | 38.9 |
+| OUTN | 321 | 148.1 | 116.8 | 112.9 | 67.3 | 38.9 |
+| VGP + xpa TOPN + CINL | 300-306 | 105.1 | 79.0 | 77.3 | 28.3 | 37.8 |
+| VGP + xpa TOPN + CIPL | 300-306 | 102.6 | 79.8 | 77.5 | 26.8 | 37.8 |
+| VGN + xpa TOPP + CIPL | 300-306 | 108.4 | 78.5 | 79.4 | 29.5 | 37.8 |
+| VGN + xpa TOPP + CINL | 300-306 | 105.2 | 78.9 | 77.3 | 29.1 | 37.8 |
+| VGP + xpb TOPN + CINL | 300-306 | 105.6 | 79.6 | 77.9 | 28.9 | 37.8 |
+| VGP + xpb TOPN + CIPL | 300-306 | 102.2 | 80.1 | 77.8 | 27.1 | 37.8 |
+| VGN + xpb TOPP + CIPL | 300-306 | 108.4 | 78.7 | 79.8 | 29.7 | 37.8 |
+| VGN + xpb TOPP + CINL | 300-306 | 106.4 | 79.5 | 77.9 | 29.7 | 37.8 |
 
 The last two columns come from `python3 tools/wiring_split.py`, which extracts a copy
 hierarchically and sums the capacitors of the top cell (drawn wiring) apart from those inside
@@ -370,21 +370,35 @@ the placed generator cells (transistor contacts, and each MIM unit's top plate t
 but 7.0 and 11.7 fF under it for the outputs and 11 to 13 fF under it for the groups, so the
 split is a guide and the flat figure is the one held against the budget.
 
-Every group meets 80 fF (76.9 to 79.2 fF) and each output meets 120 fF (115.9 and 115.7 fF).
+Every group meets 80 fF (77.3 to 79.8 fF) and each output meets 120 fF (113.1 and 112.9 fF).
 With the retuned OTA the outputs first read 120.6 and 120.4 fF: the kit cells give only 0.7 fF
 more than with the old OTA, and the rest is drawn wiring, about 420 um of track an output
 (297 um in row 1, 121 um in row 2), set by where the switches and the longer output stage sit
-(M7 and M6A now 16 and 24 fingers, M6B's fingers 10 um tall). The output tracks are now drawn
-0.2 um wide instead of 0.3 um, which took 4.7 fF off each. OUTP to OUTN is 17.4 fF. The virtual
-grounds agree within 1.1 fF P to N, path A's plate nets within 0.2 fF, and path B's within
-0.9 fF (Ci) and 1.8 fF (BOTP against BOTN).
+(M7 and M6A now 16 and 24 fingers, M6B's fingers 10 um tall). The outputs, virtual grounds
+and plate tracks are now drawn at met2's minimum width (0.14 um instead of 0.3 um), which took
+7.5 fF off each output. OUTP to OUTN is 17.4 fF. The virtual grounds agree within 1.1 fF P to N.
+
+**A Cs bottom plate beside CIPL.** The stacked plate tracks put BOTP next to CIPL, so CIPL saw
+2.82 fF from BOTP and 0.80 fF from BOTN. BOTP swings with the input while the path samples and
+with the decision in delivery, and CIPL joins VGN in straight uses and VGP in exchanged ones, so
+the unmatched 2 fF injects a charge whose sign follows the exchange, which no term of the
+transfer fit has (it has no term for the exchange's parity). The transfer run's rms misfit rose
+to 0.42 and 0.51 mV a use at ff_hot (`make model-runs`), five times that of the drawing before,
+and coupling_se read 0.027 to 0.037% against its 0.01% row. Such an error also moves the
+loop's quantization noise from DC and fs/2 to fs/4, into the band. A VSS shield (S:28) now runs
+between BOTP and CIPL, two empty slots from CIPL, and BOTP and BOTN give CIPL 0.77 and 0.76 fF.
+The shield's own coupling took the straight groups to 80.1 and 80.5 fF, and drawing the held
+tracks at the minimum width brought them back to 79.4 and 79.8 fF. The output-side plate CIPR
+still sees 1.36 fF from BOTP against 2.33 fF from BOTN, which does no harm of this kind, because
+CIPR sits on the OTA's output in delivery. With the shield the misfit is 0.052 and 0.061 mV at
+tt and coupling_se reads 0.0046% (`signoff sim signoff/tulbpsd.toml model --corner tt`).
 The stacked tracks give each Cs1 half 34.3 to 34.7 fF of coupling to its own bottom plate and
 each Ci1 half 137.5 to 140.0 fF. BOTP gives CIPL 2.8 fF and BOTN 0.8 fF, so 2.0 fF, about 0.3%
 of the P half of Cs1, moves with each decision, the same in both paths. CINL sees 0.1 fF from
 each. The two Cs top plates couple by 4.6 fF.
 
-`benches/ota_loop.sp` now carries 79 fF a virtual ground (cw1gp, cw1gn) and 116 fF an output
-(cw1op, cw1on), the worst group and the worse output rounded down to the fF. With 80 and 121 fF
+`benches/ota_loop.sp` now carries 80 fF a virtual ground (cw1gp, cw1gn) and 114 fF an output
+(cw1op, cw1on), the worst group and the worse output rounded up. With 80 and 121 fF
 `signoff sim signoff/tulbpsd.toml ota_loop` read a differential phase margin of 90.0 deg at tt,
 91.4 deg at ss_cold and 85.8 deg at ff_hot, and a common-mode margin of 71.8, 89.2 and
 69.1 deg, against 55 deg. The CI figures with the final loads are in the README.
@@ -503,6 +517,7 @@ pex` from the retuned OTA on):
 | an empty slot between OUTP and VSS in row 2's channel | 79.5 | 121.2 |
 | output drain straps 1.2 um below row 2's first track (OUTN), not 0.5 um | 79.5 | 120.6 |
 | output tracks 0.2 um wide instead of 0.3 um | 79.2 | 115.9 |
+| a VSS shield between BOTP and CIPL (S:28), held tracks at met2's minimum width | 79.8 | 113.1 |
 
 Tried and left out, same runs, each against the step before it:
 - The plate tracks below VCM, VCMI and the tail: 89.8 against 89.9, because VCMI's stubs then
