@@ -274,8 +274,8 @@ the OTA settles again.
 
 ## Layout
 
-**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 480.0 x 263.9 um
-(126,800 um^2) with the retuned OTA1, against 440.3 x 259.7 um with the OTA it was first drawn
+**res1 in two rows with a bank a path.** `layout/res1.tcl` draws res1 as 480.0 x 264.9 um
+(127,200 um^2) with the retuned OTA1, against 440.3 x 259.7 um with the OTA it was first drawn
 for and 787 x 267 um for the first one-row drawing (`doc/res1_layout.png`).
 From the top:
 - Two capacitor banks, path A's left of the cell's axis and path B's its mirror image right of
@@ -564,11 +564,11 @@ Tried and left out, same runs, each against the step before it:
 
 **Sign-off of res1 alone.** `signoff run signoff/res1.toml` on this layout with the retuned OTA:
 DRC, LVS and PEX pass, the planted fault `tests/faults/res1_quad_gate.patch` (one half of the
-quad's N device on the VGP track) is caught by LVS, and `res1_ripple` reads 60.0 dB worst of 20
-samples (ff_hot, sample 6) against the row's 40 dB, so its pending row is gone and the run
-ends in SIGNOFF PASS. The figures printed: res1.area_um2 = 1.268e5,
-res1.wiring_fF = 6251 (every extracted capacitor of the cell, R20), spec.supply_rejection =
-60.0 dB. The run with the old OTA read 67.4 dB. With the retuned OTA the earlier steps read
+quad's N device on the VGP track) is caught by LVS, and `res1_ripple` reads 60.4 dB worst of 20
+samples (ff_hot) against the row's 40 dB, so its pending row is gone and the run
+ends in SIGNOFF PASS. The figures printed: res1.area_um2 = 1.272e5,
+res1.wiring_fF = 6243 (every extracted capacitor of the cell, R20), spec.supply_rejection =
+60.4 dB. The run with the old OTA read 67.4 dB. With the retuned OTA the earlier steps read
 60.5 dB (one-sided splits), 59.1 dB (two-sided) and 61.9 dB (output stage reordered), so the
 figure moves by a few dB from one drawing to the next and stays 20 dB clear of the row.
 
