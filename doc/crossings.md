@@ -18,35 +18,35 @@ A missed row is kept here as it was seen.
 
 | bench | corner | row | result |
 |---|---|---|---|
-| ota_loop | ss_lv_cold | dm_phase_margin | met on the schematic: 90.9493 deg (at least 55) at ss_lv_cold |
+| ota_loop | ss_lv_cold | dm_phase_margin | met on the schematic: 90.9533 deg (at least 55) at ss_lv_cold |
 | ota_loop | ss_lv_cold | cm_phase_margin | met on the schematic: 89.5947 deg (at least 55) at ss_lv_cold |
 | ota_loop | ss_lv_cold | tail_headroom | met on the schematic: 0.249742 V (at least 0.1) at ss_lv_cold |
-| ota_loop | ss_lv_cold | reset_phase_margin | met on the schematic: 90.9492 deg (at least 55) at ss_lv_cold |
-| ota_loop | ff_lv_hot | dm_phase_margin | met on the schematic: 88.4692 deg (at least 55) at ff_lv_hot |
+| ota_loop | ss_lv_cold | reset_phase_margin | met on the schematic: 90.9533 deg (at least 55) at ss_lv_cold |
+| ota_loop | ff_lv_hot | dm_phase_margin | met on the schematic: 88.4766 deg (at least 55) at ff_lv_hot |
 | ota_loop | ff_lv_hot | cm_phase_margin | met on the schematic: 76.1955 deg (at least 55) at ff_lv_hot |
 | ota_loop | ff_lv_hot | tail_headroom | met on the schematic: 0.508656 V (at least 0.1) at ff_lv_hot |
-| ota_loop | ff_lv_hot | reset_phase_margin | met on the schematic: 88.4692 deg (at least 55) at ff_lv_hot |
-| ota_loop | ff_hv_cold | dm_phase_margin | met on the schematic: 91.5008 deg (at least 55) at ff_hv_cold |
+| ota_loop | ff_lv_hot | reset_phase_margin | met on the schematic: 88.4766 deg (at least 55) at ff_lv_hot |
+| ota_loop | ff_hv_cold | dm_phase_margin | met on the schematic: 91.5016 deg (at least 55) at ff_hv_cold |
 | ota_loop | ff_hv_cold | cm_phase_margin | met on the schematic: 67.0378 deg (at least 55) at ff_hv_cold |
 | ota_loop | ff_hv_cold | tail_headroom | met on the schematic: 0.758833 V (at least 0.1) at ff_hv_cold |
-| ota_loop | ff_hv_cold | reset_phase_margin | met on the schematic: 91.5008 deg (at least 55) at ff_hv_cold |
-| ota_loop | ss_low_rc | dm_phase_margin | met on the schematic: 85.2084 deg (at least 55) at ss_low_rc |
+| ota_loop | ff_hv_cold | reset_phase_margin | met on the schematic: 91.5016 deg (at least 55) at ff_hv_cold |
+| ota_loop | ss_low_rc | dm_phase_margin | met on the schematic: 85.2242 deg (at least 55) at ss_low_rc |
 | ota_loop | ss_low_rc | cm_phase_margin | met on the schematic: 89.6742 deg (at least 55) at ss_low_rc |
 | ota_loop | ss_low_rc | tail_headroom | met on the schematic: 0.249742 V (at least 0.1) at ss_low_rc |
-| ota_loop | ss_low_rc | reset_phase_margin | met on the schematic: 85.2083 deg (at least 55) at ss_low_rc |
-| ota_loop | ff_high_rc | dm_phase_margin | met on the schematic: 92.2632 deg (at least 55) at ff_high_rc |
+| ota_loop | ss_low_rc | reset_phase_margin | met on the schematic: 85.2242 deg (at least 55) at ss_low_rc |
+| ota_loop | ff_high_rc | dm_phase_margin | met on the schematic: 92.2648 deg (at least 55) at ff_high_rc |
 | ota_loop | ff_high_rc | cm_phase_margin | met on the schematic: 68.009 deg (at least 55) at ff_high_rc |
 | ota_loop | ff_high_rc | tail_headroom | met on the schematic: 0.858324 V (at least 0.1) at ff_high_rc |
-| ota_loop | ff_high_rc | reset_phase_margin | met on the schematic: 92.2632 deg (at least 55) at ff_high_rc |
-| supply_ripple | ss_lv_cold | supply_rejection | met on the schematic: 64.609 dB (at least 40) at ss_lv_cold sample 14; 20 values from 64.609 to 73.007 |
+| ota_loop | ff_high_rc | reset_phase_margin | met on the schematic: 92.2648 deg (at least 55) at ff_high_rc |
+| supply_ripple | ss_lv_cold | supply_rejection | met on the schematic: 63.7358 dB (at least 40) at ss_lv_cold sample 6; 20 values from 63.736 to 68.871 |
 | supply_ripple | ss_lv_cold | ota_supply_cm_gain | met on the schematic: -15.7332 dB (at most -10) at ss_lv_cold |
-| supply_ripple | ff_lv_hot | supply_rejection | met on the schematic: 53.9023 dB (at least 40) at ff_lv_hot sample 14; 20 values from 53.902 to 76.641 |
+| supply_ripple | ff_lv_hot | supply_rejection | met on the schematic: 57.7619 dB (at least 40) at ff_lv_hot sample 12; 20 values from 57.762 to 76.405 |
 | supply_ripple | ff_lv_hot | ota_supply_cm_gain | met on the schematic: -19.7213 dB (at most -10) at ff_lv_hot |
-| supply_ripple | ff_hv_cold | supply_rejection | met on the schematic: 71.8922 dB (at least 40) at ff_hv_cold sample 14; 20 values from 71.892 to 85.122 |
+| supply_ripple | ff_hv_cold | supply_rejection | met on the schematic: 70.961 dB (at least 40) at ff_hv_cold sample 6; 20 values from 70.961 to 81.871 |
 | supply_ripple | ff_hv_cold | ota_supply_cm_gain | met on the schematic: -22.8977 dB (at most -10) at ff_hv_cold |
-| supply_ripple | ss_low_rc | supply_rejection | met on the schematic: 63.3425 dB (at least 40) at ss_low_rc sample 14; 20 values from 63.343 to 71.501 |
+| supply_ripple | ss_low_rc | supply_rejection | met on the schematic: 62.6537 dB (at least 40) at ss_low_rc sample 6; 20 values from 62.654 to 67.626 |
 | supply_ripple | ss_low_rc | ota_supply_cm_gain | met on the schematic: -15.2794 dB (at most -10) at ss_low_rc |
-| supply_ripple | ff_high_rc | supply_rejection | met on the schematic: 58.3086 dB (at least 40) at ff_high_rc sample 14; 20 values from 58.309 to 82.558 |
+| supply_ripple | ff_high_rc | supply_rejection | met on the schematic: 62.0104 dB (at least 40) at ff_high_rc sample 12; 20 values from 62.01 to 84.596 |
 | supply_ripple | ff_high_rc | ota_supply_cm_gain | met on the schematic: -24.0491 dB (at most -10) at ff_high_rc |
 | comparator | ss_lv_cold | comparator | met: 1.55891 ns (at most 4) at ss_lv_cold |
 | comparator | ss_lv_cold | comparator_offset | met: 2.902514 mV (at most 5) at ss_lv_cold, sigma of 12 samples |
