@@ -211,9 +211,9 @@ exist yet, listed in ``signoff/pending``).
      - ``tools/net_caps.py`` sums the extracted capacitance per net.
      - ``tools/net_caps.py`` on the netlist of ``signoff run signoff/res1.toml``, with the drawn
        budget beside each net; design notes
-     - covered: the compact res1 carries 76.9 to 79.2 fF a virtual ground with its delivery
-       plates and 115.7 to 115.9 fF an output, against 80 and 120 fF (first drawing 300 and
-       321 fF); ``ota_loop`` carries 79 and 116 fF
+     - covered: the compact res1 carries 77.3 to 79.8 fF a virtual ground with its delivery
+       plates and 112.9 to 113.1 fF an output, against 80 and 120 fF (first drawing 300 and
+       321 fF); ``ota_loop`` carries 80 and 114 fF
    * - R21
      - moderate
      - The common-mode phase margin came from a DC-ratio scaling, not from a broken loop.
@@ -250,8 +250,8 @@ exist yet, listed in ``signoff/pending``).
        common-mode loop (design notes).
      - project row ``ota_supply_cm_gain`` (``supply_ripple.cm_gain_db``, worse OTA, at most
        -10 dB) at every corner and at the crossings (``make crossings``)
-     - covered: -21.9 dB (tt), -16.1 dB (ss_cold), -23.3 dB (ff_hot) with the extracted res1;
-       -15.3 dB at worst over the crossings
+     - covered: -21.9 dB (tt), -16.1 dB (ss_cold), -23.3 dB (ff_hot) with the extracted res1
+       (CI run); -15.3 dB at worst over the crossings
    * - R25
      - serious
      - The unweighted tone fit is a rectangular window. The loop's out-of-band noise leaks into it
@@ -270,14 +270,16 @@ exist yet, listed in ``signoff/pending``).
      - serious
      - The transfer run's crosstalk term rests on one use a path and never reaches the model; the
        transistors' image is 2 to 5 dB worse than the model's.
-     - The transfer run gives each path 48 uses with changes in both directions and the other
-       path's decision apart from its own previous one; the fit gives every term a path with its
-       standard error, and the model takes them all. ``make image-transistors`` measures the
-       image on the whole macro on transistors and runs the model on the same records.
-     - ``model`` bench (terms and standard errors at every corner); ``doc/image_transistors.md``:
-       the model reads 1.7, 2.4 and 3.0 dB worse than the transistors at tt, ss_cold and ff_hot
-       (2048 decisions), against 4.5 to 11.5 dB better without the terms
-     - covered
+     - The transfer run gives each path 96 uses over five input levels, with changes in both
+       directions and the other path's decision apart from its own previous one; the fit gives
+       every term a path with its standard error, and the model takes them all. ``make
+       image-transistors`` measures the image on the whole macro on transistors and runs the
+       model on the same records.
+     - ``model`` bench (terms and standard errors at every corner); ``doc/image_transistors.md``
+     - open: on the redesigned res1 the transistors read -73.6, -77.0 and -68.0 dBc and the model
+       3.4 to 19.9 dB better on the same records, which also carry 10 to 16 dB more in-band noise
+       on transistors than on the model; the earlier res1 agreed within 3 dB
+       (``signoff/pending``)
    * - R27
      - moderate
      - The sampling phases reach the two paths of the drawn res1 over unequal tracks, and the
@@ -309,7 +311,7 @@ exist yet, listed in ``signoff/pending``).
        value.
      - project rows ``exchange_settling`` (at most 40 ns) and ``exchange_jump`` (at least
        1.35 V) on ``resonator_step`` at ss_cold
-     - covered: 1.400 V settling in 35.2 ns on the extracted res1
+     - covered: 1.400 V settling in 35.2 ns on the extracted res1 (CI run)
    * - R30
      - moderate
      - The model clips the OTAs at a typed 0.9 V, and its peak SNDR sits on that clip.
@@ -331,8 +333,9 @@ exist yet, listed in ``signoff/pending``).
      - The output stage of R24 and the compact floorplan of R36.
      - ``supply_ripple`` and ``res1_ripple`` at every corner, worst of 20 samples; ``make
        crossings``
-     - covered: 72.7, 66.9 and 60.7 dB (tt, ss_cold, ff_hot) with the extracted res1, 60.0 dB
-       worst for res1 alone, 53.9 dB worst over the crossings
+     - covered: 68.2 dB at tt (CI run), 64.7 and 60.8 dB at ss_cold and ff_hot (``signoff
+       sim`` on the same commit) with the extracted res1, 60.4 dB worst for res1 alone, 57.8 dB
+       worst over the crossings
    * - R33
      - serious
      - CLK's duty error passes one for one to the sampling spacing, so the datasheet's duty limit
@@ -355,8 +358,8 @@ exist yet, listed in ``signoff/pending``).
      - Absolute rows: the paths' coupling difference at 5 MHz plus two standard errors at most
        0.02% of a DAC step, and its standard error at most 0.01%.
      - project rows ``coupling_bound`` and ``coupling_se`` on the ``model`` bench
-     - open: the bound reads 0.063, 0.064 and 0.072% (``signoff/pending``); the standard error
-       0.005 to 0.008% is met
+     - open: the bound reads 0.016, 0.011 and 0.021% at tt, ss_cold and ff_hot (CI run), missed
+       at ff_hot by 0.001%; the standard error 0.005 to 0.006% is met (``signoff/pending``)
    * - R36
      - serious
      - Interleaving the paths in one array puts each path's decision-switched plates beside the

@@ -17,7 +17,7 @@ drives the one-bit DAC's reference switches.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on 2026-12-21 (commit d086442, 14
+The figures below come from one `.ci/run` on a clean clone on 2026-12-21 (commit cb3239c, 12
 minutes on 8 cores), with res1 and the comparator simulated from their extracted layouts and
 every other cell from its schematic, and the controller as RTL in Icarus through d_cosim in the
 whole-circuit runs. The last columns say which netlist set each figure and which bench printed
@@ -25,31 +25,33 @@ it. Where a row names no corner the figure is at tt, and brackets give the worst
 
 | figure | limit | result | from | bench |
 |---|---|---|---|---|
-| peak SNDR in 5 MHz +- 50 kHz, matched paths, 8192 points, Kaiser beta 7, states inside each OTA's range | at least 70 dB | 74.3 dB (75.5, ss_cold; 72.5, ff_hot) | model, block runs on extracted res1 and comparator | model |
-| the same amplitude over 16 carrier start phases, lowest (printed only) | | 73.5 dB (73.5, ss_cold; 72.5, ff_hot) | model | model |
-| image at res1's fitted path terms, three sigma of capacitor mismatch and the clock's worst skew, -6 dBFS | at most -60 dBc | -67.9 dBc (-64.7, ss_cold; -64.8, ff_hot) | model, as above | model |
-| res1's path difference in coupling at 5 MHz plus two standard errors | at most 0.02% of a DAC step | 0.063% (0.064, ss_cold; 0.072, ff_hot), missed | extracted res1 | model |
-| its standard error | at most 0.01% | 0.005% (0.008, ff_hot) | extracted res1 | model |
-| largest \|u1\| and \|w2\| at -3 dBFS over 16 start phases, no clip | at most 0.8 V | 0.64 V, 0.59 V (0.64 V, 0.59 V, ss_cold) | model | model |
-| in-band thermal noise, an estimate from res1 `.noise` (printed only) | | -77.0 dBFS (-78.5, ss_cold; -75.7, ff_hot) | extracted res1 | model |
-| 5 MHz tone of 256 decisions after dvalid against the input, -6 dBFS | within 1 dB | -0.03 dB (-0.03, ss_cold; -0.05, ff_hot) | extracted res1 and comparator | modulator |
-| the model's tone of the same record minus the transistors' | within 0.5 dB | +0.06 dB (+0.04, ss_cold; +0.05, ff_hot) | model and extracted res1 and comparator | modulator |
-| power, every supply and reference pin | at most 6 mW | 1.85 mW | extracted res1 and comparator | modulator |
-| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.45 V, 0.42 V (0.46 V, 0.43 V, ss_cold) | extracted res1 and comparator | modulator |
-| 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 24.0 ns | extracted res1 | resonator_step |
-| path exchange, end-of-phase error against -u1[n-2] + q, ss_cold | at most 10 mV | 2.3 mV | extracted res1 | resonator_step |
-| 5 MHz VDDA ripple to the differential OTA output, worst of 20 mismatch samples | at least 40 dB | 39.5 dB, missed | extracted res1 | supply_ripple |
-| the same on res1 alone, worst of 20 samples at each corner | at least 40 dB | 35.0 dB (ss_cold), missed | extracted res1 | res1_ripple |
+| peak SNDR in 5 MHz +- 50 kHz, matched paths, 8192 points, Kaiser beta 7, states inside each OTA's range | at least 70 dB (76 dB stretch) | 79.1 dB (81.3, ss_cold; 79.3, ff_hot) | model, block runs on extracted res1 and comparator | model |
+| the same amplitude over 16 carrier start phases, lowest (printed only) | | 77.7 dB (78.4, ss_cold; 76.3, ff_hot) | model | model |
+| image at res1's fitted path terms, three sigma of capacitor mismatch and the clock's worst skew, -6 dBFS | at most -60 dBc (-70 dBc stretch) | -82.2 dBc (-74.2, ss_cold; -83.5, ff_hot) | model, as above | model |
+| res1's path difference in coupling at 5 MHz plus two standard errors | at most 0.02% of a DAC step | 0.016% (0.011, ss_cold; 0.021, ff_hot, missed) | extracted res1 | model |
+| its standard error | at most 0.01% | 0.005% (0.006, ff_hot) | extracted res1 | model |
+| largest \|u1\| and \|w2\| at -3 dBFS over 16 start phases, no clip | at most 0.8 V | 0.64 V, 0.59 V (0.65 V, 0.59 V, ss_cold) | model | model |
+| in-band thermal noise, an estimate from res1 `.noise` (printed only) | | -83.9 dBFS (-86.1, ss_cold; -82.2, ff_hot) | extracted res1 | model |
+| 5 MHz tone of 256 decisions after dvalid against the input, -6 dBFS | within 1 dB | -0.01 dB (+0.00, ss_cold; -0.03, ff_hot) | extracted res1 and comparator | modulator |
+| the model's tone of the same record minus the transistors' | within 0.5 dB | -0.00 dB (+0.01, ff_hot) | model and extracted res1 and comparator | modulator |
+| power, every supply and reference pin | at most 6 mW | 2.83 mW | extracted res1 and comparator | modulator |
+| largest \|u1\| and \|w2\| at the end of a phase, -6 dBFS | at most 0.7 V | 0.43 V, 0.41 V (0.46 V, 0.42 V, ff_hot) | extracted res1 and comparator | modulator |
+| 0.4 V differential step to 0.1%, ss_cold | at most 40 ns | 30.7 ns | extracted res1 | resonator_step |
+| 1.4 V path-exchange jump to 0.1% of its final value, ss_cold | at most 40 ns | 35.2 ns (jump 1.400 V) | extracted res1 | resonator_step |
+| path exchange, end-of-phase error against -u1[n-2] + q, ss_cold | at most 10 mV | 0.2 mV | extracted res1 | resonator_step |
+| 5 MHz VDDA ripple to the differential OTA output, worst of 20 mismatch samples | at least 40 dB | 68.2 dB | extracted res1 | supply_ripple |
+| the same at ss_cold and ff_hot (`signoff sim`, same netlists) | at least 40 dB | 64.7 dB, 60.8 dB | extracted res1 | supply_ripple |
+| the same on res1 alone, worst of 20 samples at each corner | at least 40 dB | 70.6 dB (66.3, ss_cold; 60.4, ff_hot) | extracted res1 | res1_ripple |
+| common-mode gain from VDDA to the OTA outputs at 5 MHz, worse OTA | at most -10 dB | -21.9 dB (-16.1, ss_cold) | extracted res1 | supply_ripple |
 | 1 mV resolved to a full SR-latch output, ss_cold | at most 4 ns | 1.56 ns | extracted comparator | comparator |
 | comparator offset, sigma of 12 samples, ss_cold (printed only) | | 2.90 mV | extracted comparator | comparator |
-| differential phase margin, worse OTA | at least 55 deg | 66.3 deg (63.8, ff_hot) | schematic, res1's extracted wiring added | ota_loop |
-| common-mode phase margin, loop broken at CMG, worse OTA | at least 55 deg | 77.2 deg (63.1, ss_cold) | schematic, res1's extracted wiring added | ota_loop |
-| start-up from empty capacitors, RST released by the controller at 1.53 us | at most 5 us | 1.78 us (2.03, ss_cold) | extracted res1 and comparator | startup |
-| OTA input common mode after RST against VCMI | at most 50 mV | 14.0 mV (45.6, ss_cold) | extracted res1 and comparator | startup |
+| differential phase margin, worse OTA | at least 55 deg | 90.1 deg (85.9, ff_hot) | schematic, res1's extracted wiring added | ota_loop |
+| common-mode phase margin, loop broken at CMG, worse OTA | at least 55 deg | 71.8 deg (69.1, ff_hot) | schematic, res1's extracted wiring added | ota_loop |
+| start-up from empty capacitors, RST released by the controller at 1.53 us | at most 5 us | 1.78 us (1.78, every corner) | extracted res1 and comparator | startup |
+| OTA input common mode after RST against VCMI | at most 50 mV | 3.9 mV (33.0, ss_cold) | extracted res1 and comparator | startup |
 | P1A to P2A spacing error, 0.5 to 2 ns CLK edges | at most 20 ps | 5.6 ps (9.0, ss_cold) | schematic | clkgen |
-| spacing change for 0.1% of CLK duty (printed only) | | -97.8 ps (-98.3, ff_hot) | schematic | clkgen |
-| bootstrapped switch on-resistance spread, 0.4 to 1.4 V | at most 2 | 1.08 (1.11, ss_cold) | schematic | switch |
-| on-resistance of a switch to VCM on res2's shared boosted line (printed only) | | 88.4 ohm (87.1 ss_cold, 86.3 ff_hot) | schematic | switch |
+| bootstrapped switch on-resistance spread, 0.4 to 1.4 V | at most 2 | 1.09 (1.12, ss_cold) | schematic | switch |
+| bootstrapped switch's turn-off dip on a node held as OTA1's output | at most 20 mV | 15.2 mV (16.8, ss_cold) | schematic | switch |
 | controller testbench around the model, failures | 0 | 0 | RTL | logic |
 | controller outputs unknown after reset in Icarus | 0 | 0 | RTL | logic |
 | violations after detailed routing, stock OpenROAD flow, sky130_fd_sc_hd | 0 | 0 | routed controller | flow |
@@ -57,19 +59,27 @@ it. Where a row names no corner the figure is at tt, and brackets give the worst
 | hold slack, slow and fast corners, 5% derate | at least 0 | 0.22 ns (DOUT's own 0.67 ns at the fast corner) | routed controller | flow |
 
 res1 and the comparator pass DRC and LVS in their own configurations (`signoff/res1.toml`,
-`signoff/comparator.toml`).
+`signoff/comparator.toml`), and both end in SIGNOFF PASS. signoff runs the supply rejection's 20
+mismatch samples of the whole-macro configuration at tt, so the ss_cold and ff_hot figures of
+that row come from `signoff sim` on the same commit. The corner crossings (`make crossings`,
+`doc/crossings.md`) miss no row: the supply rejection is 57.8 dB at worst (ff devices at
+1.62 V and 85 C) and the common-mode gain -15.3 dB at worst.
 
 The real-number model (`model/tulbpsd.sv`, run in Icarus by the `model` bench) takes its
 parameters from block runs at the same corner: each OTA's gain and feedback factor (the leak)
 and its output range from a DC sweep, res1's transfer with each path's own terms and their
 standard errors, res2's settling in the whole macro, 40 seeded mismatch samples of the
-extracted res1's capacitor units, the noise from res1's `.noise` (an estimate), the extracted
-comparator's offset and hysteresis, and the worst P1A to P2A spacing of clkgen over 0.5, 1 and
-2 ns CLK edges. The transfer run drives res1 with 48 uses a path and a pseudo-random decision
-pattern, and fits each path's input and DAC weights, its coupling to the other path's decision
-and sampled input, to its own previous decision and to the direction of a change, its offset
-and a slow node's pull. The two paths' coupling differs by about 0.05% of a DAC step at 5 MHz,
-and that difference sets most of the image: the coupling terms alone give -66.6 to -67.8 dBc.
+extracted res1's capacitor units, the noise from res1's `.noise` (an estimate, read across
+Ci1's plates), the extracted comparator's offset and hysteresis, and the worst P1A to P2A
+spacing of clkgen over 0.5, 1 and 2 ns CLK edges with each phase loaded by what the extracted
+res1, res2 and the top-level wires put on it. The transfer run drives res1 with 96 uses a path,
+a pseudo-random decision pattern and an input stepped between five levels over the full scale,
+and fits each path's input and DAC weights, its coupling to the other path's decision and
+sampled input, to its own previous decision and to the direction of a change, its offset and a
+slow node's pull. The paths' coupling differs by 0.002 to 0.010% of a DAC step at 5 MHz, inside
+what the fit's own scatter gives: with two standard errors it reads 0.021% at ff_hot, just over
+the 0.02% row, and the transfer pattern of another seed reads 0.011 to 0.013% at the three
+corners (design notes).
 
 The image was also measured on the whole macro on transistors (`make image-transistors`, 2048
 decisions after dvalid at 5.01953125 MHz, -6 dBFS, nominal devices, about 2.15 million
@@ -78,42 +88,43 @@ iterations a corner, outside CI) and compared with the model on the same records
 
 | corner | transistors | model, same record | floor (matched model) |
 |---|---|---|---|
-| tt | -68.4 dBc | -66.6 dBc | -92.5 dBc |
-| ss_cold | -69.2 dBc | -66.8 dBc | -89.2 dBc |
-| ff_hot | -73.1 dBc | -70.1 dBc | -92.5 dBc |
+| tt | -73.6 dBc | -93.5 dBc | -88.4 dBc |
+| ss_cold | -77.0 dBc | -84.0 dBc | -102.7 dBc |
+| ff_hot | -68.0 dBc | -71.4 dBc | -86.3 dBc |
 
-The model reads 1.7 to 3.0 dB worse than the transistors, within the 3 dB that the comparison
-allows at every corner.
+The transistors now read 3.4 to 19.9 dB worse than the model, where the earlier res1 agreed
+within 3 dB, and miss the -70 dBc stretch row at ff_hot. The in-band noise and spurs of the same
+records, against the tone, are 10 to 16 dB above the model's (design notes), so part of what the
+image fit reads on transistors is in-band noise that the model does not have. Its cause is not
+found yet, and `signoff/pending` lists it.
 
 The tone is fitted by least squares weighted with the spectrum's own Kaiser window, and one fit
 serves the SNDR, the tone error, the agreement and the image (`measure/spectrum.py`). The
 behavioural loop model in Python (`make model`, `doc/sweeps/loop_model.txt`) that chose the
 capacitor ratios gives 81.3 dB SQNR and 78.7 dB SNDR with -87 dBFS of thermal noise at -3 dBFS,
 medians over 16 carrier start phases, and no hole from -60 to -1 dBFS. The noise that the model
-bench estimates is 9 to 11 dB above that budget, mostly OTA1's noise frozen on Ci1, so the peak
-SNDR keeps the 70 dB row at every corner but misses the 76 dB stretch row. The SNDR against
-amplitude (`make sweep-sndr`) and the image against mismatch, skew and CLK duty (`make
-sweep-image`) are in `doc/sweeps`, with their plots, and the datasheet is `doc/datasheet.md`.
-
-The supply rejection misses on the extracted res1. The schematic meets it (45.5 dB worst of 20
-at tt), and `doc/design_notes.md` records the three layout and circuit attempts and what limits
-it. The paths' coupling bound and the image's -70 dBc stretch row miss too, and they wait for
-res1's redrawn array with a bank a path. What is not met or not built is listed in
-`signoff/pending`, which CI prints. The block benches at the corner crossings are in
-`doc/crossings.md`.
+bench estimates is -82.2 to -86.1 dBFS, within the -82 dBFS that the 76 dB stretch row needs,
+and the peak SNDR meets the stretch row at every corner. The SNDR against amplitude (`make
+sweep-sndr`) and the image against mismatch, skew and CLK duty (`make sweep-image`) are in
+`doc/sweeps`, with their plots, and the datasheet is `doc/datasheet.md`. What is not met or not
+built is listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
-res1 (OTA1 with its CMFB, both paths' switches and the common-centroid array of Cs1 and Ci1)
+res1 (OTA1 with its CMFB, both paths' switches and a common-centroid capacitor bank a path)
 and the comparator are drawn by short Magic scripts in `layout/`, which place the kit's own
 devices. `make layout` builds them into `build/layout`. Every bench that holds res1 or the
 comparator simulates their extracted netlists.
 
 ![res1](doc/res1_layout.png)
 
-res1 is 787 x 267 um: path A's switches on the left, the OTA in the middle, path B mirrored on
-the right, the 100-unit capacitor array in its dummy ring above and the bootstrap and
-compensation capacitors below.
+res1 is 480 x 265 um. Each path's bank of Cs1 and Ci1 sits at the top, path B's the mirror image
+of path A's about the cell's axis with a grounded dummy column between them. Under the banks,
+row 1 holds each path's output and top-plate switches and OTA1's input quad on the axis, and
+row 2 each path's input and reference switches and the rest of OTA1 about the axis. The sampling
+phases enter at the axis, and their two branches are equal within 0.2%. The extracted wiring is
+at most 79.8 fF a virtual ground with the plates that join it in delivery and 113.1 fF an
+output, against a drawn budget of 80 and 120 fF (`tools/net_caps.py`).
 
 ![comparator](doc/comparator_layout.png)
 
@@ -122,8 +133,9 @@ half the mirror of the left.
 
 ## Running it
 
-The main job, the whole modulator on transistors at typical (337,299 Newton iterations with the
-extracted res1; 264 CPU s in the CI run above, and 2,781 s for the same run on a slower host):
+The main job, the whole modulator on transistors at typical (337,004 Newton iterations with the
+extracted res1, 215 CPU s in the CI run above; the earlier res1 took 337,299 iterations, 264 CPU s
+here and 2,781 s on a slower host):
 
     make modulator
 
@@ -170,25 +182,26 @@ failed is listed in `signoff/pending`. There are three configurations:
 | configuration | kind | what it judges |
 |---|---|---|
 | `signoff/tulbpsd.toml` | models | every row of the specification on the whole macro and its blocks, with res1 and the comparator extracted |
-| `signoff/res1.toml` | analog | res1's DRC, LVS and extraction, and its supply rejection on res1 alone |
+| `signoff/res1.toml` | analog | res1's DRC, LVS and extraction, its supply rejection on res1 alone, and its planted layout fault |
 | `signoff/comparator.toml` | analog | the comparator's DRC, LVS and extraction, and its resolve time |
 
 CI (`.ci/run`) builds the netlists and layouts, runs `make test`, then `signoff run` on the
 three configurations side by side (the two block configurations on one core each, the whole
 macro on the rest), and prints `signoff/pending` and each bench's CPU time and iterations.
 
-Four planted faults, each a patch in `tests/faults` that signoff applies to a copy, were caught
+Five planted faults, each a patch in `tests/faults` that signoff applies to a copy, were caught
 in that CI run:
 
 | fault | kind | caught by |
 |---|---|---|
 | comparator_pair_swap | layout: half of each input device's fingers gated from the other input | LVS |
+| res1_quad_gate | layout: one half of OTA1's N input device gated from the VGP track | LVS |
 | clkgen_replica_width | circuit: the receiver's bias replica drawn narrow | clock_spacing, 153 ps at ff_hot |
-| clkgen_p2a_driver | circuit: P2A's driver pull-down a third of P1A's, so path B samples late | image (model), -51.9 dBc at ss_cold |
+| clkgen_p2a_driver | circuit: P2A's driver pull-down a third of P1A's, so path B samples late | image (model), -49.1 dBc at ss_cold |
 | ctrl_dout_swap | logic: the two bits of dout_o swapped | logic_bench, 127 failures |
 
-That CI run took 14 minutes on 8 cores. The modulator took 333,062 to 337,299 iterations (254
-to 271 CPU s) a corner and sets the time. An earlier CI run on a host where the same modulator
+That CI run took 12 minutes on 8 cores. The modulator took 336,779 to 353,386 iterations (183
+to 216 CPU s) a corner and sets the time. An earlier CI run on a host where the same modulator
 run took 2,781 CPU s took 60 minutes. Costs are compared in iterations, which are the same
 on every host (`tools/bench_times.py` prints both).
 

@@ -27,12 +27,12 @@ coil while sampling and VREFP or VREFN while delivering. A mismatch between the 
 multiplies x - v, which the loop keeps small in band, so capacitor mismatch alone gives an image
 near -88 dBc. What is left is the sampling skew between the paths and a difference between the
 paths in the charge that couples into each use from the decisions and the input around it
-(about 0.05% of a DAC step at 5 MHz in the drawn res1), which sets most of the image in the
-results below.
+(0.002 to 0.010% of a DAC step at 5 MHz in the drawn res1, inside the transfer fit's own
+scatter), so the clock's skew and the capacitor mismatch set most of the model's image below.
 
 | block | contents |
 |---|---|
-| res1 | two-stage class-AB Miller OTA with switched-capacitor CMFB, Cs1 = 0.6 pF and Ci1 = 2.4 pF a side a path (5 and 20 units of cap_mim_m3_1), bootstrapped switches; drawn, with a common-centroid capacitor array |
+| res1 | two-stage Miller OTA with switched-capacitor CMFB, whose pull-ups are mirrors of VDDA-referenced diodes driven across from the other side's first stage, Cs1 = 0.6 pF and Ci1 = 2.4 pF a side a path (5 and 20 units of cap_mim_m3_1), bootstrapped switches; drawn, with a common-centroid bank a path |
 | res2 | the same OTA, Cs2 3 units, Cd2 2 units, Ci2 5 units a side a path |
 | comparator | StrongARM latch with a NOR SR latch, strobed at the advanced falling edge of each phase; drawn |
 | dacdrv | decision pipeline: v[n-2] to Cd2 and v[n-3] to Cs1, each known a phase ahead |
@@ -97,61 +97,62 @@ pair order is checked by the logic testbench with an asymmetric sequence.
 | VDDA, VDDD | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | CLK | 10 MHz, edges 0.5 to 2 ns |
-| CLK duty | 50% +- 0.02% (see below) |
+| CLK duty | 50% +- 0.05% (see below) |
 | input | up to -1 dBFS around VCM (0 dBFS, 0.8 V differential peak, overloads the loop: 55 to 59 dB SNDR on the model) |
 
 The two paths sample on opposite CLK edges, so any error in CLK's duty cycle shifts path B's
 sampling instant against path A's one for one: 0.1% of duty (100 ps of high time) moves the P1A
 to P2A spacing by 98 ps at every corner (clkgen bench). A skew dt gives an image of pi f dt
 against the carrier, which the loop does not suppress. The skew's image adds to the paths' own
-(-64.7 dBc at ss_cold with the clock's own worst skew), so on the model a duty error of 0.02%
-keeps the image under -60 dBc at every corner (-60.7 dBc at ss_cold) and 0.03% does not
-(-59.5 dBc, `make sweep-image`). The image against duty error is plotted below.
+(-74.2 dBc at ss_cold with the clock's own worst skew), so on the model a duty error of 0.05%
+keeps the image under -60 dBc at every corner (-60.2 dBc at ss_cold) and 0.1% does not
+(-55.0 dBc, `make sweep-image`). The image against duty error is plotted below.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 on commit d086442, except the
-curves, which `make sweep-sndr` and `make sweep-image` made with the same model bench, and the
-image on transistors, which `make image-transistors` made. The column "from" says what each
-figure was computed on. "Model" is the real-number model with that corner's block parameters,
-whose block runs simulate res1 and the comparator from their extracted layouts. "Extracted"
-means the whole macro on transistors with res1 and the comparator extracted and every other
-cell from its schematic.
+Every figure below comes from the clean-clone CI run of 2026-12-21 on commit cb3239c, except the
+curves, which `make sweep-sndr` and `make sweep-image` made with the same model bench, the supply
+rejection at ss_cold and ff_hot, which `signoff sim` gave on the same commit, and the image on
+transistors, which `make image-transistors` made. The column "from" says what each figure was
+computed on. "Model" is the real-number model with that corner's block parameters, whose block
+runs simulate res1 and the comparator from their extracted layouts. "Extracted" means the whole
+macro on transistors with res1 and the comparator extracted and every other cell from its
+schematic.
 
 | figure | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| peak SNDR, 5 MHz +- 50 kHz, matched paths | at least 70 dB | 74.3 dB | 75.5 dB | 72.5 dB | model |
+| peak SNDR, 5 MHz +- 50 kHz, matched paths | at least 70 dB | 79.1 dB | 81.3 dB | 79.3 dB | model |
 | amplitude at peak SNDR | | -1 dBFS | -1 dBFS | -1 dBFS | model |
-| SNDR there, lowest of 16 carrier start phases | | 73.5 dB | 73.5 dB | 72.5 dB | model |
-| image, res1's path terms, three-sigma capacitor mismatch, clock skew | at most -60 dBc | -67.9 dBc | -64.7 dBc | -64.8 dBc | model |
-| image, nominal devices, 2048 decisions | | -68.4 dBc | -69.2 dBc | -73.1 dBc | extracted |
-| the model's image on the same records | | -66.6 dBc | -66.8 dBc | -70.1 dBc | model |
-| largest u1, w2 at -3 dBFS, 16 start phases | at most 0.8 V | 0.64 V, 0.59 V | 0.64 V, 0.59 V | 0.63 V, 0.57 V | model |
-| OTA output range, differential, gain halved | | 1.36 V | 1.14 V | 1.38 V | schematic OTA |
-| in-band thermal noise (estimate from res1 .noise) | | -77.0 dBFS | -78.5 dBFS | -75.7 dBFS | extracted res1 |
-| 5 MHz tone of 256 decisions at -6 dBFS against the input | within 1 dB | -0.03 dB | -0.03 dB | -0.05 dB | extracted |
-| model minus transistors, same record | within 0.5 dB | +0.06 dB | +0.04 dB | +0.05 dB | model and extracted |
-| power, every supply and reference pin | at most 6 mW at tt | 1.85 mW | 1.35 mW | 2.53 mW | extracted |
-| largest u1, w2 at -6 dBFS | | 0.45 V, 0.42 V | 0.46 V, 0.43 V | 0.45 V, 0.42 V | extracted |
-| start-up from empty capacitors | at most 5 us | 1.78 us | 2.03 us | 1.78 us | extracted |
-| 0.4 V step to 0.1% | at most 40 ns | | 24.0 ns | | extracted res1 |
-| 5 MHz VDDA ripple to the OTA output, worst of 20 mismatch samples | at least 40 dB | 39.5 dB, missed | | | extracted res1 |
+| SNDR there, lowest of 16 carrier start phases | | 77.7 dB | 78.4 dB | 76.3 dB | model |
+| image, res1's path terms, three-sigma capacitor mismatch, clock skew | at most -60 dBc | -82.2 dBc | -74.2 dBc | -83.5 dBc | model |
+| image, nominal devices, 2048 decisions | | -73.6 dBc | -77.0 dBc | -68.0 dBc | extracted |
+| the model's image on the same records | | -93.5 dBc | -84.0 dBc | -71.4 dBc | model |
+| largest u1, w2 at -3 dBFS, 16 start phases | at most 0.8 V | 0.64 V, 0.59 V | 0.65 V, 0.59 V | 0.64 V, 0.57 V | model |
+| OTA output range, differential, gain halved | | 1.22 V | 1.04 V | 1.26 V | schematic OTA |
+| in-band thermal noise (estimate from res1 .noise) | | -83.9 dBFS | -86.1 dBFS | -82.2 dBFS | extracted res1 |
+| 5 MHz tone of 256 decisions at -6 dBFS against the input | within 1 dB | -0.01 dB | +0.00 dB | -0.03 dB | extracted |
+| model minus transistors, same record | within 0.5 dB | -0.00 dB | -0.00 dB | +0.01 dB | model and extracted |
+| power, every supply and reference pin | at most 6 mW at tt | 2.83 mW | 2.12 mW | 3.67 mW | extracted |
+| largest u1, w2 at -6 dBFS | | 0.43 V, 0.41 V | 0.46 V, 0.42 V | 0.46 V, 0.42 V | extracted |
+| start-up from empty capacitors | at most 5 us | 1.78 us | 1.78 us | 1.78 us | extracted |
+| 0.4 V step to 0.1% | at most 40 ns | | 30.7 ns | | extracted res1 |
+| 1.4 V path-exchange jump to 0.1% | | | 35.2 ns | | extracted res1 |
+| 5 MHz VDDA ripple to the OTA output, worst of 20 mismatch samples | at least 40 dB | 68.2 dB | 64.7 dB | 60.8 dB | extracted res1 |
+| common-mode gain from VDDA to the OTA outputs at 5 MHz | | -21.9 dB | -16.1 dB | -23.3 dB | extracted res1 |
 | comparator, 1 mV resolved | at most 4 ns | | 1.56 ns | | extracted comparator |
 | comparator offset, sigma of 12 samples | | | 2.90 mV | | extracted comparator |
-| differential phase margin, worse OTA | at least 55 deg | 66.3 deg | 69.6 deg | 63.8 deg | schematic OTA, extracted wiring |
-| common-mode phase margin, worse OTA | at least 55 deg | 77.2 deg | 63.1 deg | 80.6 deg | schematic OTA, extracted wiring |
+| differential phase margin, worse OTA | at least 55 deg | 90.1 deg | 91.4 deg | 85.9 deg | schematic OTA, extracted wiring |
+| common-mode phase margin, worse OTA | at least 55 deg | 71.8 deg | 89.2 deg | 69.1 deg | schematic OTA, extracted wiring |
 | P1A to P2A spacing error, 0.5 to 2 ns CLK edges | | 5.6 ps | 9.0 ps | 6.0 ps | schematic clkgen |
 | spacing change for 0.1% of CLK duty | | -97.8 ps | -97.8 ps | -98.3 ps | schematic clkgen |
 
-The supply rejection is the one binding row that is missed. The schematic meets it, and the
-extracted resonator's worst mismatch sample falls 0.5 dB short, because of the OTA's device
-mismatch with the drawn wiring. The in-band noise is an estimate, because ngspice has no
-periodic noise analysis. It is 9 to 11 dB above the design budget of -87 dBFS, mostly OTA1's
-noise frozen on Ci1, so the peak SNDR misses the 76 dB stretch goal. The image is set by the
-paths' difference in coupling (0.05% of a DAC step at 5 MHz, 0.063 to 0.072% with two standard
-errors against a design bound of 0.02%), which the model takes from res1's transfer run, and
-misses the -70 dBc stretch goal. The model reads the image 1.7 to 3.0 dB worse than the whole
-macro on transistors on the same records (`doc/image_transistors.md`).
+Every row of the specification is met on the model and the benches above. The in-band noise is
+an estimate, because ngspice has no periodic noise analysis, and it is within the -82 dBFS that
+the 76 dB stretch goal needs. On the whole macro on transistors, with nominal devices, the image
+reads -73.6, -77.0 and -68.0 dBc, so the -70 dBc stretch goal is missed at ff_hot, where the
+macro's own P1A to P2A spacing is 12.1 ps. Those records also carry 10 to 16 dB more in-band
+noise and spurs than the model on the same records, whose cause is not found yet
+(`doc/image_transistors.md`, design notes).
 
 The controller, through the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, routes with no violation, with
@@ -178,8 +179,8 @@ skew and against CLK's duty error, each in the worse sign. The dotted line is pi
 
 ![image against skew and CLK duty](sweeps/image_sweep.png)
 
-res1 as drawn (787 x 267 um), with path A's switches on the left, the OTA in the middle, path B
-mirrored on the right, and the 100-unit capacitor array in its dummy ring above.
+res1 as drawn (480 x 265 um), with each path's capacitor bank at the top, mirrored about the
+axis, and the two device rows with OTA1 about the axis below them.
 
 ![res1 layout](res1_layout.png)
 
@@ -210,6 +211,5 @@ empty the OTAs' output common modes settle and the bitstream toggles within the 
 in the results. dvalid_o rises 32 cycles after RST is released.
 
 **Supplies.** The macro shares its supply grid with the sensor DSP, so ripple on VDDA at 5 MHz
-reaches the OTA outputs attenuated by the supply-rejection figure in the results, which is
-under the specification's 40 dB on the extracted resonator. Keep the DSP's switching away from
-5 MHz or filter VDDA.
+reaches the OTA outputs attenuated by the supply-rejection figure in the results, at least
+60.8 dB at the corners and 57.8 dB at the corner crossings (`doc/crossings.md`).

@@ -10,22 +10,22 @@ Path A samples the input when P2A falls and path B when P1A falls. A spacing fro
 
 | corner | decisions | transistors (dBc) | floor (dBc) | model (dBc) | model - transistors (dB) | result |
 |---|---|---|---|---|---|---|
-| tt | 2048 | -68.4 | -92.4 | -66.6 | +1.7 | agree within 3 dB |
-| tt | 1024 | -66.6 | -86.4 | -66.7 | -0.1 | agree within 3 dB |
-| ss_cold | 2048 | -69.2 | -89.2 | -66.8 | +2.4 | agree within 3 dB |
-| ss_cold | 1024 | -67.3 | -84.5 | -65.8 | +1.5 | agree within 3 dB |
-| ff_hot | 2048 | -73.1 | -92.4 | -70.1 | +2.9 | agree within 3 dB |
-| ff_hot | 1024 | -70.8 | -98.4 | -68.7 | +2.2 | agree within 3 dB |
+| tt | 2048 | -73.6 | -88.4 | -93.5 | -19.9 | differ by -19.9 dB |
+| tt | 1024 | -68.5 | -88.6 | -76.0 | -7.5 | differ by -7.5 dB |
+| ss_cold | 2048 | -76.9 | -102.7 | -84.0 | -7.0 | differ by -7.0 dB |
+| ss_cold | 1024 | -70.9 | -86.7 | -80.7 | -9.8 | differ by -9.8 dB |
+| ff_hot | 2048 | -68.0 | -86.3 | -71.4 | -3.4 | differ by -3.4 dB |
+| ff_hot | 1024 | -70.7 | -81.6 | -73.3 | -2.5 | agree within 3 dB |
 
-6 of the 6 judged records agree within 3 dB. The model's image less the transistors' ranges from -0.1 to +2.9 dB.
+1 of the 6 judged records agree within 3 dB. The model's image less the transistors' ranges from -19.9 to -2.5 dB.
 
 ## Runs
 
 | corner | run date | iterations | CPU (s) | input peak (V) | VREFP - VREFN (V) | P1A to P2A spacing error (ps) | model's k1 path difference (%) | first phase after RST |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2026-12-21 | 2,149,757 | 1514 | 0.3927 | 0.7991 | -1.03 | -0.006 | 61 |
-| ss_cold | 2026-12-21 | 2,154,154 | 1488 | 0.3916 | 0.7994 | -2.28 | -0.004 | 61 |
-| ff_hot | 2026-12-21 | 2,123,654 | 1452 | 0.3934 | 0.7991 | 12.56 | -0.058 | 61 |
+| tt | 2026-12-21 | 2,149,113 | 1231 | 0.3937 | 0.7992 | 1.40 | -0.015 | 61 |
+| ss_cold | 2026-12-21 | 2,269,531 | 1309 | 0.3929 | 0.7993 | -1.63 | -0.015 | 61 |
+| ff_hot | 2026-12-21 | 2,144,634 | 1233 | 0.3944 | 0.7991 | 12.09 | 0.016 | 61 |
 
 Corners with a result: tt, ss_cold, ff_hot.
 

@@ -4,103 +4,103 @@ Made by `make sweep-image` with each corner's block parameters from the model be
 
 ## tt
 
-Fitted k1 path difference -0.0064%, res1 coupling at 5 MHz 0.0522% of a DAC step, mismatch sigma 0.0274% in k1, clock skew 5.6 ps.
+Fitted k1 path difference -0.0151%, res1 coupling at 5 MHz 0.0064% of a DAC step, mismatch sigma 0.0274% in k1, clock skew 5.8 ps.
 
 | k1 mismatch added (sigmas), fitted terms | image (dBc) |
 |---|---|
-| 0 | -66.9 |
-| 1 | -66.9 |
-| 2 | -66.6 |
-| 3 | -66.1 |
-| 4 | -66.1 |
-| 6 | -65.9 |
-| 8 | -65.5 |
+| 0 | -82.7 |
+| 1 | -82.1 |
+| 2 | -81.6 |
+| 3 | -80.5 |
+| 4 | -82.4 |
+| 6 | -81.3 |
+| 8 | -80.7 |
 
 | skew (ps), three-sigma mismatch | image (dBc) |
 |---|---|
-| 0 | -66.1 |
-| 5 | -65.1 |
-| 10 | -64.0 |
-| 20 | -62.2 |
-| 30 | -60.7 |
-| 40 | -59.3 |
-| 64 | -56.7 |
-| 100 | -53.8 |
+| 0 | -80.5 |
+| 5 | -76.3 |
+| 10 | -72.6 |
+| 20 | -68.6 |
+| 30 | -65.2 |
+| 40 | -63.1 |
+| 64 | -59.2 |
+| 100 | -55.7 |
 
 | CLK duty error (%), three-sigma mismatch | image (dBc) |
 |---|---|
-| 0.0 | -67.9 |
-| 0.01 | -65.0 |
-| 0.02 | -63.0 |
-| 0.03 | -61.6 |
-| 0.05 | -58.7 |
-| 0.1 | -54.3 |
+| 0.0 | -82.2 |
+| 0.01 | -72.4 |
+| 0.02 | -68.5 |
+| 0.03 | -65.6 |
+| 0.05 | -61.4 |
+| 0.1 | -55.7 |
 
 ## ss_cold
 
-Fitted k1 path difference -0.0039%, res1 coupling at 5 MHz 0.0486% of a DAC step, mismatch sigma 0.0270% in k1, clock skew -9.2 ps.
+Fitted k1 path difference -0.0152%, res1 coupling at 5 MHz 0.0024% of a DAC step, mismatch sigma 0.0270% in k1, clock skew -8.9 ps.
 
 | k1 mismatch added (sigmas), fitted terms | image (dBc) |
 |---|---|
-| 0 | -67.8 |
-| 1 | -67.4 |
-| 2 | -67.3 |
-| 3 | -67.5 |
-| 4 | -66.8 |
-| 6 | -66.5 |
-| 8 | -66.2 |
+| 0 | -88.4 |
+| 1 | -84.7 |
+| 2 | -83.9 |
+| 3 | -83.5 |
+| 4 | -83.2 |
+| 6 | -83.5 |
+| 8 | -80.9 |
 
 | skew (ps), three-sigma mismatch | image (dBc) |
 |---|---|
-| 0 | -67.5 |
-| 5 | -65.8 |
-| 10 | -64.7 |
-| 20 | -62.4 |
-| 30 | -60.9 |
-| 40 | -59.4 |
-| 64 | -56.6 |
-| 100 | -54.0 |
+| 0 | -83.5 |
+| 5 | -76.8 |
+| 10 | -73.3 |
+| 20 | -68.6 |
+| 30 | -65.3 |
+| 40 | -63.3 |
+| 64 | -59.2 |
+| 100 | -55.7 |
 
 | CLK duty error (%), three-sigma mismatch | image (dBc) |
 |---|---|
-| 0.0 | -64.7 |
-| 0.01 | -62.4 |
-| 0.02 | -60.7 |
-| 0.03 | -59.5 |
-| 0.05 | -57.1 |
-| 0.1 | -53.3 |
+| 0.0 | -74.2 |
+| 0.01 | -68.7 |
+| 0.02 | -65.7 |
+| 0.03 | -63.4 |
+| 0.05 | -60.2 |
+| 0.1 | -55.0 |
 
 ## ff_hot
 
-Fitted k1 path difference -0.0579%, res1 coupling at 5 MHz 0.0568% of a DAC step, mismatch sigma 0.0277% in k1, clock skew -6.0 ps.
+Fitted k1 path difference 0.0159%, res1 coupling at 5 MHz 0.0096% of a DAC step, mismatch sigma 0.0277% in k1, clock skew -5.5 ps.
 
 | k1 mismatch added (sigmas), fitted terms | image (dBc) |
 |---|---|
-| 0 | -66.4 |
-| 1 | -66.0 |
-| 2 | -65.8 |
-| 3 | -65.9 |
-| 4 | -65.8 |
-| 6 | -65.3 |
-| 8 | -65.0 |
+| 0 | -81.1 |
+| 1 | -81.3 |
+| 2 | -82.3 |
+| 3 | -79.0 |
+| 4 | -77.8 |
+| 6 | -79.7 |
+| 8 | -77.7 |
 
 | skew (ps), three-sigma mismatch | image (dBc) |
 |---|---|
-| 0 | -65.9 |
-| 5 | -64.9 |
-| 10 | -63.8 |
-| 20 | -61.8 |
-| 30 | -60.4 |
-| 40 | -59.2 |
-| 64 | -56.5 |
-| 100 | -53.8 |
+| 0 | -79.0 |
+| 5 | -75.6 |
+| 10 | -71.6 |
+| 20 | -66.9 |
+| 30 | -64.9 |
+| 40 | -62.3 |
+| 64 | -59.0 |
+| 100 | -55.5 |
 
 | CLK duty error (%), three-sigma mismatch | image (dBc) |
 |---|---|
-| 0.0 | -64.8 |
-| 0.01 | -62.6 |
-| 0.02 | -60.9 |
-| 0.03 | -59.6 |
-| 0.05 | -57.4 |
-| 0.1 | -53.3 |
+| 0.0 | -83.5 |
+| 0.01 | -74.5 |
+| 0.02 | -69.1 |
+| 0.03 | -66.2 |
+| 0.05 | -61.6 |
+| 0.1 | -55.9 |
 

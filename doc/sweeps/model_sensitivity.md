@@ -4,9 +4,9 @@ Made by `make model-sensitivity`: the -6 dBFS 5 MHz carrier on the real-number m
 
 | corner | tone, nominal (dB) | leak (dB) | noise (dB) | comparator (dB) | res1 coupling (dB) | all four (dB) |
 |---|---|---|---|---|---|---|
-| tt | -0.0000 | -0.0800 | -0.0000 | +0.0000 | -0.0117 | -0.0916 |
-| ss_cold | 0.0000 | -0.0606 | -0.0000 | -0.0000 | -0.0084 | -0.0689 |
-| ff_hot | 0.0000 | -0.1437 | -0.0000 | -0.0000 | -0.0193 | -0.1628 |
+| tt | -0.0000 | -0.0345 | -0.0000 | +0.0000 | -0.0051 | -0.0396 |
+| ss_cold | 0.0000 | -0.0210 | -0.0000 | -0.0000 | -0.0031 | -0.0241 |
+| ff_hot | 0.0000 | -0.1377 | -0.0000 | +0.0000 | -0.0138 | -0.1515 |
 
-The largest change is 0.1628 dB, NOT within the 0.05 dB that the agreement run allows for parameters left nominal.
+The largest change is 0.1515 dB, NOT within the 0.05 dB that the agreement run allows for parameters left nominal.
 Over the limit: leak. These can't be left nominal in the agreement run.
