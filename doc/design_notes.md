@@ -697,6 +697,22 @@ and the rest under a minute each. With the corners side by side on 8 cores the w
 1942 CPU seconds a modulator corner, in 27, 34 and 34 minutes. The spread follows the load on
 the machine, not the netlists.
 
+**The redesigned res1.** The CI run of 2026-12-21 on commit cb3239c took 12 minutes on 8 cores.
+Its long benches, with the redesigned OTA, the resized bootstrapped switch and the compact res1
+(CPU s and Newton iterations; the earlier res1's in brackets where the bench is the same):
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| modulator | 215 s, 337,004 (264 s, 337,299) | 216 s, 353,386 | 183 s, 336,779 |
+| startup | 78 s, 139,416 | 77 s, 142,253 | 81 s, 140,992 |
+| resonator_step, now with the held 1.4 V exchange (2.44 us instead of 1.8 us) | | 165 s, 228,962 | |
+| model, transfer run with 96 uses (was 48) | 120 s, 366,891 | 134 s, 407,785 | 118 s, 361,022 |
+| image_transistors (`make image-transistors`, outside CI) | 1231 s, 2,149,113 | 1309 s, 2,269,531 | 1233 s, 2,144,634 |
+
+The extracted res1 costs the modulator no more iterations than before (337,004 against 337,299
+at tt). resonator_step's time-out went from 90 to 100 minutes, three times its CPU time on the
+slowest host seen (10.5 times slower); every other time-out still holds three times that.
+
 **Cheaper transients.** The modulator, start-up and resonator step decks use KLU, which took
 23% less CPU than the default solver on the modulator with the same tone error. The modulator
 record ends 0.2 us after its last decision (16.6 us instead of 17.5 us). The settling part
@@ -851,14 +867,16 @@ and -77.0 dBFS in band at tt, -78.4 at ss_cold and -75.6 at ff_hot, against the 
 u1's own wideband noise is sampled by res2, whose input is divided by res1's gain in band.
 
 That Ci1 figure was read from OUTP to VGN, outside the Ci switches, so it also held the
-switches' own noise voltage, flat to 10 GHz, which never charges Ci. The block now reads
+noise voltage across the switches in series with Ci, flat to 10 GHz, of which Ci only sees what
+its RC corner passes. The block now reads
 across Ci's plates. With the earlier OTA on the schematic at tt this gives 109 uV against
 229 uV read outside, and -82.0 dBFS. The present OTA gives 84, 62 and 106 uV on Ci1 and
 -84.1, -86.6 and -82.2 dBFS at tt, ss_cold and ff_hot (schematic; attempts in the OTA part).
 Its four res_high_po resistors make noise (RZ 28 uV and RL 7 uV on Ci1 at tt). The remaining
 gap to the plan's -87 dBFS is OTA1's loads, pair and output stage, and 104 to 121 uV of
-sampling noise on Cs1. The drawn res1 still holds the earlier OTA, so CI's model bench, which
-needs the extracted res1, reads that one.
+sampling noise on Cs1. On the drawn res1 the model bench of the CI run of 2026-12-21 (commit
+cb3239c) reads -83.9, -86.1 and -82.2 dBFS, within the -82 dBFS that the 76 dB stretch row
+needs at every corner, and the peak SNDR is 79.1, 81.3 and 79.3 dB.
 
 **The transfer run could not tell a path from a direction.** The first res1 transfer run held
 its decisions between two changes, so each path had seven uses and one decision change (path
