@@ -1,14 +1,6 @@
 #!/usr/bin/env python3
-"""Extracted capacitance of each shared phase line's two branches in res1.
+"""Extracted capacitance of the two branches of each phase line that both res1 paths use.
 
-The layout script draws the phases that both paths use (P1 P1B P2 P2B P1A P2A)
-symmetric about the cell's axis and writes where each crosses it
-(build/layout/res1_axis.txt).  This tool copies build/layout/*.mag to a scratch
-folder, cuts each of those tracks at the axis in the copy, labels the halves
-NET_A (path A's side, left) and NET_B, extracts the copy with Magic and prints
-each half's wiring capacitance and the gate width it drives, then each line's
-branch in one half against its partner's in the other (P1 in B against P2 in A)
-and the two lines' totals.  The product layout is never changed.
     python3 tools/branch_caps.py [--layout build/layout] [--keep DIR]
 """
 import argparse

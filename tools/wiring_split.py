@@ -1,13 +1,6 @@
 #!/usr/bin/env python3
-"""Split res1's per-net loads (tools/net_caps.py's groups) into the wiring the
-layout script draws and the parasitics inside the kit's device cells.
+"""res1's per-net loads split into drawn wiring and the kit cells' own parasitics.
 
-Copies build/layout/*.mag to a scratch folder, extracts res1 hierarchically with
-Magic, and sums each group's capacitance to other nets twice: from the top cell's
-own capacitors (drawn wiring) and from the capacitors inside the placed generator
-cells (transistor contacts, MIM top plates to substrate), mapped onto the top
-cell's nets.  The two add up to about the flat figure (hierarchical extraction
-differs from flat by a few fF).  The product layout is never changed.
     python3 tools/wiring_split.py [--layout build/layout]
 """
 import argparse

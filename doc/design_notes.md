@@ -1076,6 +1076,29 @@ transient runs were made once, side by side, by `make image-transistors` on 2026
 two fields of its record were renamed, and every comparison since is `make image-compare` on
 those runs.
 
+**The transistor image on the redesigned res1.** With the cross-coupled OTA, the resized
+bootstrapped switch and the compact, shielded res1, `make image-transistors` reads -73.6, -77.0
+and -68.0 dBc at tt, ss_cold and ff_hot (2,144,634 to 2,269,531 iterations, 1231 to 1309 CPU s a
+corner), against -68.4, -69.2 and -73.1 dBc before. ff_hot misses the -70 dBc stretch row, with
+the macro's own P1A to P2A spacing at +12.1 ps, whose image alone is about -74 dBc. The model on
+the same records (`make image-compare`) now reads -93.5, -84.0 and -71.4 dBc, 3.4 to 19.9 dB
+better than the transistors, where the earlier res1 agreed within 3 dB, because its fitted
+coupling terms are now 0.002 to 0.010% of a DAC step and carry no image. The first 1024
+decisions read 5 to 6 dB apart from the whole 2048 at tt and ss_cold, so the transistor
+readings are not a steady image alone. Measured on the same records with the same weighted
+fit, the in-band residual (noise and spurs in 5 MHz +- 50 kHz, tone removed) against the tone
+is -63.0, -65.4 and -61.3 dB on transistors and -77.4, -81.1 and -71.0 dB on the model with its
+noise estimate. The transistors therefore carry 10 to 16 dB more in-band error than the model,
+and the image fit takes part of it. Its cause is not found. The transient has no thermal noise
+and uses the default reltol of 1e-3; an error that follows the exchange's parity moves the
+loop's quantization noise from DC and fs/2 into the band (the Layout part's CIPL entry, where
+the transfer fit showed it), and the output-side plate CIPR still sees 1.36 fF from BOTP
+against 2.33 fF from BOTN. The transfer fit's misfit (0.05 to 0.07 mV a use) leaves little room
+for such an error in res1. Three attempts at the stretch image on transistors are on record:
+the first drawing (-68.4 dBc at tt), the compact drawing without the shield (its runs were
+stopped when the CIPL coupling was found), and this one. The row is listed as
+transistor_image in `signoff/pending`.
+
 **The skew entered the model with the wrong sign.** Path A samples at P2A's falling edge and
 path B at P1A's, so a P1A to P2A spacing longer than 50 ns by s puts path B's sample s early,
 while the model's skew_s delays path B's sample. The model bench and the agreement run passed
@@ -1092,8 +1115,8 @@ each edge time and measures the spacing the same way, and takes the worst with i
 significant digits, so the clkgen bench's own per-cycle errors can differ from the model
 block's by up to 0.5 ps. In the whole macro on transistors the spacing at ff_hot is +12.6 ps
 with 0.5 ns edges, against -1.5 ps from the skew block, because the block's phase loads are
-equal and the drawn res1's are not. That stays listed (res1_phase_branches in
-`signoff/pending`) until the phases enter res1 at its axis.
+equal and the drawn res1's were not. The phases now enter res1 at its axis (Layout part), and
+the macro still reads +12.1 ps at ff_hot (see the next entries).
 
 **The skew block's phase loads were estimates.** The clock_skew deck loaded clkgen's outputs
 with equal hand estimates (170 fF on P1 and P2, 90 fF on P1A and P2A). The model bench now sums,
@@ -1118,7 +1141,9 @@ drawn now), and the estimate figures come from its rendered decks run again with
 load lines. The model then reads an image of -68.79 dBc and a peak SNDR of 74.44 dB at tt, and
 -64.86 dBc and 72.69 dB at ff_hot. P1A's and P2A's totals differ by only 0.6 fF, so the loads do
 not explain the whole macro's +12.6 ps at ff_hot. A track's resistance is not in a
-capacitance-only extraction, and res1_phase_branches stays listed in `signoff/pending`.
+capacitance-only extraction. With the compact res1 the skew block reads +5.8, -8.9 and -5.5 ps
+(P1A 116.4 fF, P2A 116.6 fF), and the macro on transistors +1.4, -1.6 and +12.1 ps, so the
+difference at ff_hot is still there and is listed as macro_spacing in `signoff/pending`.
 
 **res2's settling was copied from res1's.** Measured in the whole macro with a -6 dBFS carrier
 (`res2_settling.sp` in the model bench), res2 leaves 5.1e-5, 2.8e-5 and 1.0e-4 of its step at
