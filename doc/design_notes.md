@@ -1094,10 +1094,10 @@ and uses the default reltol of 1e-3; an error that follows the exchange's parity
 loop's quantization noise from DC and fs/2 into the band (the Layout part's CIPL entry, where
 the transfer fit showed it), and the output-side plate CIPR still sees 1.36 fF from BOTP
 against 2.33 fF from BOTN. The transfer fit's misfit (0.05 to 0.07 mV a use) leaves little room
-for such an error in res1. Three attempts at the stretch image on transistors are on record:
-the first drawing (-68.4 dBc at tt), the compact drawing without the shield (its runs were
-stopped when the CIPL coupling was found), and this one. The row is listed as
-transistor_image in `signoff/pending`.
+for such an error in res1. Two drawings have a transistor image on record, the first one
+(-68.4, -69.2 and -73.1 dBc) and this one; the runs of the compact drawing without the shield
+were stopped when the CIPL coupling was found. The row is listed as transistor_image in
+`signoff/pending`.
 
 **The skew entered the model with the wrong sign.** Path A samples at P2A's falling edge and
 path B at P1A's, so a P1A to P2A spacing longer than 50 ns by s puts path B's sample s early,
