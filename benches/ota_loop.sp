@@ -372,7 +372,7 @@ let pc2 = 180/pi*cph(tc2)
 
 * Each loop's phase counts from its lowest frequency, taken into -180..180 deg, where the
 * loop must show negative feedback with gain. The margin is 180 deg less the largest phase
-* excursion, lag or lead, wherever the loop still has a gain of one or more, and a loop
+* excursion, lagging or leading, wherever the loop still has a gain of one or more, and a loop
 * whose phase passes 180 deg either way with a gain above 0.5 gets no margin printed.
 * 180 plus the phase at the first crossover is not enough: with the cross-coupled pull-up
 * mirrors and 800 kohm CM sense resistors the CM loop's phase rose through +180 deg near
