@@ -167,8 +167,9 @@ its 0.8 V jump in 26.8 ns. A copy of that deck run with the references at 1.6 an
 to 0.1% in 33.4 ns, inside the phase. The bench now runs a 1.4 V exchange itself (see the
 Resonator entry on it). On the drawn res1 the CI run of commit cb3239c reads 30.7 ns for the
 0.4 V step, 0.7 ns over the 30 ns design target and inside the 40 ns row, and 35.2 ns for the
-1.4 V exchange. The 1.0 pF Miller capacitors, chosen for noise, set it; 0.88 pF settled faster
-but left the noise at -81.1 dBFS at tt (attempt 2 above).
+1.4 V exchange. The 1.0 pF Miller capacitors were chosen for noise, and on the schematic they
+settle the step in 26.7 ns against 32.1 ns for 1.15 pF (Thermal noise of OTA1 above); the drawn
+wiring adds the rest.
 
 ## Switches
 
