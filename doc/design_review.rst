@@ -101,9 +101,10 @@ exist yet, listed in ``signoff/pending``).
      - Cs1 0.6 pF a side a path; thermal budget -87 dBFS in the loop model. The model bench
        estimates the noise from res1's ``.noise`` (noise frozen on Ci1 and on Cs1, referred to
        the input) and adds it per sample with a fixed seed.
-     - ``model`` bench: ``noise_inband_estimate_dbfs`` -77.0 (tt), -78.4 (ss_cold), -75.6 dBFS
-       (ff_hot), 9 to 11 dB over the budget; the peak SNDR still meets 70 dB
-     - open: the budget is missed (``thermal_noise_budget`` in ``signoff/pending``)
+     - ``model`` bench: ``noise_inband_estimate_dbfs`` -83.9 (tt), -86.1 (ss_cold), -82.2 dBFS
+       (ff_hot) with OTA1 redesigned and Ci1's charge read across its plates (CI run), within
+       the -82 dBFS that the 76 dB stretch row needs; the peak SNDR is 79.1 to 81.3 dB
+     - covered for the stretch row; the plan's -87 dBFS budget is 1 to 5 dB away
    * - R12
      - moderate
      - The modulator and start-up runs leave CI no headroom.
@@ -276,7 +277,7 @@ exist yet, listed in ``signoff/pending``).
        image-transistors`` measures the image on the whole macro on transistors and runs the
        model on the same records.
      - ``model`` bench (terms and standard errors at every corner); ``doc/image_transistors.md``
-     - open: on the redesigned res1 the transistors read -73.6, -77.0 and -68.0 dBc and the model
+     - open: on the redesigned res1 the transistors read -73.6, -76.9 and -68.0 dBc and the model
        3.4 to 19.9 dB better on the same records, which also carry 10 to 16 dB more in-band noise
        on transistors than on the model; the earlier res1 agreed within 3 dB
        (``signoff/pending``)

@@ -89,7 +89,7 @@ iterations a corner, outside CI) and compared with the model on the same records
 | corner | transistors | model, same record | floor (matched model) |
 |---|---|---|---|
 | tt | -73.6 dBc | -93.5 dBc | -88.4 dBc |
-| ss_cold | -77.0 dBc | -84.0 dBc | -102.7 dBc |
+| ss_cold | -76.9 dBc | -84.0 dBc | -102.7 dBc |
 | ff_hot | -68.0 dBc | -71.4 dBc | -86.3 dBc |
 
 The transistors now read 3.4 to 19.9 dB worse than the model, where the earlier res1 agreed

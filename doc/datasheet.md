@@ -125,7 +125,7 @@ schematic.
 | amplitude at peak SNDR | | -1 dBFS | -1 dBFS | -1 dBFS | model |
 | SNDR there, lowest of 16 carrier start phases | | 77.7 dB | 78.4 dB | 76.3 dB | model |
 | image, res1's path terms, three-sigma capacitor mismatch, clock skew | at most -60 dBc | -82.2 dBc | -74.2 dBc | -83.5 dBc | model |
-| image, nominal devices, 2048 decisions | | -73.6 dBc | -77.0 dBc | -68.0 dBc | extracted |
+| image, nominal devices, 2048 decisions | | -73.6 dBc | -76.9 dBc | -68.0 dBc | extracted |
 | the model's image on the same records | | -93.5 dBc | -84.0 dBc | -71.4 dBc | model |
 | largest u1, w2 at -3 dBFS, 16 start phases | at most 0.8 V | 0.64 V, 0.59 V | 0.65 V, 0.59 V | 0.64 V, 0.57 V | model |
 | OTA output range, differential, gain halved | | 1.22 V | 1.04 V | 1.26 V | schematic OTA |
@@ -149,7 +149,7 @@ schematic.
 Every row of the specification is met on the model and the benches above. The in-band noise is
 an estimate, because ngspice has no periodic noise analysis, and it is within the -82 dBFS that
 the 76 dB stretch goal needs. On the whole macro on transistors, with nominal devices, the image
-reads -73.6, -77.0 and -68.0 dBc, so the -70 dBc stretch goal is missed at ff_hot, where the
+reads -73.6, -76.9 and -68.0 dBc, so the -70 dBc stretch goal is missed at ff_hot, where the
 macro's own P1A to P2A spacing is 12.1 ps. Those records also carry 10 to 16 dB more in-band
 noise and spurs than the model on the same records, whose cause is not found yet
 (`doc/image_transistors.md`, design notes).

@@ -1081,7 +1081,7 @@ two fields of its record were renamed, and every comparison since is `make image
 those runs.
 
 **The transistor image on the redesigned res1.** With the cross-coupled OTA, the resized
-bootstrapped switch and the compact, shielded res1, `make image-transistors` reads -73.6, -77.0
+bootstrapped switch and the compact, shielded res1, `make image-transistors` reads -73.6, -76.9
 and -68.0 dBc at tt, ss_cold and ff_hot (2,144,634 to 2,269,531 iterations, 1231 to 1309 CPU s a
 corner), against -68.4, -69.2 and -73.1 dBc before. ff_hot misses the -70 dBc stretch row, with
 the macro's own P1A to P2A spacing at +12.1 ps, whose image alone is about -74 dBc. The model on
