@@ -1093,7 +1093,10 @@ readings are not a steady image alone. Measured on the same records with the sam
 fit, the in-band residual (noise and spurs in 5 MHz +- 50 kHz, tone removed) against the tone
 is -63.0, -65.4 and -61.3 dB on transistors and -77.4, -81.1 and -71.0 dB on the model with its
 noise estimate. The transistors therefore carry 10 to 16 dB more in-band error than the model,
-and the image fit takes part of it. Its cause is not found. The transient has no thermal noise
+and the image fit takes part of it. The earlier res1 (commit 675871a) rerun at tt the same way
+reads -68.37 dBc of image and -67.8 dB of in-band residual (-66.6 dB in its first 1024
+decisions), so that excess was there before and is 4.8 dB larger now. Its cause is not found.
+The transient has no thermal noise
 and uses the default reltol of 1e-3; an error that follows the exchange's parity moves the
 loop's quantization noise from DC and fs/2 into the band (the Layout part's CIPL entry, where
 the transfer fit showed it), and the output-side plate CIPR still sees 1.36 fF from BOTP
