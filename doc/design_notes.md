@@ -1095,12 +1095,13 @@ is -63.0, -65.4 and -61.3 dB on transistors and -77.4, -81.1 and -71.0 dB on the
 noise estimate. The transistors therefore carry 10 to 16 dB more in-band error than the model,
 and the image fit takes part of it. The earlier res1 (commit 675871a) rerun at tt the same way
 reads -68.37 dBc of image and -67.8 dB of in-band residual (-66.6 dB in its first 1024
-decisions), so that excess was there before and is 4.8 dB larger now. Its cause is not found.
-The transient has no thermal noise
-and uses the default reltol of 1e-3; an error that follows the exchange's parity moves the
-loop's quantization noise from DC and fs/2 into the band (the Layout part's CIPL entry, where
-the transfer fit showed it), and the output-side plate CIPR still sees 1.36 fF from BOTP
-against 2.33 fF from BOTN. The transfer fit's misfit (0.05 to 0.07 mV a use) leaves little room
+decisions), so that excess was there before and is 4.8 dB larger now. The same run at tt with
+reltol 1e-4 (4,449,400 iterations, 2137 CPU s) reads -74.8 dBc of image and -63.5 dB of in-band
+residual, so the excess is the circuit's and not the solver's. Its cause is not found. The
+transient has no thermal noise. An error that follows the exchange's parity moves the loop's
+quantization noise from DC and fs/2 into the band (the Layout part's CIPL entry, where the
+transfer fit showed it), and the output-side plate CIPR still sees 1.36 fF from BOTP against
+2.33 fF from BOTN. The transfer fit's misfit (0.05 to 0.07 mV a use) leaves little room
 for such an error in res1. Two drawings have a transistor image on record, the first one
 (-68.4, -69.2 and -73.1 dBc) and this one; the runs of the compact drawing without the shield
 were stopped when the CIPL coupling was found. The row is listed as transistor_image in
