@@ -384,3 +384,10 @@ exist yet, listed in ``signoff/pending``).
        redesign every bench of ``doc/crossings.md`` was rerun.
      - ``make crossings`` (``doc/crossings.md``)
      - covered: no row missed at any crossing
+   * - R39
+     - serious
+     - The documents gave the model's SNDR as the macro's, DOUT's ff_hot delay as its minimum and
+       -1 dBFS as safe on transistors.
+     - Each is stated as measured, or narrowed.
+     - ``make image-transistors`` records
+     - open (``transistor_sndr``)

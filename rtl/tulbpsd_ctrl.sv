@@ -52,8 +52,9 @@ module tulbpsd_ctrl (
     end
   end
 
-  // DOUT changes 0.6 to 3.0 ns after each CLK edge; each decision is taken
-  // on the opposite edge, half a period later
+  // DOUT changes 0.6 to 3.0 ns after each CLK edge in the modulator runs, and
+  // earlier at ff and -40 C; each decision is taken on the opposite edge, half a
+  // period later
   logic early_q;                  // decision of the rising-edge phase, caught on the falling edge
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) early_q <= 1'b0;

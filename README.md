@@ -3,9 +3,10 @@
 tulbpsd is a hard analog macro for an inductive position-sensor chip on SKY130. It digitizes the
 5 MHz coil carrier directly with a double-sampled, fourth-order switched-capacitor bandpass
 sigma-delta modulator clocked at 20 MS/s from a 10 MHz bench clock, for 70 dB peak SNDR in a
-100 kHz band around the carrier. Two double-delay resonators share one OTA each between two
-capacitor paths, a StrongARM comparator decides every half period, and a decision pipeline
-drives the one-bit DAC's reference switches.
+100 kHz band around the carrier on its model. The circuit on transistors does not reach that figure
+yet and reads 61 to 65 dB SNDR at -6 dBFS (`signoff/pending`). Two double-delay resonators share
+one OTA each between two capacitor paths, a StrongARM comparator decides every half period, and a
+decision pipeline drives the one-bit DAC's reference switches.
 
 ```
  coil (Q 20) --INP/INN--> [res1: OTA1, paths A/B] --u1--> [res2: OTA2, paths A/B] --w2--> [StrongARM + SR] --DOUT-->
@@ -92,11 +93,14 @@ iterations a corner, outside CI) and compared with the model on the same records
 | ss_cold | -76.9 dBc | -84.0 dBc | -102.7 dBc |
 | ff_hot | -68.0 dBc | -71.4 dBc | -86.3 dBc |
 
-The transistors now read 3.4 to 19.9 dB worse than the model, where the earlier res1 agreed
-within 3 dB, and miss the -70 dBc stretch row at ff_hot. The in-band noise and spurs of the same
-records, against the tone, are 10 to 16 dB above the model's (design notes), so part of what the
-image fit reads on transistors is in-band noise that the model does not have. Its cause is not
-found yet, and `signoff/pending` lists it.
+The transistors read 3.4 to 19.9 dB worse than the model and miss the -70 dBc stretch row at
+ff_hot. The same records, read with the same weighted fit, carry -63.0, -65.4 and -61.3 dB of
+in-band noise and spurs against the tone at tt, ss_cold and ff_hot (-63.5 dB at tt with reltol
+1e-4), where the model has -77.4, -81.1 and -71.0 dB (design notes). The transient has no device
+noise, so this is the circuit's own error, and part of it is what the image fit reads. On
+transistors the SNDR at -6 dBFS is therefore 61 to 65 dB, under the 70 dB of the specification. The
+peak SNDR of 79.1 to 81.3 dB in the results above is the model's. The cause is not found yet, and
+`signoff/pending` lists both rows (transistor_sndr, transistor_image).
 
 The tone is fitted by least squares weighted with the spectrum's own Kaiser window, and one fit
 serves the SNDR, the tone error, the agreement and the image (`measure/spectrum.py`). The
@@ -219,7 +223,7 @@ on every host (`tools/bench_times.py` prints both).
 | VCMI | 0.35 V | OTA input and sampling top-plate level |
 | IBIAS | 20 uA into the pin | bias for both OTAs |
 | RST | active high | clears the integrating capacitors; hold it through the supply ramp |
-| DOUT | 0 to VDDD | bitstream, one decision every 50 ns, changing 0.6 ns (ff_hot) to 3.0 ns (ss_cold) after each CLK edge |
+| DOUT | 0 to VDDD | bitstream, one decision every 50 ns, changing 0.6 ns (ff_hot) to 3.0 ns (ss_cold) after each CLK edge in the modulator runs, and earlier than 0.6 ns at ff, 1.98 V and -40 C, a faster corner than ff_hot that they do not run |
 
 The controller `tulbpsd_ctrl` (`rtl/tulbpsd_ctrl.sv`, on sky130_fd_sc_hd) drives RST and pairs
 the decisions. The whole-circuit benches run it as RTL through ngspice's d_cosim at the macro's

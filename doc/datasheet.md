@@ -72,7 +72,7 @@ dynamic latch comparator (section 4.3) and a clock generator with a divider (sec
 | VCMI | input | 0.35 V | OTA input and sampling top-plate level |
 | IBIAS | input | 20 uA into the pin | bias for both OTAs |
 | RST | input | active high | clears every integrating pair; from tulbpsd_ctrl |
-| DOUT | output | 0 to VDDD | one decision every 50 ns, changing 0.6 ns (ff_hot) to 3.0 ns (ss_cold) after each CLK edge |
+| DOUT | output | 0 to VDDD | one decision every 50 ns, changing 0.6 ns (ff_hot) to 3.0 ns (ss_cold) after each CLK edge in the modulator runs, and earlier than 0.6 ns at ff, 1.98 V and -40 C, a faster corner than ff_hot that they do not run |
 
 tulbpsd_ctrl sits in the digital domain beside the macro, on sky130_fd_sc_hd cells.
 
@@ -98,7 +98,7 @@ pair order is checked by the logic testbench with an asymmetric sequence.
 | temperature | -40 to 85 C |
 | CLK | 10 MHz, edges 0.5 to 2 ns |
 | CLK duty | 50% +- 0.05% (see below) |
-| input | up to -1 dBFS around VCM (0 dBFS, 0.8 V differential peak, overloads the loop: 55 to 59 dB SNDR on the model) |
+| input | up to -1 dBFS around VCM on the model (0 dBFS, 0.8 V differential peak, overloads it at 55 to 59 dB SNDR). The whole macro on transistors is run at -6 dBFS through the coil model only, so -1 dBFS is not assured there. In a run outside the project's benches, -1 dBFS from a low-impedance source overloaded the loop at tt |
 
 The two paths sample on opposite CLK edges, so any error in CLK's duty cycle shifts path B's
 sampling instant against path A's one for one: 0.1% of duty (100 ps of high time) moves the P1A
@@ -112,18 +112,19 @@ keeps the image under -60 dBc at every corner (-60.2 dBc at ss_cold) and 0.1% do
 
 Every figure below comes from the clean-clone CI run of 2026-12-21 on commit cb3239c, except the
 curves, which `make sweep-sndr` and `make sweep-image` made with the same model bench, the supply
-rejection at ss_cold and ff_hot, which `signoff sim` gave on the same commit, and the image on
-transistors, which `make image-transistors` made. The column "from" says what each figure was
-computed on. "Model" is the real-number model with that corner's block parameters, whose block
-runs simulate res1 and the comparator from their extracted layouts. "Extracted" means the whole
-macro on transistors with res1 and the comparator extracted and every other cell from its
-schematic.
+rejection at ss_cold and ff_hot, which `signoff sim` gave on the same commit, and the image and the
+in-band noise and spurs on transistors, which come from the records of `make image-transistors`
+(2026-12-21). The column "from" says what each figure was computed on. "Model" is the real-number
+model with that corner's block parameters, whose block runs simulate res1 and the comparator from
+their extracted layouts. "Extracted" means the whole macro on transistors with res1 and the
+comparator extracted and every other cell from its schematic.
 
 | figure | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
 | peak SNDR, 5 MHz +- 50 kHz, matched paths | at least 70 dB | 79.1 dB | 81.3 dB | 79.3 dB | model |
 | amplitude at peak SNDR | | -1 dBFS | -1 dBFS | -1 dBFS | model |
 | SNDR there, lowest of 16 carrier start phases | | 77.7 dB | 78.4 dB | 76.3 dB | model |
+| in-band noise and spurs against a -6 dBFS tone, nominal devices, 2048 decisions | | -63.0 dB | -65.4 dB | -61.3 dB | extracted |
 | image, res1's path terms, three-sigma capacitor mismatch, clock skew | at most -60 dBc | -82.2 dBc | -74.2 dBc | -83.5 dBc | model |
 | image, nominal devices, 2048 decisions | | -73.6 dBc | -76.9 dBc | -68.0 dBc | extracted |
 | the model's image on the same records | | -93.5 dBc | -84.0 dBc | -71.4 dBc | model |
@@ -146,13 +147,16 @@ schematic.
 | P1A to P2A spacing error, 0.5 to 2 ns CLK edges | | 5.6 ps | 9.0 ps | 6.0 ps | schematic clkgen |
 | spacing change for 0.1% of CLK duty | | -97.8 ps | -97.8 ps | -98.3 ps | schematic clkgen |
 
-Every row of the specification is met on the model and the benches above. The in-band noise is
-an estimate, because ngspice has no periodic noise analysis, and it is within the -82 dBFS that
-the 76 dB stretch goal needs. On the whole macro on transistors, with nominal devices, the image
-reads -73.6, -76.9 and -68.0 dBc, so the -70 dBc stretch goal is missed at ff_hot, where the
-macro's own P1A to P2A spacing is 12.1 ps. Those records also carry 10 to 16 dB more in-band
-noise and spurs than the model on the same records, whose cause is not found yet
-(`doc/image_transistors.md`, design notes).
+Every row of the specification is met on the model and the benches above. The peak SNDR is the
+model's. On the whole macro on transistors the SNDR at -6 dBFS is 61 to 65 dB, under 70 dB, because
+of in-band noise and spurs that the model does not have. They read -63.0, -65.4 and -61.3 dB
+against the tone, where the model reads -77.4, -81.1 and -71.0 dB on the same records (-63.5 dB at
+tt with reltol 1e-4). The transient has no device noise, so this error is the circuit's own. Its
+cause is not found yet (design notes, `signoff/pending`). The in-band thermal noise is an estimate,
+because ngspice has no periodic noise analysis, and it is within the -82 dBFS that the 76 dB
+stretch goal needs. On transistors, with nominal devices, the image reads -73.6, -76.9 and
+-68.0 dBc, so the -70 dBc stretch goal is missed at ff_hot, where the macro's own P1A to P2A
+spacing is 12.1 ps (`doc/image_transistors.md`).
 
 The controller, through the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, routes with no violation, with
