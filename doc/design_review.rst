@@ -386,8 +386,8 @@ exist yet, listed in ``signoff/pending``).
      - covered: no row missed at any crossing
    * - R39
      - serious
-     - The documents gave the model's SNDR as the macro's, DOUT's ff_hot delay as its minimum and
-       -1 dBFS as safe on transistors.
-     - Each is stated as measured, or narrowed.
-     - ``make image-transistors`` records
-     - open (``transistor_sndr``)
+     - The model's SNDR read as the macro's, ff_hot's DOUT delay as the minimum, -1 dBFS as safe on
+       transistors.
+     - Narrowed to what ran.
+     - ``make image-transistors``
+     - open (``transistor_sndr``); DOUT at ff, -40 C and -1 dBFS on transistors unmeasured
